@@ -21,6 +21,8 @@ while point < count
   let width = ramp + settle
   let edge2 = edge1 + ramp + width
   let tstop = edge2 + ramp + settle
+  let ramp_end1 = edge1 + ramp
+  let ramp_end2 = edge2 + ramp
   let tstep = {{tstep}}
   let tmax = {{tstep}} + ramp * {{tstep_per_ramp}}
   let before = edge2 - tmax
@@ -29,7 +31,7 @@ while point < count
   alter cload $&load
   tran $&tstep $&tstop 0 $&tmax
 
-  * delay, transition and input charge of both edges
+  * delay, transition, and input charge while each edge ramps
 {{measures}}
   echo "rageta_point $&point {{echo}}"
   destroy all

@@ -228,8 +228,8 @@ std::string measures_text(const std::string& input, const std::string& output, b
     text += "  meas tran delay_2 trig " + in + " val=" + spice_number(h.input_fall * vdd) + " fall=1 targ " + out +
             " val=" + spice_number(out_second) + " " + second + "=1\n";
     text += slew("slew_2", second);
-    text += "  meas tran charge_1 integ i(vin) from=$&edge1 to=$&edge2\n";
-    text += "  meas tran charge_2 integ i(vin) from=$&edge2 to=$&last\n";
+    text += "  meas tran charge_1 integ i(vin) from=$&edge1 to=$&ramp_end1\n";
+    text += "  meas tran charge_2 integ i(vin) from=$&edge2 to=$&ramp_end2\n";
     text += "  meas tran level_1 find " + out + " at=$&before\n";
     text += "  meas tran level_2 find " + out + " at=$&last";
     return text;
@@ -406,14 +406,64 @@ void insert_index(std::vector<double>& index, double value)
     }
 }
 
-// Compare every simulated interval centre with bilinear interpolation and
-// split the intervals whose error passes half the arcs bound.
+// Refine the grid of one arc from its measured centres
 bool refine(ArcWork& arc, const Sweeps& sweeps)
 {
     ArcResult& result = arc.result;
-    Table2 tables[4];
+    std::array<std::vector<std::vector<double>>, 4> tables;
     for (int q = 0; q < 4; ++q)
-        tables[q] = table_of(arc, q);
+        tables[q] = table_of(arc, q).values;
+
+    std::map<Point, std::array<double, 4>> centres;
+    for (size_t i = 0; i + 1 < result.index_1.size(); ++i) {
+        for (size_t j = 0; j + 1 < result.index_2.size(); ++j) {
+            Point centre = {round_index((result.index_1[i] + result.index_1[i + 1]) / 2),
+                            round_index((result.index_2[j] + result.index_2[j + 1]) / 2)};
+            std::vector<Quantities> states;
+            for (const auto& measured : arc.measured)
+                states.push_back(measured.at(centre));
+            Quantities worst = worst_of(states);
+            for (int q = 0; q < 4; ++q)
+                centres[centre][q] = quantity(worst, q);
+        }
+    }
+
+    GridRefinement refinement = refine_grid(result.index_1, result.index_2, tables, centres,
+                                            sweeps.max_added_per_axis - arc.added_slews,
+                                            sweeps.max_added_per_axis - arc.added_loads, sweeps);
+    result.unresolved = refinement.unresolved;
+    result.worst_centre = refinement.worst;
+    result.added.insert(result.added.end(), refinement.added.begin(), refinement.added.end());
+    for (double slew : refinement.slews)
+        insert_index(result.index_1, slew);
+    for (double load : refinement.loads)
+        insert_index(result.index_2, load);
+    arc.added_slews += static_cast<int>(refinement.slews.size());
+    arc.added_loads += static_cast<int>(refinement.loads.size());
+    return !refinement.slews.empty() || !refinement.loads.empty();
+}
+
+}
+
+double centre_ratio(double simulated, double interpolated, const Sweeps& sweeps)
+{
+    double error_ps = std::fabs(interpolated - simulated) * 1000;
+    double bound_ps = std::max(sweeps.bound_pct / 100 * std::fabs(simulated) * 1000, sweeps.bound_ps);
+    return error_ps / bound_ps;
+}
+
+// Compare every simulated interval centre with bilinear interpolation and
+// split the intervals whose error passes refine_above of the arcs bound.
+GridRefinement refine_grid(const std::vector<double>& index_1, const std::vector<double>& index_2,
+                           const std::array<std::vector<std::vector<double>>, 4>& tables,
+                           const std::map<std::pair<double, double>, std::array<double, 4>>& centres, int slew_room,
+                           int load_room, const Sweeps& sweeps)
+{
+    std::array<Table2, 4> grids;
+    for (int q = 0; q < 4; ++q) {
+        grids[q] = Table2{index_1, index_2, tables[q]};
+        validate(grids[q], std::string("refine ") + quantity_names[q]);
+    }
 
     struct Miss {
         double ratio;
@@ -423,31 +473,35 @@ bool refine(ArcWork& arc, const Sweeps& sweeps)
         std::string reason;
     };
     std::vector<Miss> misses;
-    result.unresolved.clear();
-    result.worst_between_error_ps = 0;
-    result.worst_between_error_pct = 0;
-    for (size_t i = 0; i + 1 < result.index_1.size(); ++i) {
-        for (size_t j = 0; j + 1 < result.index_2.size(); ++j) {
-            double slew_mid = round_index((result.index_1[i] + result.index_1[i + 1]) / 2);
-            double load_mid = round_index((result.index_2[j] + result.index_2[j + 1]) / 2);
-            std::vector<Quantities> states;
-            for (const auto& measured : arc.measured)
-                states.push_back(measured.at({slew_mid, load_mid}));
-            Quantities centre = worst_of(states);
+    GridRefinement refinement;
+    bool first = true;
+    double fraction = sweeps.refine_above * sweeps.bound_pct / 100;
+    double floor_ps = sweeps.refine_above * sweeps.bound_ps;
+    for (size_t i = 0; i + 1 < index_1.size(); ++i) {
+        for (size_t j = 0; j + 1 < index_2.size(); ++j) {
+            double slew_mid = round_index((index_1[i] + index_1[i + 1]) / 2);
+            double load_mid = round_index((index_2[j] + index_2[j + 1]) / 2);
+            auto found = centres.find({slew_mid, load_mid});
+            if (found == centres.end())
+                throw Error("refine: no simulated centre at (" + spice_number(slew_mid) + " ns, " +
+                            spice_number(load_mid) + " pF)");
             for (int q = 0; q < 4; ++q) {
-                double simulated = quantity(centre, q);
-                double interpolated = interpolate(tables[q], slew_mid, load_mid);
-                double error_ps = std::fabs(interpolated - simulated) * 1000;
-                result.worst_between_error_ps = std::max(result.worst_between_error_ps, error_ps);
-                result.worst_between_error_pct =
-                    std::max(result.worst_between_error_pct, 100 * std::fabs(interpolated - simulated) / simulated);
-                if (!between_point_fails(simulated, interpolated, sweeps.half_bound_fraction, sweeps.half_bound_ps))
+                double simulated = found->second[q];
+                double interpolated = interpolate(grids[q], slew_mid, load_mid);
+                double ratio = centre_ratio(simulated, interpolated, sweeps);
+                if (first || ratio > refinement.worst.ratio) {
+                    first = false;
+                    refinement.worst = {quantity_names[q], slew_mid, load_mid, simulated, interpolated,
+                                        std::fabs(interpolated - simulated) * 1000,
+                                        100 * std::fabs(interpolated - simulated) / std::fabs(simulated), ratio};
+                }
+                if (!between_point_fails(simulated, interpolated, fraction, floor_ps))
                     continue;
-                double bound_ps = std::max(sweeps.half_bound_fraction * std::fabs(simulated) * 1000, sweeps.half_bound_ps);
                 std::string reason = std::string(quantity_names[q]) + " at (" + spice_number(slew_mid) + " ns, " +
                                      spice_number(load_mid) + " pF): simulated " + spice_number(simulated * 1000) +
-                                     " ps, interpolated " + spice_number(interpolated * 1000) + " ps";
-                misses.push_back({error_ps / bound_ps, i, j, q, slew_mid, load_mid, reason});
+                                     " ps, interpolated " + spice_number(interpolated * 1000) + " ps, " +
+                                     spice_number(ratio) + " of the arcs bound";
+                misses.push_back({ratio, i, j, q, slew_mid, load_mid, reason});
             }
         }
     }
@@ -456,33 +510,27 @@ bool refine(ArcWork& arc, const Sweeps& sweeps)
     std::stable_sort(misses.begin(), misses.end(), [](const Miss& a, const Miss& b) { return a.ratio > b.ratio; });
     std::set<double> new_slews, new_loads;
     for (const Miss& miss : misses) {
-        bool slew_room = arc.added_slews + static_cast<int>(new_slews.size()) < sweeps.max_added_per_axis;
-        bool load_room = arc.added_loads + static_cast<int>(new_loads.size()) < sweeps.max_added_per_axis;
+        bool slew_free = static_cast<int>(new_slews.size()) < slew_room;
+        bool load_free = static_cast<int>(new_loads.size()) < load_room;
         if (new_slews.count(miss.slew_mid) || new_loads.count(miss.load_mid))
             continue;
-        double slew_term = curvature_term(tables[miss.q], 1, miss.i, miss.j);
-        double load_term = curvature_term(tables[miss.q], 2, miss.i, miss.j);
-        bool split_slew = slew_room && (slew_term >= load_term || !load_room);
-        bool split_load = load_room && (load_term > slew_term || !slew_room);
+        double slew_term = curvature_term(grids[miss.q], 1, miss.i, miss.j);
+        double load_term = curvature_term(grids[miss.q], 2, miss.i, miss.j);
+        bool split_slew = slew_free && (slew_term >= load_term || !load_free);
+        bool split_load = load_free && (load_term > slew_term || !slew_free);
         if (split_slew) {
             new_slews.insert(miss.slew_mid);
-            result.added.push_back({"index_1", miss.slew_mid, miss.reason});
+            refinement.slews.push_back(miss.slew_mid);
+            refinement.added.push_back({"index_1", miss.slew_mid, miss.reason});
         } else if (split_load) {
             new_loads.insert(miss.load_mid);
-            result.added.push_back({"index_2", miss.load_mid, miss.reason});
+            refinement.loads.push_back(miss.load_mid);
+            refinement.added.push_back({"index_2", miss.load_mid, miss.reason});
         } else {
-            result.unresolved.push_back(miss.reason);
+            refinement.unresolved.push_back(miss.reason);
         }
     }
-    for (double slew : new_slews)
-        insert_index(result.index_1, slew);
-    for (double load : new_loads)
-        insert_index(result.index_2, load);
-    arc.added_slews += static_cast<int>(new_slews.size());
-    arc.added_loads += static_cast<int>(new_loads.size());
-    return !new_slews.empty() || !new_loads.empty();
-}
-
+    return refinement;
 }
 
 std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const BenchSetup& setup, Runner& runner)
@@ -504,20 +552,6 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
             arc.result.index_1 = plan.index_1;
             arc.result.index_2 = plan.index_2;
 
-            // An aged corner starts from the fresh corner's final grid, so that
-            // every fresh entry has an aged twin to compare with.
-            if (cell.fresh) {
-                const ArcResult* fresh = nullptr;
-                for (const ArcResult& candidate : cell.fresh->arcs)
-                    if (candidate.plan.output == plan.output && candidate.plan.timing_index == plan.timing_index)
-                        fresh = &candidate;
-                if (!fresh || fresh->plan.related != plan.related)
-                    throw Error(cell.cell + ": the fresh result has no arc " + plan.related + "->" + plan.output);
-                arc.result.index_1 = fresh->index_1;
-                arc.result.index_2 = fresh->index_2;
-                arc.added_slews = static_cast<int>(fresh->index_1.size()) - static_cast<int>(plan.index_1.size());
-                arc.added_loads = static_cast<int>(fresh->index_2.size()) - static_cast<int>(plan.index_2.size());
-            }
             arc.measured.resize(plan.states.size());
             arcs.push_back(arc);
         }
@@ -593,7 +627,6 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
         result.corner = setup.corner;
         result.transients = transients[cell.cell];
         std::map<std::string, std::vector<Quantities>> capacitance_points;
-        std::map<std::string, std::vector<Quantities>> all_points;
         for (ArcWork& arc : arcs) {
             if (arc.cell != &cell)
                 continue;
@@ -604,11 +637,8 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
             const ArcPlan& plan = arc.result.plan;
             Point at = {plan.index_1.at(setup.sweeps.capacitance_slew_index),
                         plan.index_2.at(setup.sweeps.capacitance_load_index)};
-            for (const auto& measured : arc.measured) {
+            for (const auto& measured : arc.measured)
                 capacitance_points[plan.related].push_back(measured.at(at));
-                for (const auto& [point, quantities] : measured)
-                    all_points[plan.related].push_back(quantities);
-            }
             result.arcs.push_back(arc.result);
         }
         for (const auto& [pin, points] : capacitance_points) {
@@ -616,104 +646,11 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
             PinCapacitance capacitance;
             capacitance.rise = worst.rise_capacitance;
             capacitance.fall = worst.fall_capacitance;
-            capacitance.rise_min = capacitance.rise_max = worst.rise_capacitance;
-            capacitance.fall_min = capacitance.fall_max = worst.fall_capacitance;
-            for (const Quantities& q : all_points[pin]) {
-                capacitance.rise_min = std::min(capacitance.rise_min, q.rise_capacitance);
-                capacitance.rise_max = std::max(capacitance.rise_max, q.rise_capacitance);
-                capacitance.fall_min = std::min(capacitance.fall_min, q.fall_capacitance);
-                capacitance.fall_max = std::max(capacitance.fall_max, q.fall_capacitance);
-            }
             result.pins[pin] = capacitance;
         }
         results.push_back(result);
     }
     return results;
-}
-
-nlohmann::json to_json(const CellResult& result)
-{
-    nlohmann::json json;
-    json["cell"] = result.cell;
-    json["corner"] = result.corner;
-    json["transients"] = result.transients;
-    for (const ArcResult& arc : result.arcs) {
-        nlohmann::json item;
-        item["output"] = arc.plan.output;
-        item["related_pin"] = arc.plan.related;
-        item["when"] = arc.plan.when;
-        item["timing_type"] = arc.plan.timing_type;
-        item["timing_sense"] = arc.plan.timing_sense;
-        item["timing_index"] = arc.plan.timing_index;
-        item["states"] = arc.plan.states;
-        item["index_1"] = arc.index_1;
-        item["index_2"] = arc.index_2;
-        item["tables"] = arc.tables;
-        for (const AddedPoint& added : arc.added)
-            item["added"].push_back({{"axis", added.axis}, {"value", added.value}, {"reason", added.reason}});
-        item["unresolved"] = arc.unresolved;
-        item["worst_between_error_ps"] = arc.worst_between_error_ps;
-        item["worst_between_error_pct"] = arc.worst_between_error_pct;
-        json["arcs"].push_back(item);
-    }
-    for (const auto& [pin, c] : result.pins)
-        json["pins"][pin] = {{"rise_capacitance", c.rise}, {"fall_capacitance", c.fall},
-                             {"rise_capacitance_range", {c.rise_min, c.rise_max}},
-                             {"fall_capacitance_range", {c.fall_min, c.fall_max}}};
-    json["ageing"] = result.ageing;
-    return json;
-}
-
-CellResult cell_result_from_json(const nlohmann::json& json)
-{
-    CellResult result;
-    try {
-        result.cell = json.at("cell");
-        result.corner = json.at("corner");
-        result.transients = json.at("transients");
-        for (const auto& item : json.at("arcs")) {
-            ArcResult arc;
-            arc.plan.output = item.at("output");
-            arc.plan.related = item.at("related_pin");
-            arc.plan.when = item.at("when");
-            arc.plan.timing_type = item.at("timing_type");
-            arc.plan.timing_sense = item.at("timing_sense");
-            arc.plan.timing_index = item.at("timing_index");
-            arc.plan.states = item.at("states").get<std::vector<State>>();
-            arc.index_1 = item.at("index_1").get<std::vector<double>>();
-            arc.index_2 = item.at("index_2").get<std::vector<double>>();
-            arc.tables = item.at("tables").get<std::map<std::string, std::vector<std::vector<double>>>>();
-            if (item.contains("added"))
-                for (const auto& added : item.at("added"))
-                    arc.added.push_back({added.at("axis"), added.at("value"), added.at("reason")});
-            arc.unresolved = item.at("unresolved").get<std::vector<std::string>>();
-            arc.worst_between_error_ps = item.at("worst_between_error_ps");
-            arc.worst_between_error_pct = item.at("worst_between_error_pct");
-            for (const char* name : quantity_names) {
-                auto table = arc.tables.find(name);
-                if (table == arc.tables.end())
-                    throw Error(std::string("missing table ") + name);
-                Table2 check{arc.index_1, arc.index_2, table->second};
-                validate(check, result.cell + " " + arc.plan.related + "->" + arc.plan.output + " " + name);
-            }
-            result.arcs.push_back(arc);
-        }
-        for (const auto& [pin, c] : json.at("pins").items()) {
-            PinCapacitance capacitance;
-            capacitance.rise = c.at("rise_capacitance");
-            capacitance.fall = c.at("fall_capacitance");
-            capacitance.rise_min = c.at("rise_capacitance_range").at(0);
-            capacitance.rise_max = c.at("rise_capacitance_range").at(1);
-            capacitance.fall_min = c.at("fall_capacitance_range").at(0);
-            capacitance.fall_max = c.at("fall_capacitance_range").at(1);
-            result.pins[pin] = capacitance;
-        }
-        if (json.contains("ageing"))
-            result.ageing = json.at("ageing");
-    } catch (const nlohmann::json::exception& failure) {
-        throw Error("bench result: " + std::string(failure.what()));
-    }
-    return result;
 }
 
 }

@@ -5,7 +5,9 @@
 #include "bench/runner.hpp"
 #include "bench/sweeps.hpp"
 #include "liberty/reader.hpp"
+#include "results/cell_result.hpp"
 
+#include <array>
 #include <map>
 #include <nlohmann/json.hpp>
 #include <string>
@@ -24,19 +26,16 @@ struct Header {
 
 Header read_header(const liberty::Group& library);
 
-using State = std::map<std::string, bool>;
-
-struct ArcPlan {
-    std::string output;
-    std::string related;
-    std::string when;
-    std::string timing_type;
-    std::string timing_sense;
-    int timing_index = 0;
-    std::vector<State> states;
-    std::vector<double> index_1;
-    std::vector<double> index_2;
-};
+using results::AddedPoint;
+using results::ArcPlan;
+using results::ArcResult;
+using results::CellResult;
+using results::CentrePoint;
+using results::PinCapacitance;
+using results::State;
+using results::cell_result_from_json;
+using results::read_cell_result;
+using results::to_json;
 
 std::vector<ArcPlan> plan_arcs(const liberty::Group& kit_cell);
 
@@ -47,42 +46,11 @@ struct Quantities {
 
 Quantities worst_of(const std::vector<Quantities>& states);
 
-struct AddedPoint {
-    std::string axis;
-    double value = 0;
-    std::string reason;
-};
-
-struct ArcResult {
-    ArcPlan plan;
-    std::vector<double> index_1, index_2;
-    std::map<std::string, std::vector<std::vector<double>>> tables;
-    std::vector<AddedPoint> added;
-    std::vector<std::string> unresolved;
-    double worst_between_error_ps = 0;
-    double worst_between_error_pct = 0;
-};
-
-struct PinCapacitance {
-    double rise = 0, fall = 0;
-    double rise_min = 0, rise_max = 0, fall_min = 0, fall_max = 0;
-};
-
-struct CellResult {
-    std::string cell;
-    std::string corner;
-    long transients = 0;
-    std::vector<ArcResult> arcs;
-    std::map<std::string, PinCapacitance> pins;
-    nlohmann::json ageing;
-};
-
 struct CellInput {
     std::string cell;
     std::string netlist;
     const liberty::Group* kit_cell = nullptr;
     std::vector<std::string> ports;
-    const CellResult* fresh = nullptr;
 };
 
 struct BenchSetup {
@@ -95,10 +63,24 @@ struct BenchSetup {
 
 std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const BenchSetup& setup, Runner& runner);
 
-nlohmann::json to_json(const CellResult& result);
-CellResult cell_result_from_json(const nlohmann::json& json);
-
 bool between_point_fails(double simulated, double interpolated, double fraction, double floor_ps);
+double centre_ratio(double simulated, double interpolated, const Sweeps& sweeps);
+
+// Points that one round of refinement adds to an arc's index. slews and loads
+// are in the order in which they were chosen, largest miss first.
+struct GridRefinement {
+    std::vector<double> slews, loads;
+    std::vector<AddedPoint> added;
+    std::vector<std::string> unresolved;
+    CentrePoint worst;
+};
+
+// tables and centre values are in the order cell_rise, rise_transition,
+// cell_fall, fall_transition; centres are keyed by (slew, load).
+GridRefinement refine_grid(const std::vector<double>& index_1, const std::vector<double>& index_2,
+                           const std::array<std::vector<std::vector<double>>, 4>& tables,
+                           const std::map<std::pair<double, double>, std::array<double, 4>>& centres, int slew_room,
+                           int load_room, const Sweeps& sweeps);
 double round_index(double value);
 
 }

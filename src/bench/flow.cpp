@@ -162,15 +162,6 @@ int run_bench(const FlowOptions& options)
         profile = ageing::load_profile(options.profile_file);
 
     Runner runner(kit, options.build_dir, setup.sweeps.timeout_s);
-    std::vector<CellResult> fresh_results;
-    if (profile) {
-        for (const std::string& cell : cells) {
-            std::string path = options.build_dir + "/bench/" + options.corner + "/" + cell + ".json";
-            if (!file_exists(path))
-                throw Error(path + ": missing; bench the fresh corner " + options.corner + " before its aged corners");
-            fresh_results.push_back(cell_result_from_json(nlohmann::json::parse(read_text(path))));
-        }
-    }
     std::vector<CellInput> inputs;
     std::vector<nlohmann::json> ageing_records;
     for (const std::string& cell : cells) {
@@ -181,8 +172,6 @@ int run_bench(const FlowOptions& options)
         input.kit_cell = kit_library.group("cell", cell);
         input.ports = subckt.ports;
         input.netlist = subckt.text;
-        if (profile)
-            input.fresh = &fresh_results[inputs.size()];
 
         nlohmann::json record;
         if (profile) {
@@ -234,10 +223,23 @@ int run_bench(const FlowOptions& options)
         std::printf("bench: %-18s %-14s %5ld transients (bound %ld)%s\n", results[i].cell.c_str(),
                     setup.corner.c_str(), results[i].transients, bound, results[i].transients > bound ? " OVER" : "");
         over = over || results[i].transients > bound;
-        for (const ArcResult& arc : results[i].arcs)
+        const ArcResult* worst = nullptr;
+        for (const ArcResult& arc : results[i].arcs) {
+            if (!worst || arc.worst_centre.ratio > worst->worst_centre.ratio)
+                worst = &arc;
             for (const std::string& miss : arc.unresolved)
-                std::printf("bench: %s %s->%s between points past half the bound, no index left: %s\n",
+                std::printf("bench: %s %s->%s centre past refine_above of the arcs bound, no index left: %s\n",
                             results[i].cell.c_str(), arc.plan.related.c_str(), arc.plan.output.c_str(), miss.c_str());
+        }
+        if (worst) {
+            const CentrePoint& centre = worst->worst_centre;
+            std::printf("bench: %-18s %-14s worst centre %s->%s %s at (%g ns, %g pF): %.2f ps simulated, %.2f ps "
+                        "interpolated, %.2f ps (%.2f %%), %.2f of the arcs bound\n",
+                        results[i].cell.c_str(), setup.corner.c_str(), worst->plan.related.c_str(),
+                        worst->plan.output.c_str(), centre.quantity.c_str(), centre.slew, centre.load,
+                        centre.simulated * 1000, centre.interpolated * 1000, centre.error_ps, centre.error_pct,
+                        centre.ratio);
+        }
     }
     // Record how the shift is applied, decided by an ngspice probe of delvto.
     std::filesystem::remove_all(options.build_dir + "/bench/probe");

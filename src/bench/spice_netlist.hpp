@@ -1,6 +1,7 @@
 // kit cell netlists
 #pragma once
 
+#include "results/cell_result.hpp"
 #include "util/text.hpp"
 
 #include <cstddef>
@@ -37,12 +38,8 @@ struct Subckt {
     int line = 0;
 };
 
-enum class PinDirection { input, output, bidirectional };
-
-struct PinInfo {
-    std::string name;
-    PinDirection direction;
-};
+using results::PinDirection;
+using results::PinInfo;
 
 inline constexpr const char* kit_pmos_model = "sg13_lv_pmos";
 inline constexpr const char* kit_nmos_model = "sg13_lv_nmos";

@@ -42,8 +42,9 @@ Sweeps load_sweeps(const std::string& path)
     }
 
     Sweeps sweeps;
-    sweeps.half_bound_fraction = number(root, "grid.half_bound_fraction", path);
-    sweeps.half_bound_ps = number(root, "grid.half_bound_ps", path);
+    sweeps.bound_pct = number(root, "grid.bound_pct", path);
+    sweeps.bound_ps = number(root, "grid.bound_ps", path);
+    sweeps.refine_above = number(root, "grid.refine_above", path);
     sweeps.max_added_per_axis = count(root, "grid.max_added_per_axis", path);
     sweeps.capacitance_slew_index = count(root, "capacitance.slew_index", path);
     sweeps.capacitance_load_index = count(root, "capacitance.load_index", path);
@@ -67,8 +68,10 @@ Sweeps load_sweeps(const std::string& path)
         sweeps.transient_bounds[std::string(cell.str())] = *value.value<int64_t>();
     }
 
-    if (sweeps.half_bound_fraction <= 0 || sweeps.half_bound_ps <= 0)
-        throw Error(path + ": grid half bounds must be positive");
+    if (sweeps.bound_pct <= 0 || sweeps.bound_ps <= 0)
+        throw Error(path + ": grid.bound_pct and grid.bound_ps must be positive");
+    if (sweeps.refine_above <= 0 || sweeps.refine_above > 1)
+        throw Error(path + ": grid.refine_above must lie in (0, 1]");
     if (sweeps.capacitance_slew_index < 0 || sweeps.capacitance_load_index < 0)
         throw Error(path + ": capacitance.slew_index and capacitance.load_index must not be negative");
     if (sweeps.max_added_per_axis < 0)

@@ -7,8 +7,9 @@
 namespace rageta::bench {
 
 struct Sweeps {
-    double half_bound_fraction = 0;
-    double half_bound_ps = 0;
+    double bound_pct = 0;
+    double bound_ps = 0;
+    double refine_above = 0;
     int max_added_per_axis = 0;
     int capacitance_slew_index = 0;
     int capacitance_load_index = 0;

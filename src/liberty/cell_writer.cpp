@@ -31,7 +31,7 @@ void remove_power(Group& group)
             remove_power(*inner);
 }
 
-void set_table(Group& table, const bench::ArcResult& arc, const std::string& name)
+void set_table(Group& table, const results::ArcResult& arc, const std::string& name)
 {
     auto values = arc.tables.find(name);
     if (values == arc.tables.end())
@@ -116,14 +116,14 @@ std::string number_list(const std::vector<double>& values)
 
 // Keep the kit's structure and replace every number that characterisation
 // owns. Power and leakage are dropped until the bench measures them.
-Group rageta_cell(const Group& kit_cell, const bench::CellResult& result, const std::vector<bench::PinInfo>& pininfo)
+Group rageta_cell(const Group& kit_cell, const results::CellResult& result, const std::vector<results::PinInfo>& pininfo)
 {
     Group cell = kit_cell;
     remove_power(cell);
 
     std::set<std::string> power_pins;
-    for (const bench::PinInfo& info : pininfo) {
-        if (info.direction != bench::PinDirection::bidirectional)
+    for (const results::PinInfo& info : pininfo) {
+        if (info.direction != results::PinDirection::bidirectional)
             continue;
         if (info.name == "VDD")
             cell.add_group(pg_pin("VDD", "primary_power"));
@@ -147,7 +147,7 @@ Group rageta_cell(const Group& kit_cell, const bench::CellResult& result, const 
                 throw Error(pin->where() + ": no measured capacitance for pin " + pin->name());
             // The bench sees only the sensitising side states, so it writes no
             // capacitance range, which would claim the others.
-            const bench::PinCapacitance& c = found->second;
+            const results::PinCapacitance& c = found->second;
             pin->remove_attributes("rise_capacitance_range");
             pin->remove_attributes("fall_capacitance_range");
             pin->set_simple("capacitance", number((c.rise + c.fall) / 2), false);
@@ -160,8 +160,8 @@ Group rageta_cell(const Group& kit_cell, const bench::CellResult& result, const 
 
         int index = 0;
         for (Group* timing : pin->groups("timing")) {
-            const bench::ArcResult* arc = nullptr;
-            for (const bench::ArcResult& candidate : result.arcs)
+            const results::ArcResult* arc = nullptr;
+            for (const results::ArcResult& candidate : result.arcs)
                 if (candidate.plan.output == pin->name() && candidate.plan.timing_index == index)
                     arc = &candidate;
             ++index;

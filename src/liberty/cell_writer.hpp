@@ -1,8 +1,7 @@
 // rageta's cell and header groups
 #pragma once
 
-#include "bench/characterise.hpp"
-#include "bench/spice_netlist.hpp"
+#include "results/cell_result.hpp"
 #include "liberty/reader.hpp"
 
 #include <string>
@@ -10,8 +9,8 @@
 
 namespace rageta::liberty {
 
-Group rageta_cell(const Group& kit_cell, const bench::CellResult& result,
-                  const std::vector<bench::PinInfo>& pininfo);
+Group rageta_cell(const Group& kit_cell, const results::CellResult& result,
+                  const std::vector<results::PinInfo>& pininfo);
 std::string rageta_header(const Group& kit_library, const std::string& library_name, double vdd,
                           const std::string& comment_block, const std::vector<Group>& templates = {});
 std::string derived_template_name(const std::string& kit_template, size_t size_1, size_t size_2);

@@ -26,21 +26,27 @@ long position(const std::vector<double>& index, double value)
 
 }
 
-// Every entry of the fresh grid must also be in the aged grid, because the
-// aged corner starts from the fresh corner's final index.
-std::vector<EntryChange> compare_entries(const bench::CellResult& fresh, const bench::CellResult& aged)
+// Each corner refines its own index, so entries are compared at the points
+// that both grids hold, which include every template point.
+std::vector<EntryChange> compare_entries(const results::CellResult& fresh, const results::CellResult& aged)
 {
     if (fresh.cell != aged.cell)
         throw Error("compare: fresh " + fresh.cell + " against aged " + aged.cell);
     std::vector<EntryChange> changes;
-    for (const bench::ArcResult& fresh_arc : fresh.arcs) {
-        const bench::ArcResult* aged_arc = nullptr;
-        for (const bench::ArcResult& candidate : aged.arcs)
+    for (const results::ArcResult& fresh_arc : fresh.arcs) {
+        const results::ArcResult* aged_arc = nullptr;
+        for (const results::ArcResult& candidate : aged.arcs)
             if (candidate.plan.output == fresh_arc.plan.output && candidate.plan.timing_index == fresh_arc.plan.timing_index)
                 aged_arc = &candidate;
         std::string arc = fresh_arc.plan.related + "->" + fresh_arc.plan.output;
         if (!aged_arc)
             throw Error("compare: " + fresh.cell + " " + arc + " has no aged arc");
+        for (double slew : fresh_arc.plan.index_1)
+            for (double load : fresh_arc.plan.index_2)
+                if (position(fresh_arc.index_1, slew) < 0 || position(fresh_arc.index_2, load) < 0 ||
+                    position(aged_arc->index_1, slew) < 0 || position(aged_arc->index_2, load) < 0)
+                    throw Error("compare: " + fresh.cell + " " + arc + " template point (" + format("%g", slew) + ", " +
+                                format("%g", load) + ") is missing from the fresh or the aged grid");
         for (const auto& [table, values] : fresh_arc.tables) {
             auto aged_table = aged_arc->tables.find(table);
             if (aged_table == aged_arc->tables.end())
@@ -50,9 +56,7 @@ std::vector<EntryChange> compare_entries(const bench::CellResult& fresh, const b
                 for (size_t j = 0; j < fresh_arc.index_2.size(); ++j) {
                     long aged_j = position(aged_arc->index_2, fresh_arc.index_2[j]);
                     if (aged_i < 0 || aged_j < 0)
-                        throw Error("compare: " + fresh.cell + " " + arc + " " + table + " point (" +
-                                    format("%g", fresh_arc.index_1[i]) + ", " + format("%g", fresh_arc.index_2[j]) +
-                                    ") is not on the aged grid");
+                        continue;
                     changes.push_back({fresh.cell, arc, table, fresh_arc.index_1[i], fresh_arc.index_2[j],
                                        values.at(i).at(j), aged_table->second.at(aged_i).at(aged_j)});
                 }

@@ -1,7 +1,7 @@
 // fresh against aged tables
 #pragma once
 
-#include "bench/characterise.hpp"
+#include "results/cell_result.hpp"
 
 #include <nlohmann/json.hpp>
 #include <string>
@@ -19,7 +19,7 @@ struct EntryChange {
     double aged = 0;
 };
 
-std::vector<EntryChange> compare_entries(const bench::CellResult& fresh, const bench::CellResult& aged);
+std::vector<EntryChange> compare_entries(const results::CellResult& fresh, const results::CellResult& aged);
 std::vector<EntryChange> rising_delay_violations(const std::vector<EntryChange>& changes);
 std::vector<EntryChange> faster_entries(const std::vector<EntryChange>& changes);
 std::string faster_summary(const std::vector<EntryChange>& changes, const std::string& corner);

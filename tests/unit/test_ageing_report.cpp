@@ -2,19 +2,22 @@
 #include <catch2/catch_test_macros.hpp>
 
 #include "report/ageing.hpp"
+#include "results/cell_result.hpp"
 #include "util/error.hpp"
 
 using namespace rageta;
 
 namespace {
 
-bench::CellResult cell(double rise_shift, double fall_shift)
+results::CellResult cell(double rise_shift, double fall_shift)
 {
-    bench::CellResult result;
+    results::CellResult result;
     result.cell = "toy_inv";
-    bench::ArcResult arc;
+    results::ArcResult arc;
     arc.plan.output = "Y";
     arc.plan.related = "A";
+    arc.plan.index_1 = {0.1, 0.2};
+    arc.plan.index_2 = {0.01, 0.03};
     arc.index_1 = {0.1, 0.2};
     arc.index_2 = {0.01, 0.02, 0.03};
     arc.tables["cell_rise"] = {{0.10 + rise_shift, 0.11 + rise_shift, 0.12 + rise_shift},
@@ -58,15 +61,27 @@ TEST_CASE("the summary lists the largest change of each table", "[ageing-report]
     CHECK(none.find("| none |") != std::string::npos);
 }
 
-TEST_CASE("an aged grid that lacks a fresh point or arc fails", "[ageing-report]")
+TEST_CASE("grids refined apart are compared at the points they share", "[ageing-report]")
 {
-    bench::CellResult aged = cell(0, 0);
+    results::CellResult aged = cell(0.005, 0);
     aged.arcs[0].index_2 = {0.01, 0.025, 0.03};
+    auto changes = report::compare_entries(cell(0, 0), aged);
+    CHECK(changes.size() == 8);
+    for (const report::EntryChange& change : changes)
+        CHECK(change.load != 0.02);
+}
+
+TEST_CASE("a grid that lacks a template point or an arc fails", "[ageing-report]")
+{
+    results::CellResult aged = cell(0, 0);
+    aged.arcs[0].index_2 = {0.01, 0.02, 0.025};
+    aged.arcs[0].tables["cell_fall"] = {{0.20, 0.21, 0.22}, {0.23, 0.24, 0.25}};
     CHECK_THROWS_AS(report::compare_entries(cell(0, 0), aged), Error);
-    bench::CellResult no_arc = cell(0, 0);
+    CHECK_THROWS_AS(report::compare_entries(aged, cell(0, 0)), Error);
+    results::CellResult no_arc = cell(0, 0);
     no_arc.arcs.clear();
     CHECK_THROWS_AS(report::compare_entries(cell(0, 0), no_arc), Error);
-    bench::CellResult other = cell(0, 0);
+    results::CellResult other = cell(0, 0);
     other.cell = "toy_nand";
     CHECK_THROWS_AS(report::compare_entries(cell(0, 0), other), Error);
 }

@@ -4,6 +4,7 @@
 #include "util/error.hpp"
 
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/catch_approx.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <nlohmann/json.hpp>
@@ -12,6 +13,7 @@
 #include <vector>
 
 using namespace rageta::bench;
+using Catch::Approx;
 using Catch::Matchers::ContainsSubstring;
 
 namespace {
@@ -157,8 +159,7 @@ CellResult small_result()
     arc.tables["fall_transition"] = grid(3, 2, 0.4);
     arc.added.push_back({"index_1", 0.06, "cell_rise at (0.06 ns, 0.0055 pF): simulated 120 ps, interpolated 127 ps"});
     arc.unresolved = {"cell_fall at (0.06 ns, 0.0055 pF): simulated 80 ps, interpolated 83 ps"};
-    arc.worst_between_error_ps = 0.75;
-    arc.worst_between_error_pct = 1.5;
+    arc.worst_centre = {"cell_fall", 0.06, 0.0055, 0.080, 0.083, 3.0, 3.75, 0.75};
     result.arcs.push_back(arc);
 
     ArcResult second = arc;
@@ -172,10 +173,6 @@ CellResult small_result()
     PinCapacitance a;
     a.rise = 0.0031;
     a.fall = 0.0029;
-    a.rise_min = 0.003;
-    a.rise_max = 0.0032;
-    a.fall_min = 0.0027;
-    a.fall_max = 0.00295;
     result.pins["A"] = a;
     PinCapacitance b = a;
     b.rise = 0.0033;
@@ -212,8 +209,16 @@ void check_equal(const CellResult& a, const CellResult& b)
             CHECK(x.added[n].reason == y.added[n].reason);
         }
         CHECK(x.unresolved == y.unresolved);
-        CHECK(x.worst_between_error_ps == y.worst_between_error_ps);
-        CHECK(x.worst_between_error_pct == y.worst_between_error_pct);
+        CHECK(x.plan.index_1 == y.plan.index_1);
+        CHECK(x.plan.index_2 == y.plan.index_2);
+        CHECK(x.worst_centre.quantity == y.worst_centre.quantity);
+        CHECK(x.worst_centre.slew == y.worst_centre.slew);
+        CHECK(x.worst_centre.load == y.worst_centre.load);
+        CHECK(x.worst_centre.simulated == y.worst_centre.simulated);
+        CHECK(x.worst_centre.interpolated == y.worst_centre.interpolated);
+        CHECK(x.worst_centre.error_ps == y.worst_centre.error_ps);
+        CHECK(x.worst_centre.error_pct == y.worst_centre.error_pct);
+        CHECK(x.worst_centre.ratio == y.worst_centre.ratio);
     }
     REQUIRE(a.pins.size() == b.pins.size());
     for (const auto& [pin, c] : a.pins) {
@@ -222,10 +227,6 @@ void check_equal(const CellResult& a, const CellResult& b)
         const PinCapacitance& d = b.pins.at(pin);
         CHECK(c.rise == d.rise);
         CHECK(c.fall == d.fall);
-        CHECK(c.rise_min == d.rise_min);
-        CHECK(c.rise_max == d.rise_max);
-        CHECK(c.fall_min == d.fall_min);
-        CHECK(c.fall_max == d.fall_max);
     }
 }
 
@@ -586,4 +587,142 @@ TEST_CASE("bench results with a missing or broken table fail", "[bench]")
         json.erase("pins");
         REQUIRE_THROWS_AS(cell_result_from_json(json), rageta::Error);
     }
+}
+
+TEST_CASE("bench results without a worst centre fail", "[bench]")
+{
+    nlohmann::json json = to_json(small_result());
+    json["arcs"][0].erase("worst_centre");
+    REQUIRE_THROWS_WITH(cell_result_from_json(json), ContainsSubstring("worst_centre"));
+}
+
+namespace {
+
+// Planar tables interpolate exactly, so only the offsets given to the centres miss.
+struct PlaneGrid {
+    std::vector<double> slews = {0.1, 0.3, 0.5};
+    std::vector<double> loads = {0.01, 0.03};
+    std::array<std::vector<std::vector<double>>, 4> tables;
+    std::map<std::pair<double, double>, std::array<double, 4>> centres;
+
+    static double plane(int q, double slew, double load) { return 0.1 + 0.01 * q + 0.2 * slew + 3 * load; }
+
+    PlaneGrid(double first_offset_ps, double second_offset_ps)
+    {
+        for (int q = 0; q < 4; ++q)
+            for (double slew : slews) {
+                std::vector<double> row;
+                for (double load : loads)
+                    row.push_back(plane(q, slew, load));
+                tables[q].push_back(row);
+            }
+        for (double slew : {0.2, 0.4})
+            for (int q = 0; q < 4; ++q)
+                centres[{slew, 0.02}][q] = plane(q, slew, 0.02);
+        centres[{0.2, 0.02}][0] += first_offset_ps / 1000;
+        centres[{0.4, 0.02}][0] += second_offset_ps / 1000;
+    }
+};
+
+Sweeps grid_sweeps()
+{
+    Sweeps sweeps;
+    sweeps.bound_pct = 5;
+    sweeps.bound_ps = 2;
+    sweeps.refine_above = 0.5;
+    return sweeps;
+}
+
+}
+
+TEST_CASE("refinement spends the added points on the largest miss first", "[bench]")
+{
+    // cell_rise is 0.2 ns at the first centre and 0.24 ns at the second, so
+    // half the bound is 5 ps and 6 ps there
+    const Sweeps sweeps = grid_sweeps();
+    SECTION("larger miss at the first centre")
+    {
+        PlaneGrid grid(9.0, 7.0);
+        GridRefinement one = refine_grid(grid.slews, grid.loads, grid.tables, grid.centres, 1, 0, sweeps);
+        CHECK(one.slews == std::vector<double>{0.2});
+        REQUIRE(one.unresolved.size() == 1);
+        CHECK_THAT(one.unresolved[0], ContainsSubstring("(0.4 ns"));
+        GridRefinement two = refine_grid(grid.slews, grid.loads, grid.tables, grid.centres, 2, 0, sweeps);
+        CHECK(two.slews == std::vector<double>{0.2, 0.4});
+        CHECK(two.worst.slew == 0.2);
+    }
+    SECTION("larger miss at the second centre")
+    {
+        PlaneGrid grid(7.0, 9.0);
+        GridRefinement one = refine_grid(grid.slews, grid.loads, grid.tables, grid.centres, 1, 0, sweeps);
+        CHECK(one.slews == std::vector<double>{0.4});
+        REQUIRE(one.unresolved.size() == 1);
+        CHECK_THAT(one.unresolved[0], ContainsSubstring("(0.2 ns"));
+        GridRefinement two = refine_grid(grid.slews, grid.loads, grid.tables, grid.centres, 2, 0, sweeps);
+        CHECK(two.slews == std::vector<double>{0.4, 0.2});
+        CHECK(two.worst.slew == 0.4);
+    }
+    SECTION("no room on either axis leaves both centres unresolved")
+    {
+        PlaneGrid grid(9.0, 7.0);
+        GridRefinement none = refine_grid(grid.slews, grid.loads, grid.tables, grid.centres, 0, 0, sweeps);
+        CHECK(none.slews.empty());
+        CHECK(none.loads.empty());
+        CHECK(none.unresolved.size() == 2);
+    }
+    SECTION("a full slew axis sends the miss to the load axis")
+    {
+        PlaneGrid grid(9.0, 0.0);
+        GridRefinement load = refine_grid(grid.slews, grid.loads, grid.tables, grid.centres, 0, 1, sweeps);
+        CHECK(load.slews.empty());
+        CHECK(load.loads == std::vector<double>{0.02});
+    }
+}
+
+TEST_CASE("the worst centre is one point with its error and ratio to the arcs bound", "[bench]")
+{
+    PlaneGrid grid(3.0, -9.0);
+    GridRefinement refinement = refine_grid(grid.slews, grid.loads, grid.tables, grid.centres, 2, 2, grid_sweeps());
+    const CentrePoint& worst = refinement.worst;
+    const double simulated = PlaneGrid::plane(0, 0.4, 0.02) - 0.009;
+    CHECK(worst.quantity == "cell_rise");
+    CHECK(worst.slew == 0.4);
+    CHECK(worst.load == 0.02);
+    CHECK(worst.simulated == Approx(simulated));
+    CHECK(worst.interpolated == Approx(simulated + 0.009));
+    CHECK(worst.error_ps == Approx(9.0));
+    CHECK(worst.error_pct == Approx(0.9 / simulated));
+    CHECK(worst.ratio == Approx(9.0 / (50 * simulated)));
+}
+
+TEST_CASE("a centre just past refine_above of the bound gains a point, one just inside does not", "[bench]")
+{
+    // The interpolated cell_rise at (0.2, 0.02) is 0.2 ns, and the bound is taken
+    // on the simulated value, so an offset e misses when e > 0.025 (0.2 ns + e).
+    const double value = PlaneGrid::plane(0, 0.2, 0.02);
+    REQUIRE(value == Approx(0.2));
+    const double half_bound_ps = 0.025 * value * 1000 / (1 - 0.025);
+    PlaneGrid outside(half_bound_ps * 1.002, 0.0);
+    PlaneGrid inside(half_bound_ps * 0.998, 0.0);
+    CHECK(refine_grid(outside.slews, outside.loads, outside.tables, outside.centres, 1, 1, grid_sweeps()).slews.size() == 1);
+    GridRefinement none = refine_grid(inside.slews, inside.loads, inside.tables, inside.centres, 1, 1, grid_sweeps());
+    CHECK(none.slews.empty());
+    CHECK(none.loads.empty());
+}
+
+TEST_CASE("centre ratio uses the larger of the percentage and the picosecond bound", "[bench]")
+{
+    const Sweeps sweeps = grid_sweeps();
+    CHECK(centre_ratio(0.2, 0.21, sweeps) == Approx(1.0));
+    CHECK(centre_ratio(0.2, 0.19, sweeps) == Approx(1.0));
+    CHECK(centre_ratio(0.02, 0.021, sweeps) == Approx(0.5));
+    CHECK(centre_ratio(0.02, 0.019, sweeps) == Approx(0.5));
+}
+
+TEST_CASE("refinement without a simulated centre fails", "[bench]")
+{
+    PlaneGrid grid(0.0, 0.0);
+    grid.centres.erase({0.4, 0.02});
+    REQUIRE_THROWS_WITH(refine_grid(grid.slews, grid.loads, grid.tables, grid.centres, 1, 1, grid_sweeps()),
+                        ContainsSubstring("no simulated centre at (0.4 ns, 0.02 pF)"));
 }

@@ -7,6 +7,7 @@
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
+#include <toml++/toml.hpp>
 
 #include <cstdio>
 #include <functional>
@@ -36,8 +37,9 @@ void require_failure(const std::function<void()>& load, const std::string& path,
 TEST_CASE("shipped bench sweeps load", "[bench]")
 {
     Sweeps sweeps = load_sweeps(source_dir + "/bench/sweeps.toml");
-    CHECK(sweeps.half_bound_fraction == 0.025);
-    CHECK(sweeps.half_bound_ps == 1.0);
+    CHECK(sweeps.bound_pct == 5.0);
+    CHECK(sweeps.bound_ps == 2.0);
+    CHECK(sweeps.refine_above == 0.5);
     CHECK(sweeps.max_added_per_axis >= 0);
     CHECK(sweeps.itl1 > 0);
     CHECK(sweeps.itl4 > 0);
@@ -55,7 +57,10 @@ TEST_CASE("broken bench sweeps fail naming the file", "[bench]")
         const char* expected;
     };
     const std::vector<Case> cases = {
-        {"sweeps_missing_key.toml", "missing key grid.half_bound_ps"},
+        {"sweeps_missing_key.toml", "missing key grid.bound_ps"},
+        {"sweeps_refine_zero.toml", "grid.refine_above must lie in (0, 1]"},
+        {"sweeps_refine_past_one.toml", "grid.refine_above must lie in (0, 1]"},
+        {"sweeps_zero_bound.toml", "grid.bound_pct and grid.bound_ps must be positive"},
         {"sweeps_string_number.toml", "run.settle_ns must be a number"},
         {"sweeps_float_count.toml", "run.itl1 must be an integer"},
         {"sweeps_negative_added.toml", "max_added_per_axis must not be negative"},
@@ -71,6 +76,20 @@ TEST_CASE("broken bench sweeps fail naming the file", "[bench]")
             require_failure([&] { load_sweeps(path); }, path, item.expected);
         }
     }
+}
+
+TEST_CASE("the grid refines against the arcs bound of the specification's limits", "[bench]")
+{
+    Sweeps sweeps = load_sweeps(source_dir + "/bench/sweeps.toml");
+    toml::table limits = toml::parse_file(source_dir + "/signoff/rageta.limits.toml");
+    CHECK(sweeps.bound_pct == limits.at_path("limits.arc_error_pct").value<double>().value());
+    CHECK(sweeps.bound_ps == limits.at_path("limits.arc_error_ps").value<double>().value());
+}
+
+TEST_CASE("bench sweeps accept refine_above of exactly one", "[bench]")
+{
+    std::string path = case_file("sweeps_refine_one.toml");
+    CHECK(load_sweeps(path).refine_above == 1.0);
 }
 
 TEST_CASE("bench sweeps accept zero added points per axis", "[bench]")

@@ -83,10 +83,6 @@ rageta::bench::CellResult inverter_result()
     rageta::bench::PinCapacitance a;
     a.rise = 0.00301;
     a.fall = 0.00287;
-    a.rise_min = 0.0029;
-    a.rise_max = 0.0031;
-    a.fall_min = 0.0028;
-    a.fall_max = 0.00295;
     result.pins["A"] = a;
     return result;
 }

@@ -2,10 +2,12 @@
 # Bench sweeps and run limits
 
 [grid]
-# The between-point check adds an index point where bilinear interpolation
-# misses a simulated interval centre by more than half the arcs bound.
-half_bound_fraction = 0.025
-half_bound_ps = 1.0
+# An index point is added where bilinear interpolation misses a simulated
+# interval centre by more than refine_above of the arcs bound, the larger of
+# bound_pct of the value and bound_ps (the limits of signoff/rageta.limits.toml).
+bound_pct = 5.0
+bound_ps = 2.0
+refine_above = 0.5
 max_added_per_axis = 5
 
 [capacitance]
