@@ -31,7 +31,7 @@ You need ngspice, Yosys, OpenSTA and ``signoff`` on the PATH and the kit under `
    * - ``make clean-cache``
      - removes ``build/cache`` and ``build/bench``
 
-A corner is either a kit corner of ``bench/corners.toml`` (``typ``, ``slow``, ``fast``) or a kit corner and a profile joined by an underscore, so ``typ_stress`` reads ``profiles/stress.toml``. List a fresh corner ahead of its aged corners, because the aged bench reads the fresh results. Every cell must be in the kit's CDL and Liberty, and missing cells are named before any run starts.
+A corner is either a kit corner of ``bench/corners.toml`` (``typ``, ``slow``, ``fast``) or a kit corner and a profile joined by an underscore, so ``typ_stress`` reads ``profiles/stress.toml``. The ageing report reads both the fresh and the aged results, so bench a fresh corner and its aged corners before the report. Every cell must be in the kit's CDL and Liberty, and missing cells are named before any run starts.
 
 The bench
 ---------
@@ -39,7 +39,7 @@ The bench
 Decks and jobs
 ~~~~~~~~~~~~~~
 
-Every timing group of a cell is simulated once for each side state that it needs (see below). The deck comes from ``bench/templates/arc_deck.sp``. It loads ``cornerMOSlv.lib`` with the corner's section (``mos_tt`` at ``typ``), includes the cell netlist as ``cell.sp``, ties the side inputs to their levels, and drives the related pin into a load capacitor. The control script comes from ``bench/templates/arc_control.sp``. It loads the deck once, then loops over the job's points, sets the driver ramp and the load with ``alter``, runs one transient with a rising and a falling input edge, and echoes one line of measurements per point. A job holds at most ``points_per_job`` points, so that every core gets work.
+Every timing group of a cell is simulated once for each side state that it needs (see below). The deck comes from ``bench/templates/arc_deck.sp``. It loads ``cornerMOSlv.lib`` with the corner's section (``mos_tt`` at ``typ``), includes the cell netlist as ``cell.sp``, ties the side inputs to their levels, and drives the related pin into a load capacitor. The control script comes from ``bench/templates/arc_control.sp``. It loads the deck once, then loops over the job's points, sets the driver ramp and the load with ``alter``, runs one transient for the rising and one for the falling input edge, and echoes one line of measurements per point. Each transient starts from the operating point at the level that the input holds before its edge. A single transient with both edges would start the second edge from a state that is not settled. In sg13g2_nor2_1 the node between the two series PMOS devices is still partly discharged after the first edge, and at ``typ_stress`` (A to Y, 407 ps slew, 1.7 fF) the rising output transition then measures 85.2 ps where a start from the operating point gives 81.5 ps. A job holds at most ``points_per_job`` points, so that every core gets work.
 
 Every job runs one single-threaded ngspice (``OMP_NUM_THREADS=1`` and ``num_threads=1``) in its own run folder under ``build/bench/runs/``. The folder holds a copy of the kit's ``.spiceinit`` next to the deck, the control script and the netlist. Each line of the job list sets ``PDK_ROOT`` and ``PDK``, because the kit's ``.spiceinit`` finds the models through them. The jobs are listed in ``build/bench/jobs.txt`` and run by GNU Parallel with ``-j $(nproc)`` and ``--joblog build/bench/joblog.txt``.
 
@@ -72,7 +72,7 @@ The thresholds are read from the kit's Liberty header, never typed in. At ``typ`
    * - ``rise_capacitance``, ``fall_capacitance``
      - charge drawn from the driver over each input edge and the settling after it, divided by the supply, at the template point named in ``[capacitance]``. The largest value over the pin's timing groups and side states is written. No capacitance range is written, because the bench sees only the sensitising side states.
    * - settling
-     - the output must be within ``settled_fraction`` of its rail before the second input edge and at the end of the transient, or the point fails
+     - the output must be within ``settled_fraction`` of its rail before each input edge and at the end of its transient, or the point fails
 
 Side states
 ~~~~~~~~~~~
@@ -82,7 +82,7 @@ A timing group is measured at every side state that its ``when`` allows and in w
 Grid refinement
 ~~~~~~~~~~~~~~~
 
-Each timing group starts from the kit's template index of its ``cell_rise`` table. The bench simulates the grid points and the centre of each interval, and compares each centre with the bilinear interpolation of the four tables. Where the error passes half the bound of the direct runs, 2.5 % of the value or 1 ps, whichever is larger (``[grid]`` in ``bench/sweeps.toml``), a point is added on the axis whose curvature term is larger. The misses of a round are taken in order of their error over the bound, largest first, so that the per-axis budget goes to the worst intervals. The new intervals are simulated in the next round. The four tables of a timing group share one index, so a point added for one table is added to all four. Each axis of a timing group gains at most ``max_added_per_axis`` points. A centre that still misses when both axes are full is printed by the bench and kept under ``unresolved`` in the cell's result file, where the added points are also listed with their reasons.
+Each timing group starts from the kit's template index of its ``cell_rise`` table. The bench simulates the grid points and the centre of each interval, and compares each centre with the bilinear interpolation of the four tables. The bound is the arcs bound of the specification, 5 % of the simulated value or 2 ps, whichever is larger (``bound_pct`` and ``bound_ps`` in ``[grid]`` of ``bench/sweeps.toml``, equal to the limits in ``signoff/rageta.limits.toml``). Where a centre misses by more than ``refine_above`` (0.5) of the bound, a point is added on the axis whose curvature term is larger. The misses of a round are taken in order of their error over the bound, largest first, so that the per-axis budget goes to the worst intervals. The new intervals are simulated in the next round. The four tables of a timing group share one index, so a point added for one table is added to all four. Each axis of a timing group gains at most ``max_added_per_axis`` points. A centre that still misses when both axes are full is printed by the bench and kept under ``unresolved`` in the cell's result file, where the added points are also listed with their reasons. The result file also keeps the worst centre of every timing group as one point (``worst_centre``: quantity, slew, load, simulated and interpolated value, error in ps and %, and the ratio to the bound), and the bench prints the worst centre of each cell. ``make check-lib`` fails when a centre of a CI cell stays above ``refine_above`` of the bound at either corner.
 
 Threshold shift
 ---------------
@@ -128,7 +128,7 @@ A calibration point scales the model's K so that the model meets the point, whic
 Aged corners
 ------------
 
-An aged corner is built like a fresh one, with two differences. First, each PMOS of the cell takes its shift from the profile at the duty cycle of its gate, the fraction of time the gate is low. Second, each timing group starts from the fresh corner's final index, so that each fresh entry has an aged twin at the same point. Refinement may still add points within the same per-axis budget. The aged bench refuses to run until the fresh corner's results exist.
+An aged corner is built like a fresh one, except that each PMOS of the cell takes its shift from the profile at the duty cycle of its gate, the fraction of time the gate is low. Each corner refines its own index from the kit's template with its own per-axis budget, because ageing moves the bends of a table. The fresh and the aged grid therefore share the template points and may differ in the added ones.
 
 The duty cycles come from the cell's stress map (``src/bench/stress_map.cpp``), which the bench measures before the arcs. The stress deck holds the cell with its outputs open and runs one ngspice operating point (``op``) for each input vector, up to 8 inputs. After each point it samples the gate net of every PMOS, whether that is an input pin or an internal net. Every sampled level must be within 10 % of VDD of a rail, or the bench stops and names the net, the level and the vector. PMOS devices that share a gate net form one group. The duty of a group is the sum of the probabilities of the vectors in which its gate is low, and the probability of a vector is the product of p1 or 1 - p1 over the inputs. The stress map is kept under ``stress_map`` in the ``ageing`` record of the cell's bench result.
 
@@ -171,7 +171,7 @@ The bench prints the transient count of each cell next to its bound in ``[transi
 Ageing report
 -------------
 
-``make check-lib`` runs ``rageta ageing-report``, which compares every entry of the fresh corner with the same point of the aged corner. ``faster_entries.md`` gives, for each table with entries that get faster with age, their number out of the table's entries and the largest change with its point and fresh value. ``entries.csv`` holds all entries with its fresh and aged value and the change in ps.
+``make check-lib`` runs ``rageta ageing-report``, which compares the entries of the fresh and the aged corner at every point that both grids hold. These include every point of the kit's template, and a grid that lacks one fails the report. ``faster_entries.md`` gives, for each table with entries that get faster with age, their number out of the table's entries and the largest change with its point and fresh value. ``entries.csv`` holds all entries with its fresh and aged value and the change in ps.
 
 Entries that get faster follow ngspice and are not clamped. A weaker PMOS lowers an inverter's switching point, so with a slow input ramp a falling output moves earlier (sg13g2_inv_1 ``cell_fall`` at the slowest slew and the least load is such an entry). Clamping the faster entries would make the aged library disagree with ngspice.
 

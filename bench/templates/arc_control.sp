@@ -17,23 +17,29 @@ while point < count
   let load = loads[point]
   let ramp = slew / {{slew_span}}
   let settle = {{settle}} + ramp + load * {{settle_ohms}}
-  let edge1 = {{start}}
-  let width = ramp + settle
-  let edge2 = edge1 + ramp + width
-  let tstop = edge2 + ramp + settle
-  let ramp_end1 = edge1 + ramp
-  let ramp_end2 = edge2 + ramp
+  let edge = {{start}}
+  let ramp_end = edge + ramp
+  let tstop = ramp_end + settle
   let tstep = {{tstep}}
   let tmax = {{tstep}} + ramp * {{tstep_per_ramp}}
-  let before = edge2 - tmax
+  let before = edge / 2
   let last = tstop - tmax
-  alter @vin[pulse] = [ 0 {{vdd}} $&edge1 $&ramp $&ramp $&width 1 ]
   alter cload $&load
-  tran $&tstep $&tstop 0 $&tmax
 
-  * delay, transition, and input charge while each edge ramps
-{{measures}}
-  echo "rageta_point $&point {{echo}}"
+  * Each edge starts from the operating point, because a stack node left
+  * half discharged by an earlier edge moves the next delay by several ps.
+  * rising input edge
+  alter @vin[pulse] = [ 0 {{vdd}} $&edge $&ramp $&ramp 1 2 ]
+  tran $&tstep $&tstop 0 $&tmax
+{{rising_measures}}
+  set rising = "$&delay_1 $&slew_1 $&charge_1 $&start_1 $&level_1"
+  destroy all
+
+  * falling input edge
+  alter @vin[pulse] = [ {{vdd}} 0 $&edge $&ramp $&ramp 1 2 ]
+  tran $&tstep $&tstop 0 $&tmax
+{{falling_measures}}
+  echo "rageta_point $&point $rising $&delay_2 $&slew_2 $&charge_2 $&start_2 $&level_2"
   destroy all
   let point = point + 1
 end

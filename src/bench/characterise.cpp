@@ -175,7 +175,7 @@ struct StateJob {
     ArcWork* arc = nullptr;
     size_t state = 0;
     std::vector<Point> points;
-    bool output_falls_first = false;
+    bool inverting = false;
     Job job;
 };
 
@@ -201,42 +201,36 @@ std::string state_text(const State& state)
     return text.empty() ? "none" : text;
 }
 
-std::string measures_text(const std::string& input, const std::string& output, bool output_falls_first,
-                          const BenchSetup& setup)
+// Measures of one input edge: delay, output transition, the driver's charge
+// while the input ramps, and the output level before the edge and at the end.
+std::string edge_measures(int edge, const std::string& input, const std::string& output, bool input_rises,
+                          bool output_rises, const BenchSetup& setup)
 {
     const Header& h = setup.header;
     double vdd = h.vdd;
+    std::string suffix = "_" + std::to_string(edge);
     std::string in = "v(" + input + ")";
     std::string out = "v(" + output + ")";
-    std::string first = output_falls_first ? "fall" : "rise";
-    std::string second = output_falls_first ? "rise" : "fall";
-    double out_first = (output_falls_first ? h.output_fall : h.output_rise) * vdd;
-    double out_second = (output_falls_first ? h.output_rise : h.output_fall) * vdd;
-    double lower = h.slew_lower * vdd;
-    double upper = h.slew_upper * vdd;
-
-    auto slew = [&](const std::string& name, const std::string& edge) {
-        bool falling = edge == "fall";
-        return "  meas tran " + name + " trig " + out + " val=" + spice_number(falling ? upper : lower) + " " + edge +
-               "=1 targ " + out + " val=" + spice_number(falling ? lower : upper) + " " + edge + "=1\n";
-    };
+    std::string in_edge = input_rises ? "rise" : "fall";
+    std::string out_edge = output_rises ? "rise" : "fall";
+    double in_threshold = (input_rises ? h.input_rise : h.input_fall) * vdd;
+    double out_threshold = (output_rises ? h.output_rise : h.output_fall) * vdd;
+    double from = (output_rises ? h.slew_lower : h.slew_upper) * vdd;
+    double to = (output_rises ? h.slew_upper : h.slew_lower) * vdd;
 
     std::string text;
-    text += "  meas tran delay_1 trig " + in + " val=" + spice_number(h.input_rise * vdd) + " rise=1 targ " + out +
-            " val=" + spice_number(out_first) + " " + first + "=1\n";
-    text += slew("slew_1", first);
-    text += "  meas tran delay_2 trig " + in + " val=" + spice_number(h.input_fall * vdd) + " fall=1 targ " + out +
-            " val=" + spice_number(out_second) + " " + second + "=1\n";
-    text += slew("slew_2", second);
-    text += "  meas tran charge_1 integ i(vin) from=$&edge1 to=$&ramp_end1\n";
-    text += "  meas tran charge_2 integ i(vin) from=$&edge2 to=$&ramp_end2\n";
-    text += "  meas tran level_1 find " + out + " at=$&before\n";
-    text += "  meas tran level_2 find " + out + " at=$&last";
+    text += "  meas tran delay" + suffix + " trig " + in + " val=" + spice_number(in_threshold) + " " + in_edge +
+            "=1 targ " + out + " val=" + spice_number(out_threshold) + " " + out_edge + "=1\n";
+    text += "  meas tran slew" + suffix + " trig " + out + " val=" + spice_number(from) + " " + out_edge + "=1 targ " +
+            out + " val=" + spice_number(to) + " " + out_edge + "=1\n";
+    text += "  meas tran charge" + suffix + " integ i(vin) from=$&edge to=$&ramp_end\n";
+    text += "  meas tran start" + suffix + " find " + out + " at=$&before\n";
+    text += "  meas tran level" + suffix + " find " + out + " at=$&last";
     return text;
 }
 
-const int value_count = 8;
-const char* echo_fields = "$&delay_1 $&slew_1 $&delay_2 $&slew_2 $&charge_1 $&charge_2 $&level_1 $&level_2";
+const int value_count = 10;
+const long transients_per_point = 2;
 
 void build_job(StateJob& work, const BenchSetup& setup, const std::string& deck_template,
                const std::string& control_template)
@@ -279,7 +273,7 @@ void build_job(StateJob& work, const BenchSetup& setup, const std::string& deck_
         slews += " " + spice_number(point.first * 1e-9);
         loads += " " + spice_number(point.second * 1e-12);
     }
-    bool falls = work.output_falls_first;
+    bool falls = work.inverting;
     fields["slews"] = slews.substr(1);
     fields["loads"] = loads.substr(1);
     fields["slew_lower"] = spice_number(h.slew_lower * 100);
@@ -290,8 +284,8 @@ void build_job(StateJob& work, const BenchSetup& setup, const std::string& deck_
     fields["start"] = spice_number(setup.sweeps.start_ns * 1e-9);
     fields["tstep"] = spice_number(setup.sweeps.tstep_ps * 1e-12);
     fields["tstep_per_ramp"] = spice_number(setup.sweeps.tstep_per_ramp);
-    fields["measures"] = measures_text(node(plan.related), node(plan.output), falls, setup);
-    fields["echo"] = echo_fields;
+    fields["rising_measures"] = edge_measures(1, node(plan.related), node(plan.output), true, !falls, setup);
+    fields["falling_measures"] = edge_measures(2, node(plan.related), node(plan.output), false, falls, setup);
     std::string control = render_template("arc_control.sp", control_template, fields);
 
     work.job.name = cell.cell + " " + arc_name + " (" + setup.corner + ")";
@@ -302,38 +296,46 @@ void build_job(StateJob& work, const BenchSetup& setup, const std::string& deck_
     work.job.values = value_count;
 }
 
-Quantities to_quantities(const PointValues& values, bool output_falls_first, const BenchSetup& setup,
+// Values come in the order delay, transition, charge, start level and end
+// level, first for the rising and then for the falling input edge.
+Quantities to_quantities(const PointValues& values, bool inverting, const BenchSetup& setup,
                          const std::string& where)
 {
     const Header& h = setup.header;
     const std::vector<double>& v = values.values;
-    double first_level = output_falls_first ? 0.0 : h.vdd;
-    double second_level = output_falls_first ? h.vdd : 0.0;
+    if (v.size() != value_count)
+        throw Error(where + ": expected " + std::to_string(value_count) + " values, found " + std::to_string(v.size()));
+    double high_input_level = inverting ? 0.0 : h.vdd;
+    double low_input_level = inverting ? h.vdd : 0.0;
     double tolerance = setup.sweeps.settled_fraction * h.vdd;
-    if (std::fabs(v[6] - first_level) > tolerance || std::fabs(v[7] - second_level) > tolerance)
-        throw Error(where + ": output did not settle within " + spice_number(setup.sweeps.settled_fraction * 100) +
-                    " % of the rail before the next edge (levels " + spice_number(v[6]) + " V, " + spice_number(v[7]) + " V)");
+    const double expected[4] = {low_input_level, high_input_level, high_input_level, low_input_level};
+    const double measured[4] = {v[3], v[4], v[8], v[9]};
+    for (int k = 0; k < 4; ++k)
+        if (std::fabs(measured[k] - expected[k]) > tolerance)
+            throw Error(where + ": output is not within " + spice_number(setup.sweeps.settled_fraction * 100) +
+                        " % of the rail " + (k % 2 == 0 ? "before" : "after") + " the " + (k < 2 ? "rising" : "falling") +
+                        " input edge (" + spice_number(measured[k]) + " V, expected " + spice_number(expected[k]) + " V)");
 
-    double first_delay = v[0] * 1e9, first_slew = v[1] * 1e9 / h.derate;
-    double second_delay = v[2] * 1e9, second_slew = v[3] * 1e9 / h.derate;
+    double rising_delay = v[0] * 1e9, rising_slew = v[1] * 1e9 / h.derate;
+    double falling_delay = v[5] * 1e9, falling_slew = v[6] * 1e9 / h.derate;
     Quantities q;
-    if (output_falls_first) {
-        q.cell_fall = first_delay;
-        q.fall_transition = first_slew;
-        q.cell_rise = second_delay;
-        q.rise_transition = second_slew;
+    if (inverting) {
+        q.cell_fall = rising_delay;
+        q.fall_transition = rising_slew;
+        q.cell_rise = falling_delay;
+        q.rise_transition = falling_slew;
     } else {
-        q.cell_rise = first_delay;
-        q.rise_transition = first_slew;
-        q.cell_fall = second_delay;
-        q.fall_transition = second_slew;
+        q.cell_rise = rising_delay;
+        q.rise_transition = rising_slew;
+        q.cell_fall = falling_delay;
+        q.fall_transition = falling_slew;
     }
 
     // The driver sources charge on the rising edge, so its branch current is negative there.
-    q.rise_capacitance = -v[4] / h.vdd * 1e12;
-    q.fall_capacitance = v[5] / h.vdd * 1e12;
+    q.rise_capacitance = -v[2] / h.vdd * 1e12;
+    q.fall_capacitance = v[7] / h.vdd * 1e12;
     if (q.rise_capacitance <= 0 || q.fall_capacitance <= 0)
-        throw Error(where + ": input charge has the wrong sign (" + spice_number(v[4]) + " C, " + spice_number(v[5]) + " C)");
+        throw Error(where + ": input charge has the wrong sign (" + spice_number(v[2]) + " C, " + spice_number(v[7]) + " C)");
     for (double delay : {q.cell_rise, q.cell_fall, q.rise_transition, q.fall_transition})
         if (!(delay > 0))
             throw Error(where + ": non-positive delay or transition " + spice_number(delay) + " ns");
@@ -590,7 +592,7 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
                     job.arc = &arc;
                     job.state = state;
                     job.points.assign(missing.begin() + first, missing.begin() + std::min(missing.size(), first + chunk));
-                    job.output_falls_first = low_input_output && !high_input_output;
+                    job.inverting = low_input_output && !high_input_output;
                     build_job(job, setup, deck_template, control_template);
                     work.push_back(job);
                 }
@@ -611,8 +613,8 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
             std::vector<PointValues> values = runner.results(job.job);
             for (const PointValues& point : values)
                 job.arc->measured[job.state][job.points[point.point]] =
-                    to_quantities(point, job.output_falls_first, setup, job.job.run_dir + "/deck.sp");
-            transients[job.arc->cell->cell] += static_cast<long>(job.points.size());
+                    to_quantities(point, job.inverting, setup, job.job.run_dir + "/deck.sp");
+            transients[job.arc->cell->cell] += transients_per_point * static_cast<long>(job.points.size());
         }
 
         for (ArcWork& arc : arcs)

@@ -5,10 +5,14 @@
 #include "bench/flow.hpp"
 #include "bench/kit.hpp"
 #include "bench/runner.hpp"
+#include "bench/sweeps.hpp"
 #include "report/ageing.hpp"
 #include "util/error.hpp"
 #include "util/files.hpp"
+#include "util/table.hpp"
 
+#include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <nlohmann/json.hpp>
 
@@ -89,6 +93,59 @@ TEST_CASE("inv_1 cell_fall at the slowest slew and least load gets faster and is
 
     std::string summary = read_text(build_dir() + "/report/typ_stress/faster_entries.md");
     CHECK(summary.find("| sg13g2_inv_1 | A->Y | cell_fall |") != std::string::npos);
+}
+
+TEST_CASE("no interval centre of either corner stays above refine_above of the arcs bound", "[lib]")
+{
+    bench::Sweeps sweeps = bench::load_sweeps(project_root() + "/bench/sweeps.toml");
+    for (const std::string corner : {"typ", "typ_stress"}) {
+        for (const std::string& cell : ci_cells()) {
+            bench::CellResult result = load(corner, cell);
+            REQUIRE_FALSE(result.arcs.empty());
+            for (const bench::ArcResult& arc : result.arcs) {
+                const bench::CentrePoint& worst = arc.worst_centre;
+                INFO(corner << " " << cell << " " << arc.plan.related << "->" << arc.plan.output << " " << worst.quantity
+                            << " at (" << worst.slew << " ns, " << worst.load << " pF)");
+                std::printf("lib: %-10s %-16s %s->%s worst centre %-15s %.3f of the arcs bound, %zu unresolved\n",
+                            corner.c_str(), cell.c_str(), arc.plan.related.c_str(), arc.plan.output.c_str(),
+                            worst.quantity.c_str(), worst.ratio, arc.unresolved.size());
+                CHECK(worst.ratio <= sweeps.refine_above);
+                CHECK(arc.unresolved.empty());
+            }
+        }
+    }
+}
+
+TEST_CASE("nor2_1 A to Y rise_transition from the operating point matches the aged table", "[lib]")
+{
+    // A second edge in the same transient starts with the node between the
+    // series PMOS devices partly discharged, which the table must not carry.
+    bench::Kit kit = bench::open_kit("/opt/pdk", "ihp-sg13g2");
+    bench::Runner runner(kit, build_dir() + "/test-history", 60);
+    bench::Job job;
+    job.name = "sg13g2_nor2_1 stack history (typ_stress)";
+    job.deck = read_text(project_root() + "/tests/cases/bench/nor2_stack_history.sp");
+    job.control = read_text(project_root() + "/tests/cases/bench/nor2_stack_history_control.sp");
+    job.netlist = read_text(build_dir() + "/lib/typ_stress/netlist/sg13g2_nor2_1.sp");
+    job.points = 1;
+    job.values = 2;
+    runner.prepare(job);
+    std::vector<bench::Job> jobs = {job};
+    runner.run(jobs);
+    std::vector<double> values = runner.results(job).at(0).values;
+
+    bench::CellResult aged = load("typ_stress", "sg13g2_nor2_1");
+    const bench::ArcResult* arc = nullptr;
+    for (const bench::ArcResult& candidate : aged.arcs)
+        if (candidate.plan.related == "A")
+            arc = &candidate;
+    REQUIRE(arc);
+    Table2 table{arc->index_1, arc->index_2, arc->tables.at("rise_transition")};
+    double written = interpolate(table, 0.40725, 0.0017);
+    std::printf("lib: nor2_1 typ_stress A->Y rise_transition at (407.25 ps, 1.7 fF): table %.2f ps, from the operating "
+                "point %.2f ps, after an earlier edge %.2f ps\n",
+                written * 1000, values[0] * 1e12, values[1] * 1e12);
+    CHECK(std::fabs(written - values[0] * 1e9) * 1000 <= std::max(0.025 * values[0] * 1e12, 1.0));
 }
 
 TEST_CASE("the bench records the delvto shift method", "[lib]")
