@@ -1,7 +1,7 @@
 Design review
 =============
 
-This document keeps the result of the design review of the architecture, which examined the plan before any design work, of a second review that worked five more cases, and of a review of the changes made to the architecture since. Every finding is listed with the case that showed it, the fix, and the test or run that covers it. A finding whose test needs a part that is not built yet names that part, mostly with its row on the pending list (``signoff/pending``).
+This document keeps the result of the design review of the architecture, which examined the plan before any design work, of a second review that worked five more cases, of the reviews of the first slice and of the capacitance change and the model plan, and of the reviews of the changes made to the architecture since. Every finding is listed with the case that showed it, the fix, and the test or run that covers it. A finding whose test needs a part that is not built yet names that part, mostly with its row on the pending list (``signoff/pending``).
 
 Design review of the architecture
 ---------------------------------
@@ -43,7 +43,7 @@ Design review of the architecture
    * - R6
      - A profile at 358 K and 398 K and one at 320 K and 385 K wrote the same aged files. The aged library also needed duty cycles that only the later timing stage computed.
      - medium
-     - An aged corner is named KITCORNER_PROFILE (for example typ_stress), and every file of it is placed under ``build/bench/typ_stress``, ``build/lib/typ_stress`` and ``build/report/typ_stress``. The corner takes the profile's ``name`` key, which must equal the profile's file name, and the bench result stores the profile's SHA-256 (A6). The aged bench refuses to run before the fresh corner's results exist (``src/bench/flow.cpp``). Duty propagation will be its own stage ahead of the aged library.
+     - An aged corner is named KITCORNER_PROFILE (for example typ_stress), and every file of it is placed under ``build/bench/typ_stress``, ``build/lib/typ_stress`` and ``build/report/typ_stress``. The corner takes the profile's ``name`` key, which must equal the profile's file name, and the bench result stores the profile's SHA-256 (A6). Since A10 the aged bench no longer reads the fresh results, so it can run in either order. Duty propagation will be its own stage ahead of the aged library.
      - Two profiles that differ only in temperature, with the macro profiles (later part, ``part:profiles:paper``).
    * - R7
      - clk drives dfrbp_1/CLK with an input transition of 0.0966 ns and no propagated clock. OpenSTA times CLK to Q at the ideal clock's zero slew (180.8 ps) where rageta's slew gives 227.8 ps.
@@ -134,6 +134,51 @@ Second review of cases
      - Not built yet, listed on the pending list.
      - ``part:duty:registers``
 
+Review of the first slice and of the capacitance change
+-------------------------------------------------------
+
+R17 was found by running the first slice on a clean clone and timing a design with its libraries. R18 to R22 came from a review of the capacitance change and of the plan for the compact model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 33 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R17
+     - The bench integrated the driver's current over each input edge and the settling after it. Over a whole settle both edges move the same charge, so sg13g2_inv_1 A had 3.749 fF on both edges, with the full Miller charge, where the kit has 2.92 and 2.82 fF.
+     - high
+     - The charge is integrated only while the input ramps, per edge (``edge_measures`` in ``src/bench/characterise.cpp``, ``charge_1`` and ``charge_2``). Each edge now starts from the operating point (A9). ``make lib`` at typ writes 3.01 fF rising and 2.91 fF falling on sg13g2_inv_1 A.
+     - The capacitance check (``make cap-check``) in CI at typ and typ_stress, and its unit tests, among them the inv_1 case.
+   * - R18
+     - An inverter driver's delay moves by about 9 % per fF, so a 5 % delay bound accepts any inv_1 rise value from 2.17 to 3.23 fF, swapped edges included, and signoff compares a whole-settle charge.
+     - high
+     - A second deck, written apart from the bench's, measures the ramp-window charge per edge and holds each written value within 1 %. A kit inv_1 driver drives the real pin and a bisected capacitor, and the delay-equivalent capacitance is reported beside the written value. The driver's delay with the written value must stay within 5 % or 1 ps of its delay with the real pin.
+     - ``make cap-check`` in CI, and the unit tests of the check with swapped values.
+   * - R19
+     - With one duty cycle on every PMOS group, the model's ageing term is the sum of the groups' sensitivities, which the all-groups training run already fixes, so a model that swaps two groups' sensitivities passes every such point.
+     - high
+     - Not built. Every unseen point of the fit will give each group its own duty cycle, unequal between groups and in both orders.
+     - ``part:model:fit``
+   * - R20
+     - The cross term of the paper's Eq. 9 had mismatched units, and no delay gate can see gamma (about 1 ps on the inverter's 134.6 ps rise).
+     - high
+     - Not built. delta is a voltage and gamma is in 1/V, and a test will hold the fitted gamma to the hand value of 1.42 /V.
+     - ``part:model:compact``
+   * - R21
+     - With n multiplied by 10, every arc of the shift fit would miss its limit and land on the pending list, which never fails CI.
+     - high
+     - Not built. A shift fit that misses its limit will fail the stage with its value, and the unseen-point gate fails when an arc of the CI sample has no compared value.
+     - ``part:fault:n_times_10``
+   * - R22
+     - sg13g2_buf_1 cell_rise at 2.5074 ns and 1 fF is driven by an aged PMOS and yet falls from 304.9 ps to 265.6 ps, because the aged first stage switches earlier, so the rule that such entries never get faster fails a correct table.
+     - medium
+     - The rule is held for single-stage cells by the ageing report (A8) and will be held for port paths by the timing report, where the aged delay is max(fresh, end of life) with the unclamped increment as a checked column.
+     - ``make check-lib`` for the tables. ``part:timing:aged_path_rule`` for the paths.
+
 Review of the changes to the architecture
 -----------------------------------------
 
@@ -156,7 +201,7 @@ The changes made to the architecture during this part were reviewed once more. A
    * - A2
      - The CI budget assumed 0.05 s for an inverter transient. The measured cost is 0.11 to 0.15 s, and the refined grids of the three gates need about 1,600 transients per corner.
      - high
-     - The bench prints the transient count of every cell next to its bound in ``[transients]`` of ``bench/sweeps.toml`` (400 for inv_1 and buf_1, 750 for nand2_1 and nor2_1) and fails when a count is over. CI prints the wall time of ``make lib``, and the measured time is quoted in the closing note of this part. The budget of sg13g2_dfrbp_1 is to be recomputed with the flip-flop part.
+     - The bench prints the transient count of every cell next to its bound in ``[transients]`` of ``bench/sweeps.toml`` and fails when a count is over. Since A9 and A10 the bounds are 1,000 for inv_1, 450 for buf_1, 1,500 for nand2_1 and 1,600 for nor2_1, two transients a point. CI prints the wall time of ``make lib``, and the measured time is quoted in the closing note of this part. The budget of sg13g2_dfrbp_1 is to be recomputed with the flip-flop part.
      - The bench output of ``make lib`` in CI. ``part:cell:sg13g2_dfrbp_1``.
    * - A3
      - An accuracy gate could stand on the pending list under a prefix that the check did not know.
@@ -181,12 +226,22 @@ The changes made to the architecture during this part were reviewed once more. A
    * - A7
      - Added index points were spent on the misses in scan order, so the per-axis budget could run out before the largest misses.
      - low
-     - Fixed. ``refine`` in ``src/bench/characterise.cpp`` sorts the misses by their error over the bound and spends the points on the largest first.
-     - No test in the tree yet.
+     - Fixed. ``refine_grid`` in ``src/bench/characterise.cpp`` sorts the misses by their error over the bound and spends the points on the largest first.
+     - ``tests/unit/test_bench_characterise.cpp`` "refinement spends the added points on the largest miss first", with unequal misses in both orders.
    * - A8
      - The rule that every entry driven by the aged PMOS must not get faster fails in a multi-stage cell. In ``make lib`` at typ_stress, sg13g2_buf_1 A to X cell_rise at 2.5074 ns and 1 fF falls from 304.9 ps to 265.6 ps. The aged PMOS of the first stage lowers its switching point, so the first stage falls earlier and the output rises earlier.
      - medium
      - ``rageta ageing-report`` holds cell_rise to growth only in single-stage cells, where every PMOS gate is an input pin of the cell (read from the stress map of the aged bench result). The faster entries of multi-stage cells are listed in ``faster_entries.md``, and the report prints which kind each cell is.
      - The buf_1 entry in ``faster_entries.md`` of ``make check-lib``. ``tests/unit/test_ageing_report.cpp`` "a cell_rise entry that falls with age is a violation, in either direction of comparison" tests the rule itself. The choice between single-stage and multi-stage cells has no test in the tree yet.
+   * - A9
+     - The bench ran both input edges of a point in one transient, so the second edge started before every node had settled. In sg13g2_nor2_1 the node between the series PMOS devices is still partly discharged after the first edge. At typ_stress, A to Y, 407.25 ps slew and 1.7 fF, the rising output transition measures 85.30 ps after an earlier edge and 81.14 ps from the operating point, and signoff, which starts from the operating point, found the table 3.50 ps (0.86 of the bound) above ngspice there.
+     - high
+     - Fixed. Each input edge runs in its own transient from the operating point (``bench/templates/arc_control.sp``), and the output must be at its rail before and after each edge. Each point now costs two transients, and the bounds in ``[transients]`` count both.
+     - ``tests/lib/test_written_corners.cpp`` "nor2_1 A to Y rise_transition from the operating point matches the aged table" runs ``tests/cases/bench/nor2_stack_history.sp`` both ways (``make check-lib``). The signoff run in CI.
+   * - A10
+     - The aged corner started from the fresh corner's final index and shared its per-axis budget, so it added no point where the fresh bench had used all five. The aged corner ended at 0.86 of the arcs bound between points (sg13g2_nor2_1 A to Y rise).
+     - medium
+     - Fixed. Each corner refines its own index from the kit's template with its own budget of 8 added points per axis, and the ageing report compares the corners at the points that both grids hold, which include every template point. ``make check-lib`` fails when a centre of a CI cell stays above half the arcs bound at either corner.
+     - ``tests/lib/test_written_corners.cpp`` "no interval centre of either corner stays above refine_above of the arcs bound". ``tests/unit/test_ageing_report.cpp`` "grids refined apart are compared at the points they share" and "a grid that lacks a template point or an arc fails".
 
 Three smaller changes followed the same review. Every job line of the runner sets ``PDK_ROOT`` and ``PDK``, because the kit's ``.spiceinit`` finds the models through them. The ngspice version string enters the cache key, where an empty string stood before. ``make map-check`` maps c17 (R12).
