@@ -1,11 +1,10 @@
 // PMOS threshold shift
 #include "bench/shift.hpp"
 
+#include "bench/runner.hpp"
 #include "util/error.hpp"
-#include "util/text.hpp"
 #include "util/files.hpp"
-
-#include <sys/wait.h>
+#include "util/text.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -21,15 +20,7 @@ namespace {
 const char* const pdk_root_placeholder = "@PDK_ROOT@";
 const double probe_supply = 1.2;
 const double probe_shift = 0.05;
-
-std::string trim(const std::string& text)
-{
-    const auto first = text.find_first_not_of(" \t\r\n");
-    if (first == std::string::npos)
-        return "";
-    const auto last = text.find_last_not_of(" \t\r\n");
-    return text.substr(first, last - first + 1);
-}
+const char* const shift_not_built = " The gate-series shift method is not built, so PMOS thresholds cannot be shifted.";
 
 std::vector<std::string> words(const std::string& text)
 {
@@ -99,37 +90,6 @@ std::string rewrite_subckt(const Subckt& subckt, const std::map<std::string, dou
         position = device.offset + device.text.size();
     }
     text += subckt.text.substr(position);
-    return text;
-}
-
-int execute_ngspice(const std::filesystem::path& folder, const std::string& deck_file, const Kit& kit, std::string& log)
-{
-    if (!std::filesystem::exists(folder / ".spiceinit"))
-        throw Error("run folder " + folder.string() + " has no .spiceinit");
-    if (!std::filesystem::exists(folder / deck_file))
-        throw Error("deck " + (folder / deck_file).string() + " does not exist");
-
-    const std::filesystem::path log_file =
-        std::filesystem::absolute(folder / (std::filesystem::path(deck_file).stem().string() + ".log"));
-    const std::string command = "cd " + shell_quote(folder.string()) + " && PDK_ROOT=" + shell_quote(kit.pdk_root)
-                                + " PDK=" + shell_quote(kit.pdk) + " OMP_NUM_THREADS=1 ngspice -b " + shell_quote(deck_file)
-                                + " > " + shell_quote(log_file.string()) + " 2>&1";
-    const int status = std::system(command.c_str());
-    if (status == -1 || !WIFEXITED(status))
-        throw Error("ngspice run of " + (folder / deck_file).string() + " did not finish");
-
-    log = std::filesystem::exists(log_file) ? read_text(log_file.string()) : "";
-    const int exit_code = WEXITSTATUS(status);
-    if (exit_code == 127)
-        throw Error("ngspice was not found on PATH (run of " + (folder / deck_file).string() + ")");
-    return exit_code;
-}
-
-std::string join_problems(const std::vector<std::string>& problems)
-{
-    std::string text;
-    for (std::size_t i = 0; i < problems.size() && i < 5; ++i)
-        text += (i ? " | " : "") + problems[i];
     return text;
 }
 
@@ -256,44 +216,7 @@ std::string aged_netlist(const Subckt& subckt, const std::map<std::string, doubl
     return text;
 }
 
-// ngspice runs
-
-void prepare_run_folder(const std::filesystem::path& folder, const Kit& kit)
-{
-    std::filesystem::create_directories(folder);
-    if (!std::filesystem::is_empty(folder))
-        throw Error("run folder " + folder.string() + " is not empty");
-    if (!std::filesystem::exists(kit.spiceinit))
-        throw Error("kit file " + kit.spiceinit + " does not exist");
-    std::filesystem::copy_file(kit.spiceinit, folder / ".spiceinit");
-}
-
-std::string run_ngspice(const std::filesystem::path& folder, const std::string& deck_file, const Kit& kit)
-{
-    std::string log;
-    const int exit_code = execute_ngspice(folder, deck_file, kit, log);
-    const auto problems = ngspice_problems(log);
-    if (exit_code != 0 || !problems.empty())
-        throw Error("ngspice run of " + (folder / deck_file).string() + " failed (exit " + std::to_string(exit_code)
-                    + "): " + (problems.empty() ? std::string("no message") : join_problems(problems)));
-    return log;
-}
-
-std::vector<std::string> ngspice_problems(const std::string& log)
-{
-    std::vector<std::string> problems;
-    std::istringstream stream(log);
-    std::string line;
-    while (std::getline(stream, line)) {
-        const std::string text = trim(line);
-        const std::string low = lower_case(text);
-        if (low.rfind("error", 0) == 0 || low.rfind("warning", 0) == 0 || low.find(" failed!") != std::string::npos
-            || low.find("is not available") != std::string::npos || low.find("simulation interrupted") != std::string::npos
-            || low.find("no simulations run") != std::string::npos)
-            problems.push_back(text);
-    }
-    return problems;
-}
+// ngspice logs
 
 double log_value(const std::string& log, const std::string& name)
 {
@@ -405,11 +328,9 @@ double constant_current_threshold(const std::vector<double>& gate_voltage, const
 
 ShiftMethod decide_shift_method(const std::string& probe_log, const std::string& alter_line, double applied)
 {
-    const std::string not_built = " The gate-series shift method is not built, so PMOS thresholds cannot be shifted.";
-
     const auto problems = ngspice_problems(probe_log);
     if (!problems.empty())
-        throw Error("ngspice did not accept '" + alter_line + "': " + join_problems(problems) + "." + not_built);
+        throw Error(ngspice_failure("'" + alter_line + "'", problems) + "." + shift_not_built);
 
     double read_back = 0.0;
     double before = 0.0;
@@ -419,15 +340,15 @@ ShiftMethod decide_shift_method(const std::string& probe_log, const std::string&
         before = log_value(probe_log, "current_before");
         after = log_value(probe_log, "current_after");
     } catch (const Error& error) {
-        throw Error(std::string("shift probe is incomplete: ") + error.what() + "." + not_built);
+        throw Error(std::string("shift probe is incomplete: ") + error.what() + "." + shift_not_built);
     }
 
     // Allow for the six digits that echo prints
     if (std::fabs(read_back - applied) > 1e-5 * std::fabs(applied))
-        throw Error("'" + alter_line + "' read back as " + format_value(read_back) + "." + not_built);
+        throw Error("'" + alter_line + "' read back as " + format_value(read_back) + "." + shift_not_built);
     if (!(std::fabs(after) < std::fabs(before)))
         throw Error("'" + alter_line + "' did not lower the PMOS drain current (" + format_value(before) + " A to "
-                    + format_value(after) + " A)." + not_built);
+                    + format_value(after) + " A)." + shift_not_built);
 
     char record[400];
     std::snprintf(record, sizeof record,
@@ -473,10 +394,11 @@ std::string probe_shift_method(const Kit& kit, const std::filesystem::path& run_
     prepare_run_folder(run_folder, kit);
     write_atomic((run_folder / "probe.sp").string(), deck.str());
     std::string log;
-    const int exit_code = execute_ngspice(run_folder, "probe.sp", kit, log);
-    if (exit_code != 0)
-        throw Error("ngspice run of " + (run_folder / "probe.sp").string() + " failed (exit " + std::to_string(exit_code)
-                    + "): " + join_problems(ngspice_problems(log)));
+    try {
+        log = run_ngspice(run_folder, "probe.sp", kit);
+    } catch (const Error& failure) {
+        throw Error(failure.what() + std::string(".") + shift_not_built);
+    }
 
     const ShiftMethod method = decide_shift_method(log, alters.front(), probe_shift);
     write_atomic(record_file.string(), method.record + "\n");

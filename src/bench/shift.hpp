@@ -35,10 +35,7 @@ std::string aged_netlist(const Subckt& subckt, const std::map<std::string, doubl
 
 std::string format_value(double value);
 
-// ngspice runs
-void prepare_run_folder(const std::filesystem::path& folder, const Kit& kit);
-std::string run_ngspice(const std::filesystem::path& folder, const std::string& deck_file, const Kit& kit);
-std::vector<std::string> ngspice_problems(const std::string& log);
+// ngspice logs
 double log_value(const std::string& log, const std::string& name);
 
 struct DataColumns {

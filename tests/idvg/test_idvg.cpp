@@ -1,5 +1,6 @@
 // Id-Vg threshold shift tests
 #include "bench/kit.hpp"
+#include "bench/runner.hpp"
 #include "bench/shift.hpp"
 #include "bench/spice_netlist.hpp"
 #include "util/error.hpp"

@@ -3,8 +3,6 @@
 
 #include "bench/characterise.hpp"
 #include "bench/flow.hpp"
-#include "bench/kit.hpp"
-#include "bench/runner.hpp"
 #include "report/ageing.hpp"
 #include "util/error.hpp"
 #include "util/files.hpp"
@@ -95,32 +93,4 @@ TEST_CASE("the bench records the delvto shift method", "[lib]")
 {
     std::string text = read_text(build_dir() + "/bench/shift_method.txt");
     CHECK(text.rfind("delvto", 0) == 0);
-}
-
-TEST_CASE("a deck that ngspice cannot run fails the stage with its path and message", "[lib]")
-{
-    bench::Kit kit = bench::open_kit("/opt/pdk", "ihp-sg13g2");
-    std::string dir = build_dir() + "/test-runner";
-    bench::Runner runner(kit, dir, 60);
-
-    // The driver names a model that does not exist, so ngspice stops before any point.
-    bench::Job job;
-    job.name = "broken deck";
-    job.deck = "* broken deck\n.lib cornerMOSlv.lib mos_tt\nvdd vdd 0 1.2\nm1 vdd vdd 0 0 nomodel\n.end\n";
-    job.control = "* control\n.control\nset num_threads=1\nsource deck.sp\ntran 1p 1n\n"
-                  "echo \"rageta_point 0 1\"\nquit\n.endc\n.end\n";
-    job.points = 1;
-    job.values = 1;
-    runner.prepare(job);
-    std::vector<bench::Job> jobs = {job};
-    try {
-        runner.run(jobs);
-        FAIL("a broken deck passed");
-    } catch (const Error& failure) {
-        std::string message = failure.what();
-        std::printf("lib: broken deck reported as: %s\n", message.substr(0, 200).c_str());
-        CHECK(message.find(job.run_dir + "/deck.sp: ngspice: ") != std::string::npos);
-        CHECK(message.find("nomodel") != std::string::npos);
-    }
-    CHECK_FALSE(file_exists(job.cache_file));
 }

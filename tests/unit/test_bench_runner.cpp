@@ -2,10 +2,12 @@
 #include "bench/kit.hpp"
 #include "bench/runner.hpp"
 #include "util/error.hpp"
+#include "util/files.hpp"
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <string>
@@ -214,4 +216,156 @@ TEST_CASE("runner cache key changes with every input byte", "[bench]")
     {
         require_new_key(job_of(deck.substr(0, deck.size() - 1), deck.substr(deck.size() - 1) + control, netlist));
     }
+}
+
+TEST_CASE("progress is reported for every job up to 20 and for every total/20 jobs past that", "[bench]")
+{
+    auto due = [](int total) {
+        std::vector<int> reported;
+        for (int done = 1; done <= total; ++done)
+            if (progress_due(done, total))
+                reported.push_back(done);
+        return reported;
+    };
+    std::vector<int> every(20);
+    for (int i = 0; i < 20; ++i)
+        every[i] = i + 1;
+    CHECK(due(20) == every);
+    CHECK(due(1) == std::vector<int>{1});
+    CHECK(due(21) == std::vector<int>{2, 4, 6, 8, 10, 12, 14, 16, 18, 20, 21});
+    CHECK(due(40).size() == 20);
+    CHECK(due(41) == std::vector<int>{3, 6, 9, 12, 15, 18, 21, 24, 27, 30, 33, 36, 39, 41});
+    CHECK(due(120).size() == 20);
+    std::printf("bench: progress lines for 20, 21, 41 and 120 jobs: %zu, %zu, %zu, %zu\n", due(20).size(),
+                due(21).size(), due(41).size(), due(120).size());
+
+    SECTION("counts out of range")
+    {
+        CHECK_THROWS_AS(progress_due(0, 10), rageta::Error);
+        CHECK_THROWS_AS(progress_due(11, 10), rageta::Error);
+        CHECK_THROWS_AS(progress_due(-1, 10), rageta::Error);
+        CHECK_THROWS_AS(progress_due(1, 0), rageta::Error);
+    }
+}
+
+TEST_CASE("progress names the finished job and refuses a folder that is not in the round", "[bench]")
+{
+    Job nand = job_of("* nand\n", "* control\n", "");
+    nand.name = "sg13g2_nand2_1 A->Y [B=1] (typ)";
+    nand.run_dir = "/tmp/rageta-progress-test/bench/runs/aaaa";
+    Job nor = job_of("* nor\n", "* control\n", "");
+    nor.name = "sg13g2_nor2_1 A->Y [B=0] (typ)";
+    nor.run_dir = "/tmp/rageta-progress-test/bench/runs/bbbb";
+    Progress progress("typ round 2", {&nand, &nor});
+
+    CHECK(progress.finished(nor.run_dir) == "bench: typ round 2: 1 of 2 jobs done (sg13g2_nor2_1 A->Y [B=0] (typ))");
+    CHECK(progress.finished(nand.run_dir + "/") ==
+          "bench: typ round 2: 2 of 2 jobs done (sg13g2_nand2_1 A->Y [B=1] (typ))");
+    CHECK(progress.done() == 2);
+
+    SECTION("a folder reported twice")
+    {
+        REQUIRE_THROWS_WITH(progress.finished(nand.run_dir), ContainsSubstring("twice"));
+    }
+    SECTION("a folder of another round")
+    {
+        Progress fresh("", {&nand});
+        REQUIRE_THROWS_WITH(fresh.finished("/tmp/rageta-progress-test/bench/runs/cccc"),
+                            ContainsSubstring("not in this round"));
+        REQUIRE_THROWS_WITH(fresh.finished(""), ContainsSubstring("not in this round"));
+        CHECK(fresh.finished(nand.run_dir) == "bench: 1 of 1 jobs done (sg13g2_nand2_1 A->Y [B=1] (typ))");
+    }
+}
+
+TEST_CASE("the run folder's .spiceinit is the kit's with one thread line appended", "[bench]")
+{
+    Kit kit = open_kit("/opt/pdk", "ihp-sg13g2");
+    const std::string kit_text = rageta::read_text(kit.spiceinit);
+    std::filesystem::path scratch = std::filesystem::temp_directory_path() / "rageta-spiceinit-test";
+    std::filesystem::remove_all(scratch);
+    std::filesystem::create_directories(scratch);
+
+    const std::string text = run_folder_spiceinit(kit);
+    CHECK(text.rfind(kit_text, 0) == 0);
+    CHECK(text.substr(kit_text.size()) == (kit_text.back() == '\n' ? "" : "\n") + std::string("set num_threads=1\n"));
+
+    SECTION("a kit file without a final newline keeps the line on its own")
+    {
+        Kit cut = kit;
+        cut.spiceinit = (scratch / "no_newline.spiceinit").string();
+        rageta::write_atomic(cut.spiceinit, "* kit\nosdi 'x.osdi'");
+        CHECK(run_folder_spiceinit(cut) == "* kit\nosdi 'x.osdi'\nset num_threads=1\n");
+    }
+    SECTION("a missing kit file")
+    {
+        Kit missing = kit;
+        missing.spiceinit = (scratch / "missing.spiceinit").string();
+        REQUIRE_THROWS_WITH(run_folder_spiceinit(missing), ContainsSubstring("missing.spiceinit"));
+    }
+    SECTION("a direct run folder gets the same text and must start empty")
+    {
+        prepare_run_folder(scratch / "run", kit);
+        CHECK(rageta::read_text((scratch / "run/.spiceinit").string()) == text);
+        REQUIRE_THROWS_WITH(prepare_run_folder(scratch / "run", kit), ContainsSubstring("is not empty"));
+    }
+    SECTION("the cache key covers the .spiceinit written into the folder")
+    {
+        Runner runner(kit, (scratch / "build").string(), 600);
+        CHECK(runner.spiceinit() == text);
+        Job job = job_of("* deck\n", "* control\n", "");
+        runner.prepare(job);
+        runner.write_run_folder(job);
+        CHECK(rageta::read_text(job.run_dir + "/.spiceinit") == text);
+
+        Kit changed = kit;
+        changed.spiceinit = (scratch / "changed.spiceinit").string();
+        rageta::write_atomic(changed.spiceinit, kit_text + "*\n");
+        Runner other(changed, (scratch / "build").string(), 600);
+        Job same = job_of("* deck\n", "* control\n", "");
+        other.prepare(same);
+        CHECK(same.key != job.key);
+    }
+    SECTION("a job that was never prepared has no run folder")
+    {
+        Runner runner(kit, (scratch / "build").string(), 600);
+        REQUIRE_THROWS_WITH(runner.write_run_folder(job_of("* deck\n", "* control\n", "")),
+                            ContainsSubstring("prepare it first"));
+    }
+}
+
+TEST_CASE("a job whose manifest is missing or garbled fails before ngspice starts", "[bench]")
+{
+    std::filesystem::path folder = std::filesystem::temp_directory_path() / "rageta-manifest-test";
+    const std::string good = "name sg13g2_inv_1 A->Y\npoints 1\nvalues 8\ncache " + folder.string() +
+                             "/cache.txt\npdk_root /opt/pdk\npdk ihp-sg13g2\n";
+    auto failure_of = [&](const std::string& manifest) {
+        std::filesystem::remove_all(folder);
+        std::filesystem::create_directories(folder);
+        if (!manifest.empty())
+            rageta::write_atomic(folder.string() + "/job.txt", manifest);
+        REQUIRE(run_job(folder.string()) == 1);
+        CHECK_FALSE(std::filesystem::exists(folder / "cache.txt"));
+        CHECK_FALSE(std::filesystem::exists(folder / "control.log"));
+        std::string message = rageta::read_text(folder.string() + "/failure.txt");
+        std::printf("bench: manifest failure: %s\n", message.c_str());
+        return message;
+    };
+    auto replaced = [&](const std::string& from, const std::string& to) {
+        std::string text = good;
+        text.replace(text.find(from), from.size(), to);
+        return text;
+    };
+
+    CHECK_THAT(failure_of(""), ContainsSubstring("job.txt: cannot open"));
+    CHECK_THAT(failure_of(replaced("pdk ihp-sg13g2\n", "")), ContainsSubstring("missing pdk"));
+    CHECK_THAT(failure_of(replaced("pdk_root /opt/pdk\n", "")), ContainsSubstring("missing pdk_root"));
+    CHECK_THAT(failure_of(replaced("points 1", "points 0")), ContainsSubstring("points '0' is not a positive count"));
+    CHECK_THAT(failure_of(replaced("points 1", "points -1")), ContainsSubstring("is not a positive count"));
+    CHECK_THAT(failure_of(replaced("values 8", "values 8x")), ContainsSubstring("values '8x' is not a positive count"));
+    CHECK_THAT(failure_of(replaced("values 8", "values 99999999999")), ContainsSubstring("is not a positive count"));
+    CHECK_THAT(failure_of(replaced("points 1", "points")), ContainsSubstring("line 2 has no value"));
+
+    // A complete manifest gets as far as the run folder, which has no .spiceinit here
+    CHECK_THAT(failure_of(good), ContainsSubstring("has no .spiceinit"));
+    std::filesystem::remove_all(folder);
 }

@@ -59,12 +59,15 @@ double model_current(double gate_voltage)
     return 1e-6 * std::pow(10.0, (gate_voltage - 0.3) / 0.08);
 }
 
+// ngspice closes a batch run whose control section has no quit with this note
+const std::string closing_note = "Note: Simulation executed from .control section \n";
 const std::string good_probe_log = "Circuit: * delvto shift probe\n"
                                    "No. of Data Rows : 1\n"
                                    "current_before = 0.000236439\n"
                                    "No. of Data Rows : 1\n"
                                    "current_after = 0.000211272\n"
-                                   "read_back = 0.05\n";
+                                   "read_back = 0.05\n"
+                                   + closing_note;
 const std::string probe_alter = "alter @n.xdut.xp0.nsg13_lv_pmos[delvto] = 0.05";
 
 }
@@ -308,21 +311,6 @@ TEST_CASE("a garbled Id-Vg sweep fails", "[shift]")
     CHECK_THROWS_WITH(constant_current_threshold(gate, {0.0, 1e-8, 1e-7}, 5e-9), ContainsSubstring("zero current"));
 }
 
-TEST_CASE("ngspice problems are found in a log", "[shift]")
-{
-    CHECK(ngspice_problems(good_probe_log).empty());
-    CHECK(ngspice_problems("Note: No compatibility mode selected!\nUsing SPARSE 1.3 as Direct Linear Solver\n").empty());
-
-    const auto alter = ngspice_problems("Error: no such device or model name xdut.xp0.nsg13_lv_pmos\nread_back = 0\n");
-    REQUIRE(alter.size() == 1);
-    CHECK(alter.front() == "Error: no such device or model name xdut.xp0.nsg13_lv_pmos");
-    CHECK(ngspice_problems(" meas tran tphl trig v(a) val=0.6 rise=1 targ v(y) val=5 fall=1 failed!\n").size() == 1);
-    CHECK(ngspice_problems("Warning from checkvalid: vector tphl is not available or has zero length.\n").size() == 1);
-    CHECK(ngspice_problems("    Simulation interrupted due to error!\n").size() == 1);
-    CHECK(ngspice_problems("ERROR: unknown subckt\n").size() == 1);
-    CHECK(ngspice_problems("Warning: vector v(z) not found\n").size() == 1);
-}
-
 TEST_CASE("values are read from an ngspice log", "[shift]")
 {
     CHECK(log_value(good_probe_log, "current_after") == 0.000211272);
@@ -361,14 +349,17 @@ TEST_CASE("the shift method is delvto only when ngspice took it", "[shift]")
     CHECK(method.record.find('\n') == std::string::npos);
 
     const std::string rejected = "Error: no such device or model name xdut.xp0.nsg13_lv_pmos\n" + good_probe_log;
-    CHECK_THROWS_WITH(decide_shift_method(rejected, probe_alter, 0.05), ContainsSubstring("gate-series"));
+    CHECK_THROWS_WITH(decide_shift_method(rejected, probe_alter, 0.05),
+                      ContainsSubstring("no such device") && ContainsSubstring("gate-series"));
+    const std::string cut = good_probe_log.substr(0, good_probe_log.size() - closing_note.size());
+    CHECK_THROWS_WITH(decide_shift_method(cut, probe_alter, 0.05), ContainsSubstring("closing line"));
 
-    const std::string no_read_back = "current_before = 0.000236439\ncurrent_after = 0.000211272\n";
+    const std::string no_read_back = "current_before = 0.000236439\ncurrent_after = 0.000211272\n" + closing_note;
     CHECK_THROWS_WITH(decide_shift_method(no_read_back, probe_alter, 0.05), ContainsSubstring("gate-series"));
 
     // Check the read-back limit on either side
     auto with_read_back = [](const std::string& value) {
-        return "current_before = 0.000236439\ncurrent_after = 0.000211272\nread_back = " + value + "\n";
+        return "current_before = 0.000236439\ncurrent_after = 0.000211272\nread_back = " + value + "\n" + closing_note;
     };
     CHECK(decide_shift_method(with_read_back("0.0500004"), probe_alter, 0.05).method == "delvto");
     CHECK(decide_shift_method(with_read_back("0.0499996"), probe_alter, 0.05).method == "delvto");
@@ -377,9 +368,9 @@ TEST_CASE("the shift method is delvto only when ngspice took it", "[shift]")
     CHECK_THROWS_WITH(decide_shift_method(with_read_back("0"), probe_alter, 0.05), ContainsSubstring("gate-series"));
 
     // Require the current to fall
-    const std::string same = "current_before = 0.000236439\ncurrent_after = 0.000236439\nread_back = 0.05\n";
+    const std::string same = "current_before = 0.000236439\ncurrent_after = 0.000236439\nread_back = 0.05\n" + closing_note;
     CHECK_THROWS_WITH(decide_shift_method(same, probe_alter, 0.05), ContainsSubstring("did not lower"));
-    const std::string rose = "current_before = 0.000211272\ncurrent_after = 0.000236439\nread_back = 0.05\n";
+    const std::string rose = "current_before = 0.000211272\ncurrent_after = 0.000236439\nread_back = 0.05\n" + closing_note;
     CHECK_THROWS_WITH(decide_shift_method(rose, probe_alter, 0.05), ContainsSubstring("did not lower"));
 }
 

@@ -368,8 +368,8 @@ TEST_CASE("stress map JSON holds vectors, levels and groups", "[stress]")
 }
 
 // Hidden by default because it runs ngspice. Runner::run starts jobs through
-// the rageta executable, so this test writes the run folder itself and calls
-// run_job in process.
+// the rageta executable, so this test has the Runner write the run folder and
+// calls run_job in process.
 TEST_CASE("stress maps of four kit cells measured in ngspice", "[.ngspice]")
 {
     Kit kit = kit_from_environment();
@@ -386,16 +386,7 @@ TEST_CASE("stress maps of four kit cells measured in ngspice", "[.ngspice]")
     for (const auto& [cell, columns] : expected) {
         StressPlan plan = kit_plan(cell);
         runner.prepare(plan.job);
-        std::filesystem::remove_all(plan.job.run_dir);
-        rageta::make_directories(plan.job.run_dir);
-        rageta::write_atomic(plan.job.run_dir + "/.spiceinit", rageta::read_text(kit.spiceinit));
-        rageta::write_atomic(plan.job.run_dir + "/deck.sp", plan.job.deck);
-        rageta::write_atomic(plan.job.run_dir + "/control.sp", plan.job.control);
-        rageta::write_atomic(plan.job.run_dir + "/cell.sp", plan.job.netlist);
-        rageta::write_atomic(plan.job.run_dir + "/job.txt", "points " + std::to_string(plan.job.points) +
-                                                                "\nvalues " + std::to_string(plan.job.values) +
-                                                                "\ncache " + plan.job.cache_file + "\n");
-        rageta::make_directories(build.string() + "/cache");
+        runner.write_run_folder(plan.job);
         INFO(cell << " run folder " << plan.job.run_dir);
         REQUIRE(run_job(plan.job.run_dir) == 0);
 

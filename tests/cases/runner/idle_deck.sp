@@ -1,0 +1,2 @@
+* rageta test deck: no devices
+.end
