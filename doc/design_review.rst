@@ -83,8 +83,8 @@ Design review of the architecture
    * - R14
      - ``.option itl6`` counts source steps and does not limit time points, so a stuck run was never stopped.
      - medium
-     - ngspice's own limits ``itl1`` and ``itl4`` and the transient windows come from ``[run]`` in ``bench/sweeps.toml``. GNU Parallel's ``--timeout`` of 600 s is a backstop, and a job that it stops fails the stage. Any error or warning line, a missing point or a missing value fails the job with the deck's path (``src/bench/runner.cpp``).
-     - ``tests/unit/test_bench_runner.cpp`` "ngspice output with a missing or repeated point or a short line fails naming the deck", "ngspice output with a garbled value fails naming the deck", "ngspice output with a point index out of range fails naming the deck" and "ngspice error and warning lines and a stalled timestep void the run". ``tests/lib/test_written_corners.cpp`` "a deck that ngspice cannot run fails the stage with its path and message" (``make check-lib``). That deck fails on a missing model. A deck that runs and does not converge is not tested yet.
+     - ngspice's own limits ``itl1`` and ``itl4`` and the transient windows come from ``[run]`` in ``bench/sweeps.toml``. GNU Parallel's ``--timeout`` of 600 s is a backstop, and a job that it stops fails the stage. Bench jobs and direct runs share one run path with one check of ngspice's output (``src/bench/runner.cpp``). Any error or warning line, output that stops before ngspice's closing line, a missing point or a missing value fails the run with the deck's path and ngspice's lines.
+     - ``tests/unit/test_bench_runner.cpp`` "ngspice output with a missing or repeated point or a short line fails naming the deck", "ngspice output with a garbled value fails naming the deck", "ngspice output with a point index out of range fails naming the deck" and "ngspice error and warning lines and a stalled timestep void the run". ``tests/unit/test_ngspice_log.cpp`` checks stored ngspice logs (``tests/cases/ngspice``), among them "a transient stopped by timestep too small fails the run" and "garbled, truncated or empty ngspice output fails the run". ``tests/runner/test_runner.cpp`` (``make test``) runs ngspice: "a deck that ngspice cannot run fails the stage with its path and message" fails on a missing model, "a transient that stalls with timestep too small fails the stage with its path and message" stops the kit inverter at a 1 fs edge under ``.option itl4=1`` and tight tolerances and requires the same deck to finish without that line, "a direct run that stalls fails with its deck's path and ngspice's message" runs that deck outside GNU Parallel, and "a job past the time-out backstop fails the stage and leaves no process behind" stops a job that sleeps for 30 s at the 2 s time-out of ``tests/cases/bench/sweeps_timeout.toml``.
    * - R15
      - signoff plants a patch in a copy of the project, but a CMake tree holds absolute paths, so the copy either refuses to build or rebuilds the original sources and the fault looks uncaught.
      - medium

@@ -19,7 +19,7 @@ You need ngspice, Yosys, OpenSTA and ``signoff`` on the PATH and the kit under `
    * - ``tools/install-deps && make lib``
      - installs the Debian packages, builds rageta, characterises the CI sample at ``typ`` and ``typ_stress`` and merges one library per corner
    * - ``tools/install-deps && make test``
-     - builds rageta and runs the unit tests and the Id-Vg test under CTest
+     - builds rageta and runs the unit tests, the runner tests and the Id-Vg test under CTest
    * - ``make lib CELLS=sg13g2_inv_1,sg13g2_nor2_1 CORNERS=typ,typ_stress``
      - characterises the named cells at the named corners
    * - ``make check-lib``
@@ -41,16 +41,41 @@ Decks and jobs
 
 Every timing group of a cell is simulated once for each side state that it needs (see below). The deck comes from ``bench/templates/arc_deck.sp``. It loads ``cornerMOSlv.lib`` with the corner's section (``mos_tt`` at ``typ``), includes the cell netlist as ``cell.sp``, ties the side inputs to their levels, and drives the related pin into a load capacitor. The control script comes from ``bench/templates/arc_control.sp``. It loads the deck once, then loops over the job's points, sets the driver ramp and the load with ``alter``, runs one transient with a rising and a falling input edge, and echoes one line of measurements per point. A job holds at most ``points_per_job`` points, so that every core gets work.
 
-Every job runs one single-threaded ngspice (``OMP_NUM_THREADS=1`` and ``num_threads=1``) in its own run folder under ``build/bench/runs/``. The folder holds a copy of the kit's ``.spiceinit`` next to the deck, the control script and the netlist. Each line of the job list sets ``PDK_ROOT`` and ``PDK``, because the kit's ``.spiceinit`` finds the models through them. The jobs are listed in ``build/bench/jobs.txt`` and run by GNU Parallel with ``-j $(nproc)`` and ``--joblog build/bench/joblog.txt``.
+Every ngspice run of rageta takes the same path (``src/bench/runner.cpp``), whether it is a bench job or a direct run of the Id-Vg test or the shift probe. ngspice runs in batch mode in a run folder that holds a copy of the kit's ``.spiceinit`` with one line, ``set num_threads=1``, appended. Without that line ngspice 45 starts OpenMP worker threads, and two runs on two cores then spin against each other. The line makes every run single-threaded, so a deck needs no thread setting of its own. Note that a deck which sets ``num_threads`` itself overrides it. The run path also sets ``PDK_ROOT`` and ``PDK``, because the kit's ``.spiceinit`` finds the models through them, and ``OMP_NUM_THREADS=1``. ngspice's output is kept next to the deck, as ``control.log`` for a bench job and as the deck's name with ``.log`` for a direct run.
 
-Runs are limited by counts. ngspice's iteration limits ``itl1`` and ``itl4`` come from ``[run]`` in ``bench/sweeps.toml``, and the stop time and largest step of each transient follow from the point's slew and load. GNU Parallel's ``--timeout`` of ``timeout_s`` seconds is only a backstop for a hung process, and a job that it stops fails the stage.
+A bench job has its own run folder under ``build/bench/runs/``, which holds the deck, the control script, the netlist as ``cell.sp`` and the job's manifest ``job.txt``. The jobs of a round are listed in ``build/bench/jobs.txt``, one ``rageta run-job FOLDER`` a line, and run by GNU Parallel with ``-j $(nproc)`` and ``--joblog build/bench/joblog.txt``. GNU Parallel keeps its own files in ``build/bench/parallel`` (``PARALLEL_HOME`` and ``--tmpdir``), so a bench run writes nothing outside the build folder. GNU Parallel warns about an empty ``HOME`` on every round, whatever ``PARALLEL_HOME`` says, so when ``HOME`` is empty it is given the same folder as ``HOME``.
+
+The bench reads GNU Parallel's output as it arrives and prints a line as jobs finish. The line gives the number of jobs done, the number of jobs in the round and the name of the job that has just finished, which begins with the cell:
+
+.. code-block:: text
+
+   bench: 37 of 120 jobs done (sg13g2_nand2_1 A->Y [B=1] (typ))
+
+A round of up to 20 jobs reports every job. A larger round of N jobs reports every ceil(N/20) jobs and the last one, so it never prints more than 20 lines. Any other line that GNU Parallel or a job prints, such as a job's failure message, is passed on to stderr.
+
+Runs are limited by counts. ngspice's iteration limits ``itl1`` and ``itl4`` come from ``[run]`` in ``bench/sweeps.toml``, and the stop time and largest step of each transient follow from the point's slew and load. GNU Parallel's ``--timeout`` of ``timeout_s`` seconds is only a backstop for a hung process. It kills the job's whole process group, ngspice included, and the stage fails with the job's name and deck.
 
 Cache
 ~~~~~
 
-The result of a job is stored in ``build/cache/KEY.txt``. KEY is the SHA-256 of the deck, the control script, the netlist, the kit's ``.spiceinit``, the model files (``cornerMOSlv.lib``, ``sg13g2_moslv_mod.lib``, ``sg13g2_moslv_parm.lib`` and the OSDI files) and the ngspice version string. A rerun with unchanged inputs reads the file and starts no ngspice.
+The result of a job is stored in ``build/cache/KEY.txt``. KEY is the SHA-256 of the deck, the control script, the netlist, the run folder's ``.spiceinit`` (the kit's file with the thread line), the model files (``cornerMOSlv.lib``, ``sg13g2_moslv_mod.lib``, ``sg13g2_moslv_parm.lib`` and the OSDI files) and the ngspice version string. A rerun with unchanged inputs reads the file and starts no ngspice.
 
-A cache file is written only when ngspice exits cleanly, prints no error or warning line, and reports all values of all points. Otherwise the stage fails with the deck's path and ngspice's message. No default value stands in for a failed run.
+A cache file is written only when ngspice exits with status 0, its output passes the check below, and it reports all values of all points. Otherwise the stage fails with the deck's path and ngspice's own lines, and no default value stands in for the failed run. A direct run is checked in the same way and fails with the same message.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - ngspice output
+     - fails the run when
+   * - any line
+     - it contains ``error``, ``warning``, ``aborted``, ``timestep too small``, ``no such vector``, ``not found``, ``fatal``, ``cannot``, ``failed``, ``is not available``, ``interrupted`` or ``no simulations run``, in upper or lower case. The title that ngspice echoes after ``Circuit:`` is the deck's own text and is not checked.
+   * - last line
+     - it is not ngspice's closing line, ``ngspice-45 done`` after ``quit`` or ``Note: Simulation executed from .control section`` without it. A log cut short by a crash or a kill fails here.
+   * - whole output
+     - it is empty or holds a control byte other than tab, carriage return and newline
+
+ngspice redraws its progress with a carriage return, so a carriage return also ends a line. The message names up to five failing lines, each with the line after it when that one is not empty, because it often names the device or node.
 
 Measurements
 ~~~~~~~~~~~~
@@ -158,7 +183,9 @@ Outputs
    * - ``build/bench/shift_method.txt``
      - how the shift was applied
    * - ``build/bench/jobs.txt``, ``joblog.txt``, ``runs/``
-     - the last job list, GNU Parallel's log, and one run folder per job with ngspice's output
+     - the last job list, GNU Parallel's log, and one run folder per job with ngspice's output and, for a failed job, its message in ``failure.txt``
+   * - ``build/bench/parallel/``
+     - GNU Parallel's own files
    * - ``build/cache/KEY.txt``
      - the measurement lines of a finished job
    * - ``build/report/CORNER/faster_entries.md``, ``entries.csv``
