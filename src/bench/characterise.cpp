@@ -607,7 +607,7 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
             jobs.push_back(job.job);
         }
         std::cout << "bench: " << setup.corner << " round " << round << ", " << jobs.size() << " jobs" << std::endl;
-        runner.run(jobs);
+        runner.run(jobs, setup.corner + " round " + std::to_string(round));
 
         for (StateJob& job : work) {
             std::vector<PointValues> values = runner.results(job.job);
