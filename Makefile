@@ -16,7 +16,7 @@ ifdef CELLS
 CELL_LIST := $(BUILD)/cells.toml
 endif
 
-.PHONY: all rageta lib test map-check signoff clean-cache fault-tree idvg check-lib
+.PHONY: all rageta lib test map-check signoff clean-cache fault-tree idvg check-lib cap-check
 
 all: lib
 
@@ -78,3 +78,12 @@ check-lib: rageta
 	$(RAGETA) ageing-report --cells $(CELL_LIST) --corner typ --profile profiles/stress.toml --build $(BUILD)
 	$(RAGETA) bench --cells $(CELL_LIST) --corner typ --profile profiles/zero_lifetime.toml --build $(BUILD)
 	RAGETA_BUILD=$(abspath $(BUILD)) RAGETA_EXE=$(abspath $(RAGETA)) $(BUILD)/cmake/lib_tests --reporter console
+
+# Capacitance check of every input pin at each corner. Every corner is run
+# before the target fails, so that each prints its pins.
+cap-check: rageta
+	@status=0; for corner in $$(echo $(CORNERS) | tr ',' ' '); do \
+	  kit=$${corner%%_*}; profile=""; \
+	  if [ "$$kit" != "$$corner" ]; then profile="--profile profiles/$${corner#*_}.toml"; fi; \
+	  $(RAGETA) capacitance-check --cells $(CELL_LIST) --corner $$kit $$profile --build $(BUILD) || status=1; \
+	done; exit $$status

@@ -2,6 +2,7 @@
 #include "bench/flow.hpp"
 #include "bench/kit.hpp"
 #include "bench/runner.hpp"
+#include "proof/capacitance_run.hpp"
 #include "report/pending.hpp"
 #include "util/error.hpp"
 #include "util/files.hpp"
@@ -16,6 +17,7 @@ const char* usage =
     "usage: rageta bench   --cells FILE --corner NAME [--profile FILE] [--build DIR]\n"
     "       rageta liberty --cells FILE --corner NAME [--profile FILE] [--build DIR]\n"
     "       rageta ageing-report --cells FILE --corner NAME --profile FILE [--build DIR]\n"
+    "       rageta capacitance-check --cells FILE --corner NAME [--profile FILE] [--build DIR]\n"
     "       rageta cells   --cells FILE [--names]\n"
     "       rageta pending FILE\n"
     "       rageta run-job FOLDER\n";
@@ -86,6 +88,8 @@ int main(int argc, char** argv)
             return rageta::bench::run_liberty(options);
         if (command == "ageing-report")
             return rageta::bench::run_ageing_report(options);
+        if (command == "capacitance-check")
+            return rageta::proof::run_capacitance_check(options);
         std::cerr << usage;
         return 2;
     } catch (const std::exception& failure) {

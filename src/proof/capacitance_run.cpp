@@ -1,0 +1,473 @@
+// pin capacitance check runs
+#include "proof/capacitance_run.hpp"
+
+#include "bench/characterise.hpp"
+#include "bench/kit.hpp"
+#include "bench/runner.hpp"
+#include "bench/spice_netlist.hpp"
+#include "bench/sweeps.hpp"
+#include "liberty/reader.hpp"
+#include "proof/capacitance_check.hpp"
+#include "util/error.hpp"
+#include "util/files.hpp"
+#include "util/template.hpp"
+#include "util/text.hpp"
+
+#include <array>
+#include <cstdio>
+#include <iostream>
+#include <optional>
+#include <regex>
+
+namespace rageta::proof {
+
+namespace {
+
+const char* driver_kit_cell = "sg13g2_inv_1";
+const char* driver_name = "rageta_drive_inv_1";
+
+// Deck timing: ramp start, time steps per ramp, and the time a driver is
+// given after its ramp
+const double start_ns = 0.02;
+const double steps_per_ramp = 200;
+const double drive_settle_ns = 0.5;
+
+struct Setup {
+    std::string corner;
+    std::string models;
+    bench::Header header;
+    bench::Sweeps sweeps;
+    std::string charge_deck, charge_control, drive_deck, drive_control;
+    std::string driver_text;
+    std::string driver_ports;
+};
+
+struct Edge {
+    bool rising;
+    const char* name;
+};
+
+const std::array<Edge, 2> edges = {Edge{true, "rise"}, Edge{false, "fall"}};
+
+// One side state of one timing group related to the pin
+struct StatePoint {
+    bench::ArcPlan plan;
+    bench::State state;
+    double slew_ns = 0;
+    double load_pf = 0;
+};
+
+struct EdgeWork {
+    std::vector<bench::Job> charge_jobs, pin_jobs;
+    std::optional<bench::Job> written_job;
+    std::optional<bench::Job> step_job;
+    std::optional<Bisection> bisection;
+    double slew_ns = 0;
+};
+
+struct PinWork {
+    PinCheck check;
+    std::string netlist;
+    std::vector<std::string> ports;
+    std::vector<StatePoint> points;
+    std::array<EdgeWork, 2> edges;
+};
+
+EdgeCheck& edge_check(PinCheck& check, int edge)
+{
+    return edge == 0 ? check.rise : check.fall;
+}
+
+std::string state_text(const bench::State& state)
+{
+    std::string text;
+    for (const auto& [pin, level] : state)
+        text += (text.empty() ? "" : " ") + pin + "=" + (level ? "1" : "0");
+    return text.empty() ? "none" : text;
+}
+
+std::string side_sources(const bench::State& state, double vdd)
+{
+    std::string text;
+    for (const auto& [pin, level] : state)
+        text += "vside_" + lower_case(pin) + " side_" + lower_case(pin) + " 0 " + (level ? spice_number(vdd) : "0") +
+                "\n";
+    return text;
+}
+
+// Nodes of the cell's ports: the driven pin, the side inputs, the loaded
+// output, and an open node for every other output.
+std::string cell_ports(const std::vector<std::string>& ports, const std::string& pin, const StatePoint& point)
+{
+    std::string text;
+    for (const std::string& port : ports) {
+        std::string lowered = lower_case(port);
+        std::string node;
+        if (lowered == "vdd" || lowered == "vss")
+            node = lowered;
+        else if (port == pin)
+            node = "pin";
+        else if (point.state.count(port))
+            node = "side_" + lowered;
+        else if (port == point.plan.output)
+            node = "out";
+        else
+            node = "open_" + lowered;
+        text += (text.empty() ? "" : " ") + node;
+    }
+    return text;
+}
+
+double ramp_ns(double slew_ns, const bench::Header& header)
+{
+    return slew_ns * header.derate / (header.slew_upper - header.slew_lower);
+}
+
+std::map<std::string, std::string> common_fields(const Setup& setup, const std::string& cell, const std::string& pin,
+                                                 const Edge& edge, const std::string& state, double slew_ns)
+{
+    double ramp = ramp_ns(slew_ns, setup.header) * 1e-9;
+    double start = start_ns * 1e-9;
+    return {{"cell", cell},
+            {"pin", pin},
+            {"edge", edge.name},
+            {"state", state},
+            {"corner", setup.corner},
+            {"models", setup.models},
+            {"temperature", spice_number(setup.header.temperature)},
+            {"itl1", std::to_string(setup.sweeps.itl1)},
+            {"itl4", std::to_string(setup.sweeps.itl4)},
+            {"vdd", spice_number(setup.header.vdd)},
+            {"start", spice_number(start)},
+            {"ramp_end", spice_number(start + ramp)},
+            {"tstep", spice_number(ramp / steps_per_ramp)}};
+}
+
+bench::Job charge_job(const Setup& setup, const PinWork& work, const StatePoint& point, const Edge& edge)
+{
+    const std::string& cell = work.check.cell;
+    const std::string& pin = work.check.pin;
+    auto fields = common_fields(setup, cell, pin, edge, state_text(point.state), point.slew_ns);
+    double ramp = ramp_ns(point.slew_ns, setup.header) * 1e-9;
+    double vdd = setup.header.vdd;
+    fields["side_sources"] = side_sources(point.state, vdd);
+    fields["from"] = spice_number(edge.rising ? 0 : vdd);
+    fields["to"] = spice_number(edge.rising ? vdd : 0);
+    fields["ports"] = cell_ports(work.ports, pin, point);
+    fields["output_node"] = "out";
+    fields["load"] = spice_number(point.load_pf * 1e-12);
+    fields["tstop"] = spice_number(start_ns * 1e-9 + ramp * 1.1);
+
+    bench::Job job;
+    job.name = cell + " " + pin + " " + edge.name + " charge [" + state_text(point.state) + "] (" + setup.corner + ")";
+    job.deck = render_template("charge_deck.sp", setup.charge_deck, fields);
+    job.control = render_template("charge_control.sp", setup.charge_control, fields);
+    job.netlist = work.netlist;
+    job.points = 1;
+    job.values = 2;
+    return job;
+}
+
+// The driver sees the real pin when point is given, else a capacitor of
+// capacitance_ff on its output.
+bench::Job drive_job(const Setup& setup, const PinWork& work, const Edge& edge, double slew_ns,
+                     const StatePoint* point, double capacitance_ff)
+{
+    const std::string& cell = work.check.cell;
+    const std::string& pin = work.check.pin;
+    const bench::Header& h = setup.header;
+    std::string state = point ? state_text(point->state) : "none";
+    auto fields = common_fields(setup, cell, pin, edge, state, slew_ns);
+    double ramp = ramp_ns(slew_ns, h) * 1e-9;
+
+    // The pin rises when the driver's input falls.
+    fields["from"] = spice_number(edge.rising ? h.vdd : 0);
+    fields["to"] = spice_number(edge.rising ? 0 : h.vdd);
+    fields["input_level"] = spice_number((edge.rising ? h.input_fall : h.input_rise) * h.vdd);
+    fields["input_edge"] = edge.rising ? "fall" : "rise";
+    fields["pin_level"] = spice_number((edge.rising ? h.output_rise : h.output_fall) * h.vdd);
+    fields["pin_edge"] = edge.rising ? "rise" : "fall";
+    fields["driver"] = setup.driver_text;
+    fields["driver_ports"] = setup.driver_ports;
+    fields["driver_cell"] = driver_name;
+    fields["tstop"] = spice_number(start_ns * 1e-9 + 2 * ramp + drive_settle_ns * 1e-9);
+
+    bench::Job job;
+    if (point) {
+        fields["load_name"] = "real pin";
+        fields["side_sources"] = side_sources(point->state, h.vdd);
+        fields["load"] = "xcell " + cell_ports(work.ports, pin, *point) + " " + cell + "\ncload out 0 " +
+                         spice_number(point->load_pf * 1e-12);
+        job.netlist = work.netlist;
+    } else {
+        fields["load_name"] = "capacitor " + spice_number(capacitance_ff) + " fF";
+        fields["side_sources"] = "";
+        fields["load"] = "cpin pin 0 " + spice_number(capacitance_ff * 1e-15);
+        job.netlist = "";
+    }
+    job.name = cell + " " + pin + " " + edge.name + " driver, " + fields["load_name"] + " [" + state + "] (" +
+               setup.corner + ")";
+    job.deck = render_template("drive_deck.sp", setup.drive_deck, fields);
+    job.control = render_template("drive_control.sp", setup.drive_control, fields);
+    job.points = 1;
+    job.values = 1;
+    return job;
+}
+
+double delay_ps(const bench::Runner& runner, const bench::Job& job)
+{
+    double delay = runner.results(job).at(0).values.at(0) * 1e12;
+    if (!(delay > 0))
+        throw Error(job.run_dir + "/deck.sp: driver delay " + spice_number(delay) + " ps is not positive");
+    return delay;
+}
+
+void run_round(bench::Runner& runner, std::vector<bench::Job*> jobs, const std::string& corner, const std::string& what)
+{
+    if (jobs.empty())
+        return;
+    std::vector<bench::Job> batch;
+    for (bench::Job* job : jobs) {
+        runner.prepare(*job);
+        batch.push_back(*job);
+    }
+    std::cout << "capacitance: " << corner << " " << what << ", " << batch.size() << " jobs" << std::endl;
+    runner.run(batch);
+}
+
+// The kit inverter is renamed, because an aged netlist defines a cell of the
+// kit's name with aged devices.
+std::string renamed_driver(const bench::Subckt& subckt)
+{
+    std::regex name_line("^(\\s*\\.subckt\\s+)" + subckt.name + "\\b", std::regex::icase);
+    std::regex ends_line("^(\\s*\\.ends\\s+)" + subckt.name + "\\b", std::regex::icase);
+    std::string text = std::regex_replace(subckt.text, name_line, std::string("$1") + driver_name,
+                                          std::regex_constants::format_first_only);
+    text = std::regex_replace(text, ends_line, std::string("$1") + driver_name);
+    if (text.find(driver_name) == std::string::npos)
+        throw Error(subckt.file + ": cannot rename the .subckt line of " + subckt.name);
+    return text;
+}
+
+std::string driver_ports(const bench::Subckt& subckt, const liberty::Group& kit_cell)
+{
+    std::string text;
+    for (const std::string& port : subckt.ports) {
+        std::string lowered = lower_case(port);
+        const liberty::Group* pin = kit_cell.group("pin", port);
+        std::string node;
+        if (lowered == "vdd" || lowered == "vss")
+            node = lowered;
+        else if (pin && pin->value("direction") == "input")
+            node = "drive_in";
+        else if (pin && pin->value("direction") == "output")
+            node = "pin";
+        else
+            throw Error(subckt.file + ": port " + port + " of the driver " + subckt.name + " is not a kit pin");
+        text += (text.empty() ? "" : " ") + node;
+    }
+    return text;
+}
+
+void prepare_pin(PinWork& work, const liberty::Group& kit_cell, const liberty::Group* written_cell,
+                 const std::string& written_problem, const std::vector<bench::ArcPlan>& plans, const Setup& setup)
+{
+    const std::string& pin = work.check.pin;
+    for (int e = 0; e < 2; ++e) {
+        EdgeCheck& check = edge_check(work.check, e);
+        std::string attribute = std::string(edges[e].name) + "_capacitance";
+        try {
+            check.kit = pin_capacitance(kit_cell, pin, attribute);
+        } catch (const Error& failure) {
+            check.problems.push_back(std::string("kit: ") + failure.what());
+        }
+        if (!written_cell) {
+            check.problems.push_back(written_problem);
+            continue;
+        }
+        try {
+            check.written = pin_capacitance(*written_cell, pin, attribute);
+        } catch (const Error& failure) {
+            check.problems.push_back(failure.what());
+        }
+    }
+
+    for (const bench::ArcPlan& plan : plans) {
+        if (plan.related != pin)
+            continue;
+        size_t slew_index = static_cast<size_t>(setup.sweeps.capacitance_slew_index);
+        size_t load_index = static_cast<size_t>(setup.sweeps.capacitance_load_index);
+        if (slew_index >= plan.index_1.size() || load_index >= plan.index_2.size())
+            throw Error(work.check.cell + ": the capacitance point of bench/sweeps.toml lies outside the " +
+                        std::to_string(plan.index_1.size()) + " by " + std::to_string(plan.index_2.size()) +
+                        " template");
+        for (const bench::State& state : plan.states)
+            work.points.push_back({plan, state, plan.index_1[slew_index], plan.index_2[load_index]});
+    }
+    if (work.points.empty())
+        for (int e = 0; e < 2; ++e)
+            edge_check(work.check, e).problems.push_back("no timing group has " + pin + " as its related pin");
+}
+
+}
+
+int run_capacitance_check(const bench::FlowOptions& options)
+{
+    std::string root = project_root();
+    std::vector<std::string> cells = bench::load_cell_list(options.cells_file);
+    bench::Kit kit = bench::kit_from_environment();
+    bench::require_cells_in_cdl(kit, cells);
+    bench::KitCorner kit_corner = bench::kit_corner(kit, root + "/bench/corners.toml", options.corner);
+    liberty::Group kit_library = liberty::read_file(kit_corner.liberty);
+
+    Setup setup;
+    setup.corner = bench::corner_name(options);
+    setup.models = kit_corner.model_section;
+    setup.header = bench::read_header(kit_library);
+    setup.sweeps = bench::load_sweeps(root + "/bench/sweeps.toml");
+    std::string templates = root + "/bench/templates/";
+    setup.charge_deck = read_text(templates + "charge_deck.sp");
+    setup.charge_control = read_text(templates + "charge_control.sp");
+    setup.drive_deck = read_text(templates + "drive_deck.sp");
+    setup.drive_control = read_text(templates + "drive_control.sp");
+
+    // Take the driver from the kit's own netlist, never the corner's
+    const liberty::Group* driver_cell = kit_library.group("cell", driver_kit_cell);
+    if (!driver_cell)
+        throw Error(kit_corner.liberty + ": kit Liberty has no cell " + driver_kit_cell + " for the driver");
+    bench::Subckt driver = bench::read_subckt(kit.spice, driver_kit_cell);
+    setup.driver_text = renamed_driver(driver);
+    setup.driver_ports = driver_ports(driver, *driver_cell);
+
+    // Collect pins, written and kit values and capacitance points
+    std::vector<PinWork> pins;
+    for (const std::string& cell : cells) {
+        const liberty::Group* kit_cell = kit_library.group("cell", cell);
+        if (!kit_cell)
+            throw Error(kit_corner.liberty + ": kit Liberty has no cell " + cell);
+        std::string netlist_path = options.build_dir + "/lib/" + setup.corner + "/netlist/" + cell + ".sp";
+        std::string netlist = read_text(netlist_path);
+        bench::Subckt subckt = bench::parse_subckt(netlist, netlist_path, cell);
+
+        std::string cell_path = options.build_dir + "/lib/" + setup.corner + "/cells/" + cell + ".lib";
+        std::optional<liberty::Group> written_cell;
+        std::string written_problem;
+        try {
+            written_cell = read_cell_file(cell_path, cell);
+        } catch (const Error& failure) {
+            written_problem = failure.what();
+        }
+
+        std::vector<bench::ArcPlan> plans = bench::plan_arcs(*kit_cell);
+        for (const liberty::Group* pin : kit_cell->groups("pin")) {
+            if (pin->value("direction") != "input")
+                continue;
+            PinWork work;
+            work.check.cell = cell;
+            work.check.pin = pin->name();
+            work.netlist = netlist;
+            work.ports = subckt.ports;
+            prepare_pin(work, *kit_cell, written_cell ? &*written_cell : nullptr, written_problem, plans, setup);
+            pins.push_back(work);
+        }
+    }
+    if (pins.empty())
+        throw Error(options.cells_file + ": no input pin to check");
+
+    // Measure charge and real-pin delay at every arc and side state
+    bench::Runner runner(kit, options.build_dir, setup.sweeps.timeout_s);
+    std::vector<bench::Job*> jobs;
+    for (PinWork& work : pins) {
+        for (int e = 0; e < 2; ++e) {
+            EdgeWork& edge = work.edges[e];
+            for (const StatePoint& point : work.points) {
+                edge.charge_jobs.push_back(charge_job(setup, work, point, edges[e]));
+                edge.pin_jobs.push_back(drive_job(setup, work, edges[e], point.slew_ns, &point, 0));
+            }
+            for (bench::Job& job : edge.charge_jobs)
+                jobs.push_back(&job);
+            for (bench::Job& job : edge.pin_jobs)
+                jobs.push_back(&job);
+        }
+    }
+    run_round(runner, jobs, setup.corner, "charge and real pin");
+
+    // Take the largest of each pin and edge and start the bisections
+    for (PinWork& work : pins) {
+        for (int e = 0; e < 2; ++e) {
+            EdgeWork& edge = work.edges[e];
+            EdgeCheck& check = edge_check(work.check, e);
+            if (work.points.empty())
+                continue;
+            std::vector<double> charges, delays;
+            for (const bench::Job& job : edge.charge_jobs) {
+                std::vector<double> values = runner.results(job).at(0).values;
+                charges.push_back(charge_capacitance(values.at(0), values.at(1), setup.header.vdd, edges[e].rising,
+                                                     job.run_dir + "/deck.sp"));
+            }
+            for (const bench::Job& job : edge.pin_jobs)
+                delays.push_back(delay_ps(runner, job));
+            check.second_deck = largest(charges);
+            check.pin_delay = largest(delays);
+            edge.slew_ns = work.points.at(largest_position(delays)).slew_ns;
+            check.bracket = bracket_factor * check.second_deck;
+            edge.bisection.emplace(check.pin_delay, check.bracket);
+            if (check.written > 0)
+                edge.written_job = drive_job(setup, work, edges[e], edge.slew_ns, nullptr, check.written);
+        }
+    }
+
+    // Run the written capacitor with the first step, then one step a round
+    for (int step = 0; step < bisection_steps; ++step) {
+        jobs.clear();
+        for (PinWork& work : pins) {
+            for (int e = 0; e < 2; ++e) {
+                EdgeWork& edge = work.edges[e];
+                if (step == 0 && edge.written_job)
+                    jobs.push_back(&*edge.written_job);
+                if (!edge.bisection)
+                    continue;
+                edge.step_job = drive_job(setup, work, edges[e], edge.slew_ns, nullptr, edge.bisection->next());
+                jobs.push_back(&*edge.step_job);
+            }
+        }
+        run_round(runner, jobs, setup.corner, "bisection step " + std::to_string(step + 1) + " of " +
+                                                  std::to_string(bisection_steps));
+        for (PinWork& work : pins)
+            for (EdgeWork& edge : work.edges)
+                if (edge.bisection)
+                    edge.bisection->record(delay_ps(runner, *edge.step_job));
+    }
+
+    // Print the lines and write the report
+    std::vector<PinCheck> checks;
+    int failed = 0;
+    for (PinWork& work : pins) {
+        for (int e = 0; e < 2; ++e) {
+            EdgeWork& edge = work.edges[e];
+            EdgeCheck& check = edge_check(work.check, e);
+            if (edge.bisection)
+                check.equivalent = edge.bisection->result();
+            if (edge.written_job)
+                check.written_delay = delay_ps(runner, *edge.written_job);
+        }
+        std::cout << check_line(work.check, setup.corner) << std::endl;
+        failed += pin_passes(work.check) ? 0 : 1;
+        checks.push_back(work.check);
+    }
+
+    std::string point = "the capacitance point of bench/sweeps.toml (template slew index " +
+                        std::to_string(setup.sweeps.capacitance_slew_index) + ", load index " +
+                        std::to_string(setup.sweeps.capacitance_load_index) + ")";
+    std::string directory = options.build_dir + "/report/" + setup.corner;
+    write_atomic(directory + "/capacitance.md", check_markdown(checks, setup.corner, point));
+    write_atomic(directory + "/capacitance.csv", check_csv(checks));
+    std::printf("capacitance: %zu pins of %s checked, %d failed; report in %s/capacitance.md\n", checks.size(),
+                setup.corner.c_str(), failed, directory.c_str());
+    if (failed > 0)
+        throw Error(std::to_string(failed) + " of " + std::to_string(checks.size()) + " pins of " + setup.corner +
+                    " miss the capacitance check");
+    return 0;
+}
+
+}
