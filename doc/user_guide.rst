@@ -24,6 +24,8 @@ You need ngspice, Yosys, OpenSTA and ``signoff`` on the PATH and the kit under `
      - characterises the named cells at the named corners
    * - ``make check-lib``
      - writes the ageing report, reruns the bench under ``profiles/zero_lifetime.toml`` and runs the checks on the written corners
+   * - ``make cap-check``
+     - checks the written pin capacitances of each corner of ``CORNERS`` with a second deck and a kit driver (see below)
    * - ``make map-check``
      - maps the ISCAS-85 c17 design (``tests/cases/map/c17.v``) with each written Liberty through Yosys and fails on any error or warning
    * - ``make signoff``
@@ -70,7 +72,7 @@ The thresholds are read from the kit's Liberty header, never typed in. At ``typ`
    * - ``rise_transition``, ``fall_transition``
      - time between the output's slew thresholds, divided by the derate
    * - ``rise_capacitance``, ``fall_capacitance``
-     - charge drawn from the driver over each input edge and the settling after it, divided by the supply, at the template point named in ``[capacitance]``. The largest value over the pin's timing groups and side states is written. No capacitance range is written, because the bench sees only the sensitising side states.
+     - charge drawn from the driver while the input ramps, from the start to the end of the 0 to 100 % ramp, divided by the supply, with the output loaded, at the template point named in ``[capacitance]``. The rising edge gives ``rise_capacitance`` and the falling edge ``fall_capacitance``. The largest value over the pin's timing groups and side states is written. The charge is not taken over the whole settle, because over a whole settle both edges move the same charge and the value carries the full Miller charge of the output swing. On sg13g2_inv_1 A at ``typ`` the ramp gives 3.01 fF rising and 2.91 fF falling, and the whole settle 3.75 fF on both edges. No capacitance range is written, because the bench sees only the sensitising side states.
    * - settling
      - the output must be within ``settled_fraction`` of its rail before the second input edge and at the end of the transient, or the point fails
 
@@ -163,6 +165,8 @@ Outputs
      - the measurement lines of a finished job
    * - ``build/report/CORNER/faster_entries.md``, ``entries.csv``
      - the ageing report of an aged corner
+   * - ``build/report/CORNER/capacitance.md``, ``capacitance.csv``
+     - the capacitance check of a corner, one row per pin and edge
    * - ``build/map/CORNER/``
      - the mapped netlist and Yosys logs of ``make map-check``
 
@@ -176,6 +180,42 @@ Ageing report
 Entries that get faster follow ngspice and are not clamped. A weaker PMOS lowers an inverter's switching point, so with a slow input ramp a falling output moves earlier (sg13g2_inv_1 ``cell_fall`` at the slowest slew and the least load is such an entry). Clamping the faster entries would make the aged library disagree with ngspice.
 
 The specification asks that ageing only increase delay. rageta holds that rule for every ``cell_rise`` entry of a single-stage cell, because there the rising output is pulled up through the aged PMOS, and the report fails when one gets faster. A cell is single-stage when every PMOS gate is an input pin of the cell, which the report reads from the stress map of the aged bench result. The rule does not hold in a multi-stage cell. In sg13g2_buf_1 the aged PMOS of the first stage lowers its switching point, so with a slow input ramp the first stage falls earlier and the output rises earlier. At ``typ_stress`` its A to X ``cell_rise`` at 2.5074 ns and 1 fF drops from 304.9 ps to 265.6 ps. The faster entries of a multi-stage cell are listed in ``faster_entries.md`` and do not fail the report, which prints for each cell whether it is single-stage or multi-stage. The timing report will hold the rule for every port path and edge.
+
+Capacitance check
+-----------------
+
+``make cap-check`` runs ``rageta capacitance-check --cells FILE --corner NAME [--profile FILE]`` for each corner of ``CORNERS``. It reads the written ``rise_capacitance`` and ``fall_capacitance`` of every input pin from ``build/lib/CORNER/cells/CELL.lib`` through rageta's Liberty reader, so the check judges what was written. Every run goes through the bench's job runner and cache. All decks are simulated at the capacitance point of each timing group whose related pin is the checked pin, and at each of its side states.
+
+The second deck (``bench/templates/charge_deck.sp`` and ``charge_control.sp``) is written apart from the bench's. Each edge is a transient of its own that starts from the operating point. A PWL source ramps the pin through a 0 V sense source, and the cell is the corner's netlist (``build/lib/CORNER/netlist/CELL.sp``) with its output loaded. A current-controlled current source copies the sense current into a 1 fF integrator, which is held at 0 V at the operating point so that the cell's standing leakage leaves no offset. The charge between the start and the end of the ramp, divided by the supply, is taken as the pin's capacitance for that edge, and the largest value over timing groups and side states must lie within 1 % of the written value. The rise to fall split of sg13g2_inv_1 A is 3.4 %, so values written with the edges swapped fail.
+
+The driver test (``drive_deck.sp`` and ``drive_control.sp``) places the kit's own sg13g2_inv_1, unaged and renamed to ``rageta_drive_inv_1``, in front of the pin. Its input ramps at the capacitance point's slew, and the cell is held at the side state and output load of the timing group. The driver's delay from its input to the pin is measured between the delay thresholds of the Liberty header, once with the pin rising and once with it falling. The same driver is then loaded with a capacitor of the written value, and its delay must lie within 5 % or 1 ps, whichever is larger, of the delay with the real pin. ``rise_capacitance`` is judged with the pin rising. Where a pin has several side states, the state with the largest delay is used.
+
+The delay-equivalent capacitance is the capacitor that gives the driver the same delay as the pin. It is bisected in 14 steps between 0 and four times the second deck's value, one round of jobs per step. A bisection whose interval never moves away from one of its ends gives no value, because the capacitance may lie outside the interval, and the pin fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - column
+     - content
+   * - ``written``
+     - the value in the corner's cell file (fF)
+   * - ``kit``
+     - the value in the kit's Liberty of the same kit corner, printed for comparison only (fF)
+   * - ``second deck``
+     - the charge of the second deck over the ramp, divided by the supply (fF)
+   * - ``delay-equivalent``
+     - the capacitor that gives the driver the pin's delay (fF)
+   * - ``driver delay, pin``
+     - the driver's delay with the real pin (ps)
+   * - ``driver delay, written``
+     - the driver's delay with a capacitor of the written value (ps)
+   * - ``verdict``
+     - ``pass`` or ``fail`` for the edge
+
+The command prints one line per pin, writes ``capacitance.md`` and ``capacitance.csv`` under ``build/report/CORNER/`` and exits with status 1 on any miss. A written or kit value that is missing, zero, negative or not a number fails its edge, and so do a cell file that cannot be read and a missing delay or bisection result. A missing netlist or kit file, an ngspice run that fails and output that cannot be parsed stop the command with status 1.
+
+Note that the second deck starts the falling edge from the operating point, whereas the bench's falling edge follows its rising edge after the settle window. A cell with an internal node that settles slowly gives a different falling-edge charge in the two. In sg13g2_nor2_1 the node between the two PMOS devices discharges through the B device in subthreshold while A is high. The A falling-edge charge at ``typ`` grows from 3.056 fF after the 1.207 ns for which the bench holds A high to 3.128 fF after 1 us and 3.135 fF from the operating point.
 
 Known limits
 ------------
