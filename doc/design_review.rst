@@ -243,5 +243,10 @@ The changes made to the architecture during this part were reviewed once more. A
      - medium
      - Fixed. Each corner refines its own index from the kit's template with its own budget of 8 added points per axis, and the ageing report compares the corners at the points that both grids hold, which include every template point. ``make check-lib`` fails when a centre of a CI cell stays above half the arcs bound at either corner.
      - ``tests/lib/test_written_corners.cpp`` "no interval centre of either corner stays above refine_above of the arcs bound". ``tests/unit/test_ageing_report.cpp`` "grids refined apart are compared at the points they share" and "a grid that lacks a template point or an arc fails".
+   * - A11
+     - The capacitance point was the template's second slew (96.6 ps). A ramp that slow lets the first stage of sg13g2_buf_1 switch inside the window, so the window held its Miller charge. The written 2.76 fF on buf_1 A gave a kit sg13g2_inv_1 driver 4.45 ps (9.7 %) more delay than the real pin, whose delay-equivalent capacitance is 1.98 fF, and nand2_1 B rising missed by 2.65 ps.
+     - high
+     - Fixed. The capacitance point is the template's fastest slew, 18.6 ps (``[capacitance]`` in ``bench/sweeps.toml``), close to the 17.8 ps edge that a kit inv_1 gives one inv_1 input. buf_1 A now has 2.11 and 2.05 fF, and every pin of the CI sample passes the capacitance check at both corners. signoff's factor of 1.35 against its whole-settle charge now fails inv_1 A and buf_1 A, which stand as ``tool:`` rows.
+     - ``make cap-check`` in CI. The ``tool:`` rows of ``signoff/pending``.
 
 Three smaller changes followed the same review. Every job line of the runner sets ``PDK_ROOT`` and ``PDK``, because the kit's ``.spiceinit`` finds the models through them. The ngspice version string enters the cache key, where an empty string stood before. ``make map-check`` maps c17 (R12).

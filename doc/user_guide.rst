@@ -97,7 +97,7 @@ The thresholds are read from the kit's Liberty header, never typed in. At ``typ`
    * - ``rise_transition``, ``fall_transition``
      - time between the output's slew thresholds, divided by the derate
    * - ``rise_capacitance``, ``fall_capacitance``
-     - charge drawn from the driver while the input ramps, from the start to the end of the 0 to 100 % ramp, divided by the supply, with the output loaded, at the template point named in ``[capacitance]``. The rising edge gives ``rise_capacitance`` and the falling edge ``fall_capacitance``. The largest value over the pin's timing groups and side states is written. The charge is not taken over the whole settle, because over a whole settle both edges move the same charge and the value carries the full Miller charge of the output swing. On sg13g2_inv_1 A at ``typ`` the ramp gives 3.01 fF rising and 2.91 fF falling, and the whole settle 3.75 fF on both edges. No capacitance range is written, because the bench sees only the sensitising side states.
+     - charge drawn from the driver while the input ramps, from the start to the end of the 0 to 100 % ramp, divided by the supply, with the output loaded, at the template point named in ``[capacitance]`` (the fastest slew of the template, 18.6 ps, and its second load). The rising edge gives ``rise_capacitance`` and the falling edge ``fall_capacitance``. The largest value over the pin's timing groups and side states is written. The charge is not taken over the whole settle, because over a whole settle both edges move the same charge and the value carries the full Miller charge of the output swing. The fastest slew is used because a slow ramp lets an internal stage switch inside the window. At 96.6 ps the window of sg13g2_buf_1 A holds the Miller charge of its first stage and gives 2.76 fF, where the real pin loads a kit sg13g2_inv_1 driver like 1.98 fF. A kit inv_1 driving one inv_1 input gives a 17.8 ps edge (20 to 80 %) at 18.6 ps input slew. On sg13g2_inv_1 A at ``typ`` the window gives 2.72 fF rising and 2.66 fF falling (3.01 and 2.91 fF at 96.6 ps), and the whole settle 3.75 fF on both edges. No capacitance range is written, because the bench sees only the sensitising side states.
    * - settling
      - the output must be within ``settled_fraction`` of its rail before each input edge and at the end of its transient, or the point fails
 
@@ -255,3 +255,4 @@ Every unmet figure and every part not built stands on ``signoff/pending`` with i
 - Every cell input is held at p1 = 0.5, and sequential cells have no stress map (``part:duty:propagation``, ``part:bench:stress_map``).
 - The sensitivities, the compact model and its fit, the timing report and the proof runs are not built (``part:bench:sensitivities``, ``part:model:*``, ``part:timing:*``, ``part:proof:*``).
 - Of the three planted faults, only ``shift_on_nmos`` is built (``part:fault:nand_rule``, ``part:fault:n_times_10``).
+- signoff compares the mean of a pin's rise and fall capacitance with its own charge over a whole settle, within a factor of 1.35. That charge carries the full Miller charge, so sg13g2_inv_1 A and sg13g2_buf_1 A fail it at both corners (a factor of 1.39 and 1.36 at ``typ``). Their items stand on the pending list as ``tool:`` rows, and ``make cap-check`` stands in for them.
