@@ -151,7 +151,7 @@ R17 was found by running the first slice on a clean clone and timing a design wi
    * - R17
      - The bench integrated the driver's current over each input edge and the settling after it. Over a whole settle both edges move the same charge, so sg13g2_inv_1 A had 3.749 fF on both edges, with the full Miller charge, where the kit has 2.92 and 2.82 fF.
      - high
-     - The charge is integrated only while the input ramps, per edge (``edge_measures`` in ``src/bench/characterise.cpp``, ``charge_1`` and ``charge_2``). Each edge now starts from the operating point (A9). ``make lib`` at typ writes 3.01 fF rising and 2.91 fF falling on sg13g2_inv_1 A.
+     - The charge is integrated only while the input ramps, per edge (``edge_measures`` in ``src/bench/characterise.cpp``, ``charge_1`` and ``charge_2``). Each edge now starts from the operating point (A9). At the template's second slew this gives 3.01 fF rising and 2.91 fF falling on sg13g2_inv_1 A at typ, and at the fastest slew, the capacitance point since A11, 2.72 and 2.66 fF.
      - The capacitance check (``make cap-check``) in CI at typ and typ_stress, and its unit tests, among them the inv_1 case.
    * - R18
      - An inverter driver's delay moves by about 9 % per fF, so a 5 % delay bound accepts any inv_1 rise value from 2.17 to 3.23 fF, swapped edges included, and signoff compares a whole-settle charge.

@@ -296,23 +296,21 @@ void build_job(StateJob& work, const BenchSetup& setup, const std::string& deck_
     work.job.values = value_count;
 }
 
-// Values come in the order delay, transition, charge, start level and end
-// level, first for the rising and then for the falling input edge.
-Quantities to_quantities(const PointValues& values, bool inverting, const BenchSetup& setup,
-                         const std::string& where)
+}
+
+Quantities point_quantities(const std::vector<double>& v, bool inverting, const Header& h, double settled_fraction,
+                            const std::string& where)
 {
-    const Header& h = setup.header;
-    const std::vector<double>& v = values.values;
     if (v.size() != value_count)
         throw Error(where + ": expected " + std::to_string(value_count) + " values, found " + std::to_string(v.size()));
     double high_input_level = inverting ? 0.0 : h.vdd;
     double low_input_level = inverting ? h.vdd : 0.0;
-    double tolerance = setup.sweeps.settled_fraction * h.vdd;
+    double tolerance = settled_fraction * h.vdd;
     const double expected[4] = {low_input_level, high_input_level, high_input_level, low_input_level};
     const double measured[4] = {v[3], v[4], v[8], v[9]};
     for (int k = 0; k < 4; ++k)
         if (std::fabs(measured[k] - expected[k]) > tolerance)
-            throw Error(where + ": output is not within " + spice_number(setup.sweeps.settled_fraction * 100) +
+            throw Error(where + ": output is not within " + spice_number(settled_fraction * 100) +
                         " % of the rail " + (k % 2 == 0 ? "before" : "after") + " the " + (k < 2 ? "rising" : "falling") +
                         " input edge (" + spice_number(measured[k]) + " V, expected " + spice_number(expected[k]) + " V)");
 
@@ -341,6 +339,8 @@ Quantities to_quantities(const PointValues& values, bool inverting, const BenchS
             throw Error(where + ": non-positive delay or transition " + spice_number(delay) + " ns");
     return q;
 }
+
+namespace {
 
 double quantity(const Quantities& q, int index)
 {
@@ -613,7 +613,8 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
             std::vector<PointValues> values = runner.results(job.job);
             for (const PointValues& point : values)
                 job.arc->measured[job.state][job.points[point.point]] =
-                    to_quantities(point, job.inverting, setup, job.job.run_dir + "/deck.sp");
+                    point_quantities(point.values, job.inverting, setup.header, setup.sweeps.settled_fraction,
+                                     job.job.run_dir + "/deck.sp");
             transients[job.arc->cell->cell] += transients_per_point * static_cast<long>(job.points.size());
         }
 

@@ -46,6 +46,12 @@ struct Quantities {
 
 Quantities worst_of(const std::vector<Quantities>& states);
 
+// One bench point: delay, transition, charge, start level and end level of
+// the rising input edge, then the same for the falling edge. inverting is
+// true when the output falls on the rising input edge.
+Quantities point_quantities(const std::vector<double>& values, bool inverting, const Header& header,
+                            double settled_fraction, const std::string& where);
+
 struct CellInput {
     std::string cell;
     std::string netlist;

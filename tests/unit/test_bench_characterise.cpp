@@ -726,3 +726,88 @@ TEST_CASE("refinement without a simulated centre fails", "[bench]")
     REQUIRE_THROWS_WITH(refine_grid(grid.slews, grid.loads, grid.tables, grid.centres, 1, 1, grid_sweeps()),
                         ContainsSubstring("no simulated centre at (0.4 ns, 0.02 pF)"));
 }
+
+namespace {
+
+Header typ_header()
+{
+    Header header;
+    header.vdd = 1.2;
+    header.input_rise = header.input_fall = header.output_rise = header.output_fall = 0.5;
+    header.slew_lower = 0.2;
+    header.slew_upper = 0.8;
+    header.derate = 1.0;
+    return header;
+}
+
+// An inverter point: the output starts high, falls on the rising input and
+// rises back on the falling input.
+std::vector<double> inverter_point()
+{
+    return {50e-12, 35e-12, -3.3e-15, 1.2, 0.0, 60e-12, 45e-12, 3.2e-15, 0.0, 1.2};
+}
+
+}
+
+TEST_CASE("a bench point gives each quantity from its own edge", "[bench]")
+{
+    const Quantities inverting = point_quantities(inverter_point(), true, typ_header(), 0.01, "deck.sp");
+    CHECK(inverting.cell_fall == Approx(0.050));
+    CHECK(inverting.fall_transition == Approx(0.035));
+    CHECK(inverting.cell_rise == Approx(0.060));
+    CHECK(inverting.rise_transition == Approx(0.045));
+    CHECK(inverting.rise_capacitance == Approx(0.00275));
+    CHECK(inverting.fall_capacitance == Approx(0.0032 / 1.2));
+
+    // A buffer starts low, rises on the rising input and falls back.
+    std::vector<double> buffer = inverter_point();
+    buffer[3] = 0.0;
+    buffer[4] = 1.2;
+    buffer[8] = 1.2;
+    buffer[9] = 0.0;
+    const Quantities positive = point_quantities(buffer, false, typ_header(), 0.01, "deck.sp");
+    CHECK(positive.cell_rise == Approx(0.050));
+    CHECK(positive.rise_transition == Approx(0.035));
+    CHECK(positive.cell_fall == Approx(0.060));
+    CHECK(positive.fall_transition == Approx(0.045));
+}
+
+TEST_CASE("a bench point whose output is off its rail before or after an edge fails", "[bench]")
+{
+    // 1 % of 1.2 V is 12 mV
+    const char* names[4] = {"before the rising", "after the rising", "before the falling", "after the falling"};
+    const int positions[4] = {3, 4, 8, 9};
+    for (int k = 0; k < 4; ++k) {
+        INFO(names[k]);
+        std::vector<double> inside = inverter_point();
+        std::vector<double> outside = inverter_point();
+        double toward_middle = inside[positions[k]] > 0.6 ? -1.0 : 1.0;
+        inside[positions[k]] += toward_middle * 0.0119;
+        outside[positions[k]] += toward_middle * 0.0121;
+        CHECK_NOTHROW(point_quantities(inside, true, typ_header(), 0.01, "deck.sp"));
+        CHECK_THROWS_WITH(point_quantities(outside, true, typ_header(), 0.01, "deck.sp"),
+                          ContainsSubstring("deck.sp") && ContainsSubstring(names[k]));
+    }
+}
+
+TEST_CASE("a bench point with a wrong count, a charge of the wrong sign or a zero delay fails", "[bench]")
+{
+    std::vector<double> short_point = inverter_point();
+    short_point.pop_back();
+    CHECK_THROWS_WITH(point_quantities(short_point, true, typ_header(), 0.01, "deck.sp"),
+                      ContainsSubstring("expected 10 values"));
+
+    std::vector<double> wrong_sign = inverter_point();
+    wrong_sign[2] = -wrong_sign[2];
+    CHECK_THROWS_WITH(point_quantities(wrong_sign, true, typ_header(), 0.01, "deck.sp"),
+                      ContainsSubstring("wrong sign"));
+
+    std::vector<double> zero_delay = inverter_point();
+    zero_delay[5] = 0.0;
+    CHECK_THROWS_WITH(point_quantities(zero_delay, true, typ_header(), 0.01, "deck.sp"),
+                      ContainsSubstring("non-positive"));
+
+    std::vector<double> swapped_levels = inverter_point();
+    std::swap(swapped_levels[3], swapped_levels[4]);
+    CHECK_THROWS_AS(point_quantities(swapped_levels, true, typ_header(), 0.01, "deck.sp"), rageta::Error);
+}
