@@ -234,7 +234,7 @@ The changes made to the architecture during this part were reviewed once more. A
      - ``rageta ageing-report`` holds cell_rise to growth only in single-stage cells, where every PMOS gate is an input pin of the cell (read from the stress map of the aged bench result). The faster entries of multi-stage cells are listed in ``faster_entries.md``, and the report prints which kind each cell is.
      - The buf_1 entry in ``faster_entries.md`` of ``make check-lib``. ``tests/unit/test_ageing_report.cpp`` "a cell_rise entry that falls with age is a violation, in either direction of comparison" tests the rule itself. The choice between single-stage and multi-stage cells has no test in the tree yet.
    * - A9
-     - The bench ran both input edges of a point in one transient, so the second edge started before every node had settled. In sg13g2_nor2_1 the node between the series PMOS devices is still partly discharged after the first edge. At typ_stress, A to Y, 407.25 ps slew and 1.7 fF, the rising output transition measures 85.30 ps after an earlier edge and 81.14 ps from the operating point, and signoff, which starts from the operating point, found the table 3.50 ps (0.86 of the bound) above ngspice there.
+     - The bench ran both input edges of a point in one transient, so the second edge started before every node had settled. In sg13g2_nor2_1 the node between the series PMOS devices is still partly discharged after the first edge. At typ_stress, A to Y, 407.25 ps slew and 1.7 fF, the rising output transition measures 86.10 ps after an earlier edge and 82.40 ps from the operating point (``make check-lib``, with the driver edge of A12), and signoff, which starts from the operating point, had found the table 3.50 ps (0.86 of the bound) above ngspice there.
      - high
      - Fixed. Each input edge runs in its own transient from the operating point (``bench/templates/arc_control.sp``), and the output must be at its rail before and after each edge. Each point now costs two transients, and the bounds in ``[transients]`` count both.
      - ``tests/lib/test_written_corners.cpp`` "nor2_1 A to Y rise_transition from the operating point matches the aged table" runs ``tests/cases/bench/nor2_stack_history.sp`` both ways (``make check-lib``). The signoff run in CI.
@@ -248,5 +248,10 @@ The changes made to the architecture during this part were reviewed once more. A
      - high
      - Fixed. The capacitance point is the template's fastest slew, 18.6 ps (``[capacitance]`` in ``bench/sweeps.toml``), close to the 17.8 ps edge that a kit inv_1 gives one inv_1 input. buf_1 A now has 2.11 and 2.05 fF, and every pin of the CI sample passes the capacitance check at both corners. signoff's factor of 1.35 against its whole-settle charge now fails inv_1 A and buf_1 A, which stand as ``tool:`` rows.
      - ``make cap-check`` in CI. The ``tool:`` rows of ``signoff/pending``.
+   * - A12
+     - The bench drove every input with a straight ramp. A real gate's edge with the same 20 to 80 % time rises fast and ends in a long tail, and the driven cell's delay depends on that tail. Driven by the edge of a kit sg13g2_inv_1, a kit inv_1 with one inv_1 load falls its output 25.94 ps after its input, where a straight ramp of the same 17.95 ps slew gives 23.42 ps. Over five such cases the straight ramp gave 3 to 17 % less delay and 4 to 29 % less output transition. Once the pin capacitances were right (R17, A11), OpenSTA with rageta's typ library timed a chain of ten inv_1 (100 ps input slew, 3 fF at the end) 12.8 % faster than ngspice at transistor level (252.8 ps against 289.9 ps rising).
+     - high
+     - Fixed. ``rageta edge-shape`` measures the edge of a kit inv_1 driving one inv_1 and writes it to ``bench/edge_shape.toml``. The bench drives every table point with that shape, stretched to the table's slew, and ``[models] waveform`` of ``signoff/rageta.toml`` gives signoff the same points. The pin charge keeps a straight ramp, because over the shape's tail the window took in the output swing (sg13g2_buf_1 A 2.78 fF against a delay-equivalent 1.90 fF). With the shaped edge the same chain times 300.7 ps rising and 302.6 ps falling against 289.9 and 293.3 ps (3.7 and 3.2 % slow), a chain of nand2_1, nor2_1 and buf_1 stages 4.7 and 2.1 % slow, and the aged inverter chain 4.2 and 3.9 % slow against ngspice on the aged netlists.
+     - ``tests/unit/test_edge_shape.cpp`` holds ``bench/edge_shape.toml`` equal to the signoff waveform, and ``tests/runner/test_edge_shape_run.cpp`` remeasures the shape. The chain figures are from OpenSTA 3.1.0 and ngspice runs by hand, which the project does not keep yet (``part:proof:path_bench``).
 
 Three smaller changes followed the same review. Every job line of the runner sets ``PDK_ROOT`` and ``PDK``, because the kit's ``.spiceinit`` finds the models through them. The ngspice version string enters the cache key, where an empty string stood before. ``make map-check`` maps c17 (R12).

@@ -41,7 +41,7 @@ The bench
 Decks and jobs
 ~~~~~~~~~~~~~~
 
-Every timing group of a cell is simulated once for each side state that it needs (see below). The deck comes from ``bench/templates/arc_deck.sp``. It loads ``cornerMOSlv.lib`` with the corner's section (``mos_tt`` at ``typ``), includes the cell netlist as ``cell.sp``, ties the side inputs to their levels, and drives the related pin into a load capacitor. The control script comes from ``bench/templates/arc_control.sp``. It loads the deck once, then loops over the job's points, sets the driver ramp and the load with ``alter``, runs one transient for the rising and one for the falling input edge, and echoes one line of measurements per point. Each transient starts from the operating point at the level that the input holds before its edge. A single transient with both edges would start the second edge from a state that is not settled. In sg13g2_nor2_1 the node between the two series PMOS devices is still partly discharged after the first edge, and at ``typ_stress`` (A to Y, 407.25 ps slew, 1.7 fF) the rising output transition then measures 85.30 ps where a start from the operating point gives 81.14 ps (the nor2_1 history case of ``make check-lib``). A job holds at most ``points_per_job`` points, so that every core gets work.
+Every timing group of a cell is simulated once for each side state that it needs (see below). The deck comes from ``bench/templates/arc_deck.sp``. It loads ``cornerMOSlv.lib`` with the corner's section (``mos_tt`` at ``typ``), includes the cell netlist as ``cell.sp``, ties the side inputs to their levels, and drives the related pin into a load capacitor. The control script comes from ``bench/templates/arc_control.sp``. It loads the deck once, then loops over the job's points, places the driver edge and sets the load with ``alter``, runs one transient for the rising and one for the falling input edge, and echoes one line of measurements per point. Each transient starts from the operating point at the level that the input holds before its edge. A single transient with both edges would start the second edge from a state that is not settled. In sg13g2_nor2_1 the node between the two series PMOS devices is still partly discharged after the first edge, and at ``typ_stress`` (A to Y, 407.25 ps slew, 1.7 fF) the rising output transition then measures 86.10 ps where a start from the operating point gives 82.40 ps (the nor2_1 history case of ``make check-lib``, with the driver edge below). A job holds at most ``points_per_job`` points, so that every core gets work.
 
 Every ngspice run of rageta takes the same path (``src/bench/runner.cpp``), whether it is a bench job or a direct run of the Id-Vg test or the shift probe. ngspice runs in batch mode in a run folder that holds a copy of the kit's ``.spiceinit`` with one line, ``set num_threads=1``, appended. Without that line ngspice 45 starts OpenMP worker threads, and two runs on two cores then spin against each other. The line makes every run single-threaded, so a deck needs no thread setting of its own. Note that a deck which sets ``num_threads`` itself overrides it. The run path also sets ``PDK_ROOT`` and ``PDK``, because the kit's ``.spiceinit`` finds the models through them, and ``OMP_NUM_THREADS=1``. ngspice's output is kept next to the deck, as ``control.log`` for a bench job and as the deck's name with ``.log`` for a direct run.
 
@@ -91,15 +91,22 @@ The thresholds are read from the kit's Liberty header, never typed in. At ``typ`
    * - quantity
      - measurement
    * - driver
-     - a straight ramp whose time between the slew thresholds is the table's slew times the derate
+     - the edge of ``bench/edge_shape.toml`` (see below), stretched so that its time between the slew thresholds is the table's slew times the derate
    * - ``cell_rise``, ``cell_fall``
      - from the input's crossing of its delay threshold to the output's crossing of its delay threshold
    * - ``rise_transition``, ``fall_transition``
      - time between the output's slew thresholds, divided by the derate
    * - ``rise_capacitance``, ``fall_capacitance``
-     - charge drawn from the driver while the input ramps, from the start to the end of the 0 to 100 % ramp, divided by the supply, with the output loaded, at the template point named in ``[capacitance]`` (the fastest slew of the template, 18.6 ps, and its second load). The rising edge gives ``rise_capacitance`` and the falling edge ``fall_capacitance``. The largest value over the pin's timing groups and side states is written. The charge is not taken over the whole settle, because over a whole settle both edges move the same charge and the value carries the full Miller charge of the output swing. The fastest slew is used because a slow ramp lets an internal stage switch inside the window. At 96.6 ps the window of sg13g2_buf_1 A holds the Miller charge of its first stage and gives 2.76 fF, where the real pin loads a kit sg13g2_inv_1 driver like 1.98 fF. A kit inv_1 driving one inv_1 input gives a 17.8 ps edge (20 to 80 %) at 18.6 ps input slew. On sg13g2_inv_1 A at ``typ`` the window gives 2.72 fF rising and 2.66 fF falling (3.01 and 2.91 fF at 96.6 ps), and the whole settle 3.75 fF on both edges. No capacitance range is written, because the bench sees only the sensitising side states.
+     - charge drawn from the driver while a straight input ramp runs from 0 to 100 %, divided by the supply, with the output loaded, in a job of its own for each side state, at the template point named in ``[capacitance]`` (the fastest slew of the template, 18.6 ps, and its second load). The rising edge gives ``rise_capacitance`` and the falling edge ``fall_capacitance``. The largest value over the pin's timing groups and side states is written. The charge is not taken over the whole settle, because over a whole settle both edges move the same charge and the value carries the full Miller charge of the output swing. The fastest slew is used because a slow ramp lets an internal stage switch inside the window. At 96.6 ps the window of sg13g2_buf_1 A holds the Miller charge of its first stage and gives 2.76 fF, where the real pin loads a kit sg13g2_inv_1 driver like 1.98 fF. A kit inv_1 driving one inv_1 input gives a 17.8 ps edge (20 to 80 %) at 18.6 ps input slew. The ramp is straight here, unlike the driver edge of the tables, because the tail of the shaped edge also lets the output swing inside the window. Over the shaped edge sg13g2_buf_1 A read 2.78 fF against a delay-equivalent 1.90 fF, and four of the six pins failed the capacitance check. On sg13g2_inv_1 A at ``typ`` the window gives 2.72 fF rising and 2.66 fF falling (3.01 and 2.91 fF at 96.6 ps), and the whole settle 3.75 fF on both edges. No capacitance range is written, because the bench sees only the sensitising side states.
    * - settling
      - the output must be within ``settled_fraction`` of its rail before each input edge and at the end of its transient, or the point fails
+
+Driver edge
+~~~~~~~~~~~
+
+Every table is measured with one input edge shape, the edge that a kit sg13g2_inv_1 gives when it drives one sg13g2_inv_1. ``rageta edge-shape --corner typ --out bench/edge_shape.toml`` measures it in ngspice (``bench/templates/edge_deck.sp``). It takes the crossing times of the rising and the falling edge at 13 shares of the swing, puts each edge in units of its own time between the slew thresholds, and averages the two. The ends are stretched linearly to 0 and 100 %. The shape rises fast and ends in a long tail. It reaches 90 % 1.47 threshold times after the lower threshold, 99 % after 3.28 and 100 % after 3.71, where a straight ramp reaches 100 % after 1.33.
+
+The shape matters because a cell's delay depends on the tail of its input. A straight ramp with the same 20 to 80 % time as a real edge gives the driven cell 3 to 17 % less delay and 4 to 29 % less output transition. In a chain of ten sg13g2_inv_1 with tables measured on straight ramps, OpenSTA timed the path 12.8 % faster than ngspice at transistor level. signoff drives the same shape, because ``[models] waveform`` in ``signoff/rageta.toml`` holds the points of ``bench/edge_shape.toml``, and a unit test holds the two equal. A test of ``make test`` reruns the measurement and requires the committed file to match it to the printed digits.
 
 Side states
 ~~~~~~~~~~~

@@ -19,6 +19,7 @@ const char* usage =
     "       rageta ageing-report --cells FILE --corner NAME --profile FILE [--build DIR]\n"
     "       rageta capacitance-check --cells FILE --corner NAME [--profile FILE] [--build DIR]\n"
     "       rageta cells   --cells FILE [--names]\n"
+    "       rageta edge-shape --corner NAME --out FILE [--build DIR]\n"
     "       rageta pending FILE\n"
     "       rageta run-job FOLDER\n";
 
@@ -42,11 +43,11 @@ rageta::bench::FlowOptions parse_options(int argc, char** argv)
             options.profile_file = value;
         else if (flag == "--build")
             options.build_dir = value;
+        else if (flag == "--out")
+            options.out_file = value;
         else
             throw rageta::Error("unknown option " + flag + "\n" + usage);
     }
-    if (options.cells_file.empty())
-        throw rageta::Error(std::string("--cells is required\n") + usage);
     return options;
 }
 
@@ -69,6 +70,13 @@ int main(int argc, char** argv)
             return 0;
         }
         rageta::bench::FlowOptions options = parse_options(argc, argv);
+        if (command == "edge-shape") {
+            if (options.corner.empty() || options.out_file.empty())
+                throw rageta::Error(std::string("edge-shape needs --corner and --out\n") + usage);
+            return rageta::bench::run_edge_shape(options);
+        }
+        if (options.cells_file.empty())
+            throw rageta::Error(std::string("--cells is required\n") + usage);
         if (command == "cells") {
             auto cells = rageta::bench::load_cell_list(options.cells_file);
             if (options.names_only) {

@@ -1,8 +1,6 @@
 * rageta arc control: {{cell}} {{arc}}
 .control
 set noaskquit
-* ngspice starts two OpenMP threads unless told otherwise
-set num_threads=1
 source deck.sp
 
 * compose makes a scalar of a single value, which cannot be indexed, so each
@@ -12,10 +10,11 @@ compose loads values {{loads}} 0
 let count = length(slews) - 1
 let point = 0
 while point < count
-  * ramp whose {{slew_lower}} to {{slew_upper}} % time is the table's slew
+  * shaped edge whose {{slew_lower}} to {{slew_upper}} % time is the table's slew times the derate
   let slew = slews[point]
   let load = loads[point]
-  let ramp = slew / {{slew_span}}
+  let unit = slew * {{derate}}
+  let ramp = {{extent}} * unit
   let settle = {{settle}} + ramp + load * {{settle_ohms}}
   let edge = {{start}}
   let ramp_end = edge + ramp
@@ -24,22 +23,22 @@ while point < count
   let tmax = {{tstep}} + ramp * {{tstep_per_ramp}}
   let before = edge / 2
   let last = tstop - tmax
-  alter cload $&load
+{{edge_times}}  alter cload $&load
 
   * Each edge starts from the operating point, because a stack node left
   * half discharged by an earlier edge moves the next delay by several ps.
   * rising input edge
-  alter @vin[pulse] = [ 0 {{vdd}} $&edge $&ramp $&ramp 1 2 ]
+  alter @vin[pwl] = [ 0 0 {{rising_pwl}} 1 {{vdd}} ]
   tran $&tstep $&tstop 0 $&tmax
 {{rising_measures}}
-  set rising = "$&delay_1 $&slew_1 $&charge_1 $&start_1 $&level_1"
+  set rising = "$&delay_1 $&slew_1 $&start_1 $&level_1"
   destroy all
 
   * falling input edge
-  alter @vin[pulse] = [ {{vdd}} 0 $&edge $&ramp $&ramp 1 2 ]
+  alter @vin[pwl] = [ 0 {{vdd}} {{falling_pwl}} 1 0 ]
   tran $&tstep $&tstop 0 $&tmax
 {{falling_measures}}
-  echo "rageta_point $&point $rising $&delay_2 $&slew_2 $&charge_2 $&start_2 $&level_2"
+  echo "rageta_point $&point $rising $&delay_2 $&slew_2 $&start_2 $&level_2"
   destroy all
   let point = point + 1
 end

@@ -10,7 +10,7 @@ vss vss 0 0
 {{side_sources}}
 
 * driver, cell and load
-vin {{related_node}} 0 pulse(0 {{vdd}} 0.1n 10p 10p 1n 1)
+vin {{related_node}} 0 pwl(0 0 1 0)
 xdut {{ports}} {{cell}}
 cload {{output_node}} 0 1f
 .end

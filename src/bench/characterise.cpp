@@ -69,6 +69,15 @@ Header read_header(const liberty::Group& library)
     return header;
 }
 
+void require_header_thresholds(const EdgeShape& shape, const Header& header, const std::string& where)
+{
+    if (shape.lower != header.slew_lower || shape.upper != header.slew_upper)
+        throw Error(where + ": edge shape thresholds " + spice_number(shape.lower * 100) + " and " +
+                    spice_number(shape.upper * 100) + " % differ from the Liberty header's " +
+                    spice_number(header.slew_lower * 100) + " and " + spice_number(header.slew_upper * 100) +
+                    " %; rerun rageta edge-shape");
+}
+
 std::vector<ArcPlan> plan_arcs(const liberty::Group& kit_cell)
 {
     std::vector<std::string> inputs;
@@ -135,10 +144,20 @@ Quantities worst_of(const std::vector<Quantities>& states)
         worst.rise_transition = std::max(worst.rise_transition, state.rise_transition);
         worst.cell_fall = std::max(worst.cell_fall, state.cell_fall);
         worst.fall_transition = std::max(worst.fall_transition, state.fall_transition);
-        worst.rise_capacitance = std::max(worst.rise_capacitance, state.rise_capacitance);
-        worst.fall_capacitance = std::max(worst.fall_capacitance, state.fall_capacitance);
     }
     return worst;
+}
+
+PinCapacitance largest_capacitance(const std::vector<PinCapacitance>& values)
+{
+    if (values.empty())
+        throw Error("largest_capacitance: no capacitance measured");
+    PinCapacitance largest = values.front();
+    for (const PinCapacitance& value : values) {
+        largest.rise = std::max(largest.rise, value.rise);
+        largest.fall = std::max(largest.fall, value.fall);
+    }
+    return largest;
 }
 
 bool between_point_fails(double simulated, double interpolated, double fraction, double floor_ps)
@@ -201,8 +220,24 @@ std::string state_text(const State& state)
     return text.empty() ? "none" : text;
 }
 
-// Measures of one input edge: delay, output transition, the driver's charge
-// while the input ramps, and the output level before the edge and at the end.
+// True when the output falls on the rising related input in this side state
+bool state_inverts(const ArcWork& arc, size_t state)
+{
+    State levels = arc.result.plan.states.at(state);
+    liberty::Expression function =
+        liberty::parse_function(arc.cell->kit_cell->group("pin", arc.result.plan.output)->value("function"));
+    levels[arc.result.plan.related] = false;
+    bool low_input_output = liberty::evaluate(function, levels);
+    levels[arc.result.plan.related] = true;
+    bool high_input_output = liberty::evaluate(function, levels);
+    if (low_input_output == high_input_output)
+        throw Error(arc.cell->cell + ": state " + state_text(arc.result.plan.states[state]) + " does not sensitise " +
+                    arc.result.plan.related);
+    return low_input_output && !high_input_output;
+}
+
+// Measures of one input edge: delay, output transition, and the output level
+// before the edge and at the end.
 std::string edge_measures(int edge, const std::string& input, const std::string& output, bool input_rises,
                           bool output_rises, const BenchSetup& setup)
 {
@@ -223,21 +258,39 @@ std::string edge_measures(int edge, const std::string& input, const std::string&
             "=1 targ " + out + " val=" + spice_number(out_threshold) + " " + out_edge + "=1\n";
     text += "  meas tran slew" + suffix + " trig " + out + " val=" + spice_number(from) + " " + out_edge + "=1 targ " +
             out + " val=" + spice_number(to) + " " + out_edge + "=1\n";
-    text += "  meas tran charge" + suffix + " integ i(vin) from=$&edge to=$&ramp_end\n";
     text += "  meas tran start" + suffix + " find " + out + " at=$&before\n";
     text += "  meas tran level" + suffix + " find " + out + " at=$&last";
     return text;
 }
 
-const int value_count = 10;
+// One let line a shape point, so the control script can place the edge for
+// each point's slew, and the PWL pairs that use them.
+std::string edge_time_lines(const EdgeShape& shape)
+{
+    std::string text;
+    std::vector<double> offsets = shape.offsets();
+    for (size_t k = 0; k < offsets.size(); ++k)
+        text += "  let t" + std::to_string(k) + " = edge + " + spice_number(offsets[k]) + " * unit\n";
+    return text;
+}
+
+std::string edge_pwl_text(const EdgeShape& shape, double vdd, bool rising)
+{
+    std::string text;
+    for (size_t k = 0; k < shape.points.size(); ++k) {
+        double share = shape.points[k].second;
+        text += (k ? " " : "") + std::string("$&t") + std::to_string(k) + " " +
+                spice_number((rising ? share : 1 - share) * vdd);
+    }
+    return text;
+}
+
 const long transients_per_point = 2;
 
-void build_job(StateJob& work, const BenchSetup& setup, const std::string& deck_template,
-               const std::string& control_template)
+// Deck fields shared by the arc jobs and the capacitance job of one side state
+std::map<std::string, std::string> deck_fields(const CellInput& cell, const ArcPlan& plan, const State& state,
+                                               const BenchSetup& setup)
 {
-    const CellInput& cell = *work.arc->cell;
-    const ArcPlan& plan = work.arc->result.plan;
-    const State& state = plan.states[work.state];
     const Header& h = setup.header;
 
     std::string side;
@@ -264,10 +317,26 @@ void build_job(StateJob& work, const BenchSetup& setup, const std::string& deck_
         {"related_node", node(plan.related)},
         {"ports", ports},
         {"output_node", node(plan.output)},
+        {"settle", spice_number(setup.sweeps.settle_ns * 1e-9)},
+        {"settle_ohms", spice_number(setup.sweeps.settle_ohms)},
+        {"start", spice_number(setup.sweeps.start_ns * 1e-9)},
+        {"tstep", spice_number(setup.sweeps.tstep_ps * 1e-12)},
+        {"tstep_per_ramp", spice_number(setup.sweeps.tstep_per_ramp)},
     };
+    return fields;
+}
+
+void build_job(StateJob& work, const BenchSetup& setup, const std::string& deck_template,
+               const std::string& control_template)
+{
+    const CellInput& cell = *work.arc->cell;
+    const ArcPlan& plan = work.arc->result.plan;
+    const State& state = plan.states[work.state];
+    const Header& h = setup.header;
+    std::map<std::string, std::string> fields = deck_fields(cell, plan, state, setup);
+    std::string arc_name = fields.at("arc");
     std::string deck = render_template("arc_deck.sp", deck_template, fields);
 
-    // Falling input edges use the same span, which read_header requires.
     std::string slews, loads;
     for (const Point& point : work.points) {
         slews += " " + spice_number(point.first * 1e-9);
@@ -278,12 +347,11 @@ void build_job(StateJob& work, const BenchSetup& setup, const std::string& deck_
     fields["loads"] = loads.substr(1);
     fields["slew_lower"] = spice_number(h.slew_lower * 100);
     fields["slew_upper"] = spice_number(h.slew_upper * 100);
-    fields["slew_span"] = spice_number((h.slew_upper - h.slew_lower) / h.derate);
-    fields["settle"] = spice_number(setup.sweeps.settle_ns * 1e-9);
-    fields["settle_ohms"] = spice_number(setup.sweeps.settle_ohms);
-    fields["start"] = spice_number(setup.sweeps.start_ns * 1e-9);
-    fields["tstep"] = spice_number(setup.sweeps.tstep_ps * 1e-12);
-    fields["tstep_per_ramp"] = spice_number(setup.sweeps.tstep_per_ramp);
+    fields["derate"] = spice_number(h.derate);
+    fields["extent"] = spice_number(setup.edge.extent());
+    fields["edge_times"] = edge_time_lines(setup.edge);
+    fields["rising_pwl"] = edge_pwl_text(setup.edge, h.vdd, true);
+    fields["falling_pwl"] = edge_pwl_text(setup.edge, h.vdd, false);
     fields["rising_measures"] = edge_measures(1, node(plan.related), node(plan.output), true, !falls, setup);
     fields["falling_measures"] = edge_measures(2, node(plan.related), node(plan.output), false, falls, setup);
     std::string control = render_template("arc_control.sp", control_template, fields);
@@ -296,6 +364,64 @@ void build_job(StateJob& work, const BenchSetup& setup, const std::string& deck_
     work.job.values = value_count;
 }
 
+// The pin charge is taken with a straight ramp, apart from the shaped edge of
+// the tables, because a ramp that ends sooner keeps the Miller charge of a
+// late output swing out of the window, as a driver's delay does.
+struct ChargeJob {
+    ArcWork* arc = nullptr;
+    size_t state = 0;
+    bool inverting = false;
+    Job job;
+};
+
+void build_charge_job(ChargeJob& work, const BenchSetup& setup, const std::string& deck_template,
+                      const std::string& control_template)
+{
+    const CellInput& cell = *work.arc->cell;
+    const ArcPlan& plan = work.arc->result.plan;
+    const State& state = plan.states[work.state];
+    const Header& h = setup.header;
+    std::map<std::string, std::string> fields = deck_fields(cell, plan, state, setup);
+    double slew = plan.index_1.at(setup.sweeps.capacitance_slew_index);
+    double load = plan.index_2.at(setup.sweeps.capacitance_load_index);
+    std::string out = "v(" + node(plan.output) + ")";
+
+    fields["slew"] = spice_number(slew * 1e-9);
+    fields["slew_lower"] = spice_number(h.slew_lower * 100);
+    fields["slew_upper"] = spice_number(h.slew_upper * 100);
+    fields["load"] = spice_number(load * 1e-12);
+    fields["ramp"] = spice_number(slew * 1e-9 * h.derate / (h.slew_upper - h.slew_lower));
+    fields["out"] = out;
+    std::string deck = render_template("arc_deck.sp", deck_template, fields);
+    std::string control = render_template("charge_point_control.sp", control_template, fields);
+
+    work.job.name = cell.cell + " " + fields.at("arc") + " capacitance point (" + setup.corner + ")";
+    work.job.deck = deck;
+    work.job.control = control;
+    work.job.netlist = cell.netlist;
+    work.job.points = 1;
+    work.job.values = charge_value_count;
+}
+
+}
+
+namespace {
+
+// Levels before and after the rising and then the falling input edge
+void require_settled(const double (&measured)[4], bool inverting, const Header& h, double settled_fraction,
+                     const std::string& where)
+{
+    double high_input_level = inverting ? 0.0 : h.vdd;
+    double low_input_level = inverting ? h.vdd : 0.0;
+    double tolerance = settled_fraction * h.vdd;
+    const double expected[4] = {low_input_level, high_input_level, high_input_level, low_input_level};
+    for (int k = 0; k < 4; ++k)
+        if (std::fabs(measured[k] - expected[k]) > tolerance)
+            throw Error(where + ": output is not within " + spice_number(settled_fraction * 100) + " % of the rail " +
+                        (k % 2 == 0 ? "before" : "after") + " the " + (k < 2 ? "rising" : "falling") + " input edge (" +
+                        spice_number(measured[k]) + " V, expected " + spice_number(expected[k]) + " V)");
+}
+
 }
 
 Quantities point_quantities(const std::vector<double>& v, bool inverting, const Header& h, double settled_fraction,
@@ -303,19 +429,10 @@ Quantities point_quantities(const std::vector<double>& v, bool inverting, const 
 {
     if (v.size() != value_count)
         throw Error(where + ": expected " + std::to_string(value_count) + " values, found " + std::to_string(v.size()));
-    double high_input_level = inverting ? 0.0 : h.vdd;
-    double low_input_level = inverting ? h.vdd : 0.0;
-    double tolerance = settled_fraction * h.vdd;
-    const double expected[4] = {low_input_level, high_input_level, high_input_level, low_input_level};
-    const double measured[4] = {v[3], v[4], v[8], v[9]};
-    for (int k = 0; k < 4; ++k)
-        if (std::fabs(measured[k] - expected[k]) > tolerance)
-            throw Error(where + ": output is not within " + spice_number(settled_fraction * 100) +
-                        " % of the rail " + (k % 2 == 0 ? "before" : "after") + " the " + (k < 2 ? "rising" : "falling") +
-                        " input edge (" + spice_number(measured[k]) + " V, expected " + spice_number(expected[k]) + " V)");
+    require_settled({v[2], v[3], v[6], v[7]}, inverting, h, settled_fraction, where);
 
     double rising_delay = v[0] * 1e9, rising_slew = v[1] * 1e9 / h.derate;
-    double falling_delay = v[5] * 1e9, falling_slew = v[6] * 1e9 / h.derate;
+    double falling_delay = v[4] * 1e9, falling_slew = v[5] * 1e9 / h.derate;
     Quantities q;
     if (inverting) {
         q.cell_fall = rising_delay;
@@ -328,16 +445,28 @@ Quantities point_quantities(const std::vector<double>& v, bool inverting, const 
         q.cell_fall = falling_delay;
         q.fall_transition = falling_slew;
     }
-
-    // The driver sources charge on the rising edge, so its branch current is negative there.
-    q.rise_capacitance = -v[2] / h.vdd * 1e12;
-    q.fall_capacitance = v[7] / h.vdd * 1e12;
-    if (q.rise_capacitance <= 0 || q.fall_capacitance <= 0)
-        throw Error(where + ": input charge has the wrong sign (" + spice_number(v[2]) + " C, " + spice_number(v[7]) + " C)");
     for (double delay : {q.cell_rise, q.cell_fall, q.rise_transition, q.fall_transition})
         if (!(delay > 0))
             throw Error(where + ": non-positive delay or transition " + spice_number(delay) + " ns");
     return q;
+}
+
+PinCapacitance pin_charge_capacitance(const std::vector<double>& v, bool inverting, const Header& h,
+                                      double settled_fraction, const std::string& where)
+{
+    if (v.size() != charge_value_count)
+        throw Error(where + ": expected " + std::to_string(charge_value_count) + " values, found " +
+                    std::to_string(v.size()));
+    require_settled({v[1], v[2], v[4], v[5]}, inverting, h, settled_fraction, where);
+
+    // The driver sources charge on the rising edge, so its branch current is negative there.
+    PinCapacitance capacitance;
+    capacitance.rise = -v[0] / h.vdd * 1e12;
+    capacitance.fall = v[3] / h.vdd * 1e12;
+    if (!(capacitance.rise > 0) || !(capacitance.fall > 0))
+        throw Error(where + ": input charge has the wrong sign (" + spice_number(v[0]) + " C, " + spice_number(v[3]) +
+                    " C)");
+    return capacitance;
 }
 
 namespace {
@@ -574,16 +703,7 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
                         missing.push_back(point);
                 if (missing.empty())
                     continue;
-                State levels = arc.result.plan.states[state];
-                liberty::Expression function = liberty::parse_function(
-                    arc.cell->kit_cell->group("pin", arc.result.plan.output)->value("function"));
-                levels[arc.result.plan.related] = false;
-                bool low_input_output = liberty::evaluate(function, levels);
-                levels[arc.result.plan.related] = true;
-                bool high_input_output = liberty::evaluate(function, levels);
-                if (low_input_output == high_input_output)
-                    throw Error(arc.cell->cell + ": state " + state_text(arc.result.plan.states[state]) +
-                                " does not sensitise " + arc.result.plan.related);
+                bool inverting = state_inverts(arc, state);
 
                 // Split long point lists so that every core has a job.
                 size_t chunk = static_cast<size_t>(setup.sweeps.points_per_job);
@@ -592,7 +712,7 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
                     job.arc = &arc;
                     job.state = state;
                     job.points.assign(missing.begin() + first, missing.begin() + std::min(missing.size(), first + chunk));
-                    job.inverting = low_input_output && !high_input_output;
+                    job.inverting = inverting;
                     build_job(job, setup, deck_template, control_template);
                     work.push_back(job);
                 }
@@ -623,34 +743,48 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
                 arc.done = !refine(arc, setup.sweeps);
     }
 
+    // Charge at the capacitance point, one job a side state of every arc
+    std::string charge_template = read_text(setup.templates_dir + "/charge_point_control.sp");
+    std::vector<ChargeJob> charge_work;
+    for (ArcWork& arc : arcs) {
+        for (size_t state = 0; state < arc.result.plan.states.size(); ++state) {
+            ChargeJob work;
+            work.arc = &arc;
+            work.state = state;
+            work.inverting = state_inverts(arc, state);
+            build_charge_job(work, setup, deck_template, charge_template);
+            runner.prepare(work.job);
+            charge_work.push_back(work);
+        }
+    }
+    std::vector<Job> charge_jobs;
+    for (const ChargeJob& work : charge_work)
+        charge_jobs.push_back(work.job);
+    std::cout << "bench: " << setup.corner << " capacitance point, " << charge_jobs.size() << " jobs" << std::endl;
+    runner.run(charge_jobs, setup.corner + " capacitance point");
+    std::map<const CellInput*, std::map<std::string, std::vector<PinCapacitance>>> charges;
+    for (const ChargeJob& work : charge_work) {
+        const PointValues values = runner.results(work.job).at(0);
+        charges[work.arc->cell][work.arc->result.plan.related].push_back(pin_charge_capacitance(
+            values.values, work.inverting, setup.header, setup.sweeps.settled_fraction, work.job.run_dir + "/deck.sp"));
+        transients[work.arc->cell->cell] += transients_per_point;
+    }
+
     std::vector<CellResult> results;
     for (const CellInput& cell : cells) {
         CellResult result;
         result.cell = cell.cell;
         result.corner = setup.corner;
         result.transients = transients[cell.cell];
-        std::map<std::string, std::vector<Quantities>> capacitance_points;
         for (ArcWork& arc : arcs) {
             if (arc.cell != &cell)
                 continue;
             for (int q = 0; q < 4; ++q)
                 arc.result.tables[quantity_names[q]] = table_of(arc, q).values;
-
-            // Pin capacitance at the template point named in sweeps.toml.
-            const ArcPlan& plan = arc.result.plan;
-            Point at = {plan.index_1.at(setup.sweeps.capacitance_slew_index),
-                        plan.index_2.at(setup.sweeps.capacitance_load_index)};
-            for (const auto& measured : arc.measured)
-                capacitance_points[plan.related].push_back(measured.at(at));
             result.arcs.push_back(arc.result);
         }
-        for (const auto& [pin, points] : capacitance_points) {
-            Quantities worst = worst_of(points);
-            PinCapacitance capacitance;
-            capacitance.rise = worst.rise_capacitance;
-            capacitance.fall = worst.fall_capacitance;
-            result.pins[pin] = capacitance;
-        }
+        for (const auto& [pin, values] : charges[&cell])
+            result.pins[pin] = largest_capacitance(values);
         results.push_back(result);
     }
     return results;

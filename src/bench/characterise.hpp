@@ -1,6 +1,7 @@
 // cell characterisation
 #pragma once
 
+#include "bench/edge_shape.hpp"
 #include "bench/kit.hpp"
 #include "bench/runner.hpp"
 #include "bench/sweeps.hpp"
@@ -41,16 +42,23 @@ std::vector<ArcPlan> plan_arcs(const liberty::Group& kit_cell);
 
 struct Quantities {
     double cell_rise = 0, rise_transition = 0, cell_fall = 0, fall_transition = 0;
-    double rise_capacitance = 0, fall_capacitance = 0;
 };
 
 Quantities worst_of(const std::vector<Quantities>& states);
+PinCapacitance largest_capacitance(const std::vector<PinCapacitance>& values);
 
-// One bench point: delay, transition, charge, start level and end level of
-// the rising input edge, then the same for the falling edge. inverting is
-// true when the output falls on the rising input edge.
+// One bench point: delay, transition, start level and end level of the
+// rising input edge, then the same for the falling edge. inverting is true
+// when the output falls on the rising input edge.
+inline constexpr int value_count = 8;
 Quantities point_quantities(const std::vector<double>& values, bool inverting, const Header& header,
                             double settled_fraction, const std::string& where);
+
+// The capacitance point: driver charge, start level and end level of a
+// straight rising ramp, then of a straight falling ramp.
+inline constexpr int charge_value_count = 6;
+PinCapacitance pin_charge_capacitance(const std::vector<double>& values, bool inverting, const Header& header,
+                                      double settled_fraction, const std::string& where);
 
 struct CellInput {
     std::string cell;
@@ -64,8 +72,12 @@ struct BenchSetup {
     std::string model_section;
     Header header;
     Sweeps sweeps;
+    EdgeShape edge;
     std::string templates_dir;
 };
+
+// The edge shape must be measured at the thresholds of the corner's header.
+void require_header_thresholds(const EdgeShape& shape, const Header& header, const std::string& where);
 
 std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const BenchSetup& setup, Runner& runner);
 

@@ -11,6 +11,7 @@ struct FlowOptions {
     std::string corner;
     std::string profile_file;
     std::string build_dir = "build";
+    std::string out_file;
     bool names_only = false;
 };
 
@@ -19,5 +20,6 @@ std::string corner_name(const FlowOptions& options);
 int run_bench(const FlowOptions& options);
 int run_liberty(const FlowOptions& options);
 int run_ageing_report(const FlowOptions& options);
+int run_edge_shape(const FlowOptions& options);
 
 }

@@ -2,6 +2,7 @@
 #include <catch2/catch_test_macros.hpp>
 
 #include "bench/characterise.hpp"
+#include "bench/edge_shape.hpp"
 #include "bench/flow.hpp"
 #include "bench/kit.hpp"
 #include "bench/runner.hpp"
@@ -10,6 +11,7 @@
 #include "util/error.hpp"
 #include "util/files.hpp"
 #include "util/table.hpp"
+#include "util/template.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -124,8 +126,22 @@ TEST_CASE("nor2_1 A to Y rise_transition from the operating point matches the ag
     bench::Runner runner(kit, build_dir() + "/test-history", 60);
     bench::Job job;
     job.name = "sg13g2_nor2_1 stack history (typ_stress)";
-    job.deck = read_text(project_root() + "/tests/cases/bench/nor2_stack_history.sp");
-    job.control = read_text(project_root() + "/tests/cases/bench/nor2_stack_history_control.sp");
+    bench::EdgeShape shape = bench::load_edge_shape(project_root() + "/bench/edge_shape.toml");
+    auto pairs = [](const std::vector<std::pair<double, double>>& pwl) {
+        std::string text;
+        for (const auto& [time, volts] : pwl)
+            text += (text.empty() ? "" : " ") + spice_number(time) + " " + spice_number(volts);
+        return text;
+    };
+    const double slew = 0.40725e-9;
+    auto rising = bench::edge_pwl(shape, 0.1e-9, slew, 1.0, 1.2, true);
+    auto falling = bench::edge_pwl(shape, rising.back().first + 1.70e-9, slew, 1.0, 1.2, false);
+    job.deck = render_template("nor2_stack_history.sp",
+                               read_text(project_root() + "/tests/cases/bench/nor2_stack_history.sp"),
+                               {{"falling_edge", pairs(bench::edge_pwl(shape, 0.1e-9, slew, 1.0, 1.2, false))}});
+    job.control = render_template("nor2_stack_history_control.sp",
+                                  read_text(project_root() + "/tests/cases/bench/nor2_stack_history_control.sp"),
+                                  {{"rising_then_falling", pairs(rising) + " " + pairs(falling)}});
     job.netlist = read_text(build_dir() + "/lib/typ_stress/netlist/sg13g2_nor2_1.sp");
     job.points = 1;
     job.values = 2;

@@ -102,16 +102,13 @@ std::string cell_with_output_timing(const std::string& timing_type)
 )";
 }
 
-Quantities quantities(double cell_rise, double rise_transition, double cell_fall, double fall_transition,
-                      double rise_capacitance, double fall_capacitance)
+Quantities quantities(double cell_rise, double rise_transition, double cell_fall, double fall_transition)
 {
     Quantities q;
     q.cell_rise = cell_rise;
     q.rise_transition = rise_transition;
     q.cell_fall = cell_fall;
     q.fall_transition = fall_transition;
-    q.rise_capacitance = rise_capacitance;
-    q.fall_capacitance = fall_capacitance;
     return q;
 }
 
@@ -121,8 +118,6 @@ void check_equal(const Quantities& a, const Quantities& b)
     CHECK(a.rise_transition == b.rise_transition);
     CHECK(a.cell_fall == b.cell_fall);
     CHECK(a.fall_transition == b.fall_transition);
-    CHECK(a.rise_capacitance == b.rise_capacitance);
-    CHECK(a.fall_capacitance == b.fall_capacitance);
 }
 
 std::vector<std::vector<double>> grid(size_t rows, size_t columns, double offset)
@@ -293,9 +288,9 @@ TEST_CASE("between-point check on both sides of the picosecond floor", "[bench]"
 TEST_CASE("worst of the side states takes each quantity on its own", "[bench]")
 {
     // A is slower in cell_rise and fall_transition, B in cell_fall and rise_transition
-    const Quantities a = quantities(0.30, 0.20, 0.10, 0.25, 0.0020, 0.0031);
-    const Quantities b = quantities(0.20, 0.21, 0.15, 0.24, 0.0025, 0.0030);
-    const Quantities expected = quantities(0.30, 0.21, 0.15, 0.25, 0.0025, 0.0031);
+    const Quantities a = quantities(0.30, 0.20, 0.10, 0.25);
+    const Quantities b = quantities(0.20, 0.21, 0.15, 0.24);
+    const Quantities expected = quantities(0.30, 0.21, 0.15, 0.25);
 
     SECTION("A before B")
     {
@@ -307,7 +302,7 @@ TEST_CASE("worst of the side states takes each quantity on its own", "[bench]")
     }
     SECTION("largest in the middle of three")
     {
-        const Quantities low = quantities(0.1, 0.1, 0.05, 0.1, 0.001, 0.001);
+        const Quantities low = quantities(0.1, 0.1, 0.05, 0.1);
         check_equal(worst_of({low, a, low}), a);
         check_equal(worst_of({low, b, low}), b);
     }
@@ -744,7 +739,13 @@ Header typ_header()
 // rises back on the falling input.
 std::vector<double> inverter_point()
 {
-    return {50e-12, 35e-12, -3.3e-15, 1.2, 0.0, 60e-12, 45e-12, 3.2e-15, 0.0, 1.2};
+    return {50e-12, 35e-12, 1.2, 0.0, 60e-12, 45e-12, 0.0, 1.2};
+}
+
+// The capacitance point of the same inverter
+std::vector<double> inverter_charge()
+{
+    return {-3.3e-15, 1.2, 0.0, 3.2e-15, 0.0, 1.2};
 }
 
 }
@@ -756,15 +757,13 @@ TEST_CASE("a bench point gives each quantity from its own edge", "[bench]")
     CHECK(inverting.fall_transition == Approx(0.035));
     CHECK(inverting.cell_rise == Approx(0.060));
     CHECK(inverting.rise_transition == Approx(0.045));
-    CHECK(inverting.rise_capacitance == Approx(0.00275));
-    CHECK(inverting.fall_capacitance == Approx(0.0032 / 1.2));
 
     // A buffer starts low, rises on the rising input and falls back.
     std::vector<double> buffer = inverter_point();
-    buffer[3] = 0.0;
-    buffer[4] = 1.2;
-    buffer[8] = 1.2;
-    buffer[9] = 0.0;
+    buffer[2] = 0.0;
+    buffer[3] = 1.2;
+    buffer[6] = 1.2;
+    buffer[7] = 0.0;
     const Quantities positive = point_quantities(buffer, false, typ_header(), 0.01, "deck.sp");
     CHECK(positive.cell_rise == Approx(0.050));
     CHECK(positive.rise_transition == Approx(0.035));
@@ -776,7 +775,7 @@ TEST_CASE("a bench point whose output is off its rail before or after an edge fa
 {
     // 1 % of 1.2 V is 12 mV
     const char* names[4] = {"before the rising", "after the rising", "before the falling", "after the falling"};
-    const int positions[4] = {3, 4, 8, 9};
+    const int positions[4] = {2, 3, 6, 7};
     for (int k = 0; k < 4; ++k) {
         INFO(names[k]);
         std::vector<double> inside = inverter_point();
@@ -787,27 +786,63 @@ TEST_CASE("a bench point whose output is off its rail before or after an edge fa
         CHECK_NOTHROW(point_quantities(inside, true, typ_header(), 0.01, "deck.sp"));
         CHECK_THROWS_WITH(point_quantities(outside, true, typ_header(), 0.01, "deck.sp"),
                           ContainsSubstring("deck.sp") && ContainsSubstring(names[k]));
+
+        std::vector<double> charge_inside = inverter_charge();
+        std::vector<double> charge_outside = inverter_charge();
+        const int charge_positions[4] = {1, 2, 4, 5};
+        charge_inside[charge_positions[k]] += toward_middle * 0.0119;
+        charge_outside[charge_positions[k]] += toward_middle * 0.0121;
+        CHECK_NOTHROW(pin_charge_capacitance(charge_inside, true, typ_header(), 0.01, "deck.sp"));
+        CHECK_THROWS_WITH(pin_charge_capacitance(charge_outside, true, typ_header(), 0.01, "deck.sp"),
+                          ContainsSubstring("deck.sp") && ContainsSubstring(names[k]));
     }
 }
 
-TEST_CASE("a bench point with a wrong count, a charge of the wrong sign or a zero delay fails", "[bench]")
+TEST_CASE("a bench point with a wrong count or a zero delay fails", "[bench]")
 {
     std::vector<double> short_point = inverter_point();
     short_point.pop_back();
     CHECK_THROWS_WITH(point_quantities(short_point, true, typ_header(), 0.01, "deck.sp"),
-                      ContainsSubstring("expected 10 values"));
-
-    std::vector<double> wrong_sign = inverter_point();
-    wrong_sign[2] = -wrong_sign[2];
-    CHECK_THROWS_WITH(point_quantities(wrong_sign, true, typ_header(), 0.01, "deck.sp"),
-                      ContainsSubstring("wrong sign"));
+                      ContainsSubstring("expected 8 values"));
 
     std::vector<double> zero_delay = inverter_point();
-    zero_delay[5] = 0.0;
+    zero_delay[4] = 0.0;
     CHECK_THROWS_WITH(point_quantities(zero_delay, true, typ_header(), 0.01, "deck.sp"),
                       ContainsSubstring("non-positive"));
 
     std::vector<double> swapped_levels = inverter_point();
-    std::swap(swapped_levels[3], swapped_levels[4]);
+    std::swap(swapped_levels[2], swapped_levels[3]);
     CHECK_THROWS_AS(point_quantities(swapped_levels, true, typ_header(), 0.01, "deck.sp"), rageta::Error);
+}
+
+TEST_CASE("the capacitance point gives the charge of each edge over the supply", "[bench]")
+{
+    // 3.3 fC over 1.2 V is 2.75 fF rising, 3.2 fC is 2.667 fF falling
+    PinCapacitance capacitance = pin_charge_capacitance(inverter_charge(), true, typ_header(), 0.01, "deck.sp");
+    CHECK(capacitance.rise == Approx(0.00275));
+    CHECK(capacitance.fall == Approx(0.0032 / 1.2));
+
+    std::vector<double> wrong_sign = inverter_charge();
+    wrong_sign[0] = -wrong_sign[0];
+    CHECK_THROWS_WITH(pin_charge_capacitance(wrong_sign, true, typ_header(), 0.01, "deck.sp"),
+                      ContainsSubstring("wrong sign"));
+    std::vector<double> zero = inverter_charge();
+    zero[3] = 0.0;
+    CHECK_THROWS_WITH(pin_charge_capacitance(zero, true, typ_header(), 0.01, "deck.sp"), ContainsSubstring("wrong sign"));
+    std::vector<double> longer = inverter_charge();
+    longer.push_back(1.2);
+    CHECK_THROWS_WITH(pin_charge_capacitance(longer, true, typ_header(), 0.01, "deck.sp"),
+                      ContainsSubstring("expected 6 values"));
+}
+
+TEST_CASE("a pin takes the largest capacitance of each edge over its side states", "[bench]")
+{
+    PinCapacitance first{0.0031, 0.0027};
+    PinCapacitance second{0.0029, 0.0030};
+    for (const auto& order : {std::vector<PinCapacitance>{first, second}, std::vector<PinCapacitance>{second, first}}) {
+        PinCapacitance largest = largest_capacitance(order);
+        CHECK(largest.rise == 0.0031);
+        CHECK(largest.fall == 0.0030);
+    }
+    CHECK_THROWS_AS(largest_capacitance({}), rageta::Error);
 }

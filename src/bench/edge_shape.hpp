@@ -1,0 +1,40 @@
+// driver edge shape
+#pragma once
+
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace rageta::bench {
+
+// Input edge as (time, share of the swing). Time is in units of the time
+// between the lower and the upper slew threshold, counted from the lower
+// threshold's crossing, so the shape scales to any table slew.
+struct EdgeShape {
+    double lower = 0;
+    double upper = 0;
+    std::vector<std::pair<double, double>> points;
+
+    double extent() const;
+    std::vector<double> offsets() const;
+};
+
+void validate(const EdgeShape& shape, const std::string& where);
+EdgeShape load_edge_shape(const std::string& path);
+std::string edge_shape_toml(const EdgeShape& shape, const std::string& header_comment);
+
+// PWL pairs of one edge that starts at `start` seconds, for a table slew in
+// seconds, as (time, volts).
+std::vector<std::pair<double, double>> edge_pwl(const EdgeShape& shape, double start, double slew, double derate,
+                                                double vdd, bool rising);
+
+// Crossing times of one edge at the given shares, in seconds, as measured.
+struct EdgeCrossings {
+    std::vector<double> shares;
+    std::vector<double> rising;
+    std::vector<double> falling;
+};
+
+EdgeShape shape_from_crossings(const EdgeCrossings& crossings, double lower, double upper);
+
+}
