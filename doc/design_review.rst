@@ -43,7 +43,7 @@ Design review of the architecture
    * - R6
      - A profile at 358 K and 398 K and one at 320 K and 385 K wrote the same aged files. The aged library also needed duty cycles that only the later timing stage computed.
      - medium
-     - An aged corner is named KITCORNER_PROFILE (for example typ_stress), and every file of it is placed under ``build/bench/typ_stress``, ``build/lib/typ_stress`` and ``build/report/typ_stress``. The corner takes the profile's ``name`` key, which must equal the profile's file name, and the bench result stores the profile's SHA-256 (A6). Since A10 the aged bench no longer reads the fresh results, so it can run in either order. Duty propagation will be its own stage ahead of the aged library.
+     - An aged corner is named KITCORNER_PROFILE (for example typ_stress), and every file of it is placed under ``build/bench/typ_stress``, ``build/lib/typ_stress`` and ``build/report/typ_stress``. The corner takes the profile's ``name`` key, which must equal the profile's file name, and the bench result stores the profile's SHA-256 (A6). The aged bench refuses to run before the fresh corner's results exist (``src/bench/flow.cpp``), because it starts from the fresh index (A10). Duty propagation will be its own stage ahead of the aged library.
      - Two profiles that differ only in temperature, with the macro profiles (later part, ``part:profiles:paper``).
    * - R7
      - clk drives dfrbp_1/CLK with an input transition of 0.0966 ns and no propagated clock. OpenSTA times CLK to Q at the ideal clock's zero slew (180.8 ps) where rageta's slew gives 227.8 ps.
@@ -241,8 +241,8 @@ The changes made to the architecture during this part were reviewed once more. A
    * - A10
      - The aged corner started from the fresh corner's final index and shared its per-axis budget, so it added no point where the fresh bench had used all five. The aged corner ended at 0.86 of the arcs bound between points (sg13g2_nor2_1 A to Y rise).
      - medium
-     - Fixed. Each corner refines its own index from the kit's template with its own budget of 8 added points per axis, and the ageing report compares the corners at the points that both grids hold, which include every template point. ``make check-lib`` fails when a centre of a CI cell stays above half the arcs bound at either corner.
-     - ``tests/lib/test_written_corners.cpp`` "no interval centre of either corner stays above refine_above of the arcs bound". ``tests/unit/test_ageing_report.cpp`` "grids refined apart are compared at the points they share" and "a grid that lacks a template point or an arc fails".
+     - Fixed. The aged corner still starts from the fresh corner's final index, but refines on top of it with a budget of its own (8 added points per axis for each corner). An aged grid refined apart from the fresh one was tried first, and a fresh review showed that it hid entries that get faster. sg13g2_inv_1 A to Y rise_transition at 135.3 ps and 6.6 fF was a fresh point but not an aged one, so the report compared nothing there, while the aged table interpolated 54.94 ps against 55.14 ps fresh (ngspice on the aged netlist gave 55.26 ps). ``make check-lib`` fails when a centre of a CI cell stays above half the arcs bound at either corner.
+     - ``tests/lib/test_written_corners.cpp`` "no interval centre of either corner stays above refine_above of the arcs bound". ``tests/unit/test_ageing_report.cpp`` "points that the aged grid added on top of the fresh one are not compared" and "an aged grid that lacks a fresh point or an arc fails".
    * - A11
      - The capacitance point was the template's second slew (96.6 ps). A ramp that slow lets the first stage of sg13g2_buf_1 switch inside the window, so the window held its Miller charge. The written 2.76 fF on buf_1 A gave a kit sg13g2_inv_1 driver 4.45 ps (9.7 %) more delay than the real pin, whose delay-equivalent capacitance is 1.98 fF, and nand2_1 B rising missed by 2.65 ps.
      - high
@@ -255,3 +255,44 @@ The changes made to the architecture during this part were reviewed once more. A
      - ``tests/unit/test_edge_shape.cpp`` holds ``bench/edge_shape.toml`` equal to the signoff waveform, and ``tests/runner/test_edge_shape_run.cpp`` remeasures the shape. The chain figures are from OpenSTA 3.1.0 and ngspice runs by hand, which the project does not keep yet (``part:proof:path_bench``).
 
 Three smaller changes followed the same review. Every job line of the runner sets ``PDK_ROOT`` and ``PDK``, because the kit's ``.spiceinit`` finds the models through them. The ngspice version string enters the cache key, where an empty string stood before. ``make map-check`` maps c17 (R12).
+
+Review of the repair of the first slice
+---------------------------------------
+
+One reviewer with no part in the repair read the specification, the plan, the earlier findings and the changes A9 to A11 with the capacitance check and the one runner, and worked cases through them on the machine. B4 changed A10 and is recorded there. The edge shape of A12 came after this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - id
+     - finding
+     - severity
+     - done
+     - test, run or pending row
+   * - B1
+     - An edge that starts from the operating point leaves a flip-flop's stored state to chance. With CLK at 0 and RESET_B at 1, sg13g2_dfrbp_1 settles to Q = 1.2 V with D = 0 and Q = 0 V with D = 1 at mos_tt, to Q = 0 V for both at mos_ss, to Q = 1.32 V for both at mos_ff, and to Q = 1.2 V for both at mos_tt with every PMOS shifted by 45 mV. The pre-edge check would then fail the stage.
+     - high
+     - Open for the flip-flop part. The state will be set inside the same transient (a reset pulse, or a clock edge with the opposite D) and settled for a tested window before the measured edge, and the pre-edge check stays.
+     - ``part:cell:sg13g2_dfrbp_1``
+   * - B2
+     - The operating point cannot give sg13g2_ebufn_2's three-state arcs their starting level. With TE_B at 1 and 1 fF on Z, Z floats at 1.082 V (A = 1) and 0.631 V (A = 0) at mos_tt. With the 10 kOhm pull of R4, the enabled level is 1.001 V at tt and 0.812 V at ss, so a 10 % change measured from the rail has already happened before the edge.
+     - high
+     - Open for the three-state part. A pull will hold the output at the other rail until the enable edge, as signoff does, and the disable change will be measured from the level at the edge.
+     - ``part:cell:sg13g2_ebufn_2``
+   * - B3
+     - sg13g2_dfrbp_1 costs 0.99 s a transient on one core against 0.080 s for inv_1 (the plan assumed 0.37 s). With its four timing groups on the template grid, the plan's constraint searches and the sensitivities, the bench needs at least 41.8 minutes on 2 cores against its 15-minute slot, before ebufn_2 is added. The four gates of this part took 629 s for typ and typ_stress on 2 cores.
+     - high
+     - Open for the flip-flop part, which must restate the budget from these figures and may characterise dfrbp_1 outside CI, committed as a sample that signoff judges.
+     - ``part:cell:sg13g2_dfrbp_1``
+   * - B5
+     - One capacitance per edge, taken at 18.6 ps, misleads a slow driver. A kit inv_1 whose input ramps at 2.5074 ns drives sg13g2_buf_1 A with 1 fF on X. The written 2.108 fF gives the pin a 249.5 ps edge where the real pin gives 293.9 ps (-15.1 %), and OpenSTA times the path 252.1 ps against 266.2 ps in ngspice (-5.3 %). The driver's own delay is off by -1.6 %, so the capacitance check at 18.6 ps passes.
+     - low
+     - Open. The capacitance check will also run at the template's slowest slew and hold the pin's slew as well as the driver's delay. The path error is within the 10 % of the timed-path bound.
+     - ``part:bench:capacitance_slew``
+   * - B6
+     - The four ``tool:`` rows of signoff's capacitance items are not faults of signoff, which states its definition (charge over a whole settle) and offers ``[models] differs`` for another one.
+     - low
+     - Not taken. ``differs`` would stop signoff's comparison for every pin, where only four items fail. The rows keep the comparison running, state what was seen, and name the capacitance check that stands in.
+     - ``signoff/pending``
+

@@ -33,7 +33,7 @@ You need ngspice, Yosys, OpenSTA and ``signoff`` on the PATH and the kit under `
    * - ``make clean-cache``
      - removes ``build/cache`` and ``build/bench``
 
-A corner is either a kit corner of ``bench/corners.toml`` (``typ``, ``slow``, ``fast``) or a kit corner and a profile joined by an underscore, so ``typ_stress`` reads ``profiles/stress.toml``. The ageing report reads both the fresh and the aged results, so bench a fresh corner and its aged corners before the report. Every cell must be in the kit's CDL and Liberty, and missing cells are named before any run starts.
+A corner is either a kit corner of ``bench/corners.toml`` (``typ``, ``slow``, ``fast``) or a kit corner and a profile joined by an underscore, so ``typ_stress`` reads ``profiles/stress.toml``. List a fresh corner ahead of its aged corners, because the aged bench starts from the fresh results. Every cell must be in the kit's CDL and Liberty, and missing cells are named before any run starts.
 
 The bench
 ---------
@@ -162,7 +162,7 @@ A calibration point scales the model's K so that the model meets the point, whic
 Aged corners
 ------------
 
-An aged corner is built like a fresh one, except that each PMOS of the cell takes its shift from the profile at the duty cycle of its gate, the fraction of time the gate is low. Each corner refines its own index from the kit's template with its own per-axis budget, because ageing moves the bends of a table. The fresh and the aged grid therefore share the template points and may differ in the added ones.
+An aged corner is built like a fresh one, with two differences. First, each PMOS of the cell takes its shift from the profile at the duty cycle of its gate, the fraction of time the gate is low. Second, each timing group starts from the fresh corner's final index and refines on top of it with a per-axis budget of its own, because ageing moves the bends of a table. Every fresh entry therefore has a simulated aged twin at the same point, and the aged grid may hold more points. The aged bench refuses to run until the fresh corner's results exist.
 
 The duty cycles come from the cell's stress map (``src/bench/stress_map.cpp``), which the bench measures before the arcs. The stress deck holds the cell with its outputs open and runs one ngspice operating point (``op``) for each input vector, up to 8 inputs. After each point it samples the gate net of every PMOS, whether that is an input pin or an internal net. Every sampled level must be within 10 % of VDD of a rail, or the bench stops and names the net, the level and the vector. PMOS devices that share a gate net form one group. The duty of a group is the sum of the probabilities of the vectors in which its gate is low, and the probability of a vector is the product of p1 or 1 - p1 over the inputs. The stress map is kept under ``stress_map`` in the ``ageing`` record of the cell's bench result.
 
@@ -209,7 +209,7 @@ The bench prints the transient count of each cell next to its bound in ``[transi
 Ageing report
 -------------
 
-``make check-lib`` runs ``rageta ageing-report``, which compares the entries of the fresh and the aged corner at every point that both grids hold. These include every point of the kit's template, and a grid that lacks one fails the report. ``faster_entries.md`` gives, for each table with entries that get faster with age, their number out of the table's entries and the largest change with its point and fresh value. ``entries.csv`` holds all entries with its fresh and aged value and the change in ps.
+``make check-lib`` runs ``rageta ageing-report``, which compares every entry of the fresh corner with the simulated entry at the same point of the aged corner. An aged grid that lacks a fresh point fails the report. Points that the aged corner added on top have no fresh twin and are not compared. ``faster_entries.md`` gives, for each table with entries that get faster with age, their number out of the table's entries and the largest change with its point and fresh value. ``entries.csv`` holds all entries with its fresh and aged value and the change in ps.
 
 Entries that get faster follow ngspice and are not clamped. A weaker PMOS lowers an inverter's switching point, so with a slow input ramp a falling output moves earlier (sg13g2_inv_1 ``cell_fall`` at the slowest slew and the least load is such an entry). Clamping the faster entries would make the aged library disagree with ngspice.
 

@@ -683,6 +683,19 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
             arc.result.index_1 = plan.index_1;
             arc.result.index_2 = plan.index_2;
 
+            // An aged corner starts from the fresh corner's final index and
+            // refines on top of it with a budget of its own, so that every
+            // fresh entry has a simulated aged twin to compare with.
+            if (cell.fresh) {
+                const ArcResult* fresh = nullptr;
+                for (const ArcResult& candidate : cell.fresh->arcs)
+                    if (candidate.plan.output == plan.output && candidate.plan.timing_index == plan.timing_index)
+                        fresh = &candidate;
+                if (!fresh || fresh->plan.related != plan.related)
+                    throw Error(cell.cell + ": the fresh result has no arc " + plan.related + "->" + plan.output);
+                arc.result.index_1 = fresh->index_1;
+                arc.result.index_2 = fresh->index_2;
+            }
             arc.measured.resize(plan.states.size());
             arcs.push_back(arc);
         }

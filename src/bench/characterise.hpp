@@ -65,6 +65,7 @@ struct CellInput {
     std::string netlist;
     const liberty::Group* kit_cell = nullptr;
     std::vector<std::string> ports;
+    const CellResult* fresh = nullptr;
 };
 
 struct BenchSetup {

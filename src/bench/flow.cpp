@@ -166,6 +166,15 @@ int run_bench(const FlowOptions& options)
         profile = ageing::load_profile(options.profile_file);
 
     Runner runner(kit, options.build_dir, setup.sweeps.timeout_s);
+    std::vector<CellResult> fresh_results;
+    if (profile) {
+        for (const std::string& cell : cells) {
+            std::string path = options.build_dir + "/bench/" + options.corner + "/" + cell + ".json";
+            if (!file_exists(path))
+                throw Error(path + ": missing; bench the fresh corner " + options.corner + " before its aged corners");
+            fresh_results.push_back(read_cell_result(path));
+        }
+    }
     std::vector<CellInput> inputs;
     std::vector<nlohmann::json> ageing_records;
     for (const std::string& cell : cells) {
@@ -176,6 +185,8 @@ int run_bench(const FlowOptions& options)
         input.kit_cell = kit_library.group("cell", cell);
         input.ports = subckt.ports;
         input.netlist = subckt.text;
+        if (profile)
+            input.fresh = &fresh_results[inputs.size()];
 
         nlohmann::json record;
         if (profile) {

@@ -26,8 +26,9 @@ long position(const std::vector<double>& index, double value)
 
 }
 
-// Each corner refines its own index, so entries are compared at the points
-// that both grids hold, which include every template point.
+// The aged corner starts from the fresh corner's final index, so every fresh
+// entry has a simulated aged twin; points that the aged corner added on top
+// have no fresh twin and are not compared.
 std::vector<EntryChange> compare_entries(const results::CellResult& fresh, const results::CellResult& aged)
 {
     if (fresh.cell != aged.cell)
@@ -41,12 +42,6 @@ std::vector<EntryChange> compare_entries(const results::CellResult& fresh, const
         std::string arc = fresh_arc.plan.related + "->" + fresh_arc.plan.output;
         if (!aged_arc)
             throw Error("compare: " + fresh.cell + " " + arc + " has no aged arc");
-        for (double slew : fresh_arc.plan.index_1)
-            for (double load : fresh_arc.plan.index_2)
-                if (position(fresh_arc.index_1, slew) < 0 || position(fresh_arc.index_2, load) < 0 ||
-                    position(aged_arc->index_1, slew) < 0 || position(aged_arc->index_2, load) < 0)
-                    throw Error("compare: " + fresh.cell + " " + arc + " template point (" + format("%g", slew) + ", " +
-                                format("%g", load) + ") is missing from the fresh or the aged grid");
         for (const auto& [table, values] : fresh_arc.tables) {
             auto aged_table = aged_arc->tables.find(table);
             if (aged_table == aged_arc->tables.end())
@@ -56,7 +51,9 @@ std::vector<EntryChange> compare_entries(const results::CellResult& fresh, const
                 for (size_t j = 0; j < fresh_arc.index_2.size(); ++j) {
                     long aged_j = position(aged_arc->index_2, fresh_arc.index_2[j]);
                     if (aged_i < 0 || aged_j < 0)
-                        continue;
+                        throw Error("compare: " + fresh.cell + " " + arc + " " + table + " point (" +
+                                    format("%g", fresh_arc.index_1[i]) + ", " + format("%g", fresh_arc.index_2[j]) +
+                                    ") is not on the aged grid");
                     changes.push_back({fresh.cell, arc, table, fresh_arc.index_1[i], fresh_arc.index_2[j],
                                        values.at(i).at(j), aged_table->second.at(aged_i).at(aged_j)});
                 }

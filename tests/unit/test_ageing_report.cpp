@@ -1,5 +1,6 @@
 // fresh against aged entries
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 #include "report/ageing.hpp"
 #include "results/cell_result.hpp"
@@ -61,23 +62,23 @@ TEST_CASE("the summary lists the largest change of each table", "[ageing-report]
     CHECK(none.find("| none |") != std::string::npos);
 }
 
-TEST_CASE("grids refined apart are compared at the points they share", "[ageing-report]")
+TEST_CASE("points that the aged grid added on top of the fresh one are not compared", "[ageing-report]")
 {
     results::CellResult aged = cell(0.005, 0);
-    aged.arcs[0].index_2 = {0.01, 0.025, 0.03};
+    aged.arcs[0].index_2 = {0.01, 0.015, 0.02, 0.03};
+    aged.arcs[0].tables["cell_rise"] = {{0.105, 0.11, 0.115, 0.125}, {0.135, 0.14, 0.145, 0.155}};
+    aged.arcs[0].tables["cell_fall"] = {{0.20, 0.205, 0.21, 0.22}, {0.23, 0.235, 0.24, 0.25}};
     auto changes = report::compare_entries(cell(0, 0), aged);
-    CHECK(changes.size() == 8);
+    CHECK(changes.size() == 12);
     for (const report::EntryChange& change : changes)
-        CHECK(change.load != 0.02);
+        CHECK(change.load != 0.015);
 }
 
-TEST_CASE("a grid that lacks a template point or an arc fails", "[ageing-report]")
+TEST_CASE("an aged grid that lacks a fresh point or an arc fails", "[ageing-report]")
 {
     results::CellResult aged = cell(0, 0);
-    aged.arcs[0].index_2 = {0.01, 0.02, 0.025};
-    aged.arcs[0].tables["cell_fall"] = {{0.20, 0.21, 0.22}, {0.23, 0.24, 0.25}};
-    CHECK_THROWS_AS(report::compare_entries(cell(0, 0), aged), Error);
-    CHECK_THROWS_AS(report::compare_entries(aged, cell(0, 0)), Error);
+    aged.arcs[0].index_2 = {0.01, 0.025, 0.03};
+    CHECK_THROWS_WITH(report::compare_entries(cell(0, 0), aged), Catch::Matchers::ContainsSubstring("not on the aged grid"));
     results::CellResult no_arc = cell(0, 0);
     no_arc.arcs.clear();
     CHECK_THROWS_AS(report::compare_entries(cell(0, 0), no_arc), Error);
