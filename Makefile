@@ -16,7 +16,7 @@ ifdef CELLS
 CELL_LIST := $(BUILD)/cells.toml
 endif
 
-.PHONY: all rageta lib test map-check signoff clean-cache fault-tree idvg check-lib cap-check
+.PHONY: all rageta lib test map-check signoff clean-cache fault-tree idvg check-lib cap-check path-check
 
 all: lib
 
@@ -86,4 +86,14 @@ cap-check: rageta
 	  kit=$${corner%%_*}; profile=""; \
 	  if [ "$$kit" != "$$corner" ]; then profile="--profile profiles/$${corner#*_}.toml"; fi; \
 	  $(RAGETA) capacitance-check --cells $(CELL_LIST) --corner $$kit $$profile --build $(BUILD) || status=1; \
+	done; exit $$status
+
+# Timed path check of the designs in tests/cases/paths at each corner, OpenSTA
+# on the written library against ngspice. Every corner is run before the
+# target fails, so that each prints its paths.
+path-check: rageta
+	@status=0; for corner in $$(echo $(CORNERS) | tr ',' ' '); do \
+	  kit=$${corner%%_*}; profile=""; \
+	  if [ "$$kit" != "$$corner" ]; then profile="--profile profiles/$${corner#*_}.toml"; fi; \
+	  $(RAGETA) path-check --corner $$kit $$profile --build $(BUILD) || status=1; \
 	done; exit $$status

@@ -3,6 +3,7 @@
 #include "bench/kit.hpp"
 #include "bench/runner.hpp"
 #include "proof/capacitance_run.hpp"
+#include "proof/path_run.hpp"
 #include "report/pending.hpp"
 #include "util/error.hpp"
 #include "util/files.hpp"
@@ -18,6 +19,7 @@ const char* usage =
     "       rageta liberty --cells FILE --corner NAME [--profile FILE] [--build DIR]\n"
     "       rageta ageing-report --cells FILE --corner NAME --profile FILE [--build DIR]\n"
     "       rageta capacitance-check --cells FILE --corner NAME [--profile FILE] [--build DIR]\n"
+    "       rageta path-check --corner NAME [--profile FILE] [--build DIR]\n"
     "       rageta cells   --cells FILE [--names]\n"
     "       rageta edge-shape --corner NAME --out FILE [--build DIR]\n"
     "       rageta pending FILE\n"
@@ -74,6 +76,11 @@ int main(int argc, char** argv)
             if (options.corner.empty() || options.out_file.empty())
                 throw rageta::Error(std::string("edge-shape needs --corner and --out\n") + usage);
             return rageta::bench::run_edge_shape(options);
+        }
+        if (command == "path-check") {
+            if (options.corner.empty())
+                throw rageta::Error(std::string("path-check needs --corner\n") + usage);
+            return rageta::proof::run_path_check(options);
         }
         if (options.cells_file.empty())
             throw rageta::Error(std::string("--cells is required\n") + usage);

@@ -2,14 +2,12 @@
 #pragma once
 
 #include "liberty/reader.hpp"
+#include "proof/no_value.hpp"
 
-#include <limits>
 #include <string>
 #include <vector>
 
 namespace rageta::proof {
-
-inline constexpr double no_value = std::numeric_limits<double>::quiet_NaN();
 
 // Limits of the check
 inline constexpr double charge_limit = 0.01;

@@ -28,6 +28,7 @@ The project also needs `signoff`, the sign-off command installed on the machine.
 | `make test` | builds and runs the unit tests, the runner tests and the Id-Vg test |
 | `make check-lib` | writes the ageing report, reruns the bench under a zero lifetime and checks the written corners |
 | `make cap-check` | checks every written pin capacitance against a second deck and against a kit inverter's delay into the real pin |
+| `make path-check` | times small designs with each written Liberty in OpenSTA and at transistor level in ngspice, and fails when a path is off by more than 10 % |
 | `make map-check` | maps a small design with each written Liberty through Yosys and fails on any warning |
 | `make signoff` | runs `signoff run signoff/rageta.toml` |
 
