@@ -26,6 +26,8 @@ You need ngspice, Yosys, OpenSTA and ``signoff`` on the PATH and the kit under `
      - writes the ageing report, reruns the bench under ``profiles/zero_lifetime.toml`` and runs the checks on the written corners
    * - ``make cap-check``
      - checks the written pin capacitances of each corner of ``CORNERS`` with a second deck and a kit driver (see below)
+   * - ``make path-check``
+     - times the designs of ``tests/cases/paths/`` with each written library in OpenSTA and in ngspice, and fails when a path misses by more than 10 % (see below)
    * - ``make map-check``
      - maps the ISCAS-85 c17 design (``tests/cases/map/c17.v``) with each written Liberty through Yosys and fails on any error or warning
    * - ``make signoff``
@@ -201,6 +203,10 @@ Outputs
      - the ageing report of an aged corner
    * - ``build/report/CORNER/capacitance.md``, ``capacitance.csv``
      - the capacitance check of a corner, one row per pin and edge
+   * - ``build/report/CORNER/paths.md``, ``paths.csv``
+     - the timed path check of a corner, one row per design and output edge
+   * - ``build/path/CORNER/``
+     - the OpenSTA logs of the timed path check
    * - ``build/map/CORNER/``
      - the mapped netlist and Yosys logs of ``make map-check``
 
@@ -250,6 +256,61 @@ The delay-equivalent capacitance is the capacitor that gives the driver the same
 The command prints one line per pin, writes ``capacitance.md`` and ``capacitance.csv`` under ``build/report/CORNER/`` and exits with status 1 on any miss. A written or kit value that is missing, zero, negative or not a number fails its edge, and so do a cell file that cannot be read and a missing delay or bisection result. A missing netlist or kit file, an ngspice run that fails and output that cannot be parsed stop the command with status 1.
 
 Note that the second deck starts the falling edge from the operating point, whereas the bench's falling edge follows its rising edge after the settle window. A cell with an internal node that settles slowly gives a different falling-edge charge in the two. In sg13g2_nor2_1 the node between the two PMOS devices discharges through the B device in subthreshold while A is high. The A falling-edge charge at ``typ`` grows from 3.056 fF after the 1.207 ns for which the bench holds A high to 3.128 fF after 1 us and 3.135 fF from the operating point.
+
+Timed path check
+----------------
+
+``make path-check`` runs ``rageta path-check --corner NAME [--profile FILE]`` for each corner of ``CORNERS``. OpenSTA times a few small designs with the corner's merged library, and ngspice times the same designs at transistor level. For every design and output edge, the OpenSTA arrival at the output must lie within 10 % of the ngspice delay, which is the specification's bound over a whole timed path. The bound is ``path_bound_pct`` in ``src/proof/path_check.hpp``. A miss fails the command and CI, and the check never stands on the pending list.
+
+The designs are flat structural Verilog in ``tests/cases/paths/``. ``paths.toml`` lists them together with the constraints they share. Every design has the input port ``in``, driven with a 100 ps transition, and the output port ``out``, which carries 3 fF. No wire load is used.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - design
+     - cells from ``in`` to ``out``
+   * - ``inv10``
+     - ten sg13g2_inv_1
+   * - ``mix``
+     - sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_nand2_1, sg13g2_buf_1, sg13g2_nor2_1 and sg13g2_nand2_1, with the other NAND input tied high and the other NOR input tied low
+   * - ``fanout4``
+     - sg13g2_inv_1 and sg13g2_buf_1, whose output drives the path's sg13g2_nand2_1 and three side loads (one sg13g2_nor2_1 and two sg13g2_inv_1), then sg13g2_inv_1 and sg13g2_nand2_1
+
+Before any run, rageta traces each path back from ``out`` to ``in``. Every cell on the path must have exactly one input that is not tied, and its tied inputs must hold a side state in which the arc switches. The timing senses of the kit's arcs tell which input edge gives a rising output. A design that has no such path is refused with its file and line.
+
+OpenSTA 3.1.0 runs ``tcl/path_check.tcl`` with the library and the design. The script sets a virtual clock, zero input and output delay, the input transition and the output load, and prints the arrival at ``out`` for a rising and for a falling output, together with the edge at ``in`` that starts the path. rageta refuses any line that the script does not print itself. An OpenSTA warning or error therefore fails the check, as do a missing, garbled or repeated arrival, output that stops before the closing line, and a path that starts on the other input edge than the trace predicts. The log is kept in ``build/path/CORNER/DESIGN_sta.log``.
+
+The ngspice deck (``bench/templates/path_deck.sp`` and ``path_control.sp``) places the design's instances in the port order of each cell's ``.subckt``. A tied pin is connected to the supply, and an open output gets a node of its own. At a fresh corner the cells are the kit's own subcircuits. At an aged corner they are the corner's netlists, ``build/lib/CORNER/netlist/CELL.sp``, whose aged PMOS wrapper is included once. ``in`` is driven by the edge of ``bench/edge_shape.toml`` at the design's transition, the edge that every table point was measured with. The rising and the falling input edge each run in a transient of their own from the operating point, and ``out`` must be within ``settled_fraction`` of its rail before each edge and at the end of the transient. The delay runs from the input's to the output's delay threshold of the kit Liberty header (50 % at ``typ``). The job goes through the bench's runner and cache, so a failed run stops the check with the deck's path and ngspice's lines.
+
+At a fresh corner the command also prints the arrival that OpenSTA gives with the kit's Liberty of the same kit corner (``sg13g2_stdcell_typ_1p20V_25C.lib`` at ``typ``). That figure is for comparison only and is never judged.
+
+The command prints one line per design and output edge and the worst path, and writes ``paths.md`` and ``paths.csv`` under ``build/report/CORNER/``. It exits with status 1 when any path misses or lacks a figure.
+
+.. code-block:: text
+
+   path: typ mix out fall (in rise) | OpenSTA 359.72 ps | ngspice 357.89 ps | error +1.83 ps (+0.51 %) | pass | kit Liberty 341.83 ps (-4.49 %, not gated)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - column
+     - content
+   * - ``edge at out``, ``edge at in``
+     - the output edge of the path and the input edge that starts it
+   * - ``OpenSTA``
+     - the arrival at ``out`` with the written library (ps)
+   * - ``ngspice``
+     - the delay from ``in`` to ``out`` at transistor level (ps)
+   * - ``error``
+     - OpenSTA less ngspice, in ps and in percent of ngspice
+   * - ``verdict``
+     - ``pass`` or ``fail`` for the path and edge
+   * - ``kit Liberty``, ``kit error``
+     - OpenSTA with the kit's Liberty and its error against ngspice, at a fresh corner only
+
+With the libraries of this release every path is within 3.5 % at both corners. The largest error is the falling output of ``fanout4``, 3.44 % fast at ``typ`` and at ``typ_stress``.
 
 Known limits
 ------------
