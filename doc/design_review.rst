@@ -252,7 +252,7 @@ The changes made to the architecture during this part were reviewed once more. A
      - The bench drove every input with a straight ramp. A real gate's edge with the same 20 to 80 % time rises fast and ends in a long tail, and the driven cell's delay depends on that tail. Driven by the edge of a kit sg13g2_inv_1, a kit inv_1 with one inv_1 load falls its output 25.94 ps after its input, where a straight ramp of the same 17.95 ps slew gives 23.42 ps. Over five such cases the straight ramp gave 3 to 17 % less delay and 4 to 29 % less output transition. Once the pin capacitances were right (R17, A11), OpenSTA with rageta's typ library timed a chain of ten inv_1 (100 ps input slew, 3 fF at the end) 12.8 % faster than ngspice at transistor level (252.8 ps against 289.9 ps rising).
      - high
      - Fixed. ``rageta edge-shape`` measures the edge of a kit inv_1 driving one inv_1 and writes it to ``bench/edge_shape.toml``. The bench drives every table point with that shape, stretched to the table's slew, and ``[models] waveform`` of ``signoff/rageta.toml`` gives signoff the same points. The pin charge keeps a straight ramp, because over the shape's tail the window took in the output swing (sg13g2_buf_1 A 2.78 fF against a delay-equivalent 1.90 fF). With the shaped edge the same chain times 300.7 ps rising and 302.6 ps falling against 289.9 and 293.3 ps (3.7 and 3.2 % slow), a chain of nand2_1, nor2_1 and buf_1 stages 4.7 and 2.1 % slow, and the aged inverter chain 4.2 and 3.9 % slow against ngspice on the aged netlists.
-     - ``tests/unit/test_edge_shape.cpp`` holds ``bench/edge_shape.toml`` equal to the signoff waveform, and ``tests/runner/test_edge_shape_run.cpp`` remeasures the shape. ``make path-check`` (``rageta path-check``, ``src/proof/path_run.cpp``) now times the chains in CI against ngspice driven by the shaped edge, and at typ OpenSTA gives inv10 300.69 and 302.55 ps against 292.34 and 296.05 ps (+2.85 and +2.20 %), mix 255.52 and 359.72 ps against 248.15 and 357.89 ps (+2.97 and +0.51 %) and fanout4 233.82 and 267.12 ps against 233.87 and 276.65 ps (-0.02 and -3.44 %), and at typ_stress inv10 317.55 and 323.69 ps against 307.12 and 316.33 ps (+3.39 and +2.33 %), mix 273.44 and 380.09 ps against 265.20 and 377.33 ps (+3.11 and +0.73 %) and fanout4 246.00 and 285.30 ps against 244.55 and 295.45 ps (+0.59 and -3.44 %), each pair rising then falling output, all within the 10 % bound.
+     - ``tests/unit/test_edge_shape.cpp`` holds ``bench/edge_shape.toml`` equal to the signoff waveform, and ``tests/runner/test_edge_shape_run.cpp`` remeasures the shape. ``make path-check`` (``rageta path-check``, ``src/proof/path_run.cpp``) now times the chains in CI against ngspice driven by the shaped edge, and at typ OpenSTA gives inv10 300.69 and 302.55 ps against 292.34 and 296.05 ps (+2.85 and +2.20 %), mix 255.52 and 359.72 ps against 248.15 and 357.89 ps (+2.97 and +0.51 %) and fanout4 233.82 and 267.12 ps against 233.87 and 276.65 ps (-0.02 and -3.44 %), and at typ_stress inv10 317.61 and 323.75 ps against 307.12 and 316.33 ps (+3.42 and +2.35 %), mix 273.44 and 380.09 ps against 265.20 and 377.33 ps (+3.11 and +0.73 %) and fanout4 246.06 and 285.36 ps against 244.55 and 295.45 ps (+0.62 and -3.42 %), each pair rising then falling output, all within the 10 % bound.
 
 Three smaller changes followed the same review. Every job line of the runner sets ``PDK_ROOT`` and ``PDK``, because the kit's ``.spiceinit`` finds the models through them. The ngspice version string enters the cache key, where an empty string stood before. ``make map-check`` maps c17 (R12).
 
