@@ -105,15 +105,6 @@ ModelTerms model_terms(const StressPoint& point)
     return terms;
 }
 
-std::string trim(const std::string& text)
-{
-    const auto first = text.find_first_not_of(" \t\r\n");
-    if (first == std::string::npos)
-        return "";
-    const auto last = text.find_last_not_of(" \t\r\n");
-    return text.substr(first, last - first + 1);
-}
-
 struct Assignment {
     std::string key;
     std::string value;

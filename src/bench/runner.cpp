@@ -2,6 +2,7 @@
 #include "bench/runner.hpp"
 
 #include "util/error.hpp"
+#include "util/process.hpp"
 #include "util/files.hpp"
 #include "util/sha256.hpp"
 #include "util/text.hpp"
@@ -26,33 +27,6 @@ const char* const finished_tag = "rageta_job_finished ";
 const size_t problems_shown = 5;
 const int progress_lines = 20;
 
-std::string exit_text(int status)
-{
-    if (status == -1)
-        return "not started";
-    if (WIFEXITED(status))
-        return "exit status " + std::to_string(WEXITSTATUS(status));
-    if (WIFSIGNALED(status))
-        return "killed by signal " + std::to_string(WTERMSIG(status));
-    return "wait status " + std::to_string(status);
-}
-
-std::string capture(const std::string& command)
-{
-    std::string output;
-    FILE* pipe = ::popen(command.c_str(), "r");
-    if (!pipe)
-        throw Error("cannot run: " + command);
-    char buffer[4096];
-    size_t size;
-    while ((size = std::fread(buffer, 1, sizeof(buffer), pipe)) > 0)
-        output.append(buffer, size);
-    int status = ::pclose(pipe);
-    if (status != 0)
-        throw Error("command failed (" + exit_text(status) + "): " + command);
-    return output;
-}
-
 // The job runner is rageta itself. A test binary that drives the Runner names
 // the rageta executable in RAGETA_EXE.
 std::string executable_path()
@@ -71,15 +45,6 @@ std::string absolute_path(const std::string& path)
     while (absolute.size() > 1 && absolute.back() == '/')
         absolute.pop_back();
     return absolute;
-}
-
-std::string trim(const std::string& text)
-{
-    const auto first = text.find_first_not_of(" \t\r\n");
-    if (first == std::string::npos)
-        return "";
-    const auto last = text.find_last_not_of(" \t\r\n");
-    return text.substr(first, last - first + 1);
 }
 
 // Split at carriage returns too, because ngspice redraws its progress in place
@@ -197,7 +162,7 @@ int manifest_count(const std::map<std::string, std::string>& fields, const std::
 
 std::string ngspice_version()
 {
-    std::string text = capture("ngspice -v 2>&1");
+    std::string text = command_output("ngspice -v 2>&1");
     for (std::istringstream lines(text); std::getline(lines, text);)
         if (text.find("ngspice-") != std::string::npos)
             return text;
@@ -348,7 +313,7 @@ void Runner::run(std::vector<Job>& jobs, const std::string& stage)
     make_directories(parallel_home + "/tmp");
 
     // nproc honours OMP_NUM_THREADS, so ask it without.
-    std::string cores = capture("env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc");
+    std::string cores = command_output("env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc");
     cores.erase(cores.find_last_not_of(" \n") + 1);
 
     // Keep GNU Parallel's files under the build folder. It warns on every round

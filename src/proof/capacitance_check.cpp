@@ -13,20 +13,6 @@ namespace rageta::proof {
 
 namespace {
 
-std::string format(const char* pattern, double value)
-{
-    if (!std::isfinite(value))
-        return "none";
-    char text[64];
-    std::snprintf(text, sizeof(text), pattern, value);
-    return text;
-}
-
-bool positive(double value)
-{
-    return std::isfinite(value) && value > 0;
-}
-
 double delay_bound(double pin_delay)
 {
     return std::max(delay_limit * pin_delay, delay_floor_ps);

@@ -2,7 +2,7 @@
 #pragma once
 
 #include "liberty/reader.hpp"
-#include "proof/no_value.hpp"
+#include "proof/figures.hpp"
 
 #include <string>
 #include <vector>

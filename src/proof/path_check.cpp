@@ -17,28 +17,6 @@ const char* const progress_tag = "path_check: ";
 const char* const arrival_tag = "path_arrival";
 const char* const closing_line = "path_check: done";
 
-std::string format(const char* pattern, double value)
-{
-    if (!std::isfinite(value))
-        return "none";
-    char text[64];
-    std::snprintf(text, sizeof(text), pattern, value);
-    return text;
-}
-
-bool positive(double value)
-{
-    return std::isfinite(value) && value > 0;
-}
-
-std::string trim(const std::string& text)
-{
-    const auto first = text.find_first_not_of(" \t\r");
-    if (first == std::string::npos)
-        return "";
-    return text.substr(first, text.find_last_not_of(" \t\r") - first + 1);
-}
-
 bool is_edge(const std::string& text)
 {
     return text == "rise" || text == "fall";

@@ -2,7 +2,7 @@
 #pragma once
 
 #include "bench/characterise.hpp"
-#include "proof/no_value.hpp"
+#include "proof/figures.hpp"
 
 #include <map>
 #include <string>

@@ -11,6 +11,7 @@
 #include "proof/path_check.hpp"
 #include "proof/path_design.hpp"
 #include "util/error.hpp"
+#include "util/process.hpp"
 #include "util/files.hpp"
 #include "util/template.hpp"
 #include "util/text.hpp"
@@ -40,37 +41,6 @@ struct DesignWork {
     std::vector<PathTiming> paths;
     std::vector<std::string> problems;
 };
-
-std::string format(const char* pattern, double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof(text), pattern, value);
-    return text;
-}
-
-std::string trim(const std::string& text)
-{
-    const auto first = text.find_first_not_of(" \t\r\n");
-    if (first == std::string::npos)
-        return "";
-    return text.substr(first, text.find_last_not_of(" \t\r\n") - first + 1);
-}
-
-std::string capture(const std::string& command)
-{
-    FILE* pipe = ::popen(command.c_str(), "r");
-    if (!pipe)
-        throw Error("cannot run: " + command);
-    std::string output;
-    char buffer[4096];
-    size_t size;
-    while ((size = std::fread(buffer, 1, sizeof(buffer), pipe)) > 0)
-        output.append(buffer, size);
-    int status = ::pclose(pipe);
-    if (status != 0)
-        throw Error("command failed: " + command + "\n" + output);
-    return trim(output);
-}
 
 // The cells of a design with their ports, and the text that the job
 // includes as cell.sp. An aged corner's netlists each carry the aged PMOS
@@ -250,7 +220,7 @@ int run_path_check(const bench::FlowOptions& options)
 
     if (std::system("command -v sta > /dev/null 2>&1") != 0)
         throw Error("OpenSTA (sta) is not on PATH");
-    std::string sta_version = capture("sta -version 2>&1");
+    std::string sta_version = trim(command_output("sta -version 2>&1"));
     std::cout << "path: " << corner << ", OpenSTA " << sta_version << ", library " << library << std::endl;
 
     // Read each design and trace its path

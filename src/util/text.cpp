@@ -25,4 +25,14 @@ std::string shell_quote(const std::string& text)
     return quoted + "'";
 }
 
+// Strip spaces, tabs and line ends at both ends
+std::string trim(const std::string& text)
+{
+    const auto first = text.find_first_not_of(" \t\r\n");
+    if (first == std::string::npos)
+        return "";
+    const auto last = text.find_last_not_of(" \t\r\n");
+    return text.substr(first, last - first + 1);
+}
+
 }
