@@ -249,10 +249,10 @@ The changes made to the architecture during this part were reviewed once more. A
      - Fixed. The capacitance point is the template's fastest slew, 18.6 ps (``[capacitance]`` in ``bench/sweeps.toml``), close to the 17.8 ps edge that a kit inv_1 gives one inv_1 input. buf_1 A now has 2.11 and 2.05 fF, and every pin of the CI sample passes the capacitance check at both corners. signoff's factor of 1.35 against its whole-settle charge now fails inv_1 A and buf_1 A, which stand as ``tool:`` rows.
      - ``make cap-check`` in CI. The ``tool:`` rows of ``signoff/pending``.
    * - A12
-     - The bench drove every input with a straight ramp. A real gate's edge with the same 20 to 80 % time rises fast and ends in a long tail, and the driven cell's delay depends on that tail. Driven by the edge of a kit sg13g2_inv_1, a kit inv_1 with one inv_1 load falls its output 25.94 ps after its input, where a straight ramp of the same 17.95 ps slew gives 23.42 ps. Over five such cases the straight ramp gave 3 to 17 % less delay and 4 to 29 % less output transition. Once the pin capacitances were right (R17, A11), OpenSTA with rageta's typ library timed a chain of ten inv_1 (100 ps input slew, 3 fF at the end) 12.8 % faster than ngspice at transistor level (252.8 ps against 289.9 ps rising).
+     - The bench drove every input with a straight ramp. A real gate's edge with the same 20 to 80 % time rises fast and ends in a long tail, and the driven cell's delay depends on that tail. Driven by the edge of a kit sg13g2_inv_1, a kit inv_1 with one inv_1 load falls its output 25.94 ps after its input, where a straight ramp of the same 17.95 ps slew gives 23.42 ps. Over five such cases the straight ramp gave 3 to 17 % less delay and 4 to 29 % less output transition. Once the pin capacitances were right (R17, A11), OpenSTA with rageta's typ library timed a chain of ten inv_1 (100 ps input slew, 3 fF at the end) 12.8 % faster than ngspice at transistor level (252.8 ps against 289.9 ps rising, both with a straight ramp at the chain's input).
      - high
-     - Fixed. ``rageta edge-shape`` measures the edge of a kit inv_1 driving one inv_1 and writes it to ``bench/edge_shape.toml``. The bench drives every table point with that shape, stretched to the table's slew, and ``[models] waveform`` of ``signoff/rageta.toml`` gives signoff the same points. The pin charge keeps a straight ramp, because over the shape's tail the window took in the output swing (sg13g2_buf_1 A 2.78 fF against a delay-equivalent 1.90 fF). With the shaped edge the same chain times 300.7 ps rising and 302.6 ps falling against 289.9 and 293.3 ps (3.7 and 3.2 % slow), a chain of nand2_1, nor2_1 and buf_1 stages 4.7 and 2.1 % slow, and the aged inverter chain 4.2 and 3.9 % slow against ngspice on the aged netlists.
-     - ``tests/unit/test_edge_shape.cpp`` holds ``bench/edge_shape.toml`` equal to the signoff waveform, and ``tests/runner/test_edge_shape_run.cpp`` remeasures the shape. ``make path-check`` (``rageta path-check``, ``src/proof/path_run.cpp``) now times the chains in CI against ngspice driven by the shaped edge, and at typ OpenSTA gives inv10 300.69 and 302.55 ps against 292.34 and 296.05 ps (+2.85 and +2.20 %), mix 255.52 and 359.72 ps against 248.15 and 357.89 ps (+2.97 and +0.51 %) and fanout4 233.82 and 267.12 ps against 233.87 and 276.65 ps (-0.02 and -3.44 %), and at typ_stress inv10 317.61 and 323.75 ps against 307.12 and 316.33 ps (+3.42 and +2.35 %), mix 273.44 and 380.09 ps against 265.20 and 377.33 ps (+3.11 and +0.73 %) and fanout4 246.06 and 285.36 ps against 244.55 and 295.45 ps (+0.62 and -3.42 %), each pair rising then falling output, all within the 10 % bound.
+     - Fixed. ``rageta edge-shape`` measures the rising and the falling edge of a kit inv_1 driving one inv_1 and writes both to ``bench/edge_shape.toml``. The bench drives every table point with the edge of its direction, stretched to the table's slew. ``rageta liberty`` writes both edges into every library as ``normalized_driver_waveform`` groups and names them on every input pin, and signoff drives its runs with them. The pin charge keeps a straight ramp, because over the shape's tail the window took in the output swing (sg13g2_buf_1 A 2.78 fF against a delay-equivalent 1.90 fF). One shape averaged over both edges came first, and E1 replaced it.
+     - ``make path-check`` (``rageta path-check``, ``src/proof/path_run.cpp``) times three designs in CI against ngspice driven by the same edges. At typ OpenSTA gives inv10 299.73 and 302.15 ps against 293.18 and 294.96 ps (+2.23 and +2.44 %), mix 256.13 and 358.74 ps against 246.62 and 359.33 ps (+3.86 and -0.16 %) and fanout4 230.50 and 268.83 ps against 234.53 and 275.85 ps (-1.72 and -2.55 %). At typ_stress it gives inv10 315.70 and 322.34 ps against 307.99 and 314.61 ps (+2.50 and +2.46 %), mix 273.02 and 378.68 ps against 262.96 and 378.83 ps (+3.83 and -0.04 %) and fanout4 241.89 and 286.27 ps against 245.24 and 294.18 ps (-1.37 and -2.69 %), each pair rising then falling output. ``make check-lib`` holds the written waveforms to ``bench/edge_shape.toml``, and ``tests/runner/test_edge_shape_run.cpp`` remeasures the edges.
 
 Three smaller changes followed the same review. Every job line of the runner sets ``PDK_ROOT`` and ``PDK``, because the kit's ``.spiceinit`` finds the models through them. The ngspice version string enters the cache key, where an empty string stood before. ``make map-check`` maps c17 (R12).
 
@@ -296,3 +296,32 @@ One reviewer with no part in the repair read the specification, the plan, the ea
      - Not taken. ``differs`` would stop signoff's comparison for every pin, where only four items fail. The rows keep the comparison running, state what was seen, and name the capacitance check that stands in.
      - ``signoff/pending``
 
+Review of the driver edge
+-------------------------
+
+A second reviewer with no part in the work read the same documents and the driver edge of A12, then in its first form with one shape averaged over both edges, and worked cases through it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - id
+     - finding
+     - severity
+     - done
+     - test, run or pending row
+   * - E1
+     - One shape averaged over the rising and the falling edge made a falling input slow. A kit inv_1 driving inv_1 took 27.19 ps with the averaged shape against 25.91 ps with the real edge (+4.9 %), a nor2_1 driving inv_1 +6.5 %, and +7.9 % with every PMOS aged by 45 mV. A chain of ten buf_1 timed its falling output 3.3 % slow in OpenSTA while the rising one was 0.4 % slow.
+     - medium
+     - Fixed. The bench, the library and signoff take a rising and a falling edge of their own. signoff reads them from the library's ``normalized_driver_waveform`` groups when each input pin names them, and falls back to a straight ramp when they are named only at library level, which a probe run showed.
+     - ``make check-lib`` "each written library carries the edges of bench/edge_shape.toml and names them on every input". ``make path-check`` in CI.
+   * - E2
+     - With the averaged shape, the increment of a path's delay from fresh to aged missed the plan's bound of 10 % of the increment or 1 ps. inv10 rising grew 16.92 ps in OpenSTA against 14.78 ps in ngspice, 2.14 ps against a bound of 1.48 ps.
+     - medium
+     - Fixed by E1 for the paths of the path check. From its report, the increments now differ by 1.16 ps (inv10 rising, bound 1.48 ps), 0.54, 0.55, 0.44, 0.68 and 0.89 ps. These figures were read off ``build/report/CORNER/paths.md``. No check computes the increment yet.
+     - ``part:proof:path_bench``
+   * - E3
+     - The claim of A12 compared OpenSTA's shaped port edge with a ngspice run driven by a straight ramp, and nothing said what a port's ``set_input_transition`` now means.
+     - low
+     - Fixed. A12 gives the path check's figures, where both sides see the same edge, and the user guide says that a slew in a rageta library means the 20 to 80 % time of the measured edge.
+     - ``make path-check``

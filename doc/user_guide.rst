@@ -93,7 +93,7 @@ The thresholds are read from the kit's Liberty header, never typed in. At ``typ`
    * - quantity
      - measurement
    * - driver
-     - the edge of ``bench/edge_shape.toml`` (see below), stretched so that its time between the slew thresholds is the table's slew times the derate
+     - the rising or falling edge of ``bench/edge_shape.toml`` (see below), stretched so that its time between the slew thresholds is the table's slew times the derate
    * - ``cell_rise``, ``cell_fall``
      - from the input's crossing of its delay threshold to the output's crossing of its delay threshold
    * - ``rise_transition``, ``fall_transition``
@@ -106,9 +106,11 @@ The thresholds are read from the kit's Liberty header, never typed in. At ``typ`
 Driver edge
 ~~~~~~~~~~~
 
-Every table is measured with one input edge shape, the edge that a kit sg13g2_inv_1 gives when it drives one sg13g2_inv_1. ``rageta edge-shape --corner typ --out bench/edge_shape.toml`` measures it in ngspice (``bench/templates/edge_deck.sp``). It takes the crossing times of the rising and the falling edge at 13 shares of the swing, puts each edge in units of its own time between the slew thresholds, and averages the two. The ends are stretched linearly to 0 and 100 %. The shape rises fast and ends in a long tail. It reaches 90 % 1.47 threshold times after the lower threshold, 99 % after 3.28 and 100 % after 3.71, where a straight ramp reaches 100 % after 1.33.
+Every table is measured with the edges that a kit sg13g2_inv_1 gives when it drives one sg13g2_inv_1, a rising edge for a rising input and a falling edge for a falling one. ``rageta edge-shape --corner typ --out bench/edge_shape.toml`` measures both in ngspice (``bench/templates/edge_deck.sp``). It takes the crossing times of each edge at 13 shares of the swing, puts each edge in units of its own time between the slew thresholds, and stretches the ends linearly to 0 and 100 %. Both edges rise fast and end in a long tail. The rising edge reaches 100 % 4.28 threshold times after its 20 % crossing and the falling edge after 3.81, where a straight ramp reaches 100 % after 1.33. The falling edge of an inverter is the sharper one, because its NMOS is the stronger device.
 
-The shape matters because a cell's delay depends on the tail of its input. A straight ramp with the same 20 to 80 % time as a real edge gives the driven cell 3 to 17 % less delay and 4 to 29 % less output transition. In a chain of ten sg13g2_inv_1 with tables measured on straight ramps, OpenSTA timed the path 12.8 % faster than ngspice at transistor level. signoff drives the same shape, because ``[models] waveform`` in ``signoff/rageta.toml`` holds the points of ``bench/edge_shape.toml``, and a unit test holds the two equal. A test of ``make test`` reruns the measurement and requires the committed file to match it to the printed digits.
+The shape matters because a cell's delay depends on the tail of its input. A straight ramp with the same 20 to 80 % time as a real edge gives the driven cell 3 to 17 % less delay and 4 to 29 % less output transition. In a chain of ten sg13g2_inv_1 with tables measured on straight ramps, OpenSTA timed the path 12.8 % faster than ngspice at transistor level. One shape averaged over both edges was tried first, and it made a falling input 5 to 8 % slow.
+
+``rageta liberty`` writes both edges into every library as ``normalized_driver_waveform`` groups (``rageta_driver_rise`` and ``rageta_driver_fall``, on the template ``rageta_driver_waveform``), and every input pin names them with ``driver_waveform_rise`` and ``driver_waveform_fall``. signoff drives its own runs with the waveforms that the library names, so it judges the tables with the edges that they were measured with. OpenSTA and Yosys read the groups without a warning. Note that a slew in a rageta library, and a port's ``set_input_transition``, therefore mean the 20 to 80 % time of such an edge, whose whole swing takes about four times as long. ``make check-lib`` holds the written waveforms to ``bench/edge_shape.toml``, and a test of ``make test`` reruns the measurement and requires the committed file to match it to the printed digits.
 
 Side states
 ~~~~~~~~~~~

@@ -69,8 +69,9 @@ Header read_header(const liberty::Group& library)
     return header;
 }
 
-void require_header_thresholds(const EdgeShape& shape, const Header& header, const std::string& where)
+void require_header_thresholds(const DriverEdges& edges, const Header& header, const std::string& where)
 {
+    const EdgeShape& shape = edges.rising;
     if (shape.lower != header.slew_lower || shape.upper != header.slew_upper)
         throw Error(where + ": edge shape thresholds " + spice_number(shape.lower * 100) + " and " +
                     spice_number(shape.upper * 100) + " % differ from the Liberty header's " +
@@ -263,23 +264,23 @@ std::string edge_measures(int edge, const std::string& input, const std::string&
     return text;
 }
 
-// One let line a shape point, so the control script can place the edge for
-// each point's slew, and the PWL pairs that use them.
-std::string edge_time_lines(const EdgeShape& shape)
+// One let line a shape point, so the control script can place each edge for
+// the point's slew, and the PWL pairs that use them.
+std::string edge_time_lines(const EdgeShape& shape, const std::string& prefix)
 {
     std::string text;
     std::vector<double> offsets = shape.offsets();
     for (size_t k = 0; k < offsets.size(); ++k)
-        text += "  let t" + std::to_string(k) + " = edge + " + spice_number(offsets[k]) + " * unit\n";
+        text += "  let " + prefix + std::to_string(k) + " = edge + " + spice_number(offsets[k]) + " * unit\n";
     return text;
 }
 
-std::string edge_pwl_text(const EdgeShape& shape, double vdd, bool rising)
+std::string edge_pwl_text(const EdgeShape& shape, const std::string& prefix, double vdd, bool rising)
 {
     std::string text;
     for (size_t k = 0; k < shape.points.size(); ++k) {
         double share = shape.points[k].second;
-        text += (k ? " " : "") + std::string("$&t") + std::to_string(k) + " " +
+        text += (k ? " " : "") + std::string("$&") + prefix + std::to_string(k) + " " +
                 spice_number((rising ? share : 1 - share) * vdd);
     }
     return text;
@@ -348,10 +349,10 @@ void build_job(StateJob& work, const BenchSetup& setup, const std::string& deck_
     fields["slew_lower"] = spice_number(h.slew_lower * 100);
     fields["slew_upper"] = spice_number(h.slew_upper * 100);
     fields["derate"] = spice_number(h.derate);
-    fields["extent"] = spice_number(setup.edge.extent());
-    fields["edge_times"] = edge_time_lines(setup.edge);
-    fields["rising_pwl"] = edge_pwl_text(setup.edge, h.vdd, true);
-    fields["falling_pwl"] = edge_pwl_text(setup.edge, h.vdd, false);
+    fields["extent"] = spice_number(setup.edges.extent());
+    fields["edge_times"] = edge_time_lines(setup.edges.rising, "rise") + edge_time_lines(setup.edges.falling, "fall");
+    fields["rising_pwl"] = edge_pwl_text(setup.edges.rising, "rise", h.vdd, true);
+    fields["falling_pwl"] = edge_pwl_text(setup.edges.falling, "fall", h.vdd, false);
     fields["rising_measures"] = edge_measures(1, node(plan.related), node(plan.output), true, !falls, setup);
     fields["falling_measures"] = edge_measures(2, node(plan.related), node(plan.output), false, falls, setup);
     std::string control = render_template("arc_control.sp", control_template, fields);

@@ -73,12 +73,12 @@ struct BenchSetup {
     std::string model_section;
     Header header;
     Sweeps sweeps;
-    EdgeShape edge;
+    DriverEdges edges;
     std::string templates_dir;
 };
 
 // The edge shape must be measured at the thresholds of the corner's header.
-void require_header_thresholds(const EdgeShape& shape, const Header& header, const std::string& where);
+void require_header_thresholds(const DriverEdges& edges, const Header& header, const std::string& where);
 
 std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const BenchSetup& setup, Runner& runner);
 

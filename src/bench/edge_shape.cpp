@@ -3,6 +3,7 @@
 
 #include "util/error.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <sstream>
@@ -34,6 +35,11 @@ double EdgeShape::extent() const
     return points.back().first - points.front().first;
 }
 
+double DriverEdges::extent() const
+{
+    return std::max(rising.extent(), falling.extent());
+}
+
 std::vector<double> EdgeShape::offsets() const
 {
     std::vector<double> result;
@@ -62,7 +68,7 @@ void validate(const EdgeShape& shape, const std::string& where)
         throw Error(where + ": the edge shape must cross the lower threshold at time 0 and the upper one at time 1");
 }
 
-EdgeShape load_edge_shape(const std::string& path)
+DriverEdges load_driver_edges(const std::string& path)
 {
     toml::table root;
     try {
@@ -70,36 +76,45 @@ EdgeShape load_edge_shape(const std::string& path)
     } catch (const toml::parse_error& failure) {
         throw Error(path + ":" + std::to_string(failure.source().begin.line) + ": " + std::string(failure.description()));
     }
-    EdgeShape shape;
     auto lower = root["slew_lower"].value<double>();
     auto upper = root["slew_upper"].value<double>();
-    const toml::array* points = root["points"].as_array();
-    if (!lower || !upper || !points)
-        throw Error(path + ": needs slew_lower, slew_upper and points");
-    shape.lower = *lower;
-    shape.upper = *upper;
-    for (const auto& entry : *points) {
-        const toml::array* pair = entry.as_array();
-        if (!pair || pair->size() != 2 || !(*pair)[0].is_number() || !(*pair)[1].is_number())
-            throw Error(path + ": every point must be a pair of numbers [time, share]");
-        shape.points.push_back({*(*pair)[0].value<double>(), *(*pair)[1].value<double>()});
-    }
+    const toml::array* rising = root["rising"].as_array();
+    const toml::array* falling = root["falling"].as_array();
+    if (!lower || !upper || !rising || !falling)
+        throw Error(path + ": needs slew_lower, slew_upper, rising and falling");
     for (const auto& [key, value] : root)
-        if (key.str() != "slew_lower" && key.str() != "slew_upper" && key.str() != "points")
+        if (key.str() != "slew_lower" && key.str() != "slew_upper" && key.str() != "rising" && key.str() != "falling")
             throw Error(path + ": unknown key '" + std::string(key.str()) + "'");
-    validate(shape, path);
-    return shape;
+
+    auto read = [&](const toml::array& points, const std::string& name) {
+        EdgeShape shape;
+        shape.lower = *lower;
+        shape.upper = *upper;
+        for (const auto& entry : points) {
+            const toml::array* pair = entry.as_array();
+            if (!pair || pair->size() != 2 || !(*pair)[0].is_number() || !(*pair)[1].is_number())
+                throw Error(path + ": every point of " + name + " must be a pair of numbers [time, share]");
+            shape.points.push_back({*(*pair)[0].value<double>(), *(*pair)[1].value<double>()});
+        }
+        validate(shape, path + " (" + name + ")");
+        return shape;
+    };
+    return DriverEdges{read(*rising, "rising"), read(*falling, "falling")};
 }
 
-std::string edge_shape_toml(const EdgeShape& shape, const std::string& header_comment)
+std::string driver_edges_toml(const DriverEdges& edges, const std::string& header_comment)
 {
-    validate(shape, "edge shape");
+    validate(edges.rising, "rising edge");
+    validate(edges.falling, "falling edge");
     std::ostringstream text;
-    text << header_comment << "slew_lower = " << number(shape.lower) << "\nslew_upper = " << number(shape.upper)
-         << "\npoints = [\n";
-    for (const auto& [time, share] : shape.points)
-        text << "  [" << number(time) << ", " << number(share) << "],\n";
-    text << "]\n";
+    text << header_comment << "slew_lower = " << number(edges.rising.lower)
+         << "\nslew_upper = " << number(edges.rising.upper) << "\n";
+    for (const auto& [name, shape] : {std::make_pair("rising", &edges.rising), std::make_pair("falling", &edges.falling)}) {
+        text << name << " = [\n";
+        for (const auto& [time, share] : shape->points)
+            text << "  [" << number(time) << ", " << number(share) << "],\n";
+        text << "]\n";
+    }
     return text.str();
 }
 
@@ -116,9 +131,9 @@ std::vector<std::pair<double, double>> edge_pwl(const EdgeShape& shape, double s
     return pwl;
 }
 
-// Average the two edges at each share, each in units of its own threshold
-// time, then stretch the ends linearly to share 0 and 1.
-EdgeShape shape_from_crossings(const EdgeCrossings& crossings, double lower, double upper)
+// Put each edge in units of its own threshold time, then stretch its ends
+// linearly to share 0 and 1
+DriverEdges edges_from_crossings(const EdgeCrossings& crossings, double lower, double upper)
 {
     const auto& shares = crossings.shares;
     if (shares.size() < 3 || crossings.rising.size() != shares.size() || crossings.falling.size() != shares.size())
@@ -130,40 +145,34 @@ EdgeShape shape_from_crossings(const EdgeCrossings& crossings, double lower, dou
         throw Error("edge crossings hold no share " + number(share));
     };
     size_t low = position(lower), high = position(upper);
-    auto normalise = [&](const std::vector<double>& times) {
+    for (double share : shares)
+        if (!(share > 0 && share < 1))
+            throw Error("edge crossings: shares must lie strictly between 0 and 1");
+
+    auto shape_of = [&](const std::vector<double>& times, const std::string& name) {
         double span = times[high] - times[low];
         if (!(span > 0))
-            throw Error("edge crossings: the upper threshold is not crossed after the lower one");
-        std::vector<double> result;
-        for (double time : times)
-            result.push_back((time - times[low]) / span);
-        return result;
-    };
-    std::vector<double> rising = normalise(crossings.rising);
-    std::vector<double> falling = normalise(crossings.falling);
+            throw Error("edge crossings: the " + name + " edge does not cross the upper threshold after the lower one");
+        EdgeShape shape;
+        shape.lower = lower;
+        shape.upper = upper;
+        for (size_t i = 0; i < shares.size(); ++i)
+            shape.points.push_back({(times[i] - times[low]) / span, shares[i]});
+        shape.points[low].first = 0;
+        shape.points[high].first = 1;
 
-    EdgeShape shape;
-    shape.lower = lower;
-    shape.upper = upper;
-    for (size_t i = 0; i < shares.size(); ++i) {
-        if (!(shares[i] > 0 && shares[i] < 1))
-            throw Error("edge crossings: shares must lie strictly between 0 and 1");
-        shape.points.push_back({(rising[i] + falling[i]) / 2, shares[i]});
-    }
-    shape.points[low].first = 0;
-    shape.points[high].first = 1;
-
-    auto extend = [](const std::pair<double, double>& a, const std::pair<double, double>& b, double share) {
-        double slope = (b.second - a.second) / (b.first - a.first);
-        return std::make_pair(a.first + (share - a.second) / slope, share);
+        auto extend = [](const std::pair<double, double>& a, const std::pair<double, double>& b, double share) {
+            double slope = (b.second - a.second) / (b.first - a.first);
+            return std::make_pair(a.first + (share - a.second) / slope, share);
+        };
+        auto start = extend(shape.points[0], shape.points[1], 0.0);
+        auto end = extend(shape.points[shape.points.size() - 2], shape.points.back(), 1.0);
+        shape.points.insert(shape.points.begin(), start);
+        shape.points.push_back(end);
+        validate(shape, "edge crossings (" + name + ")");
+        return shape;
     };
-    const auto& points = shape.points;
-    auto start = extend(points[0], points[1], 0.0);
-    auto end = extend(points[points.size() - 2], points.back(), 1.0);
-    shape.points.insert(shape.points.begin(), start);
-    shape.points.push_back(end);
-    validate(shape, "edge crossings");
-    return shape;
+    return DriverEdges{shape_of(crossings.rising, "rising"), shape_of(crossings.falling, "falling")};
 }
 
 }

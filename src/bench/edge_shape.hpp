@@ -19,12 +19,22 @@ struct EdgeShape {
     std::vector<double> offsets() const;
 };
 
+// The driver's rising and falling edge, each with its own shape; a falling
+// edge's share is the part of the swing that it has travelled.
+struct DriverEdges {
+    EdgeShape rising;
+    EdgeShape falling;
+
+    const EdgeShape& edge(bool rising_edge) const { return rising_edge ? rising : falling; }
+    double extent() const;
+};
+
 void validate(const EdgeShape& shape, const std::string& where);
-EdgeShape load_edge_shape(const std::string& path);
-std::string edge_shape_toml(const EdgeShape& shape, const std::string& header_comment);
+DriverEdges load_driver_edges(const std::string& path);
+std::string driver_edges_toml(const DriverEdges& edges, const std::string& header_comment);
 
 // PWL pairs of one edge that starts at `start` seconds, for a table slew in
-// seconds, as (time, volts).
+// seconds, as (time, volts). rising picks the direction of the swing.
 std::vector<std::pair<double, double>> edge_pwl(const EdgeShape& shape, double start, double slew, double derate,
                                                 double vdd, bool rising);
 
@@ -35,6 +45,6 @@ struct EdgeCrossings {
     std::vector<double> falling;
 };
 
-EdgeShape shape_from_crossings(const EdgeCrossings& crossings, double lower, double upper);
+DriverEdges edges_from_crossings(const EdgeCrossings& crossings, double lower, double upper);
 
 }

@@ -106,6 +106,47 @@ std::vector<Group> derived_templates(const Group& kit_library, const std::vector
     return templates;
 }
 
+// One template and a normalized_driver_waveform group for each edge
+std::vector<Group> driver_waveform_groups(const DriverWaveform& rise, const DriverWaveform& fall)
+{
+    for (const DriverWaveform* waveform : {&rise, &fall}) {
+        if (waveform->name.empty() || waveform->slews.size() < 2 || waveform->shares.size() < 2 ||
+            waveform->times.size() != waveform->slews.size())
+            throw Error("driver waveform '" + waveform->name + "' needs a name, two slews and a row of times each");
+        for (const std::vector<double>& row : waveform->times)
+            if (row.size() != waveform->shares.size())
+                throw Error("driver waveform '" + waveform->name + "' has a row of the wrong length");
+    }
+    if (rise.slews != fall.slews || rise.shares != fall.shares)
+        throw Error("the rising and falling driver waveforms must share their slews and shares");
+
+    Group table_template;
+    table_template.type = "lu_table_template";
+    table_template.names = {driver_waveform_template};
+    table_template.names_quoted = {false};
+    table_template.set_simple("variable_1", "input_net_transition", false);
+    table_template.set_simple("variable_2", "normalized_voltage", false);
+    table_template.set_complex("index_1", {number_list(rise.slews)});
+    table_template.set_complex("index_2", {number_list(rise.shares)});
+
+    std::vector<Group> groups = {table_template};
+    for (const DriverWaveform* waveform : {&rise, &fall}) {
+        Group group;
+        group.type = "normalized_driver_waveform";
+        group.names = {driver_waveform_template};
+        group.names_quoted = {false};
+        group.set_simple("driver_waveform_name", waveform->name, true);
+        group.set_complex("index_1", {number_list(waveform->slews)});
+        group.set_complex("index_2", {number_list(waveform->shares)});
+        std::vector<std::string> rows;
+        for (const std::vector<double>& row : waveform->times)
+            rows.push_back(number_list(row));
+        group.set_complex("values", rows);
+        groups.push_back(group);
+    }
+    return groups;
+}
+
 std::string number_list(const std::vector<double>& values)
 {
     std::string text;
@@ -116,8 +157,11 @@ std::string number_list(const std::vector<double>& values)
 
 // Keep the kit's structure and replace every number that characterisation
 // owns. Power and leakage are dropped until the bench measures them.
-Group rageta_cell(const Group& kit_cell, const results::CellResult& result, const std::vector<results::PinInfo>& pininfo)
+Group rageta_cell(const Group& kit_cell, const results::CellResult& result, const std::vector<results::PinInfo>& pininfo,
+                  const DriverWaveform* rise, const DriverWaveform* fall)
 {
+    if ((rise == nullptr) != (fall == nullptr))
+        throw Error(kit_cell.where() + ": a driver waveform needs both edges");
     Group cell = kit_cell;
     remove_power(cell);
 
@@ -155,6 +199,11 @@ Group rageta_cell(const Group& kit_cell, const results::CellResult& result, cons
 
             pin->set_simple("fall_capacitance", number(c.fall), false);
 
+            // Name the edge that the tables were measured with
+            if (rise) {
+                pin->set_simple("driver_waveform_rise", rise->name, true);
+                pin->set_simple("driver_waveform_fall", fall->name, true);
+            }
             continue;
         }
 

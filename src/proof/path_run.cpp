@@ -101,7 +101,7 @@ std::string pwl_text(const std::vector<std::pair<double, double>>& points)
 }
 
 bench::Job path_job(const DesignWork& work, const std::string& corner, const std::string& models,
-                    const bench::Header& header, const bench::Sweeps& sweeps, const bench::EdgeShape& edge,
+                    const bench::Header& header, const bench::Sweeps& sweeps, const bench::DriverEdges& edges,
                     const PathSet& set, const std::string& netlist, const std::string& instances,
                     const std::string& templates)
 {
@@ -110,7 +110,7 @@ bench::Job path_job(const DesignWork& work, const std::string& corner, const std
     double slew = set.input_transition_ns * 1e-9;
     double load = set.output_load_pf * 1e-12;
     double tstep = sweeps.tstep_ps * 1e-12;
-    double ramp = edge.extent() * slew * header.derate;
+    double ramp = edges.extent() * slew * header.derate;
 
     // Give every stage the bench's settle window
     double tstop = start + ramp + static_cast<double>(work.stages) * sweeps.settle_ns * 1e-9 + load * sweeps.settle_ohms;
@@ -126,8 +126,8 @@ bench::Job path_job(const DesignWork& work, const std::string& corner, const std
         {"vdd", spice_number(vdd)},
         {"instances", instances},
         {"load", spice_number(load)},
-        {"rising_pwl", pwl_text(bench::edge_pwl(edge, start, slew, header.derate, vdd, true))},
-        {"falling_pwl", pwl_text(bench::edge_pwl(edge, start, slew, header.derate, vdd, false))},
+        {"rising_pwl", pwl_text(bench::edge_pwl(edges.rising, start, slew, header.derate, vdd, true))},
+        {"falling_pwl", pwl_text(bench::edge_pwl(edges.falling, start, slew, header.derate, vdd, false))},
         {"tstep", spice_number(tstep)},
         {"tstop", spice_number(tstop)},
         {"before", spice_number(start / 2)},
@@ -208,8 +208,8 @@ int run_path_check(const bench::FlowOptions& options)
     liberty::Group kit_library = liberty::read_file(kit_corner.liberty);
     bench::Header header = bench::read_header(kit_library);
     bench::Sweeps sweeps = bench::load_sweeps(root + "/bench/sweeps.toml");
-    bench::EdgeShape edge = bench::load_edge_shape(root + "/bench/edge_shape.toml");
-    bench::require_header_thresholds(edge, header, root + "/bench/edge_shape.toml");
+    bench::DriverEdges edges = bench::load_driver_edges(root + "/bench/edge_shape.toml");
+    bench::require_header_thresholds(edges, header, root + "/bench/edge_shape.toml");
 
     std::string corner = bench::corner_name(options);
     bool fresh = options.profile_file.empty();
@@ -254,7 +254,7 @@ int run_path_check(const bench::FlowOptions& options)
 
         std::map<std::string, std::vector<std::string>> ports;
         std::string netlist = path_netlist(design_cells(work.design), kit, fresh, netlist_dir, ports);
-        work.job = path_job(work, corner, kit_corner.model_section, header, sweeps, edge, set, netlist,
+        work.job = path_job(work, corner, kit_corner.model_section, header, sweeps, edges, set, netlist,
                             spice_instances(work.design, ports), root + "/bench/templates");
         works.push_back(std::move(work));
     }

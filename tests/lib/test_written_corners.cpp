@@ -1,4 +1,5 @@
 // checks on the corners that make lib wrote
+#include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 
 #include "bench/characterise.hpp"
@@ -7,6 +8,7 @@
 #include "bench/kit.hpp"
 #include "bench/runner.hpp"
 #include "bench/sweeps.hpp"
+#include "liberty/reader.hpp"
 #include "report/ageing.hpp"
 #include "util/error.hpp"
 #include "util/files.hpp"
@@ -126,7 +128,7 @@ TEST_CASE("nor2_1 A to Y rise_transition from the operating point matches the ag
     bench::Runner runner(kit, build_dir() + "/test-history", 60);
     bench::Job job;
     job.name = "sg13g2_nor2_1 stack history (typ_stress)";
-    bench::EdgeShape shape = bench::load_edge_shape(project_root() + "/bench/edge_shape.toml");
+    bench::DriverEdges edges = bench::load_driver_edges(project_root() + "/bench/edge_shape.toml");
     auto pairs = [](const std::vector<std::pair<double, double>>& pwl) {
         std::string text;
         for (const auto& [time, volts] : pwl)
@@ -134,11 +136,11 @@ TEST_CASE("nor2_1 A to Y rise_transition from the operating point matches the ag
         return text;
     };
     const double slew = 0.40725e-9;
-    auto rising = bench::edge_pwl(shape, 0.1e-9, slew, 1.0, 1.2, true);
-    auto falling = bench::edge_pwl(shape, rising.back().first + 1.70e-9, slew, 1.0, 1.2, false);
+    auto rising = bench::edge_pwl(edges.rising, 0.1e-9, slew, 1.0, 1.2, true);
+    auto falling = bench::edge_pwl(edges.falling, rising.back().first + 1.70e-9, slew, 1.0, 1.2, false);
     job.deck = render_template("nor2_stack_history.sp",
                                read_text(project_root() + "/tests/cases/bench/nor2_stack_history.sp"),
-                               {{"falling_edge", pairs(bench::edge_pwl(shape, 0.1e-9, slew, 1.0, 1.2, false))}});
+                               {{"falling_edge", pairs(bench::edge_pwl(edges.falling, 0.1e-9, slew, 1.0, 1.2, false))}});
     job.control = render_template("nor2_stack_history_control.sp",
                                   read_text(project_root() + "/tests/cases/bench/nor2_stack_history_control.sp"),
                                   {{"rising_then_falling", pairs(rising) + " " + pairs(falling)}});
@@ -162,6 +164,37 @@ TEST_CASE("nor2_1 A to Y rise_transition from the operating point matches the ag
                 "point %.2f ps, after an earlier edge %.2f ps\n",
                 written * 1000, values[0] * 1e12, values[1] * 1e12);
     CHECK(std::fabs(written - values[0] * 1e9) * 1000 <= std::max(0.025 * values[0] * 1e12, 1.0));
+}
+
+TEST_CASE("each written library carries the edges of bench/edge_shape.toml and names them on every input", "[lib]")
+{
+    bench::DriverEdges edges = bench::load_driver_edges(project_root() + "/bench/edge_shape.toml");
+    for (const std::string corner : {"typ", "typ_stress"}) {
+        INFO(corner);
+        liberty::Group library = liberty::read_file(build_dir() + "/lib/" + corner + "/rageta_" + corner + ".lib");
+        std::vector<liberty::Group*> waveforms = library.groups("normalized_driver_waveform");
+        REQUIRE(waveforms.size() == 2);
+        for (const liberty::Group* waveform : waveforms) {
+            bool rising = waveform->value("driver_waveform_name") == "rageta_driver_rise";
+            const bench::EdgeShape& shape = edges.edge(rising);
+            std::vector<double> slews = waveform->numbers("index_1");
+            std::vector<double> times = waveform->numbers("values");
+            std::vector<double> offsets = shape.offsets();
+            REQUIRE(times.size() == slews.size() * offsets.size());
+            std::printf("lib: %s %s waveform over %g to %g ns, %zu points\n", corner.c_str(),
+                        rising ? "rising" : "falling", slews.front(), slews.back(), offsets.size());
+            for (size_t i = 0; i < slews.size(); ++i)
+                for (size_t k = 0; k < offsets.size(); ++k)
+                    CHECK(times[i * offsets.size() + k] == Catch::Approx(offsets[k] * slews[i]).epsilon(1e-5));
+        }
+        for (const liberty::Group* cell : library.groups("cell"))
+            for (const liberty::Group* pin : cell->groups("pin"))
+                if (pin->value("direction") == "input") {
+                    INFO(cell->name() << " " << pin->name());
+                    CHECK(pin->value("driver_waveform_rise") == "rageta_driver_rise");
+                    CHECK(pin->value("driver_waveform_fall") == "rageta_driver_fall");
+                }
+    }
 }
 
 TEST_CASE("the bench records the delvto shift method", "[lib]")

@@ -32,15 +32,19 @@ TEST_CASE("the committed edge shape is what a fresh ngspice run of the kit inver
     Runner runner(kit, folder, sweeps.timeout_s);
     EdgeCrossings crossings =
         measure_edge_crossings(kit, corner.model_section, header, sweeps, root + "/bench/templates", runner);
-    EdgeShape fresh = shape_from_crossings(crossings, header.slew_lower, header.slew_upper);
-    EdgeShape committed = load_edge_shape(root + "/bench/edge_shape.toml");
+    DriverEdges fresh = edges_from_crossings(crossings, header.slew_lower, header.slew_upper);
+    DriverEdges committed = load_driver_edges(root + "/bench/edge_shape.toml");
 
     // The file keeps six digits
-    REQUIRE(fresh.points.size() == committed.points.size());
-    for (size_t i = 0; i < fresh.points.size(); ++i) {
-        std::printf("runner: edge point %zu  share %.3f  time %.6g (committed %.6g)\n", i, fresh.points[i].second,
-                    fresh.points[i].first, committed.points[i].first);
-        CHECK(fresh.points[i].second == committed.points[i].second);
-        CHECK(std::fabs(fresh.points[i].first - committed.points[i].first) <= 1e-5 * (1 + std::fabs(fresh.points[i].first)));
+    for (bool rising : {true, false}) {
+        const EdgeShape& measured = fresh.edge(rising);
+        const EdgeShape& kept = committed.edge(rising);
+        REQUIRE(measured.points.size() == kept.points.size());
+        for (size_t i = 0; i < measured.points.size(); ++i) {
+            std::printf("runner: %s edge point %zu  share %.3f  time %.6g (committed %.6g)\n", rising ? "rising" : "falling",
+                        i, measured.points[i].second, measured.points[i].first, kept.points[i].first);
+            CHECK(measured.points[i].second == kept.points[i].second);
+            CHECK(std::fabs(measured.points[i].first - kept.points[i].first) <= 1e-5 * (1 + std::fabs(measured.points[i].first)));
+        }
     }
 }

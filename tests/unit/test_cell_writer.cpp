@@ -301,3 +301,69 @@ TEST_CASE("rageta header keeps the kit header and reads back with a cell", "[ben
         CHECK(first_difference(*read_cell, cell).empty());
     }
 }
+
+namespace {
+
+DriverWaveform waveform(const std::string& name, double tail)
+{
+    DriverWaveform result;
+    result.name = name;
+    result.slews = {0.0186, 2.5074};
+    result.shares = {0, 0.2, 0.5, 0.8, 1};
+    for (double slew : result.slews)
+        result.times.push_back({0, 0.3 * slew, 0.8 * slew, 1.3 * slew, tail * slew});
+    return result;
+}
+
+}
+
+TEST_CASE("driver waveforms are written with their template and named on every input pin", "[liberty]")
+{
+    const DriverWaveform rise = waveform("rageta_driver_rise", 4.3);
+    const DriverWaveform fall = waveform("rageta_driver_fall", 3.8);
+    std::vector<Group> groups = driver_waveform_groups(rise, fall);
+    REQUIRE(groups.size() == 3);
+    CHECK(groups[0].type == "lu_table_template");
+    CHECK(groups[0].value("variable_1") == "input_net_transition");
+    CHECK(groups[0].value("variable_2") == "normalized_voltage");
+    CHECK(groups[1].type == "normalized_driver_waveform");
+    CHECK(groups[1].value("driver_waveform_name") == "rageta_driver_rise");
+    CHECK(groups[2].value("driver_waveform_name") == "rageta_driver_fall");
+    CHECK(groups[2].numbers("index_2") == std::vector<double>{0, 0.2, 0.5, 0.8, 1});
+
+    // The header reads back with the waveforms after the kit's templates
+    std::string header = rageta_header(kit_library(), "rageta_typ", 1.2, "/* waveform test */\n", groups);
+    Group library = parse(header + "}\n", "rageta_waveform_header.lib");
+    REQUIRE(library.groups("normalized_driver_waveform").size() == 2);
+
+    const Group cell = rageta_cell(kit_inverter(), inverter_result(), inverter_pininfo(), &rise, &fall);
+    const Group* input = cell.group("pin", "A");
+    REQUIRE(input);
+    CHECK(input->value("driver_waveform_rise") == "rageta_driver_rise");
+    CHECK(input->value("driver_waveform_fall") == "rageta_driver_fall");
+    const Group* output = cell.group("pin", "Y");
+    REQUIRE(output);
+    CHECK(output->attribute("driver_waveform_rise") == nullptr);
+}
+
+TEST_CASE("driver waveforms that do not fit together fail", "[liberty]")
+{
+    DriverWaveform rise = waveform("rageta_driver_rise", 4.3);
+    DriverWaveform fall = waveform("rageta_driver_fall", 3.8);
+
+    DriverWaveform other_shares = fall;
+    other_shares.shares[1] = 0.1;
+    CHECK_THROWS_WITH(driver_waveform_groups(rise, other_shares), ContainsSubstring("share their slews and shares"));
+
+    DriverWaveform short_row = rise;
+    short_row.times[1].pop_back();
+    CHECK_THROWS_WITH(driver_waveform_groups(short_row, fall), ContainsSubstring("row of the wrong length"));
+
+    DriverWaveform one_slew = rise;
+    one_slew.slews.pop_back();
+    one_slew.times.pop_back();
+    CHECK_THROWS_WITH(driver_waveform_groups(one_slew, fall), ContainsSubstring("two slews"));
+
+    CHECK_THROWS_WITH(rageta_cell(kit_inverter(), inverter_result(), inverter_pininfo(), &rise, nullptr),
+                      ContainsSubstring("needs both edges"));
+}

@@ -5,8 +5,8 @@
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
-#include <toml++/toml.hpp>
 
+#include <algorithm>
 #include <cstdio>
 #include <string>
 
@@ -34,27 +34,21 @@ std::vector<double> ramp_crossings(const std::vector<double>& shares, double t0,
 
 }
 
-TEST_CASE("the committed edge shape loads and is the waveform that signoff drives", "[edge]")
+TEST_CASE("the committed driver edges load with their own shapes", "[edge]")
 {
-    EdgeShape shape = load_edge_shape(source_dir + "/bench/edge_shape.toml");
-    std::printf("edge: %zu points, extent %.4g threshold times\n", shape.points.size(), shape.extent());
-    toml::table config = toml::parse_file(source_dir + "/signoff/rageta.toml");
-    const toml::array* waveform = config.at_path("models.waveform").as_array();
-    REQUIRE(waveform);
-    REQUIRE(waveform->size() == shape.points.size());
-    for (size_t i = 0; i < shape.points.size(); ++i) {
-        INFO("point " << i);
-        const toml::array* pair = (*waveform)[i].as_array();
-        REQUIRE(pair);
-        CHECK((*pair)[0].value<double>().value() == shape.points[i].first);
-        CHECK((*pair)[1].value<double>().value() == shape.points[i].second);
-    }
+    DriverEdges edges = load_driver_edges(source_dir + "/bench/edge_shape.toml");
+    std::printf("edge: rising %zu points over %.4g threshold times, falling %zu over %.4g\n", edges.rising.points.size(),
+                edges.rising.extent(), edges.falling.points.size(), edges.falling.extent());
+    CHECK(edges.rising.points.size() == edges.falling.points.size());
+    CHECK(edges.extent() == std::max(edges.rising.extent(), edges.falling.extent()));
+    CHECK(&edges.edge(true) == &edges.rising);
+    CHECK(&edges.edge(false) == &edges.falling);
 }
 
 TEST_CASE("a straight ramp shape places its thresholds at the table slew", "[edge]")
 {
     // 100 ps between 20 and 80 % is a 166.7 ps ramp from 0 to 100 %
-    EdgeShape shape = load_edge_shape(case_file("straight.toml"));
+    EdgeShape shape = load_driver_edges(case_file("straight.toml")).rising;
     auto rising = edge_pwl(shape, 1e-9, 100e-12, 1.0, 1.2, true);
     REQUIRE(rising.size() == 5);
     CHECK(rising.front().first == Approx(1e-9));
@@ -83,20 +77,21 @@ TEST_CASE("broken edge shapes fail naming the file", "[edge]")
         const char* expected;
     };
     const Case cases[] = {
-        {"time_backwards.toml", "does not rise in both time and share"},
+        {"time_backwards.toml", "(rising): edge shape point 2 does not rise in both time and share"},
+        {"falling_backwards.toml", "(falling): edge shape point 2 does not rise in both time and share"},
         {"share_backwards.toml", "does not rise in both time and share"},
         {"no_start.toml", "must start at share 0"},
         {"no_lower.toml", "no point at share 0.2"},
         {"lower_off_zero.toml", "lower threshold at time 0"},
-        {"string_point.toml", "pair of numbers"},
+        {"string_point.toml", "every point of rising must be a pair of numbers"},
         {"unknown_key.toml", "unknown key 'shape'"},
-        {"no_points.toml", "needs slew_lower, slew_upper and points"},
+        {"no_falling.toml", "needs slew_lower, slew_upper, rising and falling"},
         {"garbled.toml", "garbled.toml"},
         {"no_such_shape.toml", "no_such_shape.toml"},
     };
     for (const Case& item : cases) {
         INFO(item.file);
-        CHECK_THROWS_WITH(load_edge_shape(case_file(item.file)), ContainsSubstring(item.expected));
+        CHECK_THROWS_WITH(load_driver_edges(case_file(item.file)), ContainsSubstring(item.expected));
     }
 }
 
@@ -106,7 +101,13 @@ TEST_CASE("crossings of two straight ramps give the straight shape", "[edge]")
     crossings.shares = {0.05, 0.2, 0.5, 0.8, 0.95};
     crossings.rising = ramp_crossings(crossings.shares, 1e-9, 60e-12);
     crossings.falling = ramp_crossings(crossings.shares, 3e-9, 90e-12);
-    EdgeShape shape = shape_from_crossings(crossings, 0.2, 0.8);
+    DriverEdges edges = edges_from_crossings(crossings, 0.2, 0.8);
+    REQUIRE(edges.rising.points.size() == edges.falling.points.size());
+    for (size_t i = 0; i < edges.rising.points.size(); ++i) {
+        CHECK(edges.rising.points[i].first == Approx(edges.falling.points[i].first));
+        CHECK(edges.rising.points[i].second == edges.falling.points[i].second);
+    }
+    const EdgeShape& shape = edges.rising;
     REQUIRE(shape.points.size() == 7);
     CHECK(shape.points.front().first == Approx(-1.0 / 3));
     CHECK(shape.points.front().second == 0.0);
@@ -115,23 +116,22 @@ TEST_CASE("crossings of two straight ramps give the straight shape", "[edge]")
     CHECK(shape.points.back().second == 1.0);
 }
 
-TEST_CASE("unequal edges average the same in either order", "[edge]")
+TEST_CASE("unequal edges keep their own shapes, in either order", "[edge]")
 {
     // A fast rise with a long tail against a plain ramp
     EdgeCrossings crossings;
     crossings.shares = {0.1, 0.2, 0.5, 0.8, 0.9};
     crossings.rising = {0.0, 1.0, 3.0, 5.0, 9.0};
     crossings.falling = ramp_crossings(crossings.shares, 0, 10);
-    EdgeShape first = shape_from_crossings(crossings, 0.2, 0.8);
+    DriverEdges first = edges_from_crossings(crossings, 0.2, 0.8);
     std::swap(crossings.rising, crossings.falling);
-    EdgeShape second = shape_from_crossings(crossings, 0.2, 0.8);
-    REQUIRE(first.points.size() == second.points.size());
-    for (size_t i = 0; i < first.points.size(); ++i) {
-        CHECK(first.points[i].first == Approx(second.points[i].first));
-        CHECK(first.points[i].second == second.points[i].second);
-    }
-    // At 90 %: (4 / 4 + 0.7 / 0.6) / 2 threshold times past the 20 % crossing
-    CHECK(first.points[5].first == Approx((8.0 / 4 + 0.7 / 0.6) / 2));
+    DriverEdges second = edges_from_crossings(crossings, 0.2, 0.8);
+    CHECK(first.rising.points == second.falling.points);
+    CHECK(first.falling.points == second.rising.points);
+
+    // At 90 %: 8 / 4 threshold times past the 20 % crossing on the tailed edge, 0.7 / 0.6 on the ramp
+    CHECK(first.rising.points[5].first == Approx(2.0));
+    CHECK(first.falling.points[5].first == Approx(0.7 / 0.6));
 }
 
 TEST_CASE("crossings without a threshold, out of order or too few fail", "[edge]")
@@ -140,15 +140,15 @@ TEST_CASE("crossings without a threshold, out of order or too few fail", "[edge]
     crossings.shares = {0.1, 0.5, 0.9};
     crossings.rising = {1, 2, 3};
     crossings.falling = {1, 2, 3};
-    CHECK_THROWS_WITH(shape_from_crossings(crossings, 0.2, 0.8), ContainsSubstring("no share 0.2"));
+    CHECK_THROWS_WITH(edges_from_crossings(crossings, 0.2, 0.8), ContainsSubstring("no share 0.2"));
 
     crossings.shares = {0.1, 0.2, 0.8};
     crossings.rising = {1, 3, 2};
     crossings.falling = {1, 2, 3};
-    CHECK_THROWS_WITH(shape_from_crossings(crossings, 0.2, 0.8), ContainsSubstring("not crossed after"));
+    CHECK_THROWS_WITH(edges_from_crossings(crossings, 0.2, 0.8), ContainsSubstring("rising edge does not cross the upper threshold after the lower one"));
 
     crossings.shares = {0.2, 0.8};
     crossings.rising = {1, 2};
     crossings.falling = {1, 2};
-    CHECK_THROWS_WITH(shape_from_crossings(crossings, 0.2, 0.8), ContainsSubstring("at least three"));
+    CHECK_THROWS_WITH(edges_from_crossings(crossings, 0.2, 0.8), ContainsSubstring("at least three"));
 }

@@ -1,4 +1,5 @@
-# Hand-written test input for load_edge_shape: share falls between two points.
+# Hand-written test input for load_driver_edges: share falls between two points.
 slew_lower = 0.2
 slew_upper = 0.8
-points = [[-0.333333, 0], [0, 0.2], [0.5, 0.15], [1, 0.8], [1.33333, 1]]
+rising = [[-0.333333, 0], [0, 0.2], [0.5, 0.15], [1, 0.8], [1.33333, 1]]
+falling = [[-0.333333, 0], [0, 0.2], [0.5, 0.5], [1, 0.8], [1.33333, 1]]

@@ -1,5 +1,6 @@
-# Hand-written test input for load_edge_shape: an unknown key.
+# Hand-written test input for load_driver_edges: an unknown key.
 slew_lower = 0.2
 slew_upper = 0.8
 shape = 1
-points = [[-0.333333, 0], [0, 0.2], [0.5, 0.5], [1, 0.8], [1.33333, 1]]
+rising = [[-0.333333, 0], [0, 0.2], [0.5, 0.5], [1, 0.8], [1.33333, 1]]
+falling = [[-0.333333, 0], [0, 0.2], [0.5, 0.5], [1, 0.8], [1.33333, 1]]
