@@ -234,7 +234,7 @@ The changes made to the architecture during this part were reviewed once more. A
      - ``rageta ageing-report`` holds cell_rise to growth only in single-stage cells, where every PMOS gate is an input pin of the cell (read from the stress map of the aged bench result). The faster entries of multi-stage cells are listed in ``faster_entries.md``, and the report prints which kind each cell is.
      - The buf_1 entry in ``faster_entries.md`` of ``make check-lib``. ``tests/unit/test_ageing_report.cpp`` "a cell_rise entry that falls with age is a violation, in either direction of comparison" tests the rule itself. The choice between single-stage and multi-stage cells has no test in the tree yet.
    * - A9
-     - The bench ran both input edges of a point in one transient, so the second edge started before every node had settled. In sg13g2_nor2_1 the node between the series PMOS devices is still partly discharged after the first edge. At typ_stress, A to Y, 407.25 ps slew and 1.7 fF, the rising output transition measures 86.10 ps after an earlier edge and 82.40 ps from the operating point (``make check-lib``, with the driver edge of A12), and signoff, which starts from the operating point, had found the table 3.50 ps (0.86 of the bound) above ngspice there.
+     - The bench ran both input edges of a point in one transient, so the second edge started before every node had settled. In sg13g2_nor2_1 the node between the series PMOS devices is still partly discharged after the first edge. At typ_stress, A to Y, 407.25 ps slew and 1.7 fF, the rising output transition measures 85.28 ps after an earlier edge and 81.50 ps from the operating point (``make check-lib``, with the driver edge of A12), and signoff, which starts from the operating point, had found the table 3.50 ps (0.86 of the bound) above ngspice there.
      - high
      - Fixed. Each input edge runs in its own transient from the operating point (``bench/templates/arc_control.sp``), and the output must be at its rail before and after each edge. Each point now costs two transients, and the bounds in ``[transients]`` count both.
      - ``tests/lib/test_written_corners.cpp`` "nor2_1 A to Y rise_transition from the operating point matches the aged table" runs ``tests/cases/bench/nor2_stack_history.sp`` both ways (``make check-lib``). The signoff run in CI.

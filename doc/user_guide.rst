@@ -43,7 +43,7 @@ The bench
 Decks and jobs
 ~~~~~~~~~~~~~~
 
-Every timing group of a cell is simulated once for each side state that it needs (see below). The deck comes from ``bench/templates/arc_deck.sp``. It loads ``cornerMOSlv.lib`` with the corner's section (``mos_tt`` at ``typ``), includes the cell netlist as ``cell.sp``, ties the side inputs to their levels, and drives the related pin into a load capacitor. The control script comes from ``bench/templates/arc_control.sp``. It loads the deck once, then loops over the job's points, places the driver edge and sets the load with ``alter``, runs one transient for the rising and one for the falling input edge, and echoes one line of measurements per point. Each transient starts from the operating point at the level that the input holds before its edge. A single transient with both edges would start the second edge from a state that is not settled. In sg13g2_nor2_1 the node between the two series PMOS devices is still partly discharged after the first edge, and at ``typ_stress`` (A to Y, 407.25 ps slew, 1.7 fF) the rising output transition then measures 86.10 ps where a start from the operating point gives 82.40 ps (the nor2_1 history case of ``make check-lib``, with the driver edge below). A job holds at most ``points_per_job`` points, so that every core gets work.
+Every timing group of a cell is simulated once for each side state that it needs (see below). The deck comes from ``bench/templates/arc_deck.sp``. It loads ``cornerMOSlv.lib`` with the corner's section (``mos_tt`` at ``typ``), includes the cell netlist as ``cell.sp``, ties the side inputs to their levels, and drives the related pin into a load capacitor. The control script comes from ``bench/templates/arc_control.sp``. It loads the deck once, then loops over the job's points, places the driver edge and sets the load with ``alter``, runs one transient for the rising and one for the falling input edge, and echoes one line of measurements per point. Each transient starts from the operating point at the level that the input holds before its edge. A single transient with both edges would start the second edge from a state that is not settled. In sg13g2_nor2_1 the node between the two series PMOS devices is still partly discharged after the first edge, and at ``typ_stress`` (A to Y, 407.25 ps slew, 1.7 fF) the rising output transition then measures 85.28 ps where a start from the operating point gives 81.50 ps (the nor2_1 history case of ``make check-lib``, with the driver edge below). A job holds at most ``points_per_job`` points, so that every core gets work.
 
 Every ngspice run of rageta takes the same path (``src/bench/runner.cpp``), whether it is a bench job or a direct run of the Id-Vg test or the shift probe. ngspice runs in batch mode in a run folder that holds a copy of the kit's ``.spiceinit`` with one line, ``set num_threads=1``, appended. Without that line ngspice 45 starts OpenMP worker threads, and two runs on two cores then spin against each other. The line makes every run single-threaded, so a deck needs no thread setting of its own. Note that a deck which sets ``num_threads`` itself overrides it. The run path also sets ``PDK_ROOT`` and ``PDK``, because the kit's ``.spiceinit`` finds the models through them, and ``OMP_NUM_THREADS=1``. ngspice's output is kept next to the deck, as ``control.log`` for a bench job and as the deck's name with ``.log`` for a direct run.
 
