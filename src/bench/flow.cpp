@@ -331,7 +331,7 @@ int run_liberty(const FlowOptions& options)
     std::vector<CellResult> results;
     for (const std::string& cell : cells) {
         std::string json_path = options.build_dir + "/bench/" + corner + "/" + cell + ".json";
-        CellResult result = cell_result_from_json(nlohmann::json::parse(read_text(json_path)));
+        CellResult result = read_cell_result(json_path);
         if (result.cell != cell || result.corner != corner)
             throw Error(json_path + ": holds " + result.cell + " at " + result.corner);
         results.push_back(result);
@@ -380,7 +380,7 @@ int run_ageing_report(const FlowOptions& options)
     for (const std::string& cell : cells) {
         auto load = [&](const std::string& which) {
             std::string path = options.build_dir + "/bench/" + which + "/" + cell + ".json";
-            return cell_result_from_json(nlohmann::json::parse(read_text(path)));
+            return read_cell_result(path);
         };
         CellResult aged = load(corner);
         std::vector<report::EntryChange> cell_changes = report::compare_entries(load(options.corner), aged);

@@ -313,8 +313,7 @@ void Runner::run(std::vector<Job>& jobs, const std::string& stage)
     make_directories(parallel_home + "/tmp");
 
     // nproc honours OMP_NUM_THREADS, so ask it without.
-    std::string cores = command_output("env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc");
-    cores.erase(cores.find_last_not_of(" \n") + 1);
+    std::string cores = trim(command_output("env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc"));
 
     // Keep GNU Parallel's files under the build folder. It warns on every round
     // when HOME is empty, whatever PARALLEL_HOME says, so it then gets the same

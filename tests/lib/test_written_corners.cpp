@@ -33,7 +33,7 @@ std::string build_dir()
 bench::CellResult load(const std::string& corner, const std::string& cell)
 {
     std::string path = build_dir() + "/bench/" + corner + "/" + cell + ".json";
-    return bench::cell_result_from_json(nlohmann::json::parse(read_text(path)));
+    return bench::read_cell_result(path);
 }
 
 std::vector<std::string> ci_cells()
