@@ -57,6 +57,36 @@ struct ArcResult {
     CentrePoint worst_centre;
 };
 
+// One constraint entry: the search's passing and failing ends, both in ns,
+// and every simulated value with its verdict in the order it was run.
+struct SearchStep {
+    double value = 0;
+    bool pass = false;
+};
+
+struct ConstraintPoint {
+    double constrained_slew = 0;
+    double related_slew = 0;
+    double value = 0;
+    double fail_value = 0;
+    double reference_delay = 0;
+    int brackets = 0;
+    std::vector<SearchStep> steps;
+};
+
+// A constraint table of one timing group. index_2 is empty for a pulse width,
+// whose values hold one row.
+struct ConstraintResult {
+    std::string pin;
+    std::string related;
+    std::string timing_type;
+    int timing_index = 0;
+    std::string table;
+    std::vector<double> index_1, index_2;
+    std::vector<std::vector<double>> values;
+    std::vector<ConstraintPoint> points;
+};
+
 struct PinCapacitance {
     double rise = 0, fall = 0;
 };
@@ -66,9 +96,12 @@ struct CellResult {
     std::string corner;
     long transients = 0;
     std::vector<ArcResult> arcs;
+    std::vector<ConstraintResult> constraints;
     std::map<std::string, PinCapacitance> pins;
     nlohmann::json ageing;
 };
+
+std::vector<std::string> arc_tables(const std::string& timing_type);
 
 nlohmann::json to_json(const CellResult& result);
 CellResult cell_result_from_json(const nlohmann::json& json);
