@@ -20,7 +20,10 @@ while point < count
   let ramp_end = edge + ramp
   let tstop = ramp_end + settle
   let tstep = {{tstep}}
-  let tmax = {{tstep}} + ramp * {{tstep_per_ramp}}
+  * The step limit follows the settle of the load as well as the ramp,
+  * because 1 ps steps over a heavy load's settle cost ten times the run
+  * time and move no delay by more than 0.1 ps.
+  let tmax = {{tstep}} + (ramp + load * {{settle_ohms}}) * {{tstep_per_ramp}}
   let before = edge / 2
   let last = tstop - tmax
 {{edge_times}}  alter cload $&load

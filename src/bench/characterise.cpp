@@ -1,6 +1,7 @@
 // cell characterisation
 #include "bench/characterise.hpp"
 
+#include "bench/sequential_bench.hpp"
 #include "liberty/function.hpp"
 #include "util/error.hpp"
 #include "util/text.hpp"
@@ -184,6 +185,9 @@ using Point = std::pair<double, double>;
 struct ArcWork {
     const CellInput* cell = nullptr;
     ArcResult result;
+    bool sequential = false;
+    std::vector<std::vector<Sequence>> sequences;
+    std::array<bool, 4> used = {true, true, true, true};
     std::vector<std::map<Point, Quantities>> measured;
     std::set<Point> failing;
     int added_slews = 0;
@@ -562,7 +566,7 @@ bool refine(ArcWork& arc, const Sweeps& sweeps)
 
     GridRefinement refinement = refine_grid(result.index_1, result.index_2, tables, centres,
                                             sweeps.max_added_per_axis - arc.added_slews,
-                                            sweeps.max_added_per_axis - arc.added_loads, sweeps);
+                                            sweeps.max_added_per_axis - arc.added_loads, sweeps, arc.used);
     result.unresolved = refinement.unresolved;
     result.worst_centre = refinement.worst;
     result.added.insert(result.added.end(), refinement.added.begin(), refinement.added.end());
@@ -589,7 +593,7 @@ double centre_ratio(double simulated, double interpolated, const Sweeps& sweeps)
 GridRefinement refine_grid(const std::vector<double>& index_1, const std::vector<double>& index_2,
                            const std::array<std::vector<std::vector<double>>, 4>& tables,
                            const std::map<std::pair<double, double>, std::array<double, 4>>& centres, int slew_room,
-                           int load_room, const Sweeps& sweeps)
+                           int load_room, const Sweeps& sweeps, const std::array<bool, 4>& used)
 {
     std::array<Table2, 4> grids;
     for (int q = 0; q < 4; ++q) {
@@ -618,6 +622,8 @@ GridRefinement refine_grid(const std::vector<double>& index_1, const std::vector
                 throw Error("refine: no simulated centre at (" + spice_number(slew_mid) + " ns, " +
                             spice_number(load_mid) + " pF)");
             for (int q = 0; q < 4; ++q) {
+                if (!used[q])
+                    continue;
                 double simulated = found->second[q];
                 double interpolated = interpolate(grids[q], slew_mid, load_mid);
                 double ratio = centre_ratio(simulated, interpolated, sweeps);
@@ -665,14 +671,101 @@ GridRefinement refine_grid(const std::vector<double>& index_1, const std::vector
     return refinement;
 }
 
+std::vector<size_t> screen_states(const std::vector<std::vector<std::array<double, 4>>>& states,
+                                  const std::array<bool, 4>& used, const Sweeps& sweeps)
+{
+    if (states.empty())
+        throw Error("screen_states: no side state measured");
+    size_t points = states.front().size();
+    for (const auto& state : states)
+        if (state.size() != points || points == 0)
+            throw Error("screen_states: side states measured at different points");
+
+    std::vector<size_t> kept;
+    for (size_t state = 0; state < states.size(); ++state) {
+        bool keep = false;
+        for (size_t point = 0; point < points && !keep; ++point) {
+            for (int q = 0; q < 4 && !keep; ++q) {
+                if (!used[q])
+                    continue;
+                double slowest = 0;
+                for (const auto& other : states)
+                    slowest = std::max(slowest, other[point][q]);
+                double bound = std::max(sweeps.bound_pct / 100 * slowest, sweeps.bound_ps / 1000);
+                keep = slowest - states[state][point][q] <= sweeps.screen_within * bound;
+            }
+        }
+        if (keep)
+            kept.push_back(state);
+    }
+    return kept;
+}
+
+namespace {
+
+// Corners and middle of the template
+std::vector<Point> screening_points(const ArcPlan& plan)
+{
+    const auto& slews = plan.index_1;
+    const auto& loads = plan.index_2;
+    std::vector<Point> points = {{slews.front(), loads.front()}, {slews.front(), loads.back()},
+                                 {slews.back(), loads.front()}, {slews.back(), loads.back()},
+                                 {slews[slews.size() / 2], loads[loads.size() / 2]}};
+    return points;
+}
+
+std::array<double, 4> quantity_array(const Quantities& q)
+{
+    return {q.cell_rise, q.rise_transition, q.cell_fall, q.fall_transition};
+}
+
+Job arc_job(ArcWork& arc, size_t state, const std::vector<Point>& points, const BenchSetup& setup,
+            const std::map<std::string, std::string>& templates)
+{
+    if (arc.sequential)
+        return sequence_job(*arc.cell, arc.result.plan, arc.result.plan.states[state], arc.sequences[state], points,
+                            setup, templates.at("sequence_deck"), templates.at("sequence_control"));
+    StateJob job;
+    job.arc = &arc;
+    job.state = state;
+    job.points = points;
+    job.inverting = state_inverts(arc, state);
+    build_job(job, setup, templates.at("arc_deck"), templates.at("arc_control"));
+    return job.job;
+}
+
+Quantities arc_quantities(const ArcWork& arc, size_t state, const std::vector<double>& values, const BenchSetup& setup,
+                          const std::string& where)
+{
+    if (arc.sequential)
+        return sequence_quantities(values, arc.result.plan, arc.sequences[state], setup.header,
+                                   setup.sweeps.settled_fraction, where);
+    return point_quantities(values, state_inverts(arc, state), setup.header, setup.sweeps.settled_fraction, where);
+}
+
+std::string side_text(const State& state)
+{
+    std::string text;
+    for (const auto& [pin, level] : state)
+        text += (text.empty() ? "" : " ") + pin + "=" + (level ? "1" : "0");
+    return text.empty() ? "none" : text;
+}
+
+}
+
 std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const BenchSetup& setup, Runner& runner)
 {
-    std::string deck_template = read_text(setup.templates_dir + "/arc_deck.sp");
-    std::string control_template = read_text(setup.templates_dir + "/arc_control.sp");
+    std::map<std::string, std::string> templates;
+    for (const char* name : {"arc_deck", "arc_control", "sequence_deck", "sequence_control", "constraint_control"})
+        templates[name] = read_text(setup.templates_dir + "/" + name + ".sp");
 
     std::vector<ArcWork> arcs;
     for (const CellInput& cell : cells) {
-        for (const ArcPlan& plan : plan_arcs(*cell.kit_cell)) {
+        bool sequential = is_sequential(*cell.kit_cell);
+        FlipFlop flop;
+        if (sequential)
+            flop = read_flip_flop(*cell.kit_cell);
+        for (const ArcPlan& plan : sequential ? plan_flip_flop_arcs(*cell.kit_cell) : plan_arcs(*cell.kit_cell)) {
             if (setup.sweeps.capacitance_slew_index >= static_cast<int>(plan.index_1.size()) ||
                 setup.sweeps.capacitance_load_index >= static_cast<int>(plan.index_2.size()))
                 throw Error(cell.cell + ": the capacitance point of bench/sweeps.toml lies outside the " +
@@ -680,13 +773,21 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
                             " template");
             ArcWork arc;
             arc.cell = &cell;
+            arc.sequential = sequential;
             arc.result.plan = plan;
             arc.result.index_1 = plan.index_1;
             arc.result.index_2 = plan.index_2;
+            std::vector<std::string> tables = results::arc_tables(plan.timing_type);
+            for (int q = 0; q < 4; ++q)
+                arc.used[q] = std::find(tables.begin(), tables.end(), quantity_names[q]) != tables.end();
+            if (sequential)
+                for (const State& side : plan.states)
+                    arc.sequences.push_back(arc_sequences(flop, plan, side));
 
             // An aged corner starts from the fresh corner's final index and
             // refines on top of it with a budget of its own, so that every
-            // fresh entry has a simulated aged twin to compare with.
+            // fresh entry has a simulated aged twin to compare with. It
+            // measures the side states that the fresh corner kept.
             if (cell.fresh) {
                 const ArcResult* fresh = nullptr;
                 for (const ArcResult& candidate : cell.fresh->arcs)
@@ -696,15 +797,80 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
                     throw Error(cell.cell + ": the fresh result has no arc " + plan.related + "->" + plan.output);
                 arc.result.index_1 = fresh->index_1;
                 arc.result.index_2 = fresh->index_2;
+                std::vector<std::vector<Sequence>> kept_sequences;
+                for (const State& state : fresh->plan.states) {
+                    auto found = std::find(plan.states.begin(), plan.states.end(), state);
+                    if (found == plan.states.end())
+                        throw Error(cell.cell + ": the fresh result keeps side state " + side_text(state) +
+                                    ", which the arc " + plan.related + "->" + plan.output + " does not allow");
+                    if (sequential)
+                        kept_sequences.push_back(arc.sequences[found - plan.states.begin()]);
+                }
+                arc.result.plan.states = fresh->plan.states;
+                arc.sequences = kept_sequences;
             }
-            arc.measured.resize(plan.states.size());
+            arc.measured.resize(arc.result.plan.states.size());
             arcs.push_back(arc);
         }
     }
 
+    // Screen side states at the template's corners and middle
     std::map<std::string, long> transients;
+    {
+        std::vector<std::pair<ArcWork*, size_t>> screened;
+        std::vector<Job> jobs;
+        for (ArcWork& arc : arcs) {
+            if (arc.cell->fresh || arc.result.plan.states.size() < 2)
+                continue;
+            for (size_t state = 0; state < arc.result.plan.states.size(); ++state) {
+                Job job = arc_job(arc, state, screening_points(arc.result.plan), setup, templates);
+                job.name += " screening";
+                runner.prepare(job);
+                jobs.push_back(job);
+                screened.push_back({&arc, state});
+            }
+        }
+        if (!jobs.empty()) {
+            std::cout << "bench: " << setup.corner << " side state screening, " << jobs.size() << " jobs" << std::endl;
+            runner.run(jobs, setup.corner + " screening");
+            std::map<ArcWork*, std::vector<std::vector<std::array<double, 4>>>> measured;
+            for (size_t k = 0; k < jobs.size(); ++k) {
+                auto [arc, state] = screened[k];
+                std::vector<std::array<double, 4>> values;
+                for (const PointValues& point : runner.results(jobs[k]))
+                    values.push_back(quantity_array(
+                        arc_quantities(*arc, state, point.values, setup, jobs[k].run_dir + "/deck.sp")));
+                measured[arc].push_back(values);
+                transients[arc->cell->cell] +=
+                    static_cast<long>(values.size()) *
+                    static_cast<long>(arc->sequential ? arc->sequences[state].size() : transients_per_point);
+            }
+            for (auto& [arc, values] : measured) {
+                std::vector<size_t> kept = screen_states(values, arc->used, setup.sweeps);
+                std::vector<State> states;
+                std::vector<std::vector<Sequence>> sequences;
+                for (size_t state : kept) {
+                    states.push_back(arc->result.plan.states[state]);
+                    if (arc->sequential)
+                        sequences.push_back(arc->sequences[state]);
+                }
+                for (size_t state = 0; state < arc->result.plan.states.size(); ++state)
+                    if (std::find(kept.begin(), kept.end(), state) == kept.end())
+                        std::cout << "bench: " << arc->cell->cell << " " << arc->result.plan.related << "->"
+                                  << arc->result.plan.output << " " << arc->result.plan.timing_type << ": side state "
+                                  << side_text(arc->result.plan.states[state])
+                                  << " dropped, faster than the slowest by more than screen_within" << std::endl;
+                arc->result.plan.states = states;
+                arc->sequences = sequences;
+                arc->measured.assign(states.size(), {});
+            }
+        }
+    }
+
     for (int round = 0;; ++round) {
-        std::vector<StateJob> work;
+        std::vector<std::pair<ArcWork*, size_t>> owners;
+        std::vector<std::vector<Point>> job_points;
+        std::vector<Job> jobs;
         for (ArcWork& arc : arcs) {
             if (arc.done)
                 continue;
@@ -717,39 +883,33 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
                         missing.push_back(point);
                 if (missing.empty())
                     continue;
-                bool inverting = state_inverts(arc, state);
 
                 // Split long point lists so that every core has a job.
                 size_t chunk = static_cast<size_t>(setup.sweeps.points_per_job);
                 for (size_t first = 0; first < missing.size(); first += chunk) {
-                    StateJob job;
-                    job.arc = &arc;
-                    job.state = state;
-                    job.points.assign(missing.begin() + first, missing.begin() + std::min(missing.size(), first + chunk));
-                    job.inverting = inverting;
-                    build_job(job, setup, deck_template, control_template);
-                    work.push_back(job);
+                    std::vector<Point> part(missing.begin() + first,
+                                            missing.begin() + std::min(missing.size(), first + chunk));
+                    Job job = arc_job(arc, state, part, setup, templates);
+                    runner.prepare(job);
+                    jobs.push_back(job);
+                    owners.push_back({&arc, state});
+                    job_points.push_back(part);
                 }
             }
         }
-        if (work.empty())
+        if (jobs.empty())
             break;
 
-        std::vector<Job> jobs;
-        for (StateJob& job : work) {
-            runner.prepare(job.job);
-            jobs.push_back(job.job);
-        }
         std::cout << "bench: " << setup.corner << " round " << round << ", " << jobs.size() << " jobs" << std::endl;
         runner.run(jobs, setup.corner + " round " + std::to_string(round));
 
-        for (StateJob& job : work) {
-            std::vector<PointValues> values = runner.results(job.job);
-            for (const PointValues& point : values)
-                job.arc->measured[job.state][job.points[point.point]] =
-                    point_quantities(point.values, job.inverting, setup.header, setup.sweeps.settled_fraction,
-                                     job.job.run_dir + "/deck.sp");
-            transients[job.arc->cell->cell] += transients_per_point * static_cast<long>(job.points.size());
+        for (size_t k = 0; k < jobs.size(); ++k) {
+            auto [arc, state] = owners[k];
+            for (const PointValues& point : runner.results(jobs[k]))
+                arc->measured[state][job_points[k][point.point]] =
+                    arc_quantities(*arc, state, point.values, setup, jobs[k].run_dir + "/deck.sp");
+            long per_point = arc->sequential ? static_cast<long>(arc->sequences[state].size()) : transients_per_point;
+            transients[arc->cell->cell] += per_point * static_cast<long>(job_points[k].size());
         }
 
         for (ArcWork& arc : arcs)
@@ -761,12 +921,14 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
     std::string charge_template = read_text(setup.templates_dir + "/charge_point_control.sp");
     std::vector<ChargeJob> charge_work;
     for (ArcWork& arc : arcs) {
+        if (arc.sequential)
+            continue;
         for (size_t state = 0; state < arc.result.plan.states.size(); ++state) {
             ChargeJob work;
             work.arc = &arc;
             work.state = state;
             work.inverting = state_inverts(arc, state);
-            build_charge_job(work, setup, deck_template, charge_template);
+            build_charge_job(work, setup, templates.at("arc_deck"), charge_template);
             runner.prepare(work.job);
             charge_work.push_back(work);
         }
@@ -774,14 +936,42 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
     std::vector<Job> charge_jobs;
     for (const ChargeJob& work : charge_work)
         charge_jobs.push_back(work.job);
-    std::cout << "bench: " << setup.corner << " capacitance point, " << charge_jobs.size() << " jobs" << std::endl;
-    runner.run(charge_jobs, setup.corner + " capacitance point");
+
+    // Constraint tables of the flip-flops, one job each
+    std::vector<std::pair<const CellInput*, ConstraintPlan>> constraint_plans;
+    std::vector<Job> constraint_jobs;
+    for (const CellInput& cell : cells) {
+        if (!is_sequential(*cell.kit_cell))
+            continue;
+        for (const ConstraintPlan& plan : plan_constraints(*cell.kit_cell)) {
+            Job job = constraint_job(cell, plan, setup, templates.at("sequence_deck"), templates.at("constraint_control"));
+            runner.prepare(job);
+            constraint_jobs.push_back(job);
+            constraint_plans.push_back({&cell, plan});
+        }
+    }
+
+    std::vector<Job> last_jobs = charge_jobs;
+    last_jobs.insert(last_jobs.end(), constraint_jobs.begin(), constraint_jobs.end());
+    std::cout << "bench: " << setup.corner << " capacitance point and constraints, " << last_jobs.size() << " jobs"
+              << std::endl;
+    if (!last_jobs.empty())
+        runner.run(last_jobs, setup.corner + " capacitance point and constraints");
     std::map<const CellInput*, std::map<std::string, std::vector<PinCapacitance>>> charges;
-    for (const ChargeJob& work : charge_work) {
-        const PointValues values = runner.results(work.job).at(0);
+    for (size_t k = 0; k < charge_work.size(); ++k) {
+        const ChargeJob& work = charge_work[k];
+        const PointValues values = runner.results(last_jobs[k]).at(0);
         charges[work.arc->cell][work.arc->result.plan.related].push_back(pin_charge_capacitance(
-            values.values, work.inverting, setup.header, setup.sweeps.settled_fraction, work.job.run_dir + "/deck.sp"));
+            values.values, work.inverting, setup.header, setup.sweeps.settled_fraction, last_jobs[k].run_dir + "/deck.sp"));
         transients[work.arc->cell->cell] += transients_per_point;
+    }
+    std::map<const CellInput*, std::vector<results::ConstraintResult>> constraints;
+    for (size_t k = 0; k < constraint_plans.size(); ++k) {
+        const Job& job = last_jobs[charge_work.size() + k];
+        const auto& [cell, plan] = constraint_plans[k];
+        runner.results(job);
+        constraints[cell].push_back(read_constraint(plan, runner.echoed(job), setup.sweeps, job.run_dir + "/deck.sp",
+                                                    transients[cell->cell]));
     }
 
     std::vector<CellResult> results;
@@ -794,11 +984,13 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
             if (arc.cell != &cell)
                 continue;
             for (int q = 0; q < 4; ++q)
-                arc.result.tables[quantity_names[q]] = table_of(arc, q).values;
+                if (arc.used[q])
+                    arc.result.tables[quantity_names[q]] = table_of(arc, q).values;
             result.arcs.push_back(arc.result);
         }
         for (const auto& [pin, values] : charges[&cell])
             result.pins[pin] = largest_capacitance(values);
+        result.constraints = constraints[&cell];
         results.push_back(result);
     }
     return results;

@@ -99,7 +99,15 @@ struct GridRefinement {
 GridRefinement refine_grid(const std::vector<double>& index_1, const std::vector<double>& index_2,
                            const std::array<std::vector<std::vector<double>>, 4>& tables,
                            const std::map<std::pair<double, double>, std::array<double, 4>>& centres, int slew_room,
-                           int load_room, const Sweeps& sweeps);
+                           int load_room, const Sweeps& sweeps,
+                           const std::array<bool, 4>& used = {true, true, true, true});
+
+// Side states worth a whole grid: each state's quantities at the screening
+// points, in the order cell_rise, rise_transition, cell_fall, fall_transition.
+// A state is dropped when every used quantity at every point lies below the
+// slowest state's by more than screen_within of the arcs bound.
+std::vector<size_t> screen_states(const std::vector<std::vector<std::array<double, 4>>>& states,
+                                  const std::array<bool, 4>& used, const Sweeps& sweeps);
 double round_index(double value);
 
 }

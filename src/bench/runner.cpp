@@ -376,6 +376,11 @@ void Runner::run(std::vector<Job>& jobs, const std::string& stage)
         throw Error("bench: ngspice jobs failed (GNU Parallel " + exit_text(status) + ")\n" + failures);
 }
 
+std::string Runner::echoed(const Job& job) const
+{
+    return read_text(job.cache_file);
+}
+
 std::vector<PointValues> Runner::results(const Job& job) const
 {
     std::string text = read_text(job.cache_file);
@@ -464,7 +469,7 @@ int run_job(const std::string& run_dir)
         std::string cached;
         std::istringstream lines(log);
         for (std::string line; std::getline(lines, line);)
-            if (line.rfind("rageta_point ", 0) == 0)
+            if (line.rfind("rageta_point ", 0) == 0 || line.rfind("rageta_step ", 0) == 0)
                 cached += line + "\n";
         write_atomic(fields["cache"], cached);
     } catch (const std::exception& failure) {

@@ -40,6 +40,7 @@ public:
     void write_run_folder(const Job& job) const;
     void run(std::vector<Job>& jobs, const std::string& stage = "");
     std::vector<PointValues> results(const Job& job) const;
+    std::string echoed(const Job& job) const;
 
     int started() const { return started_; }
     int cached() const { return cached_; }

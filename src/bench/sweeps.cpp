@@ -58,6 +58,17 @@ Sweeps load_sweeps(const std::string& path)
     sweeps.settled_fraction = number(root, "run.settled_fraction", path);
     sweeps.timeout_s = count(root, "run.timeout_s", path);
     sweeps.points_per_job = count(root, "run.points_per_job", path);
+    sweeps.constraint_load_index = count(root, "constraints.load_index", path);
+    sweeps.constraint_half_ps = number(root, "constraints.half_ps", path);
+    sweeps.constraint_doublings = count(root, "constraints.doublings", path);
+    sweeps.constraint_bisections = count(root, "constraints.bisections", path);
+    sweeps.constraint_pushout = number(root, "constraints.pushout", path);
+    sweeps.constraint_rail_fraction = number(root, "constraints.rail_fraction", path);
+    sweeps.screen_within = number(root, "states.screen_within", path);
+    if (sweeps.constraint_half_ps <= 0 || sweeps.constraint_doublings < 0 || sweeps.constraint_bisections < 1 ||
+        sweeps.constraint_pushout <= 0 || sweeps.constraint_rail_fraction <= 0 ||
+        sweeps.constraint_rail_fraction >= 0.5 || sweeps.constraint_load_index < 0 || sweeps.screen_within < 0)
+        throw Error(path + ": a [constraints] or [states] value is out of range");
 
     const toml::table* bounds = root["transients"].as_table();
     if (!bounds)

@@ -23,6 +23,13 @@ struct Sweeps {
     double settled_fraction = 0;
     int timeout_s = 0;
     int points_per_job = 0;
+    int constraint_load_index = 0;
+    double constraint_half_ps = 0;
+    int constraint_doublings = 0;
+    int constraint_bisections = 0;
+    double constraint_pushout = 0;
+    double constraint_rail_fraction = 0;
+    double screen_within = 0;
     std::map<std::string, long> transient_bounds;
 };
 

@@ -17,6 +17,17 @@ max_added_per_axis = 5
 slew_index = 1
 load_index = 1
 
+[constraints]
+load_index = 0
+half_ps = 200.0
+doublings = 3
+bisections = 10
+pushout = 0.1
+rail_fraction = 0.1
+
+[states]
+screen_within = 0.1
+
 [run]
 itl1 = 200
 itl4 = 50

@@ -1,0 +1,531 @@
+// flip-flop arcs and constraints
+#include "bench/sequential.hpp"
+
+#include "util/error.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <set>
+
+namespace rageta::bench {
+
+namespace {
+
+// Read an asynchronous input such as "!RESET_B": its pin and active level
+void read_async(const liberty::Group& ff, const std::string& name, std::string& pin, bool& level)
+{
+    const liberty::Attribute* attribute = ff.attribute(name);
+    if (!attribute)
+        return;
+    liberty::Expression expression = liberty::parse_function(attribute->values.at(0));
+    if (expression.operation == liberty::Operation::variable) {
+        pin = expression.name;
+        level = true;
+    } else if (expression.operation == liberty::Operation::negation &&
+               expression.operands.at(0).operation == liberty::Operation::variable) {
+        pin = expression.operands[0].name;
+        level = false;
+    } else {
+        throw Error(ff.where() + ": " + name + " \"" + attribute->values.at(0) +
+                    "\" is not one pin or its inversion, which the bench does not support");
+    }
+}
+
+std::string pin_with_function(const liberty::Group& kit_cell, const std::string& function)
+{
+    for (const liberty::Group* pin : kit_cell.groups("pin"))
+        if (pin->value("direction") == "output" && pin->value("function") == function)
+            return pin->name();
+    return "";
+}
+
+// Levels of the data inputs that make next_state equal to `state`, keeping
+// the given levels where they already do
+State data_for(const FlipFlop& flop, bool state, const State& preferred, const std::string& where)
+{
+    std::set<std::string> names = liberty::variables(flop.next_state);
+    std::vector<std::string> data(names.begin(), names.end());
+    State levels;
+    for (const std::string& pin : data)
+        levels[pin] = preferred.count(pin) ? preferred.at(pin) : false;
+    if (liberty::evaluate(flop.next_state, levels) == state)
+        return levels;
+    for (size_t code = 0; code < (size_t(1) << data.size()); ++code) {
+        for (size_t bit = 0; bit < data.size(); ++bit)
+            levels[data[bit]] = (code >> (data.size() - 1 - bit)) & 1;
+        if (liberty::evaluate(flop.next_state, levels) == state)
+            return levels;
+    }
+    throw Error(where + ": no data input levels give next_state " + std::to_string(state));
+}
+
+// Events that take the flip-flop from its operating point, with the
+// asynchronous input asserted, to stored state `state` and input levels
+// `target`. The clock rises only while the data gives `state`.
+Sequence reach(const FlipFlop& flop, bool state, const State& target, const std::string& where)
+{
+    Sequence sequence;
+    std::string async_pin;
+    bool forced = false;
+    if (!flop.clear_pin.empty()) {
+        async_pin = flop.clear_pin;
+        sequence.start[async_pin] = flop.clear_level;
+        forced = false;
+    } else if (!flop.preset_pin.empty()) {
+        async_pin = flop.preset_pin;
+        sequence.start[async_pin] = flop.preset_level;
+        forced = true;
+    } else {
+        throw Error(where + ": a flip-flop without clear or preset has no known state at the operating point");
+    }
+    if (!flop.preset_pin.empty() && flop.preset_pin != async_pin)
+        sequence.start[flop.preset_pin] = !flop.preset_level;
+    for (const auto& [pin, level] : target)
+        if (!sequence.start.count(pin))
+            sequence.start[pin] = level;
+    sequence.start[flop.clock] = false;
+
+    bool capture = forced != state || target.at(flop.clock);
+    if (capture)
+        for (const auto& [pin, level] : data_for(flop, state, target, where))
+            sequence.start[pin] = level;
+
+    State current = sequence.start;
+    auto move = [&](const std::string& pin, bool level) {
+        if (current.at(pin) != level) {
+            sequence.before.push_back({pin, level});
+            current[pin] = level;
+        }
+    };
+    move(async_pin, target.at(async_pin));
+    if (capture) {
+        move(flop.clock, true);
+        if (!target.at(flop.clock))
+            move(flop.clock, false);
+    }
+    for (const auto& [pin, level] : target)
+        if (pin != flop.clock)
+            move(pin, level);
+    move(flop.clock, target.at(flop.clock));
+    return sequence;
+}
+
+// Every input at its resting level: clock low, asynchronous inputs released
+State resting(const FlipFlop& flop)
+{
+    State levels;
+    for (const std::string& pin : flop.inputs)
+        levels[pin] = false;
+    if (!flop.clear_pin.empty())
+        levels[flop.clear_pin] = !flop.clear_level;
+    if (!flop.preset_pin.empty())
+        levels[flop.preset_pin] = !flop.preset_level;
+    return levels;
+}
+
+std::vector<std::vector<double>> kit_rows(const liberty::Group& table)
+{
+    std::vector<std::vector<double>> rows;
+    const liberty::Attribute* values = table.attribute("values");
+    if (!values)
+        throw Error(table.where() + ": kit table has no values");
+    for (const std::string& row : values->values) {
+        std::vector<double> numbers;
+        size_t position = 0;
+        while (position < row.size()) {
+            size_t comma = row.find(',', position);
+            std::string field = row.substr(position, comma == std::string::npos ? std::string::npos : comma - position);
+            numbers.push_back(std::stod(field));
+            if (comma == std::string::npos)
+                break;
+            position = comma + 1;
+        }
+        rows.push_back(numbers);
+    }
+    return rows;
+}
+
+}
+
+bool is_sequential(const liberty::Group& kit_cell)
+{
+    for (const char* type : {"ff", "latch", "ff_bank", "latch_bank", "statetable"})
+        if (!kit_cell.groups(type).empty())
+            return true;
+    return false;
+}
+
+FlipFlop read_flip_flop(const liberty::Group& kit_cell)
+{
+    for (const char* type : {"latch", "ff_bank", "latch_bank", "statetable"})
+        if (!kit_cell.groups(type).empty())
+            throw Error(kit_cell.where() + ": " + kit_cell.name() + " has a " + type +
+                        " group, which the bench does not build yet");
+    std::vector<const liberty::Group*> groups = kit_cell.groups("ff");
+    if (groups.size() != 1)
+        throw Error(kit_cell.where() + ": " + kit_cell.name() + " needs exactly one ff group");
+    const liberty::Group& ff = *groups[0];
+    if (ff.names.size() != 2)
+        throw Error(ff.where() + ": ff group needs two state names");
+    if (ff.attribute("clocked_on_also"))
+        throw Error(ff.where() + ": clocked_on_also is not supported by the bench");
+
+    FlipFlop flop;
+    liberty::Expression clock = liberty::parse_function(ff.value("clocked_on"));
+    if (clock.operation != liberty::Operation::variable)
+        throw Error(ff.where() + ": clocked_on \"" + ff.value("clocked_on") +
+                    "\" is not one pin on its rising edge, which the bench does not support");
+    flop.clock = clock.name;
+    flop.next_state = liberty::parse_function(ff.value("next_state"));
+    read_async(ff, "clear", flop.clear_pin, flop.clear_level);
+    read_async(ff, "preset", flop.preset_pin, flop.preset_level);
+
+    for (const liberty::Group* pin : kit_cell.groups("pin"))
+        if (pin->value("direction") == "input")
+            flop.inputs.push_back(pin->name());
+    std::set<std::string> inputs(flop.inputs.begin(), flop.inputs.end());
+    std::set<std::string> used = liberty::variables(flop.next_state);
+    used.insert(flop.clock);
+    if (!flop.clear_pin.empty())
+        used.insert(flop.clear_pin);
+    if (!flop.preset_pin.empty())
+        used.insert(flop.preset_pin);
+    for (const std::string& name : used)
+        if (!inputs.count(name))
+            throw Error(ff.where() + ": ff group names " + name + ", which is no input pin of " + kit_cell.name());
+    if (liberty::variables(flop.next_state).count(flop.clock))
+        throw Error(ff.where() + ": next_state names the clock");
+
+    flop.q_pin = pin_with_function(kit_cell, ff.names[0]);
+    flop.qn_pin = pin_with_function(kit_cell, ff.names[1]);
+    if (flop.q_pin.empty())
+        throw Error(kit_cell.where() + ": no output pin of " + kit_cell.name() + " has function " + ff.names[0]);
+    return flop;
+}
+
+std::vector<results::ArcPlan> plan_flip_flop_arcs(const liberty::Group& kit_cell)
+{
+    FlipFlop flop = read_flip_flop(kit_cell);
+    std::vector<results::ArcPlan> plans;
+    for (const liberty::Group* pin : kit_cell.groups("pin")) {
+        if (pin->value("direction") != "output")
+            continue;
+        int index = 0;
+        for (const liberty::Group* timing : pin->groups("timing")) {
+            results::ArcPlan plan;
+            plan.output = pin->name();
+            plan.related = timing->value("related_pin");
+            plan.timing_index = index++;
+            plan.timing_type = timing->value("timing_type");
+            plan.timing_sense = timing->value("timing_sense");
+            const liberty::Attribute* when = timing->attribute("when");
+            plan.when = when ? when->values.at(0) : "";
+            if (plan.output != flop.q_pin && plan.output != flop.qn_pin)
+                throw Error(timing->where() + ": output " + plan.output + " is neither state of the ff group");
+
+            // Inputs that the arc leaves free
+            std::vector<std::string> free;
+            if (plan.timing_type == "rising_edge") {
+                if (plan.related != flop.clock)
+                    throw Error(timing->where() + ": rising_edge arc is not related to the clock " + flop.clock);
+                std::set<std::string> data = liberty::variables(flop.next_state);
+                for (const std::string& input : flop.inputs)
+                    if (input != flop.clock && !data.count(input) && input != flop.clear_pin &&
+                        input != flop.preset_pin)
+                        free.push_back(input);
+            } else if (plan.timing_type == "clear" || plan.timing_type == "preset") {
+                if (plan.related != flop.clear_pin && plan.related != flop.preset_pin)
+                    throw Error(timing->where() + ": " + plan.timing_type + " arc is related to " + plan.related +
+                                ", which is neither clear nor preset of the ff group");
+                for (const std::string& input : flop.inputs)
+                    if (input != plan.related && input != flop.clear_pin && input != flop.preset_pin)
+                        free.push_back(input);
+            } else {
+                throw Error(timing->where() + ": timing_type " + plan.timing_type + " of " + kit_cell.name() +
+                            " is not built in the bench yet");
+            }
+
+            // Side states that the when allows
+            liberty::Expression when_expression;
+            if (!plan.when.empty())
+                when_expression = liberty::parse_function(plan.when);
+            for (size_t code = 0; code < (size_t(1) << free.size()); ++code) {
+                State state;
+                for (size_t bit = 0; bit < free.size(); ++bit)
+                    state[free[bit]] = (code >> (free.size() - 1 - bit)) & 1;
+                if (!plan.when.empty()) {
+                    State all = resting(flop);
+                    for (const auto& [name, level] : state)
+                        all[name] = level;
+                    if (!liberty::evaluate(when_expression, all))
+                        continue;
+                }
+                plan.states.push_back(state);
+            }
+            if (plan.states.empty())
+                throw Error(timing->where() + ": no side state of " + kit_cell.name() + " meets when \"" + plan.when +
+                            "\"");
+
+            std::vector<const liberty::Group*> tables = timing->groups("cell_rise");
+            if (tables.empty())
+                tables = timing->groups("cell_fall");
+            if (tables.empty())
+                throw Error(timing->where() + ": kit timing group has no cell_rise or cell_fall table");
+            plan.index_1 = tables[0]->numbers("index_1");
+            plan.index_2 = tables[0]->numbers("index_2");
+            plans.push_back(plan);
+        }
+    }
+    if (plans.empty())
+        throw Error(kit_cell.where() + ": cell " + kit_cell.name() + " has no timing group");
+    return plans;
+}
+
+std::vector<Sequence> arc_sequences(const FlipFlop& flop, const results::ArcPlan& plan, const State& side)
+{
+    std::string where = plan.related + "->" + plan.output;
+    bool on_q = plan.output == flop.q_pin;
+    std::vector<Sequence> sequences;
+    if (plan.timing_type == "rising_edge") {
+        for (bool output_rises : {true, false}) {
+            bool after = on_q == output_rises;
+            State target = resting(flop);
+            for (const auto& [pin, level] : side)
+                target[pin] = level;
+            for (const auto& [pin, level] : data_for(flop, after, target, where))
+                target[pin] = level;
+            Sequence sequence = reach(flop, !after, target, where);
+            sequence.measured = {flop.clock, true};
+            sequence.output = plan.output;
+            sequence.output_rises = output_rises;
+            sequences.push_back(sequence);
+        }
+        return sequences;
+    }
+
+    // Clear or preset: assert the related pin with the output at its other rail
+    bool is_clear = plan.related == flop.clear_pin;
+    bool after = !is_clear;
+    bool output_rises = on_q == after;
+    if ((plan.timing_type == "clear") == output_rises)
+        throw Error(where + ": a " + plan.timing_type + " arc must drive its output " +
+                    (plan.timing_type == "clear" ? "low" : "high"));
+    State target = resting(flop);
+    for (const auto& [pin, level] : side)
+        target[pin] = level;
+    Sequence sequence = reach(flop, !after, target, where);
+    sequence.measured = {plan.related, is_clear ? flop.clear_level : flop.preset_level};
+    sequence.output = plan.output;
+    sequence.output_rises = output_rises;
+    sequences.push_back(sequence);
+    return sequences;
+}
+
+std::vector<ConstraintPlan> plan_constraints(const liberty::Group& kit_cell)
+{
+    FlipFlop flop = read_flip_flop(kit_cell);
+    std::set<std::string> data = liberty::variables(flop.next_state);
+    std::vector<ConstraintPlan> plans;
+    for (const liberty::Group* pin : kit_cell.groups("pin")) {
+        if (pin->value("direction") != "input")
+            continue;
+        int index = 0;
+        for (const liberty::Group* timing : pin->groups("timing")) {
+            int timing_index = index++;
+            for (const char* table_name : {"rise_constraint", "fall_constraint"}) {
+                std::vector<const liberty::Group*> tables = timing->groups(table_name);
+                if (tables.empty())
+                    continue;
+                ConstraintPlan plan;
+                plan.pin = pin->name();
+                plan.related = timing->value("related_pin");
+                plan.timing_type = timing->value("timing_type");
+                plan.timing_index = timing_index;
+                plan.table = table_name;
+                plan.index_1 = tables[0]->numbers("index_1");
+                if (tables[0]->attribute("index_2"))
+                    plan.index_2 = tables[0]->numbers("index_2");
+                plan.kit_values = kit_rows(*tables[0]);
+                plan.output = flop.q_pin;
+                bool rises = plan.table == "rise_constraint";
+                std::string where = timing->where() + ": " + plan.timing_type + " " + plan.table + " of " + plan.pin;
+                if (timing->attribute("when"))
+                    throw Error(where + ": a constraint with when is not built in the bench yet");
+
+                State target = resting(flop);
+                if (plan.timing_type == "setup_rising" || plan.timing_type == "hold_rising") {
+                    if (!data.count(plan.pin) || plan.related != flop.clock)
+                        throw Error(where + ": needs a data pin of next_state related to the clock");
+                    bool setup = plan.timing_type == "setup_rising";
+                    target[plan.pin] = !rises;
+                    bool old_state = liberty::evaluate(flop.next_state, target);
+                    State moved = target;
+                    moved[plan.pin] = rises;
+                    if (liberty::evaluate(flop.next_state, moved) == old_state)
+                        throw Error(where + ": " + plan.pin + " does not reach next_state at the resting levels");
+                    // Setup captures the new level, hold the old one, and the
+                    // output starts at the other state so that it must switch.
+                    bool captured = setup ? !old_state : old_state;
+                    Sequence sequence = reach(flop, !captured, target, where);
+                    plan.start = sequence.start;
+                    plan.before = sequence.before;
+                    plan.related_edge = {flop.clock, true};
+                    plan.constrained_edge = {plan.pin, rises};
+                    plan.sign = setup ? -1 : 1;
+                    plan.expect = captured ? Expect::rise : Expect::fall;
+                } else if (plan.timing_type == "recovery_rising" || plan.timing_type == "removal_rising") {
+                    bool is_clear = plan.pin == flop.clear_pin;
+                    if ((!is_clear && plan.pin != flop.preset_pin) || plan.related != flop.clock)
+                        throw Error(where + ": needs clear or preset related to the clock");
+                    bool active = is_clear ? flop.clear_level : flop.preset_level;
+                    if (rises == active)
+                        throw Error(where + ": the table's edge asserts " + plan.pin + " instead of releasing it");
+                    bool forced = !is_clear;
+                    target[plan.pin] = active;
+                    for (const auto& [name, level] : data_for(flop, !forced, target, where))
+                        target[name] = level;
+                    Sequence sequence = reach(flop, forced, target, where);
+                    plan.start = sequence.start;
+                    plan.start[plan.pin] = active;
+                    plan.before.clear();
+                    for (const Event& event : sequence.before)
+                        if (event.pin != plan.pin)
+                            plan.before.push_back(event);
+                    plan.related_edge = {flop.clock, true};
+                    plan.constrained_edge = {plan.pin, !active};
+                    if (plan.timing_type == "recovery_rising") {
+                        plan.sign = -1;
+                        plan.expect = forced ? Expect::fall : Expect::rise;
+                    } else {
+                        plan.sign = 1;
+                        plan.expect = forced ? Expect::stay_high : Expect::stay_low;
+                    }
+                } else if (plan.timing_type == "min_pulse_width") {
+                    if (plan.related != plan.pin)
+                        throw Error(where + ": min_pulse_width must be related to its own pin");
+                    if (!plan.index_2.empty())
+                        throw Error(where + ": a pulse width table has one index");
+                    plan.pulse = true;
+                    plan.sign = 1;
+                    if (plan.pin == flop.clock) {
+                        // High pulse captures on its first edge, low pulse on its second
+                        target[flop.clock] = !rises;
+                        for (const auto& [name, level] : data_for(flop, true, target, where))
+                            target[name] = level;
+                        Sequence sequence = reach(flop, false, target, where);
+                        plan.start = sequence.start;
+                        plan.before = sequence.before;
+                        plan.related_edge = {flop.clock, rises};
+                        plan.constrained_edge = {flop.clock, !rises};
+                        plan.trigger_second = !rises;
+                        plan.expect = Expect::rise;
+                    } else if (plan.pin == flop.clear_pin || plan.pin == flop.preset_pin) {
+                        bool is_clear = plan.pin == flop.clear_pin;
+                        bool active = is_clear ? flop.clear_level : flop.preset_level;
+                        if (rises != active)
+                            throw Error(where + ": the pulse of " + plan.pin + " must assert it first");
+                        bool before_state = is_clear;
+                        for (const auto& [name, level] : data_for(flop, before_state, target, where))
+                            target[name] = level;
+                        Sequence sequence = reach(flop, before_state, target, where);
+                        plan.start = sequence.start;
+                        plan.before = sequence.before;
+                        plan.related_edge = {plan.pin, active};
+                        plan.constrained_edge = {plan.pin, !active};
+                        plan.expect = is_clear ? Expect::fall : Expect::rise;
+                    } else {
+                        throw Error(where + ": min_pulse_width of a pin that is neither clock, clear nor preset");
+                    }
+                } else {
+                    throw Error(where + ": timing_type " + plan.timing_type + " is not built in the bench yet");
+                }
+
+                size_t columns = plan.index_2.empty() ? 1 : plan.index_2.size();
+                if (plan.kit_values.size() != (plan.index_2.empty() ? 1 : plan.index_1.size()) ||
+                    plan.kit_values[0].size() != (plan.index_2.empty() ? plan.index_1.size() : columns))
+                    throw Error(where + ": kit table does not match its indexes");
+                plans.push_back(plan);
+            }
+        }
+    }
+    return plans;
+}
+
+std::vector<std::pair<size_t, size_t>> search_order(size_t rows, size_t columns)
+{
+    std::vector<std::pair<size_t, size_t>> order;
+    for (size_t row = 0; row < rows; ++row)
+        for (size_t step = 0; step < columns; ++step)
+            order.push_back({row, row % 2 == 0 ? step : columns - 1 - step});
+    return order;
+}
+
+double crossing_offset(const EdgeShape& shape, double share)
+{
+    const auto& points = shape.points;
+    if (points.empty() || !(share > points.front().second) || !(share < points.back().second))
+        throw Error("edge shape does not cross share " + std::to_string(share));
+    for (size_t i = 1; i < points.size(); ++i)
+        if (points[i].second >= share) {
+            double fraction = (share - points[i - 1].second) / (points[i].second - points[i - 1].second);
+            double time = points[i - 1].first + fraction * (points[i].first - points[i - 1].first);
+            return time - points.front().first;
+        }
+    throw Error("edge shape does not cross share " + std::to_string(share));
+}
+
+results::ConstraintPoint check_search(const SearchRecord& record, double centre, double half, int doublings,
+                                      int bisections, const std::string& where)
+{
+    auto near = [](double a, double b) { return std::fabs(a - b) <= 1e-15 + 1e-5 * std::fabs(b); };
+    if (!record.split)
+        throw Error(where + ": the bracket around " + std::to_string(centre * 1000) + " ps never split into a pass " +
+                    "and a fail, doubled " + std::to_string(doublings) + " times");
+    if (record.brackets < 1 || record.brackets > doublings + 1)
+        throw Error(where + ": " + std::to_string(record.brackets) + " brackets is out of range");
+    size_t expected = 2 * static_cast<size_t>(record.brackets) + static_cast<size_t>(bisections);
+    if (record.steps.size() != expected)
+        throw Error(where + ": " + std::to_string(record.steps.size()) + " search steps, expected " +
+                    std::to_string(expected));
+
+    // Bracket ends in pairs, both ends alike until the last pair
+    double width = half;
+    for (int bracket = 0; bracket < record.brackets; ++bracket) {
+        const results::SearchStep& low = record.steps[2 * bracket];
+        const results::SearchStep& high = record.steps[2 * bracket + 1];
+        if (!near(low.value, centre - width) || !near(high.value, centre + width))
+            throw Error(where + ": bracket " + std::to_string(bracket) + " is not centre plus and minus " +
+                        std::to_string(width * 1000) + " ps");
+        bool last = bracket + 1 == record.brackets;
+        if (last == (low.pass == high.pass))
+            throw Error(where + ": bracket " + std::to_string(bracket) + (last ? " did not split" : " split early"));
+        if (!last)
+            width *= 2;
+    }
+
+    // Bisection keeps one passing and one failing end
+    const results::SearchStep& low = record.steps[2 * record.brackets - 2];
+    const results::SearchStep& high = record.steps[2 * record.brackets - 1];
+    double good = low.pass ? low.value : high.value;
+    double bad = low.pass ? high.value : low.value;
+    for (size_t k = 2 * static_cast<size_t>(record.brackets); k < record.steps.size(); ++k) {
+        const results::SearchStep& step = record.steps[k];
+        if (!near(step.value, (good + bad) / 2))
+            throw Error(where + ": bisection step " + std::to_string(k) + " is not the middle of its interval");
+        (step.pass ? good : bad) = step.value;
+    }
+    if (!near(record.value, good) || !near(record.fail_value, bad))
+        throw Error(where + ": echoed result does not match its steps");
+    if (!(record.reference_delay > 0))
+        throw Error(where + ": reference delay " + std::to_string(record.reference_delay) + " ns is not positive");
+
+    results::ConstraintPoint point;
+    point.value = good;
+    point.fail_value = bad;
+    point.reference_delay = record.reference_delay;
+    point.brackets = record.brackets;
+    point.steps = record.steps;
+    return point;
+}
+
+}
