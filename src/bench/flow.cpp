@@ -341,9 +341,16 @@ int run_liberty(const FlowOptions& options)
     DriverEdges edges = load_driver_edges(root + "/bench/edge_shape.toml");
     require_header_thresholds(edges, setup.header, root + "/bench/edge_shape.toml");
     std::vector<double> slews;
-    for (const CellResult& result : results)
+    for (const CellResult& result : results) {
         for (const ArcResult& arc : result.arcs)
             slews.insert(slews.end(), arc.index_1.begin(), arc.index_1.end());
+
+        // Take both axes of a constraint, as both are input slews
+        for (const results::ConstraintResult& constraint : result.constraints) {
+            slews.insert(slews.end(), constraint.index_1.begin(), constraint.index_1.end());
+            slews.insert(slews.end(), constraint.index_2.begin(), constraint.index_2.end());
+        }
+    }
     if (slews.empty())
         throw Error("liberty: no table slew to span the driver waveform");
     std::vector<double> span = {*std::min_element(slews.begin(), slews.end()), *std::max_element(slews.begin(), slews.end())};
