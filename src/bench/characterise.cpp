@@ -681,23 +681,45 @@ std::vector<size_t> screen_states(const std::vector<std::vector<std::array<doubl
         if (state.size() != points || points == 0)
             throw Error("screen_states: side states measured at different points");
 
+    // Which state comes within screen_within of the slowest at each point and quantity
+    std::vector<std::vector<bool>> covers(states.size());
+    std::vector<bool> open;
+    for (size_t point = 0; point < points; ++point) {
+        for (int q = 0; q < 4; ++q) {
+            if (!used[q])
+                continue;
+            double slowest = 0;
+            for (const auto& state : states)
+                slowest = std::max(slowest, state[point][q]);
+            double bound = std::max(sweeps.bound_pct / 100 * slowest, sweeps.bound_ps / 1000);
+            for (size_t state = 0; state < states.size(); ++state)
+                covers[state].push_back(slowest - states[state][point][q] <= sweeps.screen_within * bound);
+            open.push_back(true);
+        }
+    }
+
+    // Keep the state that covers most of what is open, until nothing is
     std::vector<size_t> kept;
-    for (size_t state = 0; state < states.size(); ++state) {
-        bool keep = false;
-        for (size_t point = 0; point < points && !keep; ++point) {
-            for (int q = 0; q < 4 && !keep; ++q) {
-                if (!used[q])
-                    continue;
-                double slowest = 0;
-                for (const auto& other : states)
-                    slowest = std::max(slowest, other[point][q]);
-                double bound = std::max(sweeps.bound_pct / 100 * slowest, sweeps.bound_ps / 1000);
-                keep = slowest - states[state][point][q] <= sweeps.screen_within * bound;
+    for (;;) {
+        size_t best = states.size();
+        size_t best_count = 0;
+        for (size_t state = 0; state < states.size(); ++state) {
+            size_t count = 0;
+            for (size_t item = 0; item < open.size(); ++item)
+                count += open[item] && covers[state][item];
+            if (count > best_count) {
+                best = state;
+                best_count = count;
             }
         }
-        if (keep)
-            kept.push_back(state);
+        if (best == states.size())
+            break;
+        kept.push_back(best);
+        for (size_t item = 0; item < open.size(); ++item)
+            if (covers[best][item])
+                open[item] = false;
     }
+    std::sort(kept.begin(), kept.end());
     return kept;
 }
 
@@ -937,6 +959,29 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
     for (const ChargeJob& work : charge_work)
         charge_jobs.push_back(work.job);
 
+    // Flip-flop inputs: every level of the other inputs and both stored states
+    std::string sequence_charge_template = read_text(setup.templates_dir + "/sequence_charge_control.sp");
+    std::vector<std::pair<const CellInput*, std::string>> flop_charge_pins;
+    std::vector<Job> flop_charge_jobs;
+    for (const CellInput& cell : cells) {
+        if (!is_sequential(*cell.kit_cell))
+            continue;
+        FlipFlop flop = read_flip_flop(*cell.kit_cell);
+        ArcPlan first = plan_flip_flop_arcs(*cell.kit_cell).at(0);
+        double slew = first.index_1.at(setup.sweeps.capacitance_slew_index);
+        double load = first.index_2.at(setup.sweeps.capacitance_load_index);
+        for (const std::string& pin : flop.inputs)
+            for (const State& side : charge_states(flop, pin))
+                for (bool stored : {false, true}) {
+                    Job job = sequence_charge_job(cell, flop, pin, side, stored, slew, load, first.index_1.at(0), setup,
+                                                  templates.at("sequence_deck"), sequence_charge_template);
+                    runner.prepare(job);
+                    flop_charge_jobs.push_back(job);
+                    flop_charge_pins.push_back({&cell, pin});
+                }
+    }
+    charge_jobs.insert(charge_jobs.end(), flop_charge_jobs.begin(), flop_charge_jobs.end());
+
     // Constraint tables of the flip-flops, one job each
     std::vector<std::pair<const CellInput*, ConstraintPlan>> constraint_plans;
     std::vector<Job> constraint_jobs;
@@ -965,9 +1010,16 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
             values.values, work.inverting, setup.header, setup.sweeps.settled_fraction, last_jobs[k].run_dir + "/deck.sp"));
         transients[work.arc->cell->cell] += transients_per_point;
     }
+    for (size_t k = 0; k < flop_charge_jobs.size(); ++k) {
+        const Job& job = last_jobs[charge_work.size() + k];
+        const auto& [cell, pin] = flop_charge_pins[k];
+        charges[cell][pin].push_back(
+            sequence_charge_capacitance(runner.results(job).at(0).values, setup.header, job.run_dir + "/deck.sp"));
+        transients[cell->cell] += 2;
+    }
     std::map<const CellInput*, std::vector<results::ConstraintResult>> constraints;
     for (size_t k = 0; k < constraint_plans.size(); ++k) {
-        const Job& job = last_jobs[charge_work.size() + k];
+        const Job& job = last_jobs[charge_jobs.size() + k];
         const auto& [cell, plan] = constraint_plans[k];
         runner.results(job);
         constraints[cell].push_back(read_constraint(plan, runner.echoed(job), setup.sweeps, job.run_dir + "/deck.sp",

@@ -102,10 +102,11 @@ GridRefinement refine_grid(const std::vector<double>& index_1, const std::vector
                            int load_room, const Sweeps& sweeps,
                            const std::array<bool, 4>& used = {true, true, true, true});
 
-// Side states worth a whole grid: each state's quantities at the screening
-// points, in the order cell_rise, rise_transition, cell_fall, fall_transition.
-// A state is dropped when every used quantity at every point lies below the
-// slowest state's by more than screen_within of the arcs bound.
+// Side states worth a whole grid, from each state's quantities at the
+// screening points in the order cell_rise, rise_transition, cell_fall,
+// fall_transition: the fewest states, picked greedily, whose greatest value
+// comes within screen_within of the arcs bound of the slowest state's at
+// every point and used quantity.
 std::vector<size_t> screen_states(const std::vector<std::vector<std::array<double, 4>>>& states,
                                   const std::array<bool, 4>& used, const Sweeps& sweeps);
 double round_index(double value);

@@ -147,6 +147,30 @@ std::vector<std::vector<double>> kit_rows(const liberty::Group& table)
 
 }
 
+Sequence reach_state(const FlipFlop& flop, bool state, const State& target, const std::string& where)
+{
+    State full = resting(flop);
+    for (const auto& [pin, level] : target)
+        full[pin] = level;
+    return reach(flop, state, full, where);
+}
+
+std::vector<State> charge_states(const FlipFlop& flop, const std::string& pin)
+{
+    std::vector<std::string> free;
+    for (const std::string& input : flop.inputs)
+        if (input != pin && input != flop.clear_pin && input != flop.preset_pin)
+            free.push_back(input);
+    std::vector<State> states;
+    for (size_t code = 0; code < (size_t(1) << free.size()); ++code) {
+        State state;
+        for (size_t bit = 0; bit < free.size(); ++bit)
+            state[free[bit]] = (code >> (free.size() - 1 - bit)) & 1;
+        states.push_back(state);
+    }
+    return states;
+}
+
 bool is_sequential(const liberty::Group& kit_cell)
 {
     for (const char* type : {"ff", "latch", "ff_bank", "latch_bank", "statetable"})

@@ -44,6 +44,14 @@ struct Sequence {
     bool output_rises = false;
 };
 
+// Events that take the flip-flop from its operating point, with clear (or
+// preset) asserted, to stored state `state` and the input levels of `target`
+Sequence reach_state(const FlipFlop& flop, bool state, const State& target, const std::string& where);
+
+// Side states of an input's capacitance: every level of the other inputs,
+// with clear and preset released unless they are the pin itself
+std::vector<State> charge_states(const FlipFlop& flop, const std::string& pin);
+
 // The delay arcs of a flip-flop's outputs, each with the side states that its
 // own when allows (clear and preset take every level of the other inputs).
 std::vector<results::ArcPlan> plan_flip_flop_arcs(const liberty::Group& kit_cell);

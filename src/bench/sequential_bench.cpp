@@ -28,12 +28,16 @@ struct EdgeUse {
     std::string start;
     std::string unit;
     bool rising = false;
+    bool straight = false;
 };
 
 // One let line a shape point, placing the edge at its start
 std::string edge_lets(const EdgeUse& edge, const DriverEdges& edges, const std::string& indent)
 {
     std::string text;
+    if (edge.straight)
+        return indent + "let " + edge.prefix + "_0 = " + edge.start + "\n" + indent + "let " + edge.prefix + "_1 = " +
+               edge.start + " + " + edge.unit + "\n";
     std::vector<double> offsets = edges.edge(edge.rising).offsets();
     for (size_t k = 0; k < offsets.size(); ++k)
         text += indent + "let " + edge.prefix + "_" + std::to_string(k) + " = " + edge.start + " + " +
@@ -50,6 +54,12 @@ std::string pwl_alter(const std::string& name, bool start_level, const std::vect
     for (const EdgeUse& use : uses) {
         if (use.rising == level)
             throw Error(name + ": edge " + use.prefix + " does not change the level");
+        if (use.straight) {
+            text += " $&" + use.prefix + "_0 " + spice_number(use.rising ? 0 : vdd) + " $&" + use.prefix + "_1 " +
+                    spice_number(use.rising ? vdd : 0);
+            level = use.rising;
+            continue;
+        }
         const EdgeShape& shape = edges.edge(use.rising);
         for (size_t k = 0; k < shape.points.size(); ++k) {
             double share = shape.points[k].second;
@@ -476,6 +486,79 @@ Job constraint_job(const CellInput& cell, const ConstraintPlan& plan, const Benc
     job.points = static_cast<int>(order.size());
     job.values = 6;
     return job;
+}
+
+Job sequence_charge_job(const CellInput& cell, const FlipFlop& flop, const std::string& pin, const State& side,
+                        bool stored, double slew, double load, double fast_slew, const BenchSetup& setup,
+                        const std::string& deck_template, const std::string& control_template)
+{
+    const Header& h = setup.header;
+    std::vector<std::string> inputs = input_pins(cell);
+    std::map<std::string, std::string> fields = common_fields(cell, setup);
+    std::string name = pin + " capacitance [" + state_text(side) + " " + flop.q_pin + "=" + (stored ? "1" : "0") + "]";
+    fields["arc"] = name;
+    fields["output_node"] = node(flop.q_pin);
+    std::string sources;
+    for (const std::string& input : inputs)
+        sources += source(input) + " " + node(input) + " 0 pwl(0 0 1 0)\n";
+    fields["input_sources"] = sources;
+    fields["fast_slew"] = spice_number(fast_slew * 1e-9);
+    fields["slew"] = spice_number(slew * 1e-9);
+    fields["slew_lower"] = spice_number(h.slew_lower * 100);
+    fields["slew_upper"] = spice_number(h.slew_upper * 100);
+    fields["ramp"] = spice_number(slew * 1e-9 * h.derate / (h.slew_upper - h.slew_lower));
+    fields["load"] = spice_number(load * 1e-12);
+
+    std::string runs, echoed;
+    for (bool rising : {true, false}) {
+        State target = side;
+        target[pin] = !rising;
+        Sequence sequence = reach_state(flop, stored, target, cell.cell + " " + name);
+        std::string tag = rising ? "1" : "2";
+        std::string lets = std::string("* ") + (rising ? "rising" : "falling") + " ramp of " + pin + ", after: " +
+                           events_text(sequence.before) + "\n";
+        lets += "let edge = {{start}} + " + std::to_string(sequence.before.size()) + " * slot\n";
+        lets += "let tstop = edge + ramp + settle\n";
+        std::map<std::string, std::vector<EdgeUse>> uses = slot_events(sequence.before, "r" + tag, setup.edges, lets, "");
+        EdgeUse ramp{"r" + tag + "m", "edge", "ramp", rising, true};
+        lets += edge_lets(ramp, setup.edges, "");
+        uses[pin].push_back(ramp);
+        for (const std::string& input : inputs)
+            lets += pwl_alter(source(input), sequence.start.at(input), uses[input], setup.edges, h.vdd, "");
+        lets += "tran $&tstep $&tstop 0 $&tmax\n";
+        lets += "meas tran charge_" + tag + " integ i(" + source(pin) + ") from=$&edge to=$&r" + tag + "m_1\n";
+        lets += "set run_" + tag + " = \"$&charge_" + tag + "\"\n";
+        lets += "destroy all\n";
+        runs += lets;
+        echoed += " $run_" + tag;
+    }
+    fields["runs"] = render_template("charge runs", runs, fields);
+    fields["echoed"] = echoed;
+
+    Job job;
+    job.name = cell.cell + " " + name + " (" + setup.corner + ")";
+    job.deck = render_template("sequence_deck.sp", deck_template, fields);
+    job.control = render_template("sequence_charge_control.sp", control_template, fields);
+    job.netlist = cell.netlist;
+    job.points = 1;
+    job.values = 2;
+    return job;
+}
+
+PinCapacitance sequence_charge_capacitance(const std::vector<double>& values, const Header& header,
+                                           const std::string& where)
+{
+    if (values.size() != 2)
+        throw Error(where + ": expected 2 values, found " + std::to_string(values.size()));
+
+    // The driver sources charge on the rising ramp, so its branch current is negative there.
+    PinCapacitance capacitance;
+    capacitance.rise = -values[0] / header.vdd * 1e12;
+    capacitance.fall = values[1] / header.vdd * 1e12;
+    if (!(capacitance.rise > 0) || !(capacitance.fall > 0))
+        throw Error(where + ": input charge has the wrong sign (" + spice_number(values[0]) + " C, " +
+                    spice_number(values[1]) + " C)");
+    return capacitance;
 }
 
 std::vector<SearchRecord> parse_search(const std::string& echoed, size_t entries, const std::string& where)

@@ -27,6 +27,14 @@ Job constraint_job(const CellInput& cell, const ConstraintPlan& plan, const Benc
 results::ConstraintResult read_constraint(const ConstraintPlan& plan, const std::string& echoed, const Sweeps& sweeps,
                                           const std::string& where, long& transients);
 
+// Ramp-window charge of one input, rising then falling, from a stored state
+// with the other inputs at `side`
+Job sequence_charge_job(const CellInput& cell, const FlipFlop& flop, const std::string& pin, const State& side,
+                        bool stored, double slew, double load, double fast_slew, const BenchSetup& setup,
+                        const std::string& deck_template, const std::string& control_template);
+PinCapacitance sequence_charge_capacitance(const std::vector<double>& values, const Header& header,
+                                           const std::string& where);
+
 std::vector<SearchRecord> parse_search(const std::string& echoed, size_t entries, const std::string& where);
 
 }
