@@ -5,8 +5,14 @@ set noaskquit
 set num_threads=1
 source deck.sp
 
-* one operating point per input vector, each gate net sampled after it
-{{vectors}}
+* one transient through every step
+let tstop = {{steps}} * step
+let tstep = step / 100
+let tmax = step / 20
+tran $&tstep $&tstop 0 $&tmax
+
+* each point sampled at the end of its step
+{{samples}}
 quit
 .endc
 .end

@@ -219,8 +219,7 @@ int run_bench(const FlowOptions& options)
                 record["assumption"] = profile->calibration->assumption;
             record["oxide_nm"] = tox;
             // Duty of each PMOS group from the cell's measured stress map
-            require_combinational(*input.kit_cell);
-            StressMap map = measure_stress_map(subckt, pins, setup.header.vdd, setup.model_section,
+            StressMap map = measure_stress_map(subckt, pins, *input.kit_cell, setup.header.vdd, setup.model_section,
                                                setup.header.temperature, runner);
             // Cell pins are not macro ports, so until duty propagation exists every
             // cell input is at p1 = 0.5, whatever the profile gives its ports.

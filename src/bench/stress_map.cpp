@@ -5,9 +5,11 @@
 #include "util/template.hpp"
 #include "util/files.hpp"
 
+#include <algorithm>
 #include <cctype>
 #include <cmath>
 #include <cstdio>
+#include <functional>
 #include <set>
 
 namespace rageta::bench {
@@ -45,6 +47,14 @@ std::string vector_text(const std::map<std::string, bool>& vector, const std::ve
     return text.empty() ? "(no inputs)" : text;
 }
 
+std::string point_text(const StressMap& map, const StressPoint& point)
+{
+    std::string text = "vector " + vector_text(map.vectors.at(point.vector), map.inputs);
+    if (point.state && map.flip_flop)
+        text += ", " + map.flip_flop->state + "=" + (*point.state ? "1" : "0") + (point.forced ? " (forced)" : "");
+    return text;
+}
+
 const std::string* find_net(const std::vector<std::string>& nets, const std::string& net)
 {
     for (const std::string& candidate : nets)
@@ -53,11 +63,337 @@ const std::string* find_net(const std::vector<std::string>& nets, const std::str
     return nullptr;
 }
 
+[[noreturn]] void refuse(const std::string& context, const std::string& reason)
+{
+    throw Error(context + ": " + reason);
 }
 
-StressPlan plan_stress_map(const Subckt& cell, const std::vector<PinInfo>& pins, double vdd,
-                           const std::string& model_section, double temperature, const std::string& deck_template,
-                           const std::string& control_template)
+std::string group_label(const liberty::Group& group)
+{
+    std::string names;
+    for (const std::string& name : group.names)
+        names += (names.empty() ? "" : ",") + name;
+    return group.type + " (" + names + ")";
+}
+
+bool is_single_pin(const liberty::Expression& expression)
+{
+    return expression.operation == liberty::Operation::variable;
+}
+
+bool is_inverted_pin(const liberty::Expression& expression)
+{
+    return expression.operation == liberty::Operation::negation && expression.operands.size() == 1 &&
+           is_single_pin(expression.operands.front());
+}
+
+void rename_pins(liberty::Expression& expression, const std::function<std::string(const std::string&)>& spelling)
+{
+    if (expression.operation == liberty::Operation::variable)
+        expression.name = spelling(expression.name);
+    for (liberty::Expression& operand : expression.operands)
+        rename_pins(operand, spelling);
+}
+
+bool acting(const FlipFlop& flip_flop, const std::optional<StateControl>& control,
+            const std::map<std::string, bool>& vector)
+{
+    if (!control)
+        return false;
+    auto level = vector.find(control->pin);
+    if (level == vector.end())
+        throw Error(flip_flop.where + ": " + flip_flop.group + " " + control->function +
+                    ": the vector has no level for pin " + control->pin);
+    return level->second == control->active;
+}
+
+std::string time_at(size_t step, bool after_edge)
+{
+    return "{" + std::to_string(step) + "*step" + (after_edge ? "+edge" : "") + "}";
+}
+
+}
+
+std::optional<FlipFlop> read_flip_flop(const liberty::Group& kit_cell)
+{
+    const std::string cell = kit_cell.name();
+
+    // Refuse every stored state but one rising-edge ff
+    for (const char* type : {"latch", "ff_bank", "latch_bank", "statetable"}) {
+        std::vector<const liberty::Group*> found = kit_cell.groups(type);
+        if (!found.empty())
+            throw Error(found.front()->where() + ": " + cell + " holds its state in a " + group_label(*found.front()) +
+                        " group, and the stress map handles only a single rising-edge ff group");
+    }
+    std::vector<const liberty::Group*> groups = kit_cell.groups("ff");
+    if (groups.empty())
+        return std::nullopt;
+    if (groups.size() > 1)
+        throw Error(groups[1]->where() + ": " + cell + " has a second ff group " + group_label(*groups[1]) +
+                    ", and the stress map handles only one");
+
+    const liberty::Group& group = *groups.front();
+    FlipFlop flip_flop;
+    flip_flop.group = group_label(group);
+    flip_flop.where = group.where();
+    const std::string context = group.where() + ": " + cell + " " + flip_flop.group;
+    if (group.names.size() != 2)
+        refuse(context, "names " + std::to_string(group.names.size()) + " variables, not the state and its inverse");
+    flip_flop.state = group.names[0];
+    flip_flop.inverted_state = group.names[1];
+
+    // Check the attributes
+    const std::set<std::string> known = {"clocked_on", "next_state", "clear", "preset",
+                                         "clear_preset_var1", "clear_preset_var2", "power_down_function"};
+    for (const liberty::Node& child : group.children) {
+        if (const liberty::Group* inner = child.group())
+            refuse(context, "holds a " + group_label(*inner) + " group, which the stress map does not read");
+        const liberty::Attribute* attribute = child.attribute();
+        if (attribute->name == "clocked_on_also")
+            refuse(context, "has clocked_on_also, a second clock, and the stress map handles only one rising edge");
+        if (!known.count(attribute->name))
+            refuse(context, "has attribute " + attribute->name + ", which the stress map does not read");
+    }
+    auto function = [&](const std::string& name) {
+        if (!group.attribute(name))
+            refuse(context, "has no " + name);
+        std::string text = group.value(name);
+        try {
+            return std::make_pair(text, liberty::parse_function(text));
+        } catch (const Error& failure) {
+            refuse(context, name + ": " + failure.what());
+        }
+    };
+    auto is_state = [&](const std::string& name) {
+        return name == flip_flop.state || name == flip_flop.inverted_state;
+    };
+
+    // Read the clock
+    auto [clock_text, clock] = function("clocked_on");
+    if (is_inverted_pin(clock))
+        refuse(context, "clocked_on \"" + clock_text +
+                            "\" is a falling edge, and the stress map handles only a rising edge");
+    if (!is_single_pin(clock) || is_state(clock.name))
+        refuse(context, "clocked_on \"" + clock_text + "\" is not a single input pin");
+    flip_flop.clock = clock.name;
+
+    // Read the next state
+    auto [next_text, next_state] = function("next_state");
+    for (const std::string& name : liberty::variables(next_state)) {
+        if (is_state(name))
+            refuse(context, "next_state \"" + next_text + "\" reads the stored state " + name);
+        if (name == flip_flop.clock)
+            refuse(context, "next_state \"" + next_text + "\" reads the clock " + name);
+    }
+    flip_flop.next_state_function = next_text;
+    flip_flop.next_state = next_state;
+
+    // Read clear and preset
+    auto control = [&](const std::string& name) -> std::optional<StateControl> {
+        if (!group.attribute(name))
+            return std::nullopt;
+        auto [text, expression] = function(name);
+        bool inverted = is_inverted_pin(expression);
+        if (!inverted && !is_single_pin(expression))
+            refuse(context, name + " \"" + text + "\" is not a single pin or its inverse");
+        const std::string& pin = inverted ? expression.operands.front().name : expression.name;
+        if (is_state(pin) || pin == flip_flop.clock)
+            refuse(context, name + " \"" + text + "\" reads " + pin + ", which is not a data or control input");
+        return StateControl{text, pin, !inverted};
+    };
+    flip_flop.clear = control("clear");
+    flip_flop.preset = control("preset");
+    if (flip_flop.clear && flip_flop.preset) {
+        if (flip_flop.clear->pin == flip_flop.preset->pin)
+            refuse(context, "clear and preset both read pin " + flip_flop.clear->pin);
+        if (!group.attribute("clear_preset_var1") || !group.attribute("clear_preset_var2"))
+            refuse(context, "has clear and preset without clear_preset_var1 and clear_preset_var2");
+        std::string first = group.value("clear_preset_var1");
+        std::string second = group.value("clear_preset_var2");
+        if (first == "H" && second == "L")
+            flip_flop.both_acting = true;
+        else if (first == "L" && second == "H")
+            flip_flop.both_acting = false;
+        else
+            refuse(context, "clear_preset_var1 " + first + " and clear_preset_var2 " + second +
+                   " leave no single state when clear and preset act together");
+    }
+
+    // Find the outputs that show the state
+    for (const liberty::Group* pin : kit_cell.groups("pin")) {
+        const liberty::Attribute* direction = pin->attribute("direction");
+        if (!direction || direction->values.size() != 1 || direction->values[0] != "output" ||
+            !pin->attribute("function"))
+            continue;
+        std::string text = pin->value("function");
+        liberty::Expression expression;
+        try {
+            expression = liberty::parse_function(text);
+        } catch (const Error& failure) {
+            throw Error(pin->where() + ": " + cell + " pin " + pin->name() + ": " + failure.what());
+        }
+        std::set<std::string> names = liberty::variables(expression);
+        if (names.count(flip_flop.state) || names.count(flip_flop.inverted_state))
+            flip_flop.outputs.push_back({pin->name(), text, expression});
+    }
+    if (flip_flop.outputs.empty())
+        refuse(context, "no output pin's function reads " + flip_flop.state + " or " + flip_flop.inverted_state +
+               ", so the stored state cannot be checked");
+    return flip_flop;
+}
+
+std::vector<std::map<std::string, bool>> stress_vectors(const std::vector<std::string>& inputs)
+{
+    if (inputs.size() > max_stress_inputs)
+        throw Error(std::to_string(inputs.size()) + " inputs, more than the stress map's limit of " +
+                    std::to_string(max_stress_inputs));
+    std::vector<std::map<std::string, bool>> vectors;
+    size_t count = size_t(1) << inputs.size();
+    for (size_t index = 0; index < count; ++index) {
+        std::map<std::string, bool> vector;
+        for (size_t bit = 0; bit < inputs.size(); ++bit)
+            vector[inputs[bit]] = (index >> (inputs.size() - 1 - bit)) & 1;
+        vectors.push_back(vector);
+    }
+    return vectors;
+}
+
+std::optional<bool> forced_state(const FlipFlop& flip_flop, const std::map<std::string, bool>& vector)
+{
+    bool clear = acting(flip_flop, flip_flop.clear, vector);
+    bool preset = acting(flip_flop, flip_flop.preset, vector);
+    if (clear && preset) {
+        if (!flip_flop.both_acting)
+            throw Error(flip_flop.where + ": " + flip_flop.group +
+                        " gives no state for clear and preset acting together");
+        return *flip_flop.both_acting;
+    }
+    if (clear)
+        return false;
+    if (preset)
+        return true;
+    return std::nullopt;
+}
+
+// A state is reached by capture where it can be: the data settle with the
+// clock low, the clock rises, and only then do the data move to the vector,
+// so that no edge sees data in motion. A state that no data give is set by
+// its clear or preset. A rising clock edge never moves another input.
+StressWalk plan_stress_walk(const std::string& cell, const std::vector<std::string>& inputs,
+                            const std::optional<FlipFlop>& flip_flop)
+{
+    StressWalk walk;
+    std::vector<std::map<std::string, bool>> vectors = stress_vectors(inputs);
+    const std::string* clock = flip_flop ? &flip_flop->clock : nullptr;
+
+    // Move the other inputs a step ahead of a rising clock edge
+    auto lead = [&](const std::map<std::string, bool>& levels) {
+        if (!clock || walk.steps.empty() || walk.steps.back().levels.at(*clock) || !levels.at(*clock))
+            return;
+        std::map<std::string, bool> ahead = levels;
+        ahead[*clock] = false;
+        if (walk.steps.back().levels != ahead)
+            walk.steps.push_back({ahead, std::nullopt});
+    };
+
+    // Hold levels for a step unless the last step holds them already
+    auto move = [&](const std::map<std::string, bool>& levels) {
+        lead(levels);
+        if (walk.steps.empty() || walk.steps.back().levels != levels)
+            walk.steps.push_back({levels, std::nullopt});
+    };
+
+    // Sample a point at the end of a step that holds the vector
+    auto sample = [&](const std::map<std::string, bool>& levels, const StressPoint& point) {
+        lead(levels);
+        walk.points.push_back(point);
+        size_t index = walk.points.size() - 1;
+        if (!walk.steps.empty() && walk.steps.back().levels == levels && !walk.steps.back().point)
+            walk.steps.back().point = index;
+        else
+            walk.steps.push_back({levels, index});
+    };
+
+    if (!flip_flop) {
+        for (size_t index = 0; index < vectors.size(); ++index)
+            sample(vectors[index], {index, std::nullopt, false});
+        return walk;
+    }
+    const FlipFlop& ff = *flip_flop;
+
+    // Check that the ff group reads only inputs
+    std::set<std::string> pins = liberty::variables(ff.next_state);
+    pins.insert(ff.clock);
+    for (const std::optional<StateControl>* control : {&ff.clear, &ff.preset})
+        if (*control)
+            pins.insert((*control)->pin);
+    for (const std::string& pin : pins)
+        if (std::find(inputs.begin(), inputs.end(), pin) == inputs.end())
+            throw Error(cell + ": " + ff.group + " reads pin " + pin + ", which is not an input");
+
+    // List the data levels that capture each state
+    std::vector<std::string> data;
+    for (const std::string& input : inputs)
+        if (input != ff.clock)
+            data.push_back(input);
+    std::vector<std::map<std::string, bool>> captures[2];
+    for (std::map<std::string, bool> levels : stress_vectors(data)) {
+        levels[ff.clock] = false;
+        if (forced_state(ff, levels))
+            continue;
+        captures[liberty::evaluate(ff.next_state, levels)].push_back(levels);
+    }
+
+    for (size_t index = 0; index < vectors.size(); ++index) {
+        const std::map<std::string, bool>& vector = vectors[index];
+        if (std::optional<bool> forced = forced_state(ff, vector)) {
+            sample(vector, {index, forced, true});
+            continue;
+        }
+        for (bool state : {false, true}) {
+            // Pick the capture nearest the vector, the first in counting order on a tie
+            const std::map<std::string, bool>* nearest = nullptr;
+            size_t least = 0;
+            for (const std::map<std::string, bool>& levels : captures[state]) {
+                size_t distance = 0;
+                for (const std::string& input : data)
+                    distance += levels.at(input) != vector.at(input);
+                if (!nearest || distance < least) {
+                    nearest = &levels;
+                    least = distance;
+                }
+            }
+
+            if (nearest) {
+                std::map<std::string, bool> levels = *nearest;
+                move(levels);
+                levels[ff.clock] = true;
+                move(levels);
+                if (!vector.at(ff.clock)) {
+                    levels[ff.clock] = false;
+                    move(levels);
+                }
+            } else {
+                const std::optional<StateControl>& control = state ? ff.preset : ff.clear;
+                std::map<std::string, bool> levels = vector;
+                if (control)
+                    levels[control->pin] = control->active;
+                if (!control || forced_state(ff, levels) != state)
+                    throw Error(cell + ": " + ff.group + " cannot reach " + ff.state + "=" + (state ? "1" : "0") +
+                                " before vector " + vector_text(vector, inputs) + ": next_state \"" +
+                                ff.next_state_function + "\" never gives it and no " + (state ? "preset" : "clear") +
+                                " sets it");
+                move(levels);
+            }
+            sample(vector, {index, state, false});
+        }
+    }
+    return walk;
+}
+
+StressPlan plan_stress_map(const Subckt& cell, const std::vector<PinInfo>& pins, const liberty::Group& kit_cell,
+                           double vdd, const std::string& model_section, double temperature,
+                           const std::string& deck_template, const std::string& control_template)
 {
     const std::string& name = cell.name;
     if (!std::isfinite(vdd) || vdd <= 0)
@@ -66,6 +402,8 @@ StressPlan plan_stress_map(const Subckt& cell, const std::vector<PinInfo>& pins,
         throw Error(name + ": stress map temperature is not a finite number");
     if (model_section.empty())
         throw Error(name + ": stress map needs a model section of cornerMOSlv.lib");
+    if (lower_case(kit_cell.name()) != lower_case(name))
+        throw Error(kit_cell.where() + ": Liberty cell " + kit_cell.name() + " is not subcircuit " + name);
 
     // Match every port to its PININFO direction
     std::map<std::string, const PinInfo*> directions;
@@ -90,6 +428,7 @@ StressPlan plan_stress_map(const Subckt& cell, const std::vector<PinInfo>& pins,
     plan.vdd = vdd;
     StressMap& map = plan.map;
     map.cell = name;
+    std::vector<std::string> outputs;
     for (const std::string& port : cell.ports) {
         PinDirection direction = directions.at(lower_case(port))->direction;
         if (is_supply(port))
@@ -99,10 +438,40 @@ StressPlan plan_stress_map(const Subckt& cell, const std::vector<PinInfo>& pins,
             throw Error(name + ": pin " + port + " is bidirectional and not a supply, which the stress map cannot drive");
         if (direction == PinDirection::input)
             map.inputs.push_back(port);
+        else
+            outputs.push_back(port);
     }
     if (map.inputs.size() > max_stress_inputs)
         throw Error(name + ": " + std::to_string(map.inputs.size()) + " inputs, more than the stress map's limit of " +
                     std::to_string(max_stress_inputs));
+
+    // Read the stored state in the netlist's spelling
+    map.flip_flop = read_flip_flop(kit_cell);
+    if (map.flip_flop) {
+        FlipFlop& ff = *map.flip_flop;
+        auto input = [&](const std::string& pin) {
+            const std::string* found = find_net(map.inputs, pin);
+            if (!found)
+                throw Error(ff.where + ": " + name + " " + ff.group + " reads pin " + pin +
+                            ", which is not an input of the subcircuit");
+            return *found;
+        };
+        ff.clock = input(ff.clock);
+        rename_pins(ff.next_state, input);
+        for (std::optional<StateControl>* control : {&ff.clear, &ff.preset})
+            if (*control)
+                (*control)->pin = input((*control)->pin);
+        for (StateOutput& output : ff.outputs) {
+            const std::string* port = find_net(outputs, output.pin);
+            if (!port)
+                throw Error(ff.where + ": " + name + " output " + output.pin + " of " + ff.group +
+                            " is not an output of the subcircuit");
+            output.pin = *port;
+            rename_pins(output.expression, [&](const std::string& pin) {
+                return pin == ff.state || pin == ff.inverted_state ? pin : input(pin);
+            });
+        }
+    }
 
     // Group PMOS devices by gate net
     for (const Device& device : cell.devices) {
@@ -127,35 +496,44 @@ StressPlan plan_stress_map(const Subckt& cell, const std::vector<PinInfo>& pins,
         const std::string* port = find_net(cell.ports, net);
         plan.probes.push_back("v(" + (port ? port_node(*port) : "xdut." + lower_case(net)) + ")");
     }
+    if (map.flip_flop)
+        for (const StateOutput& output : map.flip_flop->outputs)
+            plan.probes.push_back("v(" + port_node(output.pin) + ")");
 
-    size_t count = size_t(1) << map.inputs.size();
-    for (size_t index = 0; index < count; ++index) {
-        std::map<std::string, bool> vector;
-        for (size_t bit = 0; bit < map.inputs.size(); ++bit)
-            vector[map.inputs[bit]] = (index >> (map.inputs.size() - 1 - bit)) & 1;
-        map.vectors.push_back(vector);
-    }
+    map.vectors = stress_vectors(map.inputs);
+    StressWalk walk = plan_stress_walk(name, map.inputs, map.flip_flop);
+    map.points = walk.points;
+    plan.steps = walk.steps;
 
+    // Drive each input through its level changes
     std::string sources;
-    for (const std::string& input : map.inputs)
-        sources += "v_" + lower_case(input) + " " + port_node(input) + " 0 0\n";
+    for (const std::string& input : map.inputs) {
+        auto level = [&](size_t step) { return plan.steps[step].levels.at(input) ? spice_number(vdd) : "0"; };
+        sources += "v_" + lower_case(input) + " " + port_node(input) + " 0 pwl(0 " + level(0);
+        for (size_t step = 1; step < plan.steps.size(); ++step)
+            if (level(step) != level(step - 1))
+                sources += "\n+ " + time_at(step, false) + " " + level(step - 1) + " " + time_at(step, true) + " " +
+                           level(step);
+        sources += ")\n";
+    }
     std::string ports;
     for (const std::string& port : cell.ports)
         ports += (ports.empty() ? "" : " ") + port_node(port);
 
-    std::string steps;
-    for (size_t index = 0; index < map.vectors.size(); ++index) {
-        const auto& vector = map.vectors[index];
-        steps += "* vector " + std::to_string(index) + ": " + vector_text(vector, map.inputs) + "\n";
-        for (const std::string& input : map.inputs)
-            steps += "alter v_" + lower_case(input) + " dc = " + (vector.at(input) ? spice_number(vdd) : "0") + "\n";
-        steps += "op\n";
+    // Sample every point at the end of its step
+    std::string samples;
+    for (size_t step = 0; step < plan.steps.size(); ++step) {
+        if (!plan.steps[step].point)
+            continue;
+        size_t index = *plan.steps[step].point;
+        samples += "* point " + std::to_string(index) + ": " + point_text(map, map.points[index]) + "\n";
+        samples += "let at = " + std::to_string(step + 1) + " * step\n";
         std::string echo = "rageta_point " + std::to_string(index);
         for (size_t probe = 0; probe < plan.probes.size(); ++probe) {
-            steps += "let level_" + std::to_string(probe) + " = " + plan.probes[probe] + "\n";
+            samples += "meas tran level_" + std::to_string(probe) + " find " + plan.probes[probe] + " at=$&at\n";
             echo += " $&level_" + std::to_string(probe);
         }
-        steps += "echo \"" + echo + "\"\ndestroy all\n";
+        samples += "echo \"" + echo + "\"\n";
     }
 
     std::map<std::string, std::string> fields = {
@@ -165,13 +543,14 @@ StressPlan plan_stress_map(const Subckt& cell, const std::vector<PinInfo>& pins,
         {"vdd", spice_number(vdd)},
         {"input_sources", sources.empty() ? sources : sources.substr(0, sources.size() - 1)},
         {"ports", ports},
-        {"vectors", steps.substr(0, steps.size() - 1)},
+        {"steps", std::to_string(plan.steps.size())},
+        {"samples", samples.substr(0, samples.size() - 1)},
     };
     plan.job.name = name + " stress map (" + model_section + ")";
     plan.job.deck = render_template("stress_deck.sp", deck_template, fields);
     plan.job.control = render_template("stress_control.sp", control_template, fields);
     plan.job.netlist = cell.text;
-    plan.job.points = static_cast<int>(map.vectors.size());
+    plan.job.points = static_cast<int>(map.points.size());
     plan.job.values = static_cast<int>(plan.probes.size());
     return plan;
 }
@@ -180,39 +559,61 @@ StressMap read_stress_map(const StressPlan& plan, const std::vector<PointValues>
 {
     StressMap map = plan.map;
     std::string where = plan.job.cache_file.empty() ? map.cell : plan.job.cache_file + ": " + map.cell;
-    if (points.size() != map.vectors.size())
+    if (points.size() != map.points.size())
         throw Error(where + ": stress map has " + std::to_string(points.size()) + " of " +
-                    std::to_string(map.vectors.size()) + " vectors");
+                    std::to_string(map.points.size()) + " points");
+    std::vector<StateOutput> outputs = map.flip_flop ? map.flip_flop->outputs : std::vector<StateOutput>();
 
     double band = stress_rail_fraction * plan.vdd;
+    std::string rails = spice_number(stress_rail_fraction * 100) + " % of VDD " + spice_number(plan.vdd) + " V";
     for (size_t index = 0; index < points.size(); ++index) {
         const PointValues& point = points[index];
-        if (point.point != static_cast<int>(index) || point.values.size() != map.gate_nets.size())
+        const StressPoint& stress_point = map.points[index];
+        size_t expected = map.gate_nets.size() + outputs.size();
+        if (point.point != static_cast<int>(index) || point.values.size() != expected)
             throw Error(where + ": stress map point " + std::to_string(index) + " is garbled (index " +
                         std::to_string(point.point) + ", " + std::to_string(point.values.size()) + " of " +
-                        std::to_string(map.gate_nets.size()) + " levels)");
+                        std::to_string(expected) + " levels)");
+
+        // Read each gate net as a rail
         for (size_t net = 0; net < map.gate_nets.size(); ++net) {
             const std::string& gate = map.gate_nets[net];
             double level = point.values[net];
             bool low = std::isfinite(level) && std::fabs(level) < band;
             bool high = std::isfinite(level) && std::fabs(level - plan.vdd) < band;
             if (!low && !high)
-                throw Error(where + ": gate net " + gate + " sits at " + spice_number(level) + " V at vector " +
-                            vector_text(map.vectors[index], map.inputs) + ", not within " +
-                            spice_number(stress_rail_fraction * 100) + " % of VDD " + spice_number(plan.vdd) +
-                            " V of either rail");
+                throw Error(where + ": gate net " + gate + " sits at " + spice_number(level) + " V at " +
+                            point_text(map, stress_point) + ", not within " + rails + " of either rail");
             map.low[gate].push_back(low);
             map.levels[gate].push_back(level);
+        }
+
+        // Check that the cell holds the intended state
+        for (size_t output = 0; output < outputs.size(); ++output) {
+            const FlipFlop& ff = *map.flip_flop;
+            if (!stress_point.state)
+                throw Error(where + ": stress map point " + std::to_string(index) + " of a flip-flop has no state");
+            std::map<std::string, bool> values = map.vectors.at(stress_point.vector);
+            values[ff.state] = *stress_point.state;
+            values[ff.inverted_state] = !*stress_point.state;
+            bool high = liberty::evaluate(outputs[output].expression, values);
+            double level = point.values[map.gate_nets.size() + output];
+            double rail = high ? plan.vdd : 0;
+            if (!std::isfinite(level) || std::fabs(level - rail) >= band)
+                throw Error(where + ": " + map.cell + " does not hold " + point_text(map, stress_point) + ": output " +
+                            outputs[output].pin + " (" + outputs[output].function + ") sits at " +
+                            spice_number(level) + " V, not within " + rails + " of " + spice_number(rail) + " V");
+            map.output_levels[outputs[output].pin].push_back(level);
         }
     }
     return map;
 }
 
-StressMap measure_stress_map(const Subckt& cell, const std::vector<PinInfo>& pins, double vdd,
-                             const std::string& model_section, double temperature, Runner& runner)
+StressMap measure_stress_map(const Subckt& cell, const std::vector<PinInfo>& pins, const liberty::Group& kit_cell,
+                             double vdd, const std::string& model_section, double temperature, Runner& runner)
 {
     std::string templates = project_root() + "/bench/templates/";
-    StressPlan plan = plan_stress_map(cell, pins, vdd, model_section, temperature,
+    StressPlan plan = plan_stress_map(cell, pins, kit_cell, vdd, model_section, temperature,
                                       read_text(templates + "stress_deck.sp"),
                                       read_text(templates + "stress_control.sp"));
     runner.prepare(plan.job);
@@ -221,28 +622,40 @@ StressMap measure_stress_map(const Subckt& cell, const std::vector<PinInfo>& pin
     return read_stress_map(plan, runner.results(plan.job));
 }
 
-// Stored states need their own vectors, so refuse them until those exist
-void require_combinational(const liberty::Group& kit_cell)
-{
-    for (const char* type : {"ff", "latch", "ff_bank", "latch_bank", "statetable"}) {
-        std::vector<const liberty::Group*> found = kit_cell.groups(type);
-        if (!found.empty())
-            throw Error(found.front()->where() + ": " + kit_cell.name() + " holds a stored state (" + type +
-                        " group), and stress maps of sequential cells are not built yet");
-    }
-}
-
 double group_duty(const StressMap& map, const std::string& gate_net, const std::map<std::string, double>& p1)
 {
     const std::string* net = find_net(map.gate_nets, gate_net);
     if (!net)
         throw Error(map.cell + ": no PMOS gate net " + gate_net + " in the stress map");
     auto low = map.low.find(*net);
-    if (low == map.low.end() || low->second.size() != map.vectors.size())
-        throw Error(map.cell + ": stress map of gate net " + *net + " does not cover every vector");
+    if (low == map.low.end() || low->second.size() != map.points.size())
+        throw Error(map.cell + ": stress map of gate net " + *net + " does not cover every point");
+
+    // Check that each vector has one point, or one a state
+    std::vector<std::vector<const StressPoint*>> by_vector(map.vectors.size());
+    for (const StressPoint& point : map.points) {
+        if (point.vector >= map.vectors.size())
+            throw Error(map.cell + ": stress map point of vector " + std::to_string(point.vector) + " is past its " +
+                        std::to_string(map.vectors.size()) + " vectors");
+        by_vector[point.vector].push_back(&point);
+    }
+    for (size_t index = 0; index < map.vectors.size(); ++index) {
+        const std::vector<const StressPoint*>& found = by_vector[index];
+        bool complete = false;
+        if (!map.flip_flop)
+            complete = found.size() == 1 && !found[0]->state;
+        else if (found.size() == 1)
+            complete = found[0]->forced && found[0]->state;
+        else if (found.size() == 2)
+            complete = !found[0]->forced && !found[1]->forced && found[0]->state && found[1]->state &&
+                       *found[0]->state != *found[1]->state;
+        if (!complete)
+            throw Error(map.cell + ": stress map does not cover vector " + std::to_string(index) +
+                        (map.flip_flop ? " once with a forced state or once in each state" : " once"));
+    }
 
     // Look up each input's p1
-    std::vector<double> probabilities;
+    std::map<std::string, double> probabilities;
     for (const std::string& input : map.inputs) {
         const double* found = nullptr;
         for (const auto& [pin, value] : p1) {
@@ -256,21 +669,38 @@ double group_duty(const StressMap& map, const std::string& gate_net, const std::
             throw Error(map.cell + ": no p1 for input " + input);
         if (!std::isfinite(*found) || *found < 0 || *found > 1)
             throw Error(map.cell + ": p1 of input " + input + " is " + spice_number(*found) + ", outside 0 to 1");
-        probabilities.push_back(*found);
+        probabilities[input] = *found;
+    }
+
+    // The stored state is what the last edge captured, independent of the vector
+    double state_high = 0;
+    if (map.flip_flop) {
+        std::map<std::string, double> data;
+        for (const std::string& name : liberty::variables(map.flip_flop->next_state)) {
+            auto found = probabilities.find(name);
+            if (found == probabilities.end())
+                throw Error(map.cell + ": next_state \"" + map.flip_flop->next_state_function + "\" reads " + name +
+                            ", which is not an input");
+            data[name] = found->second;
+        }
+        state_high = liberty::one_probability(map.flip_flop->next_state, data);
     }
 
     double duty = 0;
-    for (size_t index = 0; index < map.vectors.size(); ++index) {
+    for (size_t index = 0; index < map.points.size(); ++index) {
         if (!low->second[index])
             continue;
+        const StressPoint& point = map.points[index];
         double probability = 1;
-        for (size_t input = 0; input < map.inputs.size(); ++input) {
-            auto level = map.vectors[index].find(map.inputs[input]);
-            if (level == map.vectors[index].end())
-                throw Error(map.cell + ": stress map vector " + std::to_string(index) + " has no level for input " +
-                            map.inputs[input]);
-            probability *= level->second ? probabilities[input] : 1 - probabilities[input];
+        for (const std::string& input : map.inputs) {
+            auto level = map.vectors[point.vector].find(input);
+            if (level == map.vectors[point.vector].end())
+                throw Error(map.cell + ": stress map vector " + std::to_string(point.vector) +
+                            " has no level for input " + input);
+            probability *= level->second ? probabilities.at(input) : 1 - probabilities.at(input);
         }
+        if (point.state && !point.forced)
+            probability *= *point.state ? state_high : 1 - state_high;
         duty += probability;
     }
     return duty;
@@ -289,12 +719,39 @@ nlohmann::json stress_map_json(const StressMap& map)
             levels[pin] = level ? 1 : 0;
         json["vectors"].push_back(levels);
     }
+
+    // Name the stored state and how it is set
+    json["flip_flop"] = nullptr;
+    if (map.flip_flop) {
+        const FlipFlop& ff = *map.flip_flop;
+        nlohmann::json outputs = nlohmann::json::object();
+        for (const StateOutput& output : ff.outputs)
+            outputs[output.pin] = output.function;
+        json["flip_flop"] = {
+            {"group", ff.group},
+            {"state", ff.state},
+            {"clocked_on", ff.clock},
+            {"next_state", ff.next_state_function},
+            {"clear", ff.clear ? nlohmann::json(ff.clear->function) : nlohmann::json(nullptr)},
+            {"preset", ff.preset ? nlohmann::json(ff.preset->function) : nlohmann::json(nullptr)},
+            {"outputs", outputs},
+        };
+    }
+
+    json["points"] = nlohmann::json::array();
+    for (const StressPoint& point : map.points) {
+        nlohmann::json state = point.state ? nlohmann::json(*point.state ? 1 : 0) : nlohmann::json(nullptr);
+        json["points"].push_back({{"vector", point.vector}, {"state", state}, {"forced", point.forced}});
+    }
     json["low"] = nlohmann::json::object();
     for (const auto& [net, low] : map.low)
         json["low"][net] = low;
     json["levels_v"] = nlohmann::json::object();
     for (const auto& [net, levels] : map.levels)
         json["levels_v"][net] = levels;
+    json["output_levels_v"] = nlohmann::json::object();
+    for (const auto& [pin, levels] : map.output_levels)
+        json["output_levels_v"][pin] = levels;
     json["device_gate"] = map.device_gate;
     return json;
 }

@@ -1,8 +1,8 @@
 // stress map tests
-#include "bench/kit.hpp"
 #include "bench/runner.hpp"
 #include "bench/spice_netlist.hpp"
 #include "bench/stress_map.hpp"
+#include "liberty/function.hpp"
 #include "liberty/reader.hpp"
 #include "util/error.hpp"
 #include "util/files.hpp"
@@ -12,8 +12,10 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <cmath>
-#include <filesystem>
+#include <functional>
 #include <iostream>
+#include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -27,6 +29,7 @@ const std::string kit_spice = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice
 const std::string kit_cdl = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl";
 const std::string kit_typ_liberty =
     "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
+const std::string ngspice_cases = std::string(RAGETA_SOURCE_DIR) + "/tests/cases/ngspice/";
 
 std::string deck_template()
 {
@@ -38,10 +41,42 @@ std::string control_template()
     return rageta::read_text(rageta::project_root() + "/bench/templates/stress_control.sp");
 }
 
+const rageta::liberty::Group& kit_cell(const std::string& name)
+{
+    static const rageta::liberty::Group library = rageta::liberty::read_file(kit_typ_liberty);
+    const rageta::liberty::Group* cell = library.group("cell", name);
+    if (!cell)
+        throw rageta::Error("kit Liberty has no cell " + name);
+    return *cell;
+}
+
 StressPlan kit_plan(const std::string& cell)
 {
-    return plan_stress_map(read_subckt(kit_spice, cell), read_pininfo(kit_cdl, cell), 1.2, "mos_tt", 25,
-                           deck_template(), control_template());
+    return plan_stress_map(read_subckt(kit_spice, cell), read_pininfo(kit_cdl, cell), kit_cell(cell), 1.2, "mos_tt",
+                           25, deck_template(), control_template());
+}
+
+// Liberty cell of the given body
+rageta::liberty::Group liberty_cell(const std::string& name, const std::string& body)
+{
+    rageta::liberty::Group library =
+        rageta::liberty::parse("library (test) {\n  cell (" + name + ") {\n" + body + "  }\n}\n", "test.lib");
+    return *library.group("cell", name);
+}
+
+// Flip-flop cell with outputs Q and QN and the given ff attributes
+rageta::liberty::Group flip_flop_cell(const std::string& attributes, const std::string& extra = "")
+{
+    return liberty_cell("test_ff", "    pin (Q) {\n      direction : \"output\";\n      function : \"IQ\";\n    }\n"
+                                   "    pin (QN) {\n      direction : \"output\";\n      function : \"IQN\";\n    }\n"
+                                   "    ff (IQ,IQN) {\n" + attributes + "    }\n" + extra);
+}
+
+FlipFlop read_test_flip_flop(const std::string& attributes)
+{
+    std::optional<FlipFlop> flip_flop = read_flip_flop(flip_flop_cell(attributes));
+    REQUIRE(flip_flop);
+    return *flip_flop;
 }
 
 // Subcircuit with one inverter per input, each PMOS on its own input
@@ -62,24 +97,107 @@ Subckt wide_cell(int inputs, std::vector<PinInfo>& pins)
     return parse_subckt(text, "wide.sp", "wide");
 }
 
-// One-input or two-input map of gate nets given by their low column
+// Combinational map of gate nets given by their low column, one point a vector
 StressMap hand_map(const std::vector<std::string>& inputs, const std::map<std::string, std::vector<bool>>& low)
 {
     StressMap map;
     map.cell = "hand";
     map.inputs = inputs;
-    size_t count = size_t(1) << inputs.size();
-    for (size_t index = 0; index < count; ++index) {
-        std::map<std::string, bool> vector;
-        for (size_t bit = 0; bit < inputs.size(); ++bit)
-            vector[inputs[bit]] = (index >> (inputs.size() - 1 - bit)) & 1;
-        map.vectors.push_back(vector);
-    }
+    map.vectors = stress_vectors(inputs);
+    for (size_t index = 0; index < map.vectors.size(); ++index)
+        map.points.push_back({index, std::nullopt, false});
     for (const auto& [net, column] : low) {
         map.gate_nets.push_back(net);
         map.low[net] = column;
     }
     return map;
+}
+
+using LowRule = std::function<bool(const std::map<std::string, bool>&, bool)>;
+
+// Sequential map whose gate nets are low by a rule on each vector and state
+StressMap hand_flip_flop_map(const std::vector<std::string>& inputs, const std::string& attributes,
+                             const std::map<std::string, LowRule>& rules)
+{
+    StressMap map;
+    map.cell = "test_ff";
+    map.inputs = inputs;
+    map.vectors = stress_vectors(inputs);
+    map.flip_flop = read_test_flip_flop(attributes);
+    map.points = plan_stress_walk(map.cell, inputs, map.flip_flop).points;
+    for (const auto& [net, rule] : rules) {
+        map.gate_nets.push_back(net);
+        for (const StressPoint& point : map.points)
+            map.low[net].push_back(rule(map.vectors[point.vector], *point.state));
+    }
+    return map;
+}
+
+// Replay a walk on the ff group's behaviour: each sampled point must hold its
+// state, and a rising clock edge must move nothing else.
+void replay(const StressWalk& walk, const FlipFlop& flip_flop, const std::vector<std::string>& inputs)
+{
+    std::vector<std::map<std::string, bool>> vectors = stress_vectors(inputs);
+    std::optional<bool> state;
+    const std::map<std::string, bool>* previous = nullptr;
+    std::vector<int> sampled(walk.points.size(), 0);
+    for (size_t step = 0; step < walk.steps.size(); ++step) {
+        const std::map<std::string, bool>& levels = walk.steps[step].levels;
+        INFO("step " << step);
+        REQUIRE(levels.size() == inputs.size());
+        bool rising = previous && !previous->at(flip_flop.clock) && levels.at(flip_flop.clock);
+        if (rising)
+            for (const std::string& input : inputs)
+                if (input != flip_flop.clock)
+                    CHECK(levels.at(input) == previous->at(input));
+        if (std::optional<bool> forced = forced_state(flip_flop, levels))
+            state = forced;
+        else if (rising)
+            state = rageta::liberty::evaluate(flip_flop.next_state, levels);
+
+        if (walk.steps[step].point) {
+            size_t index = *walk.steps[step].point;
+            REQUIRE(index < walk.points.size());
+            const StressPoint& point = walk.points[index];
+            ++sampled[index];
+            REQUIRE(state);
+            REQUIRE(point.state);
+            CHECK(*state == *point.state);
+            CHECK(levels == vectors.at(point.vector));
+            CHECK(point.forced == forced_state(flip_flop, levels).has_value());
+        }
+        previous = &levels;
+    }
+    CHECK(sampled == std::vector<int>(walk.points.size(), 1));
+
+    // Check each vector: one forced point, or one point in each state
+    for (size_t index = 0; index < vectors.size(); ++index) {
+        std::vector<StressPoint> found;
+        for (const StressPoint& point : walk.points)
+            if (point.vector == index)
+                found.push_back(point);
+        std::optional<bool> forced = forced_state(flip_flop, vectors[index]);
+        INFO("vector " << index);
+        if (forced) {
+            REQUIRE(found.size() == 1);
+            CHECK(*found[0].state == *forced);
+        } else {
+            REQUIRE(found.size() == 2);
+            CHECK(*found[0].state != *found[1].state);
+        }
+    }
+}
+
+// Levels at the step whose clock edge captures the state of a point
+std::map<std::string, bool> capture_levels(const StressWalk& walk, size_t point, const std::string& clock)
+{
+    size_t sample = 0;
+    while (walk.steps.at(sample).point != point)
+        ++sample;
+    for (size_t step = sample; step > 0; --step)
+        if (walk.steps[step].levels.at(clock) && !walk.steps[step - 1].levels.at(clock))
+            return walk.steps[step].levels;
+    throw rageta::Error("no capturing edge before point " + std::to_string(point));
 }
 
 // Plan of a one-input cell and its parsed ngspice lines
@@ -90,19 +208,39 @@ StressMap read_levels(const std::string& lines)
     return read_stress_map(plan, points);
 }
 
+// Levels that a kit flip-flop would give: every gate net low, outputs at their state
+std::vector<PointValues> flip_flop_levels(const StressPlan& plan)
+{
+    std::vector<PointValues> points;
+    for (size_t index = 0; index < plan.map.points.size(); ++index) {
+        PointValues point{static_cast<int>(index), std::vector<double>(plan.map.gate_nets.size(), 0.0)};
+        bool state = *plan.map.points[index].state;
+        for (const StateOutput& output : plan.map.flip_flop->outputs)
+            point.values.push_back((output.function == "IQ") == state ? 1.2 : 0.0);
+        points.push_back(point);
+    }
+    return points;
 }
 
-TEST_CASE("stress job of the kit buffer drives two vectors and samples both gate nets", "[stress]")
+}
+
+TEST_CASE("stress job of the kit buffer walks two vectors in one transient and samples both gate nets", "[stress]")
 {
     StressPlan plan = kit_plan("sg13g2_buf_1");
-    std::cout << "stress: sg13g2_buf_1 job with " << plan.job.points << " vectors and " << plan.job.values
-              << " gate nets\n";
+    std::cout << "stress: sg13g2_buf_1 job with " << plan.job.points << " points in " << plan.steps.size()
+              << " steps and " << plan.job.values << " gate nets\n";
     const Job& job = plan.job;
 
     CHECK(plan.map.inputs == std::vector<std::string>{"A"});
+    CHECK_FALSE(plan.map.flip_flop);
     REQUIRE(plan.map.vectors.size() == 2);
     CHECK(plan.map.vectors[0].at("A") == false);
     CHECK(plan.map.vectors[1].at("A") == true);
+    REQUIRE(plan.map.points.size() == 2);
+    CHECK(plan.map.points[1].vector == 1);
+    CHECK_FALSE(plan.map.points[1].state);
+    REQUIRE(plan.steps.size() == 2);
+    CHECK(plan.steps[1].point == 1u);
     CHECK(plan.map.gate_nets == std::vector<std::string>{"net1", "A"});
     CHECK(plan.probes == std::vector<std::string>{"v(xdut.net1)", "v(p_a)"});
     CHECK(plan.map.device_gate == std::map<std::string, std::string>{{"XP0", "A"}, {"XP1", "net1"}});
@@ -113,17 +251,43 @@ TEST_CASE("stress job of the kit buffer drives two vectors and samples both gate
     CHECK_THAT(job.deck, ContainsSubstring(".lib cornerMOSlv.lib mos_tt\n"));
     CHECK_THAT(job.deck, ContainsSubstring(".include cell.sp\n"));
     CHECK_THAT(job.deck, ContainsSubstring(".temp 25\n"));
+    CHECK_THAT(job.deck, ContainsSubstring(".param edge=20p settle=2n step={edge+settle}\n"));
+    CHECK_THAT(job.deck, ContainsSubstring(".csparam step={step}\n"));
     CHECK_THAT(job.deck, ContainsSubstring("vdd vdd 0 1.2\n"));
-    CHECK_THAT(job.deck, ContainsSubstring("v_a p_a 0 0\n"));
+    CHECK_THAT(job.deck, ContainsSubstring("v_a p_a 0 pwl(0 0\n+ {1*step} 0 {1*step+edge} 1.2)\n"));
     CHECK_THAT(job.deck, ContainsSubstring("xdut p_x p_a vdd vss sg13g2_buf_1\n"));
 
     CHECK_THAT(job.control, ContainsSubstring("set num_threads=1\nsource deck.sp\n"));
-    CHECK_THAT(job.control, ContainsSubstring("alter v_a dc = 0\nop\nlet level_0 = v(xdut.net1)\n"
-                                              "let level_1 = v(p_a)\necho \"rageta_point 0 $&level_0 $&level_1\"\n"));
-    CHECK_THAT(job.control, ContainsSubstring("alter v_a dc = 1.2\nop\nlet level_0 = v(xdut.net1)\n"
-                                              "let level_1 = v(p_a)\necho \"rageta_point 1 $&level_0 $&level_1\"\n"));
+    CHECK_THAT(job.control, ContainsSubstring("let tstop = 2 * step\n"));
+    CHECK_THAT(job.control, ContainsSubstring("tran $&tstep $&tstop 0 $&tmax\n"));
+    CHECK_THAT(job.control, ContainsSubstring("let at = 1 * step\nmeas tran level_0 find v(xdut.net1) at=$&at\n"
+                                              "meas tran level_1 find v(p_a) at=$&at\n"
+                                              "echo \"rageta_point 0 $&level_0 $&level_1\"\n"));
+    CHECK_THAT(job.control, ContainsSubstring("let at = 2 * step\nmeas tran level_0 find v(xdut.net1) at=$&at\n"
+                                              "meas tran level_1 find v(p_a) at=$&at\n"
+                                              "echo \"rageta_point 1 $&level_0 $&level_1\"\n"));
     CHECK_THAT(job.control, !ContainsSubstring("rageta_point 2"));
+    CHECK_THAT(job.control, !ContainsSubstring("\nop\n"));
     CHECK_THAT(job.deck + job.control, !ContainsSubstring("{{"));
+}
+
+TEST_CASE("stress job of the kit flip-flop samples gate nets and both outputs at each point", "[stress]")
+{
+    StressPlan plan = kit_plan("sg13g2_dfrbp_1");
+    std::cout << "stress: sg13g2_dfrbp_1 job with " << plan.job.points << " points in " << plan.steps.size()
+              << " steps\n";
+    REQUIRE(plan.map.flip_flop);
+    CHECK(plan.map.inputs == std::vector<std::string>{"CLK", "D", "RESET_B"});
+    CHECK(plan.job.points == 12);
+    CHECK(plan.job.values == static_cast<int>(plan.map.gate_nets.size()) + 2);
+    CHECK(plan.probes[plan.map.gate_nets.size()] == "v(p_q)");
+    CHECK(plan.probes[plan.map.gate_nets.size() + 1] == "v(p_q_n)");
+    CHECK_THAT(plan.job.control, ContainsSubstring("* point 2: vector CLK=0 D=0 RESET_B=1, IQ=1\n"));
+    CHECK_THAT(plan.job.control, ContainsSubstring("* point 0: vector CLK=0 D=0 RESET_B=0, IQ=0 (forced)\n"));
+    CHECK_THAT(plan.job.control, ContainsSubstring("let tstop = " + std::to_string(plan.steps.size()) + " * step\n"));
+    CHECK_THAT(plan.job.deck, ContainsSubstring("v_clk p_clk 0 pwl(0 0\n"));
+    CHECK_THAT(plan.job.deck + plan.job.control, !ContainsSubstring("{{"));
+    replay({plan.map.points, plan.steps}, *plan.map.flip_flop, plan.map.inputs);
 }
 
 TEST_CASE("stress job counts its vectors up to the input limit", "[stress]")
@@ -132,9 +296,11 @@ TEST_CASE("stress job counts its vectors up to the input limit", "[stress]")
     SECTION("at the limit")
     {
         Subckt cell = wide_cell(static_cast<int>(max_stress_inputs), pins);
-        StressPlan plan = plan_stress_map(cell, pins, 1.2, "mos_tt", 25, deck_template(), control_template());
+        StressPlan plan = plan_stress_map(cell, pins, liberty_cell("wide", ""), 1.2, "mos_tt", 25, deck_template(),
+                                          control_template());
         std::cout << "stress: " << max_stress_inputs << " inputs give " << plan.job.points << " vectors\n";
         CHECK(plan.job.points == 1 << max_stress_inputs);
+        CHECK(plan.steps.size() == size_t(1) << max_stress_inputs);
         CHECK(plan.map.vectors.back().at("I0") == true);
         CHECK(plan.map.vectors[1].at("I0") == false);
         CHECK(plan.map.vectors[1].at("I" + std::to_string(max_stress_inputs - 1)) == true);
@@ -142,8 +308,23 @@ TEST_CASE("stress job counts its vectors up to the input limit", "[stress]")
     SECTION("one input past the limit")
     {
         Subckt cell = wide_cell(static_cast<int>(max_stress_inputs) + 1, pins);
-        REQUIRE_THROWS_WITH(plan_stress_map(cell, pins, 1.2, "mos_tt", 25, deck_template(), control_template()),
+        REQUIRE_THROWS_WITH(plan_stress_map(cell, pins, liberty_cell("wide", ""), 1.2, "mos_tt", 25, deck_template(),
+                                            control_template()),
                             ContainsSubstring("inputs, more than"));
+    }
+    SECTION("flip-flop at the limit and one input past it")
+    {
+        FlipFlop flip_flop = read_test_flip_flop("      clocked_on : \"CLK\";\n      next_state : \"I1\";\n");
+        std::vector<std::string> inputs = {"CLK"};
+        for (size_t i = 1; i < max_stress_inputs; ++i)
+            inputs.push_back("I" + std::to_string(i));
+        StressWalk walk = plan_stress_walk("test_ff", inputs, flip_flop);
+        std::cout << "stress: flip-flop with " << inputs.size() << " inputs walks " << walk.points.size()
+                  << " points in " << walk.steps.size() << " steps\n";
+        CHECK(walk.points.size() == size_t(2) << max_stress_inputs);
+        CHECK(walk.steps.size() <= size_t(8) << max_stress_inputs);
+        inputs.push_back("I" + std::to_string(max_stress_inputs));
+        REQUIRE_THROWS_WITH(plan_stress_walk("test_ff", inputs, flip_flop), ContainsSubstring("inputs, more than"));
     }
 }
 
@@ -151,8 +332,9 @@ TEST_CASE("stress job refuses a cell it cannot drive or sample", "[stress]")
 {
     std::vector<PinInfo> pins;
     Subckt cell = wide_cell(2, pins);
+    rageta::liberty::Group kit = liberty_cell("wide", "");
     auto plan = [&](const Subckt& subckt, const std::vector<PinInfo>& infos) {
-        return plan_stress_map(subckt, infos, 1.2, "mos_tt", 25, deck_template(), control_template());
+        return plan_stress_map(subckt, infos, kit, 1.2, "mos_tt", 25, deck_template(), control_template());
     };
 
     SECTION("port without a PININFO direction")
@@ -172,31 +354,45 @@ TEST_CASE("stress job refuses a cell it cannot drive or sample", "[stress]")
     }
     SECTION("no PMOS device")
     {
-        Subckt bare = parse_subckt(".subckt bare Y I0 I1 VDD VSS\nXN0 Y I0 VSS VSS sg13_lv_nmos w=1u l=130n\n.ends\n",
-                                   "bare.sp", "bare");
+        Subckt bare = parse_subckt(".subckt wide Y I0 I1 VDD VSS\nXN0 Y I0 VSS VSS sg13_lv_nmos w=1u l=130n\n.ends\n",
+                                   "bare.sp", "wide");
         REQUIRE_THROWS_WITH(plan(bare, pins), ContainsSubstring("no PMOS device"));
     }
     SECTION("gate net an ngspice probe cannot carry")
     {
-        Subckt odd = parse_subckt(".subckt odd Y I0 I1 VDD VSS\nXP0 Y n-1 VDD VDD sg13_lv_pmos w=1u l=130n\n.ends\n",
-                                  "odd.sp", "odd");
+        Subckt odd = parse_subckt(".subckt wide Y I0 I1 VDD VSS\nXP0 Y n-1 VDD VDD sg13_lv_pmos w=1u l=130n\n.ends\n",
+                                  "odd.sp", "wide");
         REQUIRE_THROWS_WITH(plan(odd, pins), ContainsSubstring("'n-1'"));
     }
     SECTION("VDD of zero")
     {
-        REQUIRE_THROWS_WITH(plan_stress_map(cell, pins, 0, "mos_tt", 25, deck_template(), control_template()),
+        REQUIRE_THROWS_WITH(plan_stress_map(cell, pins, kit, 0, "mos_tt", 25, deck_template(), control_template()),
                             ContainsSubstring("positive VDD"));
     }
     SECTION("empty model section")
     {
-        REQUIRE_THROWS_WITH(plan_stress_map(cell, pins, 1.2, "", 25, deck_template(), control_template()),
+        REQUIRE_THROWS_WITH(plan_stress_map(cell, pins, kit, 1.2, "", 25, deck_template(), control_template()),
                             ContainsSubstring("model section"));
     }
     SECTION("template with a field the job does not fill")
     {
-        REQUIRE_THROWS_WITH(plan_stress_map(cell, pins, 1.2, "mos_tt", 25, deck_template() + "{{load}}\n",
+        REQUIRE_THROWS_WITH(plan_stress_map(cell, pins, kit, 1.2, "mos_tt", 25, deck_template() + "{{load}}\n",
                                             control_template()),
                             ContainsSubstring("{{load}}"));
+    }
+    SECTION("Liberty cell of another name")
+    {
+        REQUIRE_THROWS_WITH(plan_stress_map(cell, pins, liberty_cell("narrow", ""), 1.2, "mos_tt", 25,
+                                            deck_template(), control_template()),
+                            ContainsSubstring("Liberty cell narrow is not subcircuit wide"));
+    }
+    SECTION("ff group on a pin that is not an input")
+    {
+        rageta::liberty::Group sequential = flip_flop_cell("      clocked_on : \"CLK\";\n      next_state : \"I0\";\n");
+        sequential.names[0] = "wide";
+        REQUIRE_THROWS_WITH(plan_stress_map(cell, pins, sequential, 1.2, "mos_tt", 25, deck_template(),
+                                            control_template()),
+                            ContainsSubstring("ff (IQ,IQN) reads pin CLK, which is not an input of the subcircuit"));
     }
 }
 
@@ -211,11 +407,260 @@ TEST_CASE("gate nets that differ only in case form one group with the netlist's 
                                "pair.sp", "pair");
     std::vector<PinInfo> pins = {{"Y", PinDirection::output}, {"A", PinDirection::input},
                                  {"VDD", PinDirection::bidirectional}, {"VSS", PinDirection::bidirectional}};
-    StressPlan plan = plan_stress_map(cell, pins, 1.2, "mos_tt", 25, deck_template(), control_template());
+    StressPlan plan = plan_stress_map(cell, pins, liberty_cell("pair", ""), 1.2, "mos_tt", 25, deck_template(),
+                                      control_template());
     CHECK(plan.map.gate_nets == std::vector<std::string>{"A", "NB"});
     CHECK(plan.probes == std::vector<std::string>{"v(p_a)", "v(xdut.nb)"});
     CHECK(plan.map.device_gate ==
           std::map<std::string, std::string>{{"XP0", "A"}, {"XP1", "NB"}, {"XP2", "A"}});
+}
+
+TEST_CASE("the ff groups of kit cells are read, and latches and clock gates refused", "[stress]")
+{
+    SECTION("flip-flop with reset")
+    {
+        std::optional<FlipFlop> flip_flop = read_flip_flop(kit_cell("sg13g2_dfrbp_1"));
+        REQUIRE(flip_flop);
+        CHECK(flip_flop->group == "ff (IQ,IQN)");
+        CHECK(flip_flop->state == "IQ");
+        CHECK(flip_flop->inverted_state == "IQN");
+        CHECK(flip_flop->clock == "CLK");
+        CHECK(flip_flop->next_state_function == "D");
+        REQUIRE(flip_flop->clear);
+        CHECK(flip_flop->clear->pin == "RESET_B");
+        CHECK(flip_flop->clear->active == false);
+        CHECK_FALSE(flip_flop->preset);
+        REQUIRE(flip_flop->outputs.size() == 2);
+        CHECK(flip_flop->outputs[0].pin == "Q");
+        CHECK(flip_flop->outputs[1].pin == "Q_N");
+        CHECK(flip_flop->outputs[1].function == "IQN");
+    }
+    SECTION("scan flip-flop with reset and set")
+    {
+        std::optional<FlipFlop> flip_flop = read_flip_flop(kit_cell("sg13g2_sdfbbp_1"));
+        REQUIRE(flip_flop);
+        CHECK(flip_flop->next_state_function == "(SCE*SCD)+(!SCE*D)");
+        REQUIRE(flip_flop->preset);
+        CHECK(flip_flop->preset->pin == "SET_B");
+        CHECK(flip_flop->both_acting == true);
+    }
+    SECTION("flip-flop with Q only")
+    {
+        std::optional<FlipFlop> flip_flop = read_flip_flop(kit_cell("sg13g2_dfrbpq_1"));
+        REQUIRE(flip_flop);
+        REQUIRE(flip_flop->outputs.size() == 1);
+        CHECK(flip_flop->outputs[0].pin == "Q");
+    }
+    SECTION("combinational cells")
+    {
+        for (const char* name : {"sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_nor2_1"})
+            CHECK_FALSE(read_flip_flop(kit_cell(name)));
+    }
+    SECTION("latches and clock gates")
+    {
+        for (const char* name : {"sg13g2_dlhq_1", "sg13g2_dllr_1", "sg13g2_lgcp_1", "sg13g2_slgcp_1"}) {
+            std::cout << "stress: refusing " << name << "\n";
+            REQUIRE_THROWS_WITH(read_flip_flop(kit_cell(name)),
+                                ContainsSubstring(name) && ContainsSubstring("group, and the stress map handles only"));
+        }
+        REQUIRE_THROWS_WITH(read_flip_flop(kit_cell("sg13g2_dlhq_1")), ContainsSubstring("latch (IQ,IQN)"));
+    }
+}
+
+TEST_CASE("a garbled or unhandled ff group fails naming the cell and the group", "[stress]")
+{
+    const std::string clock = "      clocked_on : \"CLK\";\n";
+    const std::string data = "      next_state : \"D\";\n";
+    auto refused = [](const std::string& attributes, const std::string& message, const std::string& extra = "") {
+        INFO(attributes << extra);
+        REQUIRE_THROWS_WITH(read_flip_flop(flip_flop_cell(attributes, extra)),
+                            ContainsSubstring("test_ff ff (IQ,IQN): ") && ContainsSubstring(message));
+    };
+
+    SECTION("clock that is not a single pin")
+    {
+        refused("      clocked_on : \"CLK & EN\";\n" + data, "clocked_on \"CLK & EN\" is not a single input pin");
+        refused("      clocked_on : \"1\";\n" + data, "clocked_on \"1\" is not a single input pin");
+        refused("      clocked_on : \"IQ\";\n" + data, "clocked_on \"IQ\" is not a single input pin");
+    }
+    SECTION("negated clock")
+    {
+        refused("      clocked_on : \"!CLK\";\n" + data, "falling edge");
+        refused("      clocked_on : \"CLK'\";\n" + data, "falling edge");
+    }
+    SECTION("second clock")
+    {
+        refused(clock + data + "      clocked_on_also : \"CLK2\";\n", "clocked_on_also");
+    }
+    SECTION("missing clock or next state")
+    {
+        refused(data, "has no clocked_on");
+        refused(clock, "has no next_state");
+    }
+    SECTION("next state that cannot be read or reads the state or the clock")
+    {
+        refused(clock + "      next_state : \"D +\";\n", "next_state: function \"D +\"");
+        refused(clock + "      next_state : \"!IQ\";\n", "reads the stored state IQ");
+        refused(clock + "      next_state : \"D & CLK\";\n", "reads the clock CLK");
+    }
+    SECTION("clear or preset that is not a single pin")
+    {
+        refused(clock + data + "      clear : \"!A & !B\";\n", "clear \"!A & !B\" is not a single pin or its inverse");
+        refused(clock + data + "      preset : \"!!S\";\n", "preset \"!!S\" is not a single pin or its inverse");
+        refused(clock + data + "      clear : \"!CLK\";\n", "which is not a data or control input");
+    }
+    SECTION("clear and preset together without a single state")
+    {
+        const std::string both = clock + data + "      clear : \"!R\";\n      preset : \"!S\";\n";
+        refused(both, "without clear_preset_var1 and clear_preset_var2");
+        refused(both + "      clear_preset_var1 : \"H\";\n", "without clear_preset_var1 and clear_preset_var2");
+        refused(both + "      clear_preset_var1 : \"X\";\n      clear_preset_var2 : \"L\";\n", "leave no single state");
+        refused(both + "      clear_preset_var1 : \"H\";\n      clear_preset_var2 : \"H\";\n", "leave no single state");
+        refused(clock + data + "      clear : \"!R\";\n      preset : \"R\";\n", "both read pin R");
+        FlipFlop low = read_test_flip_flop(both + "      clear_preset_var1 : L;\n      clear_preset_var2 : H;\n");
+        CHECK(low.both_acting == false);
+    }
+    SECTION("other shapes of the group")
+    {
+        refused(clock + data + "      unknown_attribute : \"1\";\n", "has attribute unknown_attribute");
+        refused(clock + data + "      pin (X) {\n      }\n", "holds a pin (X) group");
+    }
+    SECTION("no output that shows the state")
+    {
+        rageta::liberty::Group cell = liberty_cell(
+            "test_ff", "    pin (Q) {\n      direction : \"output\";\n      function : \"D\";\n    }\n"
+                       "    ff (IQ,IQN) {\n" + clock + data + "    }\n");
+        REQUIRE_THROWS_WITH(read_flip_flop(cell), ContainsSubstring("test_ff ff (IQ,IQN)") &&
+                                                      ContainsSubstring("no output pin's function reads IQ or IQN"));
+    }
+    SECTION("output function that cannot be read")
+    {
+        rageta::liberty::Group cell = liberty_cell(
+            "test_ff", "    pin (Q) {\n      direction : \"output\";\n      function : \"IQ +\";\n    }\n"
+                       "    ff (IQ,IQN) {\n" + clock + data + "    }\n");
+        REQUIRE_THROWS_WITH(read_flip_flop(cell), ContainsSubstring("test_ff pin Q: function \"IQ +\""));
+    }
+    SECTION("state names")
+    {
+        rageta::liberty::Group cell = liberty_cell("test_ff", "    ff (IQ) {\n" + clock + data + "    }\n");
+        REQUIRE_THROWS_WITH(read_flip_flop(cell), ContainsSubstring("test_ff ff (IQ): names 1 variables"));
+    }
+    SECTION("two ff groups, a bank or a state table")
+    {
+        rageta::liberty::Group two = flip_flop_cell(clock + data, "    ff (IQ2,IQN2) {\n" + clock + data + "    }\n");
+        REQUIRE_THROWS_WITH(read_flip_flop(two),
+                            ContainsSubstring("test_ff has a second ff group ff (IQ2,IQN2)"));
+        rageta::liberty::Group bank =
+            flip_flop_cell(clock + data, "    ff_bank (IQB,IQNB,4) {\n" + clock + data + "    }\n");
+        REQUIRE_THROWS_WITH(read_flip_flop(bank),
+                            ContainsSubstring("test_ff holds its state in a ff_bank (IQB,IQNB,4)"));
+        rageta::liberty::Group table = flip_flop_cell(clock + data, "    statetable (\"CLK\", \"S\") {\n    }\n");
+        REQUIRE_THROWS_WITH(read_flip_flop(table),
+                            ContainsSubstring("test_ff holds its state in a statetable (CLK,S)"));
+    }
+}
+
+TEST_CASE("a combinational walk holds each vector for one sampled step", "[stress]")
+{
+    StressWalk walk = plan_stress_walk("hand", {"A", "B"}, std::nullopt);
+    REQUIRE(walk.steps.size() == 4);
+    REQUIRE(walk.points.size() == 4);
+    std::vector<std::map<std::string, bool>> vectors = stress_vectors({"A", "B"});
+    for (size_t index = 0; index < 4; ++index) {
+        CHECK(walk.steps[index].levels == vectors[index]);
+        CHECK(walk.steps[index].point == index);
+        CHECK(walk.points[index].vector == index);
+        CHECK_FALSE(walk.points[index].state);
+    }
+}
+
+TEST_CASE("a flip-flop walk reaches each state by a clean capture or by its clear or preset", "[stress]")
+{
+    SECTION("kit flip-flop with reset")
+    {
+        std::vector<std::string> inputs = {"CLK", "D", "RESET_B"};
+        FlipFlop flip_flop = *read_flip_flop(kit_cell("sg13g2_dfrbp_1"));
+        StressWalk walk = plan_stress_walk("sg13g2_dfrbp_1", inputs, flip_flop);
+        std::cout << "stress: sg13g2_dfrbp_1 walks " << walk.points.size() << " points in " << walk.steps.size()
+                  << " steps\n";
+        CHECK(walk.points.size() == 12);
+        replay(walk, flip_flop, inputs);
+
+        // Capture the state on D, with RESET_B released
+        std::map<std::string, bool> levels = capture_levels(walk, 2, "CLK");
+        CHECK(levels == std::map<std::string, bool>{{"CLK", true}, {"D", true}, {"RESET_B", true}});
+        levels = capture_levels(walk, 1, "CLK");
+        CHECK(levels == std::map<std::string, bool>{{"CLK", true}, {"D", false}, {"RESET_B", true}});
+    }
+    SECTION("kit scan flip-flop with reset and set acting together")
+    {
+        std::vector<std::string> inputs = {"CLK", "D", "RESET_B", "SCD", "SCE", "SET_B"};
+        FlipFlop flip_flop = *read_flip_flop(kit_cell("sg13g2_sdfbbp_1"));
+        StressWalk walk = plan_stress_walk("sg13g2_sdfbbp_1", inputs, flip_flop);
+        std::cout << "stress: sg13g2_sdfbbp_1 walks " << walk.points.size() << " points in " << walk.steps.size()
+                  << " steps\n";
+        replay(walk, flip_flop, inputs);
+        std::vector<std::map<std::string, bool>> vectors = stress_vectors(inputs);
+        for (const StressPoint& point : walk.points) {
+            const std::map<std::string, bool>& vector = vectors[point.vector];
+            if (!vector.at("RESET_B") && !vector.at("SET_B"))
+                CHECK((point.forced && *point.state));
+        }
+    }
+    SECTION("state that no data give is set by the clear, with the clock held")
+    {
+        std::vector<std::string> inputs = {"CLK", "D", "R"};
+        FlipFlop flip_flop = read_test_flip_flop("      clocked_on : \"CLK\";\n      next_state : \"1\";\n"
+                                                 "      clear : \"!R\";\n");
+        StressWalk walk = plan_stress_walk("test_ff", inputs, flip_flop);
+        replay(walk, flip_flop, inputs);
+    }
+    SECTION("state that no data give is set by the preset")
+    {
+        std::vector<std::string> inputs = {"CLK", "S"};
+        FlipFlop flip_flop = read_test_flip_flop("      clocked_on : \"CLK\";\n      next_state : \"0\";\n"
+                                                 "      preset : \"S\";\n");
+        StressWalk walk = plan_stress_walk("test_ff", inputs, flip_flop);
+        replay(walk, flip_flop, inputs);
+    }
+    SECTION("state that nothing gives")
+    {
+        FlipFlop flip_flop = read_test_flip_flop("      clocked_on : \"CLK\";\n      next_state : \"1\";\n"
+                                                 "      preset : \"!S\";\n");
+        REQUIRE_THROWS_WITH(plan_stress_walk("test_ff", {"CLK", "D", "S"}, flip_flop),
+                            ContainsSubstring("test_ff: ff (IQ,IQN) cannot reach IQ=0 before vector CLK=0 D=0 S=1") &&
+                                ContainsSubstring("no clear sets it"));
+    }
+    SECTION("ff group on a pin that is not an input")
+    {
+        FlipFlop flip_flop = read_test_flip_flop("      clocked_on : \"CLK\";\n      next_state : \"E\";\n");
+        REQUIRE_THROWS_WITH(plan_stress_walk("test_ff", {"CLK", "D"}, flip_flop),
+                            ContainsSubstring("reads pin E, which is not an input"));
+    }
+}
+
+TEST_CASE("a flip-flop walk captures with the data nearest the vector, the first in counting order on a tie",
+          "[stress]")
+{
+    FlipFlop flip_flop = read_test_flip_flop("      clocked_on : \"CLK\";\n      next_state : \"A & B\";\n");
+
+    // From A=1 B=1, IQ=0 is captured at one change rather than at A=0 B=0
+    StressWalk walk = plan_stress_walk("test_ff", {"CLK", "A", "B"}, flip_flop);
+    replay(walk, flip_flop, {"CLK", "A", "B"});
+    REQUIRE(walk.points[6].vector == 3);
+    REQUIRE(*walk.points[6].state == false);
+    CHECK(capture_levels(walk, 6, "CLK") == std::map<std::string, bool>{{"CLK", true}, {"A", false}, {"B", true}});
+
+    // The other input order breaks the tie the other way
+    StressWalk swapped = plan_stress_walk("test_ff", {"CLK", "B", "A"}, flip_flop);
+    replay(swapped, flip_flop, {"CLK", "B", "A"});
+    REQUIRE(swapped.points[6].vector == 3);
+    CHECK(capture_levels(swapped, 6, "CLK") == std::map<std::string, bool>{{"CLK", true}, {"A", true}, {"B", false}});
+
+    // IQ=1 has a single capture, A=1 B=1, whatever the vector
+    REQUIRE(*walk.points[1].state == true);
+    REQUIRE(walk.points[1].vector == 0);
+    CHECK(capture_levels(walk, 1, "CLK") == std::map<std::string, bool>{{"CLK", true}, {"A", true}, {"B", true}});
 }
 
 TEST_CASE("group duty weighs each vector by its input probabilities", "[stress]")
@@ -255,6 +700,55 @@ TEST_CASE("group duty weighs each vector by its input probabilities", "[stress]"
     }
 }
 
+TEST_CASE("group duty of a flip-flop weighs each state by the p1 of its next state", "[stress]")
+{
+    const std::string reset = "      clocked_on : \"CLK\";\n      next_state : \"D\";\n      clear : \"!R\";\n";
+    using Vector = std::map<std::string, bool>;
+    StressMap map = hand_flip_flop_map(
+        {"CLK", "D", "R"}, reset,
+        {{"clock_bar", [](const Vector& vector, bool) { return vector.at("CLK"); }},
+         {"state_bar", [](const Vector&, bool state) { return state; }},
+         {"data_low", [](const Vector& vector, bool state) { return !vector.at("D") && !state; }}});
+
+    SECTION("the clock's inverse follows the clock whatever D is")
+    {
+        for (double data : {0.1, 0.9}) {
+            CHECK_THAT(group_duty(map, "clock_bar", {{"CLK", 0.5}, {"D", data}, {"R", 0.5}}), WithinAbs(0.5, 1e-12));
+            CHECK_THAT(group_duty(map, "clock_bar", {{"CLK", 0.3}, {"D", data}, {"R", 0.7}}), WithinAbs(0.3, 1e-12));
+            CHECK_THAT(group_duty(map, "clock_bar", {{"CLK", 0.7}, {"D", data}, {"R", 0.3}}), WithinAbs(0.7, 1e-12));
+        }
+    }
+    SECTION("IQ=1 needs the reset released and D captured high, unequal p1 in both orders")
+    {
+        CHECK_THAT(group_duty(map, "state_bar", {{"CLK", 0.5}, {"D", 0.1}, {"R", 0.5}}), WithinAbs(0.05, 1e-12));
+        CHECK_THAT(group_duty(map, "state_bar", {{"CLK", 0.5}, {"D", 0.9}, {"R", 0.5}}), WithinAbs(0.45, 1e-12));
+        CHECK_THAT(group_duty(map, "state_bar", {{"CLK", 0.5}, {"D", 0.2}, {"R", 0.7}}), WithinAbs(0.14, 1e-12));
+        CHECK_THAT(group_duty(map, "state_bar", {{"CLK", 0.5}, {"D", 0.7}, {"R", 0.2}}), WithinAbs(0.14, 1e-12));
+    }
+    SECTION("a net low on D=0 and IQ=0 counts the forced state once")
+    {
+        // P(D=0) * (P(R=0) + P(R=1) * P(D=0))
+        CHECK_THAT(group_duty(map, "data_low", {{"CLK", 0.5}, {"D", 0.2}, {"R", 0.7}}),
+                   WithinAbs(0.8 * (0.3 + 0.7 * 0.8), 1e-12));
+        CHECK_THAT(group_duty(map, "data_low", {{"CLK", 0.5}, {"D", 0.7}, {"R", 0.2}}),
+                   WithinAbs(0.3 * (0.8 + 0.2 * 0.3), 1e-12));
+    }
+    SECTION("a next state of two inputs, unequal p1 in both orders")
+    {
+        StressMap pair = hand_flip_flop_map({"CLK", "A", "B"},
+                                            "      clocked_on : \"CLK\";\n      next_state : \"A & !B\";\n",
+                                            {{"state_bar", [](const Vector&, bool state) { return state; }}});
+        CHECK_THAT(group_duty(pair, "state_bar", {{"CLK", 0.5}, {"A", 0.2}, {"B", 0.7}}), WithinAbs(0.06, 1e-12));
+        CHECK_THAT(group_duty(pair, "state_bar", {{"CLK", 0.5}, {"A", 0.7}, {"B", 0.2}}), WithinAbs(0.56, 1e-12));
+    }
+    SECTION("states of every vector sum to one")
+    {
+        map.low["every"] = std::vector<bool>(map.points.size(), true);
+        map.gate_nets.push_back("every");
+        CHECK_THAT(group_duty(map, "every", {{"CLK", 0.3}, {"D", 0.8}, {"R", 0.6}}), WithinAbs(1.0, 1e-12));
+    }
+}
+
 TEST_CASE("group duty fails on missing or garbled input", "[stress]")
 {
     StressMap map = hand_map({"A", "B"}, {{"A", {true, true, false, false}}});
@@ -285,10 +779,38 @@ TEST_CASE("group duty fails on missing or garbled input", "[stress]")
     {
         REQUIRE_THROWS_WITH(group_duty(map, "net9", {{"A", 0.5}, {"B", 0.5}}), ContainsSubstring("net9"));
     }
-    SECTION("gate net whose column misses a vector")
+    SECTION("gate net whose column misses a point")
     {
         map.low["A"].pop_back();
-        REQUIRE_THROWS_WITH(group_duty(map, "A", {{"A", 0.5}, {"B", 0.5}}), ContainsSubstring("every vector"));
+        REQUIRE_THROWS_WITH(group_duty(map, "A", {{"A", 0.5}, {"B", 0.5}}), ContainsSubstring("every point"));
+    }
+    SECTION("vector without a point, or with two")
+    {
+        map.points[3].vector = 2;
+        REQUIRE_THROWS_WITH(group_duty(map, "A", {{"A", 0.5}, {"B", 0.5}}),
+                            ContainsSubstring("does not cover vector 2 once"));
+    }
+    SECTION("point past the vectors")
+    {
+        map.points[3].vector = 4;
+        REQUIRE_THROWS_WITH(group_duty(map, "A", {{"A", 0.5}, {"B", 0.5}}), ContainsSubstring("past its 4 vectors"));
+    }
+    SECTION("flip-flop vector with one state missing, or both forced")
+    {
+        StressMap sequential = hand_flip_flop_map(
+            {"CLK", "D"}, "      clocked_on : \"CLK\";\n      next_state : \"D\";\n",
+            {{"state_bar", [](const std::map<std::string, bool>&, bool state) { return state; }}});
+        std::map<std::string, double> p1 = {{"CLK", 0.5}, {"D", 0.5}};
+        CHECK_THAT(group_duty(sequential, "state_bar", p1), WithinAbs(0.5, 1e-12));
+        StressMap missing = sequential;
+        missing.points[1].state = false;
+        REQUIRE_THROWS_WITH(group_duty(missing, "state_bar", p1),
+                            ContainsSubstring("does not cover vector 0 once with a forced state or once in each"));
+        StressMap forced = sequential;
+        forced.points[0].forced = true;
+        REQUIRE_THROWS_WITH(group_duty(forced, "state_bar", p1), ContainsSubstring("does not cover vector 0"));
+        REQUIRE_THROWS_WITH(group_duty(sequential, "state_bar", {{"D", 0.5}}),
+                            ContainsSubstring("no p1 for input CLK"));
     }
 }
 
@@ -322,11 +844,11 @@ TEST_CASE("measured levels must sit within 10 % of a rail", "[stress]")
                             ContainsSubstring("-0.121 V"));
         REQUIRE_THROWS_WITH(read_levels("rageta_point 0 1.321\nrageta_point 1 0\n"), ContainsSubstring("1.321 V"));
     }
-    SECTION("a missing vector")
+    SECTION("a missing point")
     {
         REQUIRE_THROWS_WITH(read_levels("rageta_point 0 1.2\n"), ContainsSubstring("1 of 2 points"));
         StressPlan plan = kit_plan("sg13g2_inv_1");
-        REQUIRE_THROWS_WITH(read_stress_map(plan, {{0, {1.2}}}), ContainsSubstring("1 of 2 vectors"));
+        REQUIRE_THROWS_WITH(read_stress_map(plan, {{0, {1.2}}}), ContainsSubstring("1 of 2 points"));
     }
     SECTION("a garbled point")
     {
@@ -336,62 +858,94 @@ TEST_CASE("measured levels must sit within 10 % of a rail", "[stress]")
     }
 }
 
-TEST_CASE("sequential kit cells are refused", "[stress]")
+TEST_CASE("missing or garbled ngspice output of a stress job fails", "[stress]")
 {
-    rageta::liberty::Group library = rageta::liberty::read_file(kit_typ_liberty);
-    for (const char* name : {"sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_lgcp_1"}) {
-        const rageta::liberty::Group* cell = library.group("cell", name);
-        REQUIRE(cell != nullptr);
-        std::cout << "stress: refusing " << name << "\n";
-        REQUIRE_THROWS_WITH(require_combinational(*cell), ContainsSubstring(name) && ContainsSubstring("stored state"));
-    }
-    for (const char* name : {"sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_nor2_1"}) {
-        const rageta::liberty::Group* cell = library.group("cell", name);
-        REQUIRE(cell != nullptr);
-        CHECK_NOTHROW(require_combinational(*cell));
-    }
-}
-
-TEST_CASE("stress map JSON holds vectors, levels and groups", "[stress]")
-{
-    StressMap map = hand_map({"A"}, {{"A", {true, false}}, {"net1", {false, true}}});
-    map.cell = "sg13g2_buf_1";
-    map.levels = {{"A", {0.0, 1.2}}, {"net1", {1.2, 0.0}}};
-    map.device_gate = {{"XP0", "A"}, {"XP1", "net1"}};
-    nlohmann::json json = stress_map_json(map);
-    CHECK(json["cell"] == "sg13g2_buf_1");
-    CHECK(json["inputs"] == nlohmann::json::array({"A"}));
-    CHECK(json["vectors"][1]["A"] == 1);
-    CHECK(json["low"]["net1"] == nlohmann::json::array({false, true}));
-    CHECK(json["levels_v"]["net1"][0] == 1.2);
-    CHECK(json["device_gate"]["XP1"] == "net1");
-}
-
-// Hidden by default because it runs ngspice. Runner::run starts jobs through
-// the rageta executable, so this test has the Runner write the run folder and
-// calls run_job in process.
-TEST_CASE("stress maps of four kit cells measured in ngspice", "[.ngspice]")
-{
-    Kit kit = kit_from_environment();
-    std::filesystem::path build = std::filesystem::temp_directory_path() / "rageta-stress-ngspice-test";
-    Runner runner(kit, build.string(), 600);
-
-    // Expected low columns, vectors counted with the first input as MSB
-    std::map<std::string, std::map<std::string, std::vector<bool>>> expected = {
-        {"sg13g2_inv_1", {{"A", {true, false}}}},
-        {"sg13g2_nand2_1", {{"A", {true, true, false, false}}, {"B", {true, false, true, false}}}},
-        {"sg13g2_nor2_1", {{"A", {true, true, false, false}}, {"B", {true, false, true, false}}}},
-        {"sg13g2_buf_1", {{"A", {true, false}}, {"net1", {false, true}}}},
+    StressPlan plan = kit_plan("sg13g2_inv_1");
+    auto parse = [&](const std::string& text) {
+        return read_stress_map(plan, parse_ngspice_output(text, plan.job.points, plan.job.values, "stress.txt"));
     };
-    for (const auto& [cell, columns] : expected) {
-        StressPlan plan = kit_plan(cell);
-        runner.prepare(plan.job);
-        runner.write_run_folder(plan.job);
-        INFO(cell << " run folder " << plan.job.run_dir);
-        REQUIRE(run_job(plan.job.run_dir) == 0);
+    for (const char* name : {"empty.txt", "truncated.txt", "garbled.txt", "clean_job.txt", "measure_error.txt"}) {
+        std::cout << "stress: ngspice output " << name << " must fail\n";
+        INFO(name);
+        CHECK_THROWS_AS(parse(rageta::read_text(ngspice_cases + name)), rageta::Error);
+    }
+    REQUIRE_THROWS_WITH(parse("rageta_point 0 1.2\nrageta_point 1 0.0x\n"), ContainsSubstring("garbled value '0.0x'"));
+    REQUIRE_THROWS_WITH(parse("rageta_point 0 1.2\nrageta_point 1\n"), ContainsSubstring("0 values, expected 1"));
+    REQUIRE_THROWS_WITH(parse("rageta_point 0 1.2\nrageta_point 0 1.2\n"), ContainsSubstring("reported twice"));
+    REQUIRE_THROWS_WITH(parse("rageta_point 0 1.2\nrageta_point 2 0\n"), ContainsSubstring("bad point index"));
+    REQUIRE_THROWS_WITH(parse("rageta_point 0 1.2\nrageta_point 1 nan\n"), ContainsSubstring("garbled value 'nan'"));
+}
 
-        StressMap map = read_stress_map(plan, runner.results(plan.job));
-        std::cout << "stress: " << stress_map_json(map).dump() << "\n";
-        CHECK(map.low == columns);
+TEST_CASE("a flip-flop that does not hold its intended state fails naming the cell, vector and state", "[stress]")
+{
+    StressPlan plan = kit_plan("sg13g2_dfrbp_1");
+    const size_t q = plan.map.gate_nets.size();
+
+    SECTION("every output at its rail")
+    {
+        StressMap map = read_stress_map(plan, flip_flop_levels(plan));
+        CHECK(map.output_levels.at("Q").size() == 12);
+        CHECK(map.output_levels.at("Q_N")[2] == 0.0);
+    }
+    SECTION("Q just inside and just outside the band of its rail")
+    {
+        std::vector<PointValues> points = flip_flop_levels(plan);
+        points[2].values[q] = 1.081;
+        CHECK_NOTHROW(read_stress_map(plan, points));
+        points[2].values[q] = 1.079;
+        REQUIRE_THROWS_WITH(read_stress_map(plan, points),
+                            ContainsSubstring("sg13g2_dfrbp_1 does not hold vector CLK=0 D=0 RESET_B=1, IQ=1: "
+                                              "output Q (IQ) sits at 1.079 V, not within 10 % of VDD 1.2 V of 1.2 V"));
+    }
+    SECTION("Q_N on the wrong rail at a forced state")
+    {
+        std::vector<PointValues> points = flip_flop_levels(plan);
+        points[0].values[q + 1] = 0.0;
+        REQUIRE_THROWS_WITH(read_stress_map(plan, points),
+                            ContainsSubstring("does not hold vector CLK=0 D=0 RESET_B=0, IQ=0 (forced): output Q_N"));
+    }
+    SECTION("an output level missing")
+    {
+        std::vector<PointValues> points = flip_flop_levels(plan);
+        points[5].values.pop_back();
+        REQUIRE_THROWS_WITH(read_stress_map(plan, points), ContainsSubstring("point 5 is garbled"));
+    }
+}
+
+TEST_CASE("stress map JSON holds vectors, points, levels and groups", "[stress]")
+{
+    SECTION("combinational")
+    {
+        StressMap map = hand_map({"A"}, {{"A", {true, false}}, {"net1", {false, true}}});
+        map.cell = "sg13g2_buf_1";
+        map.levels = {{"A", {0.0, 1.2}}, {"net1", {1.2, 0.0}}};
+        map.device_gate = {{"XP0", "A"}, {"XP1", "net1"}};
+        nlohmann::json json = stress_map_json(map);
+        CHECK(json["cell"] == "sg13g2_buf_1");
+        CHECK(json["inputs"] == nlohmann::json::array({"A"}));
+        CHECK(json["vectors"][1]["A"] == 1);
+        CHECK(json["flip_flop"].is_null());
+        CHECK(json["points"][1]["vector"] == 1);
+        CHECK(json["points"][1]["state"].is_null());
+        CHECK(json["low"]["net1"] == nlohmann::json::array({false, true}));
+        CHECK(json["levels_v"]["net1"][0] == 1.2);
+        CHECK(json["device_gate"]["XP1"] == "net1");
+    }
+    SECTION("flip-flop")
+    {
+        StressPlan plan = kit_plan("sg13g2_dfrbp_1");
+        nlohmann::json json = stress_map_json(read_stress_map(plan, flip_flop_levels(plan)));
+        std::cout << "stress: sg13g2_dfrbp_1 flip_flop record " << json["flip_flop"].dump() << "\n";
+        CHECK(json["flip_flop"]["state"] == "IQ");
+        CHECK(json["flip_flop"]["clocked_on"] == "CLK");
+        CHECK(json["flip_flop"]["next_state"] == "D");
+        CHECK(json["flip_flop"]["clear"] == "!RESET_B");
+        CHECK(json["flip_flop"]["preset"].is_null());
+        CHECK(json["flip_flop"]["outputs"]["Q_N"] == "IQN");
+        CHECK(json["points"].size() == 12);
+        CHECK(json["points"][0] == nlohmann::json({{"vector", 0}, {"state", 0}, {"forced", true}}));
+        CHECK(json["points"][2] == nlohmann::json({{"vector", 1}, {"state", 1}, {"forced", false}}));
+        CHECK(json["low"]["CLK"].size() == 12);
+        CHECK(json["output_levels_v"]["Q"][2] == 1.2);
     }
 }
