@@ -19,7 +19,7 @@ while point < count
   let slot = {{settle}} + {{extent}} * fast + load * {{settle_ohms}}
   let settle = {{settle}} + ramp + load * {{settle_ohms}}
   let tstep = {{tstep}}
-  let tmax = {{tstep}} + (ramp + load * {{settle_ohms}}) * {{tstep_per_ramp}}
+  let tmax = {{sequence_tmax}} + (ramp + load * {{settle_ohms}}) * {{sequence_tmax_per_window}}
   alter cload $&load
 {{runs}}
   echo "rageta_point $&point{{echoed}}"

@@ -2,7 +2,7 @@
 .lib cornerMOSlv.lib {{models}}
 .include cell.sp
 .temp {{temperature}}
-.option itl1={{itl1}} itl4={{itl4}}
+.option itl1={{itl1}} itl4={{itl4}} chgtol={{chgtol}} trtol={{trtol}}
 
 * supplies
 vdd vdd 0 {{vdd}}

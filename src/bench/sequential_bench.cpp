@@ -109,6 +109,10 @@ std::map<std::string, std::string> common_fields(const CellInput& cell, const Be
         {"tstep_per_ramp", spice_number(setup.sweeps.tstep_per_ramp)},
         {"derate", spice_number(h.derate)},
         {"extent", spice_number(setup.edges.extent())},
+        {"chgtol", spice_number(setup.sweeps.chgtol)},
+        {"trtol", spice_number(setup.sweeps.trtol)},
+        {"sequence_tmax", spice_number(setup.sweeps.sequence_tmax_ps * 1e-12)},
+        {"sequence_tmax_per_window", spice_number(setup.sweeps.sequence_tmax_per_window)},
     };
 }
 
@@ -427,7 +431,7 @@ Job constraint_job(const CellInput& cell, const ConstraintPlan& plan, const Benc
         text += "let edges = {{extent}} * (cunit + runit)\n";
         text += "let tr50 = base + reach + edges\n";
         text += "let tstop = tr50 + reach + edges + {{settle}} + {{load}} * {{settle_ohms}}\n";
-        text += "let tmax = {{tstep}} + (edges + {{load}} * {{settle_ohms}}) * {{tstep_per_ramp}}\n";
+        text += "let tmax = {{sequence_tmax}} + (edges + {{load}} * {{settle_ohms}}) * {{sequence_tmax_per_window}}\n";
         text += "let last = tstop - tmax\n";
         text += "let refd = 0\n";
         text += "* reference, constrained edge far from the related one\n";

@@ -95,7 +95,7 @@ void rename_pins(liberty::Expression& expression, const std::function<std::strin
         rename_pins(operand, spelling);
 }
 
-bool acting(const FlipFlop& flip_flop, const std::optional<StateControl>& control,
+bool acting(const StressFlipFlop& flip_flop, const std::optional<StateControl>& control,
             const std::map<std::string, bool>& vector)
 {
     if (!control)
@@ -114,7 +114,7 @@ std::string time_at(size_t step, bool after_edge)
 
 }
 
-std::optional<FlipFlop> read_flip_flop(const liberty::Group& kit_cell)
+std::optional<StressFlipFlop> read_stress_flip_flop(const liberty::Group& kit_cell)
 {
     const std::string cell = kit_cell.name();
 
@@ -133,7 +133,7 @@ std::optional<FlipFlop> read_flip_flop(const liberty::Group& kit_cell)
                     ", and the stress map handles only one");
 
     const liberty::Group& group = *groups.front();
-    FlipFlop flip_flop;
+    StressFlipFlop flip_flop;
     flip_flop.group = group_label(group);
     flip_flop.where = group.where();
     const std::string context = group.where() + ": " + cell + " " + flip_flop.group;
@@ -258,7 +258,7 @@ std::vector<std::map<std::string, bool>> stress_vectors(const std::vector<std::s
     return vectors;
 }
 
-std::optional<bool> forced_state(const FlipFlop& flip_flop, const std::map<std::string, bool>& vector)
+std::optional<bool> forced_state(const StressFlipFlop& flip_flop, const std::map<std::string, bool>& vector)
 {
     bool clear = acting(flip_flop, flip_flop.clear, vector);
     bool preset = acting(flip_flop, flip_flop.preset, vector);
@@ -280,7 +280,7 @@ std::optional<bool> forced_state(const FlipFlop& flip_flop, const std::map<std::
 // so that no edge sees data in motion. A state that no data give is set by
 // its clear or preset. A rising clock edge never moves another input.
 StressWalk plan_stress_walk(const std::string& cell, const std::vector<std::string>& inputs,
-                            const std::optional<FlipFlop>& flip_flop)
+                            const std::optional<StressFlipFlop>& flip_flop)
 {
     StressWalk walk;
     std::vector<std::map<std::string, bool>> vectors = stress_vectors(inputs);
@@ -319,7 +319,7 @@ StressWalk plan_stress_walk(const std::string& cell, const std::vector<std::stri
             sample(vectors[index], {index, std::nullopt, false});
         return walk;
     }
-    const FlipFlop& ff = *flip_flop;
+    const StressFlipFlop& ff = *flip_flop;
 
     // Check that the ff group reads only inputs
     std::set<std::string> pins = liberty::variables(ff.next_state);
@@ -446,9 +446,9 @@ StressPlan plan_stress_map(const Subckt& cell, const std::vector<PinInfo>& pins,
                     std::to_string(max_stress_inputs));
 
     // Read the stored state in the netlist's spelling
-    map.flip_flop = read_flip_flop(kit_cell);
+    map.flip_flop = read_stress_flip_flop(kit_cell);
     if (map.flip_flop) {
-        FlipFlop& ff = *map.flip_flop;
+        StressFlipFlop& ff = *map.flip_flop;
         auto input = [&](const std::string& pin) {
             const std::string* found = find_net(map.inputs, pin);
             if (!found)
@@ -590,7 +590,7 @@ StressMap read_stress_map(const StressPlan& plan, const std::vector<PointValues>
 
         // Check that the cell holds the intended state
         for (size_t output = 0; output < outputs.size(); ++output) {
-            const FlipFlop& ff = *map.flip_flop;
+            const StressFlipFlop& ff = *map.flip_flop;
             if (!stress_point.state)
                 throw Error(where + ": stress map point " + std::to_string(index) + " of a flip-flop has no state");
             std::map<std::string, bool> values = map.vectors.at(stress_point.vector);
@@ -723,7 +723,7 @@ nlohmann::json stress_map_json(const StressMap& map)
     // Name the stored state and how it is set
     json["flip_flop"] = nullptr;
     if (map.flip_flop) {
-        const FlipFlop& ff = *map.flip_flop;
+        const StressFlipFlop& ff = *map.flip_flop;
         nlohmann::json outputs = nlohmann::json::object();
         for (const StateOutput& output : ff.outputs)
             outputs[output.pin] = output.function;

@@ -42,7 +42,7 @@ struct StateOutput {
 // Rising-edge flip-flop of a Liberty ff group. A plan renames its pins to the
 // netlist's spelling. both_acting is the state when clear and preset act
 // together, from clear_preset_var1.
-struct FlipFlop {
+struct StressFlipFlop {
     std::string group;
     std::string where;
     std::string state;
@@ -82,7 +82,7 @@ struct StressMap {
     std::string cell;
     std::vector<std::string> inputs;
     std::vector<std::map<std::string, bool>> vectors;
-    std::optional<FlipFlop> flip_flop;
+    std::optional<StressFlipFlop> flip_flop;
     std::vector<StressPoint> points;
     std::vector<std::string> gate_nets;
     std::map<std::string, std::vector<bool>> low;
@@ -102,14 +102,14 @@ struct StressPlan {
     Job job;
 };
 
-std::optional<FlipFlop> read_flip_flop(const liberty::Group& kit_cell);
+std::optional<StressFlipFlop> read_stress_flip_flop(const liberty::Group& kit_cell);
 
 std::vector<std::map<std::string, bool>> stress_vectors(const std::vector<std::string>& inputs);
 
-std::optional<bool> forced_state(const FlipFlop& flip_flop, const std::map<std::string, bool>& vector);
+std::optional<bool> forced_state(const StressFlipFlop& flip_flop, const std::map<std::string, bool>& vector);
 
 StressWalk plan_stress_walk(const std::string& cell, const std::vector<std::string>& inputs,
-                            const std::optional<FlipFlop>& flip_flop);
+                            const std::optional<StressFlipFlop>& flip_flop);
 
 StressPlan plan_stress_map(const Subckt& cell, const std::vector<PinInfo>& pins, const liberty::Group& kit_cell,
                            double vdd, const std::string& model_section, double temperature,

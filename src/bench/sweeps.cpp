@@ -58,6 +58,13 @@ Sweeps load_sweeps(const std::string& path)
     sweeps.settled_fraction = number(root, "run.settled_fraction", path);
     sweeps.timeout_s = count(root, "run.timeout_s", path);
     sweeps.points_per_job = count(root, "run.points_per_job", path);
+    sweeps.sequence_tmax_ps = number(root, "run.sequence_tmax_ps", path);
+    sweeps.sequence_tmax_per_window = number(root, "run.sequence_tmax_per_window", path);
+    sweeps.chgtol = number(root, "run.chgtol", path);
+    sweeps.trtol = number(root, "run.trtol", path);
+    if (!(sweeps.sequence_tmax_ps > 0) || !(sweeps.sequence_tmax_per_window > 0) || !(sweeps.chgtol > 0) ||
+        !(sweeps.trtol > 0))
+        throw Error(path + ": sequence_tmax_ps, sequence_tmax_per_window, chgtol and trtol must be positive");
     sweeps.constraint_load_index = count(root, "constraints.load_index", path);
     sweeps.constraint_half_ps = number(root, "constraints.half_ps", path);
     sweeps.constraint_doublings = count(root, "constraints.doublings", path);

@@ -23,6 +23,10 @@ struct Sweeps {
     double settled_fraction = 0;
     int timeout_s = 0;
     int points_per_job = 0;
+    double sequence_tmax_ps = 0;
+    double sequence_tmax_per_window = 0;
+    double chgtol = 0;
+    double trtol = 0;
     int constraint_load_index = 0;
     double constraint_half_ps = 0;
     int constraint_doublings = 0;

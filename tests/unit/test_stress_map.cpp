@@ -72,9 +72,9 @@ rageta::liberty::Group flip_flop_cell(const std::string& attributes, const std::
                                    "    ff (IQ,IQN) {\n" + attributes + "    }\n" + extra);
 }
 
-FlipFlop read_test_flip_flop(const std::string& attributes)
+StressFlipFlop read_test_flip_flop(const std::string& attributes)
 {
-    std::optional<FlipFlop> flip_flop = read_flip_flop(flip_flop_cell(attributes));
+    std::optional<StressFlipFlop> flip_flop = read_stress_flip_flop(flip_flop_cell(attributes));
     REQUIRE(flip_flop);
     return *flip_flop;
 }
@@ -135,7 +135,7 @@ StressMap hand_flip_flop_map(const std::vector<std::string>& inputs, const std::
 
 // Replay a walk on the ff group's behaviour: each sampled point must hold its
 // state, and a rising clock edge must move nothing else.
-void replay(const StressWalk& walk, const FlipFlop& flip_flop, const std::vector<std::string>& inputs)
+void replay(const StressWalk& walk, const StressFlipFlop& flip_flop, const std::vector<std::string>& inputs)
 {
     std::vector<std::map<std::string, bool>> vectors = stress_vectors(inputs);
     std::optional<bool> state;
@@ -314,7 +314,7 @@ TEST_CASE("stress job counts its vectors up to the input limit", "[stress]")
     }
     SECTION("flip-flop at the limit and one input past it")
     {
-        FlipFlop flip_flop = read_test_flip_flop("      clocked_on : \"CLK\";\n      next_state : \"I1\";\n");
+        StressFlipFlop flip_flop = read_test_flip_flop("      clocked_on : \"CLK\";\n      next_state : \"I1\";\n");
         std::vector<std::string> inputs = {"CLK"};
         for (size_t i = 1; i < max_stress_inputs; ++i)
             inputs.push_back("I" + std::to_string(i));
@@ -419,7 +419,7 @@ TEST_CASE("the ff groups of kit cells are read, and latches and clock gates refu
 {
     SECTION("flip-flop with reset")
     {
-        std::optional<FlipFlop> flip_flop = read_flip_flop(kit_cell("sg13g2_dfrbp_1"));
+        std::optional<StressFlipFlop> flip_flop = read_stress_flip_flop(kit_cell("sg13g2_dfrbp_1"));
         REQUIRE(flip_flop);
         CHECK(flip_flop->group == "ff (IQ,IQN)");
         CHECK(flip_flop->state == "IQ");
@@ -437,7 +437,7 @@ TEST_CASE("the ff groups of kit cells are read, and latches and clock gates refu
     }
     SECTION("scan flip-flop with reset and set")
     {
-        std::optional<FlipFlop> flip_flop = read_flip_flop(kit_cell("sg13g2_sdfbbp_1"));
+        std::optional<StressFlipFlop> flip_flop = read_stress_flip_flop(kit_cell("sg13g2_sdfbbp_1"));
         REQUIRE(flip_flop);
         CHECK(flip_flop->next_state_function == "(SCE*SCD)+(!SCE*D)");
         REQUIRE(flip_flop->preset);
@@ -446,7 +446,7 @@ TEST_CASE("the ff groups of kit cells are read, and latches and clock gates refu
     }
     SECTION("flip-flop with Q only")
     {
-        std::optional<FlipFlop> flip_flop = read_flip_flop(kit_cell("sg13g2_dfrbpq_1"));
+        std::optional<StressFlipFlop> flip_flop = read_stress_flip_flop(kit_cell("sg13g2_dfrbpq_1"));
         REQUIRE(flip_flop);
         REQUIRE(flip_flop->outputs.size() == 1);
         CHECK(flip_flop->outputs[0].pin == "Q");
@@ -454,16 +454,16 @@ TEST_CASE("the ff groups of kit cells are read, and latches and clock gates refu
     SECTION("combinational cells")
     {
         for (const char* name : {"sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_nor2_1"})
-            CHECK_FALSE(read_flip_flop(kit_cell(name)));
+            CHECK_FALSE(read_stress_flip_flop(kit_cell(name)));
     }
     SECTION("latches and clock gates")
     {
         for (const char* name : {"sg13g2_dlhq_1", "sg13g2_dllr_1", "sg13g2_lgcp_1", "sg13g2_slgcp_1"}) {
             std::cout << "stress: refusing " << name << "\n";
-            REQUIRE_THROWS_WITH(read_flip_flop(kit_cell(name)),
+            REQUIRE_THROWS_WITH(read_stress_flip_flop(kit_cell(name)),
                                 ContainsSubstring(name) && ContainsSubstring("group, and the stress map handles only"));
         }
-        REQUIRE_THROWS_WITH(read_flip_flop(kit_cell("sg13g2_dlhq_1")), ContainsSubstring("latch (IQ,IQN)"));
+        REQUIRE_THROWS_WITH(read_stress_flip_flop(kit_cell("sg13g2_dlhq_1")), ContainsSubstring("latch (IQ,IQN)"));
     }
 }
 
@@ -473,7 +473,7 @@ TEST_CASE("a garbled or unhandled ff group fails naming the cell and the group",
     const std::string data = "      next_state : \"D\";\n";
     auto refused = [](const std::string& attributes, const std::string& message, const std::string& extra = "") {
         INFO(attributes << extra);
-        REQUIRE_THROWS_WITH(read_flip_flop(flip_flop_cell(attributes, extra)),
+        REQUIRE_THROWS_WITH(read_stress_flip_flop(flip_flop_cell(attributes, extra)),
                             ContainsSubstring("test_ff ff (IQ,IQN): ") && ContainsSubstring(message));
     };
 
@@ -517,7 +517,7 @@ TEST_CASE("a garbled or unhandled ff group fails naming the cell and the group",
         refused(both + "      clear_preset_var1 : \"X\";\n      clear_preset_var2 : \"L\";\n", "leave no single state");
         refused(both + "      clear_preset_var1 : \"H\";\n      clear_preset_var2 : \"H\";\n", "leave no single state");
         refused(clock + data + "      clear : \"!R\";\n      preset : \"R\";\n", "both read pin R");
-        FlipFlop low = read_test_flip_flop(both + "      clear_preset_var1 : L;\n      clear_preset_var2 : H;\n");
+        StressFlipFlop low = read_test_flip_flop(both + "      clear_preset_var1 : L;\n      clear_preset_var2 : H;\n");
         CHECK(low.both_acting == false);
     }
     SECTION("other shapes of the group")
@@ -530,7 +530,7 @@ TEST_CASE("a garbled or unhandled ff group fails naming the cell and the group",
         rageta::liberty::Group cell = liberty_cell(
             "test_ff", "    pin (Q) {\n      direction : \"output\";\n      function : \"D\";\n    }\n"
                        "    ff (IQ,IQN) {\n" + clock + data + "    }\n");
-        REQUIRE_THROWS_WITH(read_flip_flop(cell), ContainsSubstring("test_ff ff (IQ,IQN)") &&
+        REQUIRE_THROWS_WITH(read_stress_flip_flop(cell), ContainsSubstring("test_ff ff (IQ,IQN)") &&
                                                       ContainsSubstring("no output pin's function reads IQ or IQN"));
     }
     SECTION("output function that cannot be read")
@@ -538,24 +538,24 @@ TEST_CASE("a garbled or unhandled ff group fails naming the cell and the group",
         rageta::liberty::Group cell = liberty_cell(
             "test_ff", "    pin (Q) {\n      direction : \"output\";\n      function : \"IQ +\";\n    }\n"
                        "    ff (IQ,IQN) {\n" + clock + data + "    }\n");
-        REQUIRE_THROWS_WITH(read_flip_flop(cell), ContainsSubstring("test_ff pin Q: function \"IQ +\""));
+        REQUIRE_THROWS_WITH(read_stress_flip_flop(cell), ContainsSubstring("test_ff pin Q: function \"IQ +\""));
     }
     SECTION("state names")
     {
         rageta::liberty::Group cell = liberty_cell("test_ff", "    ff (IQ) {\n" + clock + data + "    }\n");
-        REQUIRE_THROWS_WITH(read_flip_flop(cell), ContainsSubstring("test_ff ff (IQ): names 1 variables"));
+        REQUIRE_THROWS_WITH(read_stress_flip_flop(cell), ContainsSubstring("test_ff ff (IQ): names 1 variables"));
     }
     SECTION("two ff groups, a bank or a state table")
     {
         rageta::liberty::Group two = flip_flop_cell(clock + data, "    ff (IQ2,IQN2) {\n" + clock + data + "    }\n");
-        REQUIRE_THROWS_WITH(read_flip_flop(two),
+        REQUIRE_THROWS_WITH(read_stress_flip_flop(two),
                             ContainsSubstring("test_ff has a second ff group ff (IQ2,IQN2)"));
         rageta::liberty::Group bank =
             flip_flop_cell(clock + data, "    ff_bank (IQB,IQNB,4) {\n" + clock + data + "    }\n");
-        REQUIRE_THROWS_WITH(read_flip_flop(bank),
+        REQUIRE_THROWS_WITH(read_stress_flip_flop(bank),
                             ContainsSubstring("test_ff holds its state in a ff_bank (IQB,IQNB,4)"));
         rageta::liberty::Group table = flip_flop_cell(clock + data, "    statetable (\"CLK\", \"S\") {\n    }\n");
-        REQUIRE_THROWS_WITH(read_flip_flop(table),
+        REQUIRE_THROWS_WITH(read_stress_flip_flop(table),
                             ContainsSubstring("test_ff holds its state in a statetable (CLK,S)"));
     }
 }
@@ -579,7 +579,7 @@ TEST_CASE("a flip-flop walk reaches each state by a clean capture or by its clea
     SECTION("kit flip-flop with reset")
     {
         std::vector<std::string> inputs = {"CLK", "D", "RESET_B"};
-        FlipFlop flip_flop = *read_flip_flop(kit_cell("sg13g2_dfrbp_1"));
+        StressFlipFlop flip_flop = *read_stress_flip_flop(kit_cell("sg13g2_dfrbp_1"));
         StressWalk walk = plan_stress_walk("sg13g2_dfrbp_1", inputs, flip_flop);
         std::cout << "stress: sg13g2_dfrbp_1 walks " << walk.points.size() << " points in " << walk.steps.size()
                   << " steps\n";
@@ -595,7 +595,7 @@ TEST_CASE("a flip-flop walk reaches each state by a clean capture or by its clea
     SECTION("kit scan flip-flop with reset and set acting together")
     {
         std::vector<std::string> inputs = {"CLK", "D", "RESET_B", "SCD", "SCE", "SET_B"};
-        FlipFlop flip_flop = *read_flip_flop(kit_cell("sg13g2_sdfbbp_1"));
+        StressFlipFlop flip_flop = *read_stress_flip_flop(kit_cell("sg13g2_sdfbbp_1"));
         StressWalk walk = plan_stress_walk("sg13g2_sdfbbp_1", inputs, flip_flop);
         std::cout << "stress: sg13g2_sdfbbp_1 walks " << walk.points.size() << " points in " << walk.steps.size()
                   << " steps\n";
@@ -610,7 +610,7 @@ TEST_CASE("a flip-flop walk reaches each state by a clean capture or by its clea
     SECTION("state that no data give is set by the clear, with the clock held")
     {
         std::vector<std::string> inputs = {"CLK", "D", "R"};
-        FlipFlop flip_flop = read_test_flip_flop("      clocked_on : \"CLK\";\n      next_state : \"1\";\n"
+        StressFlipFlop flip_flop = read_test_flip_flop("      clocked_on : \"CLK\";\n      next_state : \"1\";\n"
                                                  "      clear : \"!R\";\n");
         StressWalk walk = plan_stress_walk("test_ff", inputs, flip_flop);
         replay(walk, flip_flop, inputs);
@@ -618,14 +618,14 @@ TEST_CASE("a flip-flop walk reaches each state by a clean capture or by its clea
     SECTION("state that no data give is set by the preset")
     {
         std::vector<std::string> inputs = {"CLK", "S"};
-        FlipFlop flip_flop = read_test_flip_flop("      clocked_on : \"CLK\";\n      next_state : \"0\";\n"
+        StressFlipFlop flip_flop = read_test_flip_flop("      clocked_on : \"CLK\";\n      next_state : \"0\";\n"
                                                  "      preset : \"S\";\n");
         StressWalk walk = plan_stress_walk("test_ff", inputs, flip_flop);
         replay(walk, flip_flop, inputs);
     }
     SECTION("state that nothing gives")
     {
-        FlipFlop flip_flop = read_test_flip_flop("      clocked_on : \"CLK\";\n      next_state : \"1\";\n"
+        StressFlipFlop flip_flop = read_test_flip_flop("      clocked_on : \"CLK\";\n      next_state : \"1\";\n"
                                                  "      preset : \"!S\";\n");
         REQUIRE_THROWS_WITH(plan_stress_walk("test_ff", {"CLK", "D", "S"}, flip_flop),
                             ContainsSubstring("test_ff: ff (IQ,IQN) cannot reach IQ=0 before vector CLK=0 D=0 S=1") &&
@@ -633,7 +633,7 @@ TEST_CASE("a flip-flop walk reaches each state by a clean capture or by its clea
     }
     SECTION("ff group on a pin that is not an input")
     {
-        FlipFlop flip_flop = read_test_flip_flop("      clocked_on : \"CLK\";\n      next_state : \"E\";\n");
+        StressFlipFlop flip_flop = read_test_flip_flop("      clocked_on : \"CLK\";\n      next_state : \"E\";\n");
         REQUIRE_THROWS_WITH(plan_stress_walk("test_ff", {"CLK", "D"}, flip_flop),
                             ContainsSubstring("reads pin E, which is not an input"));
     }
@@ -642,7 +642,7 @@ TEST_CASE("a flip-flop walk reaches each state by a clean capture or by its clea
 TEST_CASE("a flip-flop walk captures with the data nearest the vector, the first in counting order on a tie",
           "[stress]")
 {
-    FlipFlop flip_flop = read_test_flip_flop("      clocked_on : \"CLK\";\n      next_state : \"A & B\";\n");
+    StressFlipFlop flip_flop = read_test_flip_flop("      clocked_on : \"CLK\";\n      next_state : \"A & B\";\n");
 
     // From A=1 B=1, IQ=0 is captured at one change rather than at A=0 B=0
     StressWalk walk = plan_stress_walk("test_ff", {"CLK", "A", "B"}, flip_flop);

@@ -39,4 +39,8 @@ tstep_per_ramp = 0.002
 settled_fraction = 0.01
 timeout_s = 600
 points_per_job = 24
+sequence_tmax_ps = 5.0
+sequence_tmax_per_window = 0.01
+chgtol = 1e-17
+trtol = 1.0
 
