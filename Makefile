@@ -8,6 +8,7 @@ export TMPDIR := /tmp
 BUILD ?= build
 CELL_LIST ?= bench/ci_cells.toml
 CORNERS ?= typ,typ_stress
+LIBRARY ?= rageta
 JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 RAGETA := $(BUILD)/cmake/rageta
 
@@ -39,8 +40,8 @@ lib: rageta $(if $(CELLS),$(BUILD)/cells.toml)
 	  kit=$${corner%%_*}; profile=""; \
 	  if [ "$$kit" != "$$corner" ]; then profile="--profile profiles/$${corner#*_}.toml"; fi; \
 	  $(RAGETA) bench --cells $(CELL_LIST) --corner $$kit $$profile --build $(BUILD); \
-	  $(RAGETA) liberty --cells $(CELL_LIST) --corner $$kit $$profile --build $(BUILD); \
-	  out=$(BUILD)/lib/$$corner/rageta_$$corner.lib; \
+	  $(RAGETA) liberty --cells $(CELL_LIST) --corner $$kit $$profile --build $(BUILD) --library $(LIBRARY); \
+	  out=$(BUILD)/lib/$$corner/$(LIBRARY)_$$corner.lib; \
 	  { cat $(BUILD)/lib/$$corner/header.lib; \
 	    for cell in $$($(RAGETA) cells --cells $(CELL_LIST) --names); do cat $(BUILD)/lib/$$corner/cells/$$cell.lib; done; \
 	    echo "}"; } > $$out.tmp && mv $$out.tmp $$out; \
@@ -54,6 +55,7 @@ test: $(BUILD)/cmake/Makefile
 map-check: rageta
 	@set -e; for corner in $$(echo $(CORNERS) | tr ',' ' '); do \
 	  tcl/map_check.sh $(BUILD)/lib/$$corner/rageta_$$corner.lib tests/cases/map/c17.v $(BUILD)/map/$$corner/c17; \
+	  tcl/map_check.sh $(BUILD)/lib/$$corner/rageta_$$corner.lib tests/cases/map/s27.v $(BUILD)/map/$$corner/s27; \
 	done
 
 signoff:

@@ -16,7 +16,7 @@ namespace {
 
 const char* usage =
     "usage: rageta bench   --cells FILE --corner NAME [--profile FILE] [--build DIR]\n"
-    "       rageta liberty --cells FILE --corner NAME [--profile FILE] [--build DIR]\n"
+    "       rageta liberty --cells FILE --corner NAME [--profile FILE] [--build DIR] [--library PREFIX]\n"
     "       rageta ageing-report --cells FILE --corner NAME --profile FILE [--build DIR]\n"
     "       rageta capacitance-check --cells FILE --corner NAME [--profile FILE] [--build DIR]\n"
     "       rageta path-check --corner NAME [--profile FILE] [--build DIR]\n"
@@ -47,6 +47,8 @@ rageta::bench::FlowOptions parse_options(int argc, char** argv)
             options.build_dir = value;
         else if (flag == "--out")
             options.out_file = value;
+        else if (flag == "--library")
+            options.library_prefix = value;
         else
             throw rageta::Error("unknown option " + flag + "\n" + usage);
     }

@@ -364,7 +364,7 @@ int run_liberty(const FlowOptions& options)
     for (liberty::Group& group : liberty::driver_waveform_groups(rise, fall))
         templates.push_back(group);
     write_atomic(lib_dir + "/header.lib",
-                 liberty::rageta_header(kit_library, "rageta_" + corner, setup.header.vdd, comment, templates));
+                 liberty::rageta_header(kit_library, options.library_prefix + "_" + corner, setup.header.vdd, comment, templates));
     for (size_t i = 0; i < cells.size(); ++i)
         write_atomic(lib_dir + "/cells/" + cells[i] + ".lib", liberty::write(groups[i], 1));
     std::printf("liberty: %zu cells of %s written under %s/cells\n", cells.size(), corner.c_str(), lib_dir.c_str());

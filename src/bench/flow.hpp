@@ -12,6 +12,7 @@ struct FlowOptions {
     std::string profile_file;
     std::string build_dir = "build";
     std::string out_file;
+    std::string library_prefix = "rageta";
     bool names_only = false;
 };
 

@@ -469,7 +469,8 @@ int run_job(const std::string& run_dir)
         std::string cached;
         std::istringstream lines(log);
         for (std::string line; std::getline(lines, line);)
-            if (line.rfind("rageta_point ", 0) == 0 || line.rfind("rageta_step ", 0) == 0)
+            if (line.rfind("rageta_point ", 0) == 0 || line.rfind("rageta_step ", 0) == 0 ||
+                line.rfind("rageta_reference ", 0) == 0)
                 cached += line + "\n";
         write_atomic(fields["cache"], cached);
     } catch (const std::exception& failure) {

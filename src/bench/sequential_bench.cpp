@@ -413,7 +413,39 @@ Job constraint_job(const CellInput& cell, const ConstraintPlan& plan, const Benc
         return text;
     };
 
+    // Window of one entry, sized for the largest bracket around the centre
+    auto entry_window = [&](double constrained_slew, double related_slew) {
+        std::string text;
+        text += "let cunit = " + spice_number(constrained_slew * 1e-9) + " * {{derate}}\n";
+        text += "let runit = " + spice_number(related_slew * 1e-9) + " * {{derate}}\n";
+        text += "let reach = abs(centre) + " + spice_number(reach_extra) + "\n";
+        text += "let base = {{start}} + " + std::to_string(plan.before.size()) + " * slot\n";
+        text += "let edges = {{extent}} * (cunit + runit)\n";
+        text += "let tr50 = base + reach + edges\n";
+        text += "let tstop = tr50 + reach + edges + {{settle}} + {{load}} * {{settle_ohms}}\n";
+        text += "let tmax = {{sequence_tmax}} + (edges + {{load}} * {{settle_ohms}}) * {{sequence_tmax_per_window}}\n";
+        text += "let last = tstop - tmax\n";
+        return text;
+    };
+
+    // References: one a related slew, because the constrained edge is then
+    // far away; a pulse width has one a slew.
     std::string points;
+    size_t reference_count = plan.index_2.empty() ? plan.index_1.size() : plan.index_2.size();
+    for (size_t column = 0; column < reference_count; ++column) {
+        double related_slew = plan.index_2.empty() ? plan.index_1[column] : plan.index_2[column];
+        double constrained_slew = plan.index_2.empty() ? related_slew : plan.index_1[0];
+        points += "\n* reference " + std::to_string(column) + ": " + plan.related + " slew " +
+                  spice_number(related_slew) + " ns, constrained edge far away\n";
+        points += entry_window(constrained_slew, related_slew);
+        points += "let refd = 0\n";
+        points += "let value = reach\n";
+        points += run_block(true, "");
+        points += "let reference_" + std::to_string(column) + " = refd\n";
+        points += "let reference_ok_" + std::to_string(column) + " = reference_ok\n";
+        points += "echo \"rageta_reference " + std::to_string(column) + " $&refd $&reference_ok\"\n";
+    }
+
     for (size_t k = 0; k < order.size(); ++k) {
         auto [row, column] = order[k];
         double constrained_slew = plan.index_1.at(plan.index_2.empty() ? column : row);
@@ -424,19 +456,9 @@ Job constraint_job(const CellInput& cell, const ConstraintPlan& plan, const Benc
             text += ", " + plan.related + " slew " + spice_number(related_slew) + " ns";
         text += "\n";
         text += "let point = " + std::to_string(k) + "\n";
-        text += "let cunit = " + spice_number(constrained_slew * 1e-9) + " * {{derate}}\n";
-        text += "let runit = " + spice_number(related_slew * 1e-9) + " * {{derate}}\n";
-        text += "let reach = abs(centre) + " + spice_number(reach_extra) + "\n";
-        text += "let base = {{start}} + " + std::to_string(plan.before.size()) + " * slot\n";
-        text += "let edges = {{extent}} * (cunit + runit)\n";
-        text += "let tr50 = base + reach + edges\n";
-        text += "let tstop = tr50 + reach + edges + {{settle}} + {{load}} * {{settle_ohms}}\n";
-        text += "let tmax = {{sequence_tmax}} + (edges + {{load}} * {{settle_ohms}}) * {{sequence_tmax_per_window}}\n";
-        text += "let last = tstop - tmax\n";
-        text += "let refd = 0\n";
-        text += "* reference, constrained edge far from the related one\n";
-        text += "let value = reach\n";
-        text += run_block(true, "");
+        text += entry_window(constrained_slew, related_slew);
+        text += "let refd = reference_" + std::to_string(column) + "\n";
+        text += "let reference_ok = reference_ok_" + std::to_string(column) + "\n";
         text += "let half = {{half}}\n";
         text += "let tries = 0\n";
         text += "let split = 0\n";
@@ -565,8 +587,10 @@ PinCapacitance sequence_charge_capacitance(const std::vector<double>& values, co
     return capacitance;
 }
 
-std::vector<SearchRecord> parse_search(const std::string& echoed, size_t entries, const std::string& where)
+std::vector<SearchRecord> parse_search(const std::string& echoed, size_t entries, const std::string& where,
+                                       size_t* reference_runs)
 {
+    size_t references = 0;
     std::vector<SearchRecord> records(entries);
     std::vector<bool> seen(entries, false);
     std::istringstream lines(echoed);
@@ -608,6 +632,11 @@ std::vector<SearchRecord> parse_search(const std::string& echoed, size_t entries
             step.value = read_number(fields, "value");
             step.pass = read_flag(fields, "verdict");
             records[entry].steps.push_back(step);
+        } else if (tag == "rageta_reference") {
+            read_number(fields, "reference column");
+            read_number(fields, "reference delay");
+            read_flag(fields, "reference verdict");
+            ++references;
         } else if (tag == "rageta_point") {
             size_t entry = read_entry(fields);
             if (seen[entry])
@@ -635,6 +664,8 @@ std::vector<SearchRecord> parse_search(const std::string& echoed, size_t entries
     for (size_t entry = 0; entry < entries; ++entry)
         if (!seen[entry])
             throw Error(where + ": no result for entry " + std::to_string(entry));
+    if (reference_runs)
+        *reference_runs = references;
     return records;
 }
 
@@ -645,7 +676,11 @@ results::ConstraintResult read_constraint(const ConstraintPlan& plan, const std:
     size_t rows = pulse ? 1 : plan.index_1.size();
     size_t columns = pulse ? plan.index_1.size() : plan.index_2.size();
     std::vector<std::pair<size_t, size_t>> order = search_order(rows, columns);
-    std::vector<SearchRecord> records = parse_search(echoed, order.size(), where);
+    size_t references = 0;
+    std::vector<SearchRecord> records = parse_search(echoed, order.size(), where, &references);
+    if (references != (pulse ? plan.index_1.size() : plan.index_2.size()))
+        throw Error(where + ": " + std::to_string(references) + " reference runs, expected one a related slew");
+    transients += static_cast<long>(references);
 
     results::ConstraintResult result;
     result.pin = plan.pin;
@@ -679,7 +714,7 @@ results::ConstraintResult read_constraint(const ConstraintPlan& plan, const std:
             step.value *= 1e9;
         result.values[row][column] = point.value;
         result.points[k] = point;
-        transients += 1 + static_cast<long>(record.steps.size());
+        transients += static_cast<long>(record.steps.size());
     }
     return result;
 }

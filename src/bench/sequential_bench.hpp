@@ -35,6 +35,8 @@ Job sequence_charge_job(const CellInput& cell, const FlipFlop& flop, const std::
 PinCapacitance sequence_charge_capacitance(const std::vector<double>& values, const Header& header,
                                            const std::string& where);
 
-std::vector<SearchRecord> parse_search(const std::string& echoed, size_t entries, const std::string& where);
+// reference_runs, when given, receives the number of rageta_reference lines
+std::vector<SearchRecord> parse_search(const std::string& echoed, size_t entries, const std::string& where,
+                                       size_t* reference_runs = nullptr);
 
 }
