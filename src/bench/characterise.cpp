@@ -782,6 +782,7 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
         templates[name] = read_text(setup.templates_dir + "/" + name + ".sp");
 
     std::vector<ArcWork> arcs;
+    std::vector<std::pair<size_t, std::vector<std::vector<std::vector<Point>>>>> replay;
     for (const CellInput& cell : cells) {
         bool sequential = is_sequential(*cell.kit_cell);
         FlipFlop flop;
@@ -830,8 +831,10 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
                 }
                 arc.result.plan.states = fresh->plan.states;
                 arc.sequences = kept_sequences;
+                replay.push_back({arcs.size(), fresh->chunks});
             }
             arc.measured.resize(arc.result.plan.states.size());
+            arc.result.chunks.assign(arc.result.plan.states.size(), {});
             arcs.push_back(arc);
         }
     }
@@ -885,15 +888,36 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
                 arc->result.plan.states = states;
                 arc->sequences = sequences;
                 arc->measured.assign(states.size(), {});
+                arc->result.chunks.assign(states.size(), {});
             }
         }
     }
 
+    // An aged corner first runs the fresh corner's jobs point for point, so
+    // that a zero lifetime, whose netlists are the fresh ones, reads the
+    // fresh runs from the cache.
     for (int round = 0;; ++round) {
         std::vector<std::pair<ArcWork*, size_t>> owners;
         std::vector<std::vector<Point>> job_points;
         std::vector<Job> jobs;
+        if (round == 0 && !replay.empty()) {
+            for (auto& [index, chunks] : replay) {
+                ArcWork& arc = arcs[index];
+                if (chunks.size() != arc.result.plan.states.size())
+                    throw Error(arc.cell->cell + ": the fresh result's jobs do not match its side states");
+                for (size_t state = 0; state < chunks.size(); ++state)
+                    for (const std::vector<Point>& part : chunks[state]) {
+                        Job job = arc_job(arc, state, part, setup, templates);
+                        runner.prepare(job);
+                        jobs.push_back(job);
+                        owners.push_back({&arc, state});
+                        job_points.push_back(part);
+                    }
+            }
+        }
         for (ArcWork& arc : arcs) {
+            if (!jobs.empty())
+                break;
             if (arc.done)
                 continue;
             std::vector<Point> points = needed_points(arc.result);
@@ -927,6 +951,7 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
 
         for (size_t k = 0; k < jobs.size(); ++k) {
             auto [arc, state] = owners[k];
+            arc->result.chunks[state].push_back(job_points[k]);
             for (const PointValues& point : runner.results(jobs[k]))
                 arc->measured[state][job_points[k][point.point]] =
                     arc_quantities(*arc, state, point.values, setup, jobs[k].run_dir + "/deck.sp");

@@ -144,6 +144,7 @@ nlohmann::json to_json(const CellResult& result)
             item["added"].push_back({{"axis", added.axis}, {"value", added.value}, {"reason", added.reason}});
         item["unresolved"] = arc.unresolved;
         item["worst_centre"] = centre_json(arc.worst_centre);
+        item["chunks"] = arc.chunks;
         json["arcs"].push_back(item);
     }
     json["constraints"] = nlohmann::json::array();
@@ -181,6 +182,8 @@ CellResult cell_result_from_json(const nlohmann::json& json)
                 arc.added.push_back({added.at("axis"), added.at("value"), added.at("reason")});
             arc.unresolved = item.at("unresolved").get<std::vector<std::string>>();
             arc.worst_centre = centre_from_json(item.at("worst_centre"));
+            if (item.contains("chunks"))
+                arc.chunks = item.at("chunks").get<std::vector<std::vector<std::vector<std::pair<double, double>>>>>();
             std::vector<std::string> required = arc_tables(arc.plan.timing_type);
             for (const auto& [name, values] : arc.tables)
                 if (std::find(required.begin(), required.end(), name) == required.end())

@@ -55,6 +55,8 @@ struct ArcResult {
     std::vector<AddedPoint> added;
     std::vector<std::string> unresolved;
     CentrePoint worst_centre;
+    // The (slew, load) points of every job, per side state, in the order run
+    std::vector<std::vector<std::vector<std::pair<double, double>>>> chunks;
 };
 
 // One constraint entry: the search's passing and failing ends, both in ns,
