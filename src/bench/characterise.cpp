@@ -683,6 +683,7 @@ std::vector<size_t> screen_states(const std::vector<std::vector<std::array<doubl
 
     // Which state comes within screen_within of the slowest at each point and quantity
     std::vector<std::vector<bool>> covers(states.size());
+    std::vector<std::vector<double>> shortfalls(states.size());
     std::vector<bool> open;
     for (size_t point = 0; point < points; ++point) {
         for (int q = 0; q < 4; ++q) {
@@ -692,24 +693,35 @@ std::vector<size_t> screen_states(const std::vector<std::vector<std::array<doubl
             for (const auto& state : states)
                 slowest = std::max(slowest, state[point][q]);
             double bound = std::max(sweeps.bound_pct / 100 * slowest, sweeps.bound_ps / 1000);
-            for (size_t state = 0; state < states.size(); ++state)
-                covers[state].push_back(slowest - states[state][point][q] <= sweeps.screen_within * bound);
+            for (size_t state = 0; state < states.size(); ++state) {
+                double shortfall = slowest - states[state][point][q];
+                covers[state].push_back(shortfall <= sweeps.screen_within * bound);
+                shortfalls[state].push_back(shortfall);
+            }
             open.push_back(true);
         }
     }
 
-    // Keep the state that covers most of what is open, until nothing is
+    // Keep the state that covers most of what is open, until nothing is. Of
+    // states that cover as much, the one nearest the slowest is kept, so that
+    // the choice does not depend on the order of the states.
     std::vector<size_t> kept;
     for (;;) {
         size_t best = states.size();
         size_t best_count = 0;
+        double best_shortfall = 0;
         for (size_t state = 0; state < states.size(); ++state) {
             size_t count = 0;
+            double shortfall = 0;
             for (size_t item = 0; item < open.size(); ++item)
-                count += open[item] && covers[state][item];
-            if (count > best_count) {
+                if (open[item] && covers[state][item]) {
+                    ++count;
+                    shortfall += shortfalls[state][item];
+                }
+            if (count > best_count || (count > 0 && count == best_count && shortfall < best_shortfall)) {
                 best = state;
                 best_count = count;
+                best_shortfall = shortfall;
             }
         }
         if (best == states.size())

@@ -106,7 +106,8 @@ GridRefinement refine_grid(const std::vector<double>& index_1, const std::vector
 // screening points in the order cell_rise, rise_transition, cell_fall,
 // fall_transition: the fewest states, picked greedily, whose greatest value
 // comes within screen_within of the arcs bound of the slowest state's at
-// every point and used quantity.
+// every point and used quantity. Of states that cover as much, the one
+// nearest the slowest is picked.
 std::vector<size_t> screen_states(const std::vector<std::vector<std::array<double, 4>>>& states,
                                   const std::array<bool, 4>& used, const Sweeps& sweeps);
 double round_index(double value);

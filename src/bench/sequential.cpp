@@ -2,6 +2,7 @@
 #include "bench/sequential.hpp"
 
 #include "util/error.hpp"
+#include "util/template.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -503,7 +504,7 @@ results::ConstraintPoint check_search(const SearchRecord& record, double centre,
 {
     auto near = [](double a, double b) { return std::fabs(a - b) <= 1e-15 + 1e-5 * std::fabs(b); };
     if (!record.split)
-        throw Error(where + ": the bracket around " + std::to_string(centre * 1000) + " ps never split into a pass " +
+        throw Error(where + ": the bracket around " + spice_number(centre * 1e12) + " ps never split into a pass " +
                     "and a fail, doubled " + std::to_string(doublings) + " times");
     if (record.brackets < 1 || record.brackets > doublings + 1)
         throw Error(where + ": " + std::to_string(record.brackets) + " brackets is out of range");
@@ -519,7 +520,7 @@ results::ConstraintPoint check_search(const SearchRecord& record, double centre,
         const results::SearchStep& high = record.steps[2 * bracket + 1];
         if (!near(low.value, centre - width) || !near(high.value, centre + width))
             throw Error(where + ": bracket " + std::to_string(bracket) + " is not centre plus and minus " +
-                        std::to_string(width * 1000) + " ps");
+                        spice_number(width * 1e12) + " ps");
         bool last = bracket + 1 == record.brackets;
         if (last == (low.pass == high.pass))
             throw Error(where + ": bracket " + std::to_string(bracket) + (last ? " did not split" : " split early"));
@@ -541,7 +542,7 @@ results::ConstraintPoint check_search(const SearchRecord& record, double centre,
     if (!near(record.value, good) || !near(record.fail_value, bad))
         throw Error(where + ": echoed result does not match its steps");
     if (!(record.reference_delay > 0))
-        throw Error(where + ": reference delay " + std::to_string(record.reference_delay) + " ns is not positive");
+        throw Error(where + ": reference delay " + spice_number(record.reference_delay * 1e9) + " ns is not positive");
 
     results::ConstraintPoint point;
     point.value = good;

@@ -96,7 +96,7 @@ std::vector<std::pair<size_t, size_t>> search_order(size_t rows, size_t columns)
 // its slew threshold time
 double crossing_offset(const EdgeShape& shape, double share);
 
-// Search of one constraint entry, as the control script echoes it
+// Search of one constraint entry, as the control script echoes it, in seconds
 struct SearchRecord {
     double value = 0;
     double fail_value = 0;

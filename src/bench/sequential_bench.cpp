@@ -5,7 +5,9 @@
 #include "util/template.hpp"
 #include "util/text.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <limits>
 #include <sstream>
 
 namespace rageta::bench {
@@ -603,7 +605,8 @@ std::vector<SearchRecord> parse_search(const std::string& echoed, size_t entries
         if (tag == "rageta_step") {
             size_t entry = read_entry(fields);
             if (seen[entry])
-                throw Error(where + ": a step of entry " + std::to_string(entry) + " follows its result");
+                throw Error(where + ": line " + std::to_string(number) + ": a step of entry " +
+                            std::to_string(entry) + " follows its result");
             results::SearchStep step;
             step.value = read_number(fields, "value");
             step.pass = read_flag(fields, "verdict");
@@ -611,16 +614,21 @@ std::vector<SearchRecord> parse_search(const std::string& echoed, size_t entries
         } else if (tag == "rageta_point") {
             size_t entry = read_entry(fields);
             if (seen[entry])
-                throw Error(where + ": entry " + std::to_string(entry) + " reported twice");
+                throw Error(where + ": line " + std::to_string(number) + ": entry " + std::to_string(entry) +
+                            " reported twice");
             seen[entry] = true;
             SearchRecord& record = records[entry];
             record.value = read_number(fields, "passing end");
             record.fail_value = read_number(fields, "failing end");
             record.reference_delay = read_number(fields, "reference delay");
             if (!read_flag(fields, "reference verdict"))
-                throw Error(where + ": entry " + std::to_string(entry) +
+                throw Error(where + ": line " + std::to_string(number) + ": entry " + std::to_string(entry) +
                             ": the reference run, with the constrained edge far away, does not pass");
-            record.brackets = static_cast<int>(read_number(fields, "bracket count"));
+            double brackets = read_number(fields, "bracket count");
+            if (brackets < 0 || brackets > std::numeric_limits<int>::max() || brackets != std::floor(brackets))
+                throw Error(where + ": line " + std::to_string(number) + ": bracket count " + spice_number(brackets) +
+                            " is not a whole number");
+            record.brackets = static_cast<int>(brackets);
             record.split = read_flag(fields, "split");
             std::string extra;
             if (fields >> extra)
