@@ -167,10 +167,13 @@ SearchRecord search(const std::function<bool(double)>& pass, double centre, doub
 }
 
 // The lines that the control script echoes for these records
-std::string echoed(const std::vector<SearchRecord>& records)
+// references gives the number of shared reference runs echoed first
+std::string echoed(const std::vector<SearchRecord>& records, size_t references = 0)
 {
     std::ostringstream text;
     text.precision(12);
+    for (size_t column = 0; column < references; ++column)
+        text << "rageta_reference " << column << " " << records.front().reference_delay << " 1\n";
     for (size_t entry = 0; entry < records.size(); ++entry) {
         const SearchRecord& record = records[entry];
         for (const SearchStep& step : record.steps)
@@ -454,17 +457,23 @@ TEST_CASE("constraint tables read back from echoed searches", "[sequential]")
     };
     long transients = 0;
     rageta::results::ConstraintResult table =
-        read_constraint(removal, echoed(records(0)), search_sweeps(), "removal", transients);
+        read_constraint(removal, echoed(records(0), 3), search_sweeps(), "removal", transients);
     CHECK(table.values[0][0] == Approx(7.7).margin(0.0004));
     CHECK(table.values[0][2] == Approx(7.72).margin(0.0004));
     CHECK(table.values[1][2] == Approx(7.73).margin(0.0004));
     CHECK(table.points[0].reference_delay == 0);
-    CHECK(transients == 9 * 13);
+    CHECK(transients == 3 + 9 * 12);
+
+    // One reference a related slew, no fewer and no more
+    REQUIRE_THROWS_WITH(read_constraint(removal, echoed(records(0), 2), search_sweeps(), "removal", transients),
+                        ContainsSubstring("2 reference runs, expected one a related slew"));
+    REQUIRE_THROWS_WITH(read_constraint(removal, echoed(records(0), 4), search_sweeps(), "removal", transients),
+                        ContainsSubstring("4 reference runs"));
 
     // A toggling output needs its reference delay
-    REQUIRE_THROWS_WITH(read_constraint(hold, echoed(records(0)), search_sweeps(), "hold", transients),
+    REQUIRE_THROWS_WITH(read_constraint(hold, echoed(records(0), 3), search_sweeps(), "hold", transients),
                         ContainsSubstring("reference delay 0 ns is not positive"));
-    table = read_constraint(hold, echoed(records(40 * ps)), search_sweeps(), "hold", transients);
+    table = read_constraint(hold, echoed(records(40 * ps), 3), search_sweeps(), "hold", transients);
     CHECK(table.points[4].reference_delay == Approx(0.04));
 }
 
