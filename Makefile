@@ -10,22 +10,26 @@ CELL_LIST ?= bench/ci_cells.toml
 CORNERS ?= typ,typ_stress
 LIBRARY ?= rageta
 JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
-RAGETA := $(BUILD)/cmake/rageta
+CMAKE_DIR ?= $(BUILD)/cmake
+RAGETA := $(CMAKE_DIR)/rageta
 
 # CELLS=a,b names cells directly and overrides CELL_LIST
 ifdef CELLS
 CELL_LIST := $(BUILD)/cells.toml
 endif
 
-.PHONY: all rageta lib test map-check signoff clean-cache fault-tree idvg check-lib cap-check path-check
+SAMPLE_CELLS ?= sg13g2_dfrbp_2
+SAMPLE_CORNERS ?= typ,typ_stress
+
+.PHONY: samples samples-ci all rageta lib test map-check signoff clean-cache fault-tree idvg check-lib cap-check path-check
 
 all: lib
 
-$(BUILD)/cmake/Makefile: CMakeLists.txt
-	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=RelWithDebInfo
+$(CMAKE_DIR)/Makefile: CMakeLists.txt
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=RelWithDebInfo
 
-rageta: $(BUILD)/cmake/Makefile
-	cmake --build $(BUILD)/cmake -j $(JOBS) --target rageta
+rageta: $(CMAKE_DIR)/Makefile
+	cmake --build $(CMAKE_DIR) -j $(JOBS) --target rageta
 
 $(BUILD)/cells.toml: FORCE
 	@mkdir -p $(BUILD)
@@ -48,9 +52,30 @@ lib: rageta $(if $(CELLS),$(BUILD)/cells.toml)
 	  echo "lib: $$out"; \
 	done
 
-test: $(BUILD)/cmake/Makefile
-	cmake --build $(BUILD)/cmake -j $(JOBS)
-	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
+# Cells built outside CI go under samples/CORNER as one library each, with the
+# netlists that signoff simulates. The cell files of the CI sample are copied
+# under samples/ci/CORNER, where signoff holds them to what CI rebuilds.
+samples: rageta
+	$(MAKE) lib CELLS=$(SAMPLE_CELLS) CORNERS=$(SAMPLE_CORNERS) BUILD=$(BUILD)/samples CMAKE_DIR=$(abspath $(CMAKE_DIR)) LIBRARY=rageta_samples
+	@set -e; for corner in $$(echo $(SAMPLE_CORNERS) | tr ',' ' '); do \
+	  mkdir -p samples/$$corner/netlist; \
+	  cp $(BUILD)/samples/lib/$$corner/rageta_samples_$$corner.lib samples/$$corner/; \
+	  for cell in $$(echo $(SAMPLE_CELLS) | tr ',' ' '); do \
+	    cp $(BUILD)/samples/lib/$$corner/netlist/$$cell.sp samples/$$corner/netlist/; \
+	  done; \
+	  echo "samples: samples/$$corner/rageta_samples_$$corner.lib"; \
+	done
+
+samples-ci:
+	@set -e; for corner in $$(echo $(CORNERS) | tr ',' ' '); do \
+	  mkdir -p samples/ci/$$corner; rm -f samples/ci/$$corner/*.lib; \
+	  cp $(BUILD)/lib/$$corner/cells/*.lib samples/ci/$$corner/; \
+	  echo "samples-ci: samples/ci/$$corner"; \
+	done
+
+test: $(CMAKE_DIR)/Makefile
+	cmake --build $(CMAKE_DIR) -j $(JOBS)
+	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(JOBS)
 
 map-check: rageta
 	@set -e; for corner in $$(echo $(CORNERS) | tr ',' ' '); do \
@@ -70,16 +95,16 @@ fault-tree:
 	CCACHE_BASEDIR=$(CURDIR) cmake -S . -B $(BUILD)/fault -DCMAKE_BUILD_TYPE=RelWithDebInfo
 	CCACHE_BASEDIR=$(CURDIR) cmake --build $(BUILD)/fault -j $(JOBS) --target idvg_tests
 
-TREE ?= $(BUILD)/cmake
+TREE ?= $(CMAKE_DIR)
 idvg:
 	$(TREE)/idvg_tests --reporter console
 
 # Checks on the written corners: ageing report, zero lifetime, aged growth
 check-lib: rageta
-	cmake --build $(BUILD)/cmake -j $(JOBS) --target lib_tests
+	cmake --build $(CMAKE_DIR) -j $(JOBS) --target lib_tests
 	$(RAGETA) ageing-report --cells $(CELL_LIST) --corner typ --profile profiles/stress.toml --build $(BUILD)
 	$(RAGETA) bench --cells $(CELL_LIST) --corner typ --profile profiles/zero_lifetime.toml --build $(BUILD)
-	RAGETA_BUILD=$(abspath $(BUILD)) RAGETA_EXE=$(abspath $(RAGETA)) $(BUILD)/cmake/lib_tests --reporter console
+	RAGETA_BUILD=$(abspath $(BUILD)) RAGETA_EXE=$(abspath $(RAGETA)) $(CMAKE_DIR)/lib_tests --reporter console
 
 # Capacitance check of every input pin at each corner. Every corner is run
 # before the target fails, so that each prints its pins.

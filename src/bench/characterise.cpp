@@ -896,7 +896,9 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
                         std::cout << "bench: " << arc->cell->cell << " " << arc->result.plan.related << "->"
                                   << arc->result.plan.output << " " << arc->result.plan.timing_type << ": side state "
                                   << side_text(arc->result.plan.states[state])
-                                  << " dropped, faster than the slowest by more than screen_within" << std::endl;
+                                  << " left out: the kept states come within screen_within of the slowest at every "
+                                     "screening point"
+                                  << std::endl;
                 arc->result.plan.states = states;
                 arc->sequences = sequences;
                 arc->measured.assign(states.size(), {});
@@ -912,7 +914,8 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
         std::vector<std::pair<ArcWork*, size_t>> owners;
         std::vector<std::vector<Point>> job_points;
         std::vector<Job> jobs;
-        if (round == 0 && !replay.empty()) {
+        bool replaying = round == 0 && !replay.empty();
+        if (replaying) {
             for (auto& [index, chunks] : replay) {
                 ArcWork& arc = arcs[index];
                 if (chunks.size() != arc.result.plan.states.size())
@@ -928,7 +931,7 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
             }
         }
         for (ArcWork& arc : arcs) {
-            if (!jobs.empty())
+            if (replaying)
                 break;
             if (arc.done)
                 continue;
