@@ -3,7 +3,7 @@ rageta user guide
 
 rageta characterises the IHP SG13G2 standard cells with ngspice on the kit's transistor netlists and writes Liberty from the results. A fresh corner describes the cells as the kit ships them. An aged corner describes the same cells at the end of a mission profile's lifetime, when NBTI has raised the threshold of the stressed PMOS devices. Every number in a written table, capacitance or netlist comes from rageta's own ngspice runs. The kit's Liberty supplies only the header attributes, the cell structure (pins, functions, timing groups and their ``when``) and the table templates.
 
-The design has six stages. This release builds stage 1 (bench) and stage 4 (Liberty) for the CI sample (sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1 and sg13g2_nor2_1) at the kit's typical corner, fresh (``typ``) and aged under the ``stress`` mission profile (``typ_stress``). The buffer is in the sample because Yosys's ABC warns "genlib library reader cannot detect the buffer gate" on a library of inverter, NAND and NOR alone, and ``make map-check`` fails on any warning. Duty-cycle propagation, the compact ageing model and its fit, the port timing report and the proof runs are not built yet and stand on the pending list.
+The design has six stages. This release builds stage 1 (bench) and stage 4 (Liberty) for the CI sample (sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_dfrbp_1) at the kit's typical corner, fresh (``typ``) and aged under the ``stress`` mission profile (``typ_stress``). sg13g2_dfrbp_2 is built outside CI by ``make samples`` and committed under ``samples/``, where signoff judges it in CI. The buffer is in the sample because Yosys's ABC warns "genlib library reader cannot detect the buffer gate" on a library of inverter, NAND and NOR alone, and ``make map-check`` fails on any warning. Duty-cycle propagation, the compact ageing model and its fit, the port timing report and the proof runs are not built yet and stand on the pending list.
 
 Running rageta
 --------------
@@ -115,12 +115,68 @@ The shape matters because a cell's delay depends on the tail of its input. A str
 Side states
 ~~~~~~~~~~~
 
-A timing group is measured at every side state that its ``when`` allows and in which the related pin switches the output. Each table entry takes the slowest of those states, quantity by quantity. A group without ``when`` takes every sensitising state. Each arc of the CI cells has exactly one such state (no side input for sg13g2_inv_1 and sg13g2_buf_1, the other input at 1 for sg13g2_nand2_1 and at 0 for sg13g2_nor2_1).
+A timing group is measured at every side state that its ``when`` allows and in which the related pin switches the output. Each table entry takes the slowest of those states, quantity by quantity. A group without ``when`` takes every sensitising state. Each arc of the CI gates has exactly one such state (no side input for sg13g2_inv_1 and sg13g2_buf_1, the other input at 1 for sg13g2_nand2_1 and at 0 for sg13g2_nor2_1). An arc with more than one state is screened first, as the flip-flop section below describes.
 
 Grid refinement
 ~~~~~~~~~~~~~~~
 
 Each timing group starts from the kit's template index of its ``cell_rise`` table. The bench simulates the grid points and the centre of each interval, and compares each centre with the bilinear interpolation of the four tables. The bound is the arcs bound of the specification, 5 % of the simulated value or 2 ps, whichever is larger (``bound_pct`` and ``bound_ps`` in ``[grid]`` of ``bench/sweeps.toml``, equal to the limits in ``signoff/rageta.limits.toml``). Where a centre misses by more than ``refine_above`` (0.5) of the bound, a point is added on the axis whose curvature term is larger. The misses of a round are taken in order of their error over the bound, largest first, so that the per-axis budget goes to the worst intervals. The new intervals are simulated in the next round. The four tables of a timing group share one index, so a point added for one table is added to all four. Each axis of a timing group gains at most ``max_added_per_axis`` points. A centre that still misses when both axes are full is printed by the bench and kept under ``unresolved`` in the cell's result file, where the added points are also listed with their reasons. The result file also keeps the worst centre of every timing group as one point (``worst_centre``: quantity, slew, load, simulated and interpolated value, error in ps and %, and the ratio to the bound), and the bench prints the worst centre of each cell. ``make check-lib`` fails when a centre of a CI cell stays above ``refine_above`` of the bound at either corner.
+
+Flip-flops
+~~~~~~~~~~
+
+A cell with an ``ff`` group (sg13g2_dfrbp_1 and sg13g2_dfrbp_2) is planned from that group: the clock (``clocked_on``, rising edge), the data (``next_state``), and the clear and preset, each one pin or its inversion. Latches, banks, statetables and ``clocked_on_also`` are refused by name.
+
+An operating point leaves a flip-flop's stored state to chance, so every transient starts at the operating point with the clear asserted and reaches its state inside the same run. Events follow one slot apart at the template's fastest slew (18.6 ps). A slot is ``settle_ns`` plus the edge's extent plus the load times ``settle_ohms``. The clock only rises while the data give the state that is wanted, and the data move afterwards. The measured edge comes last, at the table's slew. The output must be within ``settled_fraction`` of its rail just before the measured edge and at the end, or the point fails and names the stored state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - timing group
+     - transients of one point
+   * - ``rising_edge`` CLK to Q and Q_N
+     - output rising: the clear is released with D = 1, then CLK rises. Output falling: the clear is released, CLK rises and falls with D = 1, D falls, then CLK rises
+   * - ``clear`` RESET_B to Q, ``preset`` RESET_B to Q_N
+     - Q is set to 1 by a clock edge, CLK and D move to the side state, then RESET_B falls
+   * - pin capacitance
+     - a straight ramp of the pin, rising and falling, after the events that reach each level of the other inputs and each stored state, the largest value written
+
+Only the measured output carries the load, and the other output is open. Loading Q_N with the same load as Q moves CLK to Q by up to 12.8 ps (0.3 pF, slow clock), about 1 %.
+
+A clear or preset group has no ``when``, so each level of CLK and D is a side state. Each side state is first measured at the four corners and the middle of the template. The grid is then measured at the fewest states, taken greedily, whose values come within ``screen_within`` (0.1) of the arcs bound of the slowest state at every one of those points. For sg13g2_dfrbp_1 at ``typ`` two of the four states remain for each group.
+
+The flip-flop decks run with ``chgtol`` at 1e-17 C (``[run]`` of ``bench/sweeps.toml``). With ngspice's default of 1e-14 C, larger than any node charge of a cell, the truncation error control never limits the step, so a 20 ps output edge after a slow clock was sampled with 18 ps steps and its transition came out 5.6 ps long. The step limit is then 5 ps plus 0.01 of the ramp and load settle, and only bounds flat stretches.
+
+Constraints
+~~~~~~~~~~~
+
+Setup, hold, recovery, removal and minimum pulse width are searched on the kit's 4 by 4 (or 4 by 1) templates, one ngspice job a table. The control script searches every entry itself, because a search of 13 runs per entry through separate jobs would cost a process start per run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - table
+     - run at value v (50 % to 50 %)
+   * - ``setup_rising``
+     - D moves v before CLK rises, and Q must take the new value
+   * - ``hold_rising``
+     - D moves v after CLK rises, and Q must take the old value. Q starts at the other state so that it must switch
+   * - ``recovery_rising``
+     - RESET_B is released v before CLK rises with D = 1, and Q must rise
+   * - ``removal_rising``
+     - RESET_B is released v after CLK rises with D = 1, and Q must stay low
+   * - ``min_pulse_width`` of CLK
+     - a high pulse (``rise_constraint``) must capture D = 1 on its first edge, and a low pulse (``fall_constraint``) on its second
+   * - ``min_pulse_width`` of RESET_B
+     - a low pulse (``fall_constraint``) must clear Q
+
+A run passes when Q crosses its delay threshold no later than 1.1 times its reference delay after the edge that triggers it (``pushout`` in ``[constraints]``), and ends within 10 % of its rail (``rail_fraction``). For removal, Q must stay within 10 % of its rail. The reference delay is measured once a related slew, with the constrained edge as far away as the widest bracket reaches. Q carries the delay template's least load (1 fF). A pulse drives its pin through the smaller (high pulse) or the larger (low pulse) of two sources, one for each edge, so that edges closer than their own extent overlap as one driver would give them.
+
+Each entry starts from its neighbour's result, along a row and back along the next (the first from the kit's value). Both ends of a bracket of plus and minus 200 ps around that value are simulated first and must give one pass and one fail. The bracket doubles up to three times otherwise, and an entry whose bracket never splits fails the table by name. Ten bisection steps then resolve 0.4 ps, and the passing end is written. An additive bracket is needed because a constraint can lie near zero or change sign: the kit gives sg13g2_dfrbp_1 ``hold_rising`` at (18.6 ps, 516 ps) as -2.74 ps, where a bracket of 0.25 to 4 times that value could not hold a true value of +3 ps. Every run is echoed (``rageta_step``), and rageta rebuilds each search from the echoed lines and refuses one whose brackets, bisection steps or result do not follow.
+
+Note that a pulse width here is the narrowest pulse that still works, measured between the 50 % crossings. The kit's ``min_pulse_width`` tables read about 1.65 times the slew (4.14 ns at 2.5074 ns), a pulse that reaches both rails, where rageta's read 100 to 604 ps.
 
 Threshold shift
 ---------------
@@ -168,9 +224,11 @@ Aged corners
 
 An aged corner is built like a fresh one, with two differences. First, each PMOS of the cell takes its shift from the profile at the duty cycle of its gate, the fraction of time the gate is low. Second, each timing group starts from the fresh corner's final index and refines on top of it with a per-axis budget of its own, because ageing moves the bends of a table. Every fresh entry therefore has a simulated aged twin at the same point, and the aged grid may hold more points. The aged bench refuses to run until the fresh corner's results exist.
 
-The duty cycles come from the cell's stress map (``src/bench/stress_map.cpp``), which the bench measures before the arcs. The stress deck holds the cell with its outputs open and runs one ngspice operating point (``op``) for each input vector, up to 8 inputs. After each point it samples the gate net of every PMOS, whether that is an input pin or an internal net. Every sampled level must be within 10 % of VDD of a rail, or the bench stops and names the net, the level and the vector. PMOS devices that share a gate net form one group. The duty of a group is the sum of the probabilities of the vectors in which its gate is low, and the probability of a vector is the product of p1 or 1 - p1 over the inputs. The stress map is kept under ``stress_map`` in the ``ageing`` record of the cell's bench result.
+The duty cycles come from the cell's stress map (``src/bench/stress_map.cpp``), which the bench measures before the arcs. The stress deck holds the cell with its outputs open and walks through every input vector, up to 8 inputs, in one ngspice transient, 20 ps edges and 2 ns of settle a step. A flip-flop is walked through every vector in each stored state that it can hold there. A state is reached by a clock edge while the data give it, or by the clear or preset, and a vector in which the clear or preset acts takes only its forced state. At the end of each step the deck samples the gate net of every PMOS, whether that is an input pin or an internal net. Every sampled level must be within 10 % of VDD of a rail, and the outputs must show the intended state, or the bench stops and names the net, the vector and the state. PMOS devices that share a gate net form one group. The duty of a group is the sum, over vectors and states, of the probability of the vector times the probability of the state, where its gate is low. The probability of a vector is the product of p1 or 1 - p1 over the inputs, and a stored state has the probability that ``next_state`` gives under the same p1. The stress map is kept under ``stress_map`` in the ``ageing`` record of the cell's bench result. For sg13g2_dfrbp_1 the groups on CLK and its two inversions take a duty of 0.5 whatever the p1 of D, and the groups on the stored state follow D.
 
-Duty propagation through a macro netlist is not built yet, so every cell input is held at p1 = 0.5 (``unpropagated_p1`` in ``src/bench/flow.cpp``), whatever the profile gives its ports. Cells with a stored state (an ``ff``, ``latch``, ``ff_bank``, ``latch_bank`` or ``statetable`` group) are refused, because their stress map also needs a walk through the stored states.
+Duty propagation through a macro netlist is not built yet, so every cell input, the clock included, is held at p1 = 0.5 (``unpropagated_p1`` in ``src/bench/flow.cpp``), whatever the profile gives its ports.
+
+An aged corner first reruns the fresh corner's jobs point for point, with the same point lists (``chunks`` in the fresh result), and then refines. With a zero lifetime the aged netlists are the fresh ones byte for byte, so every job is read from the cache.
 
 The header comment of an aged library names the profile with its lifetime and temperatures, the stress assumption, the fixed p1, and the duty cycle and shift of each PMOS. The bench stores the SHA-256 of the profile file with each result, and ``rageta liberty`` refuses a result that was benched under another version of the profile. With a zero lifetime every shift is zero, so the aged netlists and tables equal the fresh ones exactly. ``make check-lib`` tests this with ``profiles/zero_lifetime.toml``.
 
@@ -320,9 +378,9 @@ Known limits
 Every unmet figure and every part not built stands on ``signoff/pending`` with its reason. CI prints the list, and ``rageta pending`` refuses a list that holds an accuracy gate. In short:
 
 - Only ``typ`` is characterised, and the slow and fast corners are not (``part:corner:slow``, ``part:corner:fast``, ``part:corner:aged_oxide``). The slow corner also needs a longer settle window first. With the window of ``[run]``, sg13g2_nor2_1 A to Y at 18.6 ps slew and 0.3 pF ends 3.3 % short of the rail at ``mos_ss``, 1.08 V and 125 C, where the settling check allows 1 %.
-- The bench builds combinational arcs only, so flip-flops, latches and three-state cells stop arc planning (``part:cell:*``, ``part:bench:constraints``).
+- The bench builds combinational arcs and flip-flops with a clear. Latches, the scan flip-flop and three-state cells stop arc planning (``part:cell:*``).
 - The written cells carry no power or leakage groups (``part:format:power``).
-- Every cell input is held at p1 = 0.5, and sequential cells have no stress map (``part:duty:propagation``, ``part:bench:stress_map``).
+- Every cell input is held at p1 = 0.5 (``part:duty:propagation``, ``part:duty:registers``).
 - The sensitivities, the compact model and its fit, the timing report and the proof runs are not built (``part:bench:sensitivities``, ``part:model:*``, ``part:timing:*``, ``part:proof:*``).
 - Of the three planted faults, only ``shift_on_nmos`` is built (``part:fault:nand_rule``, ``part:fault:n_times_10``).
 - signoff compares the mean of a pin's rise and fall capacitance with its own charge over a whole settle, within a factor of 1.35. That charge carries the full Miller charge, so sg13g2_inv_1 A and sg13g2_buf_1 A fail it at both corners (a factor of 1.39 and 1.36 at ``typ``). Their items stand on the pending list as ``tool:`` rows, and ``make cap-check`` stands in for them.

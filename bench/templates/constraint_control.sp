@@ -9,7 +9,8 @@ source deck.sp
 * {{bisections}} bisection steps. Runs echo rageta_step lines and every
 * entry one rageta_point line.
 let fast = {{fast_slew}} * {{derate}}
-let slot = {{settle}} + {{extent}} * fast + {{load}} * {{settle_ohms}}
+let quick = {{settle}} + {{extent}} * fast
+let slot = quick + {{load}} * {{settle_ohms}}
 let tstep = {{tstep}}
 let centre = {{first_centre}}
 {{points}}

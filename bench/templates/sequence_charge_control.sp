@@ -6,7 +6,8 @@ source deck.sp
 * straight ramp whose {{slew_lower}} to {{slew_upper}} % time is the slew {{slew}} s,
 * after the events that set the state, {{fast_slew}} s edges one slot apart
 let fast = {{fast_slew}} * {{derate}}
-let slot = {{settle}} + {{extent}} * fast + {{load}} * {{settle_ohms}}
+let quick = {{settle}} + {{extent}} * fast
+let slot = quick + {{load}} * {{settle_ohms}}
 let ramp = {{ramp}}
 let settle = {{settle}} + ramp + {{load}} * {{settle_ohms}}
 let tstep = {{tstep}}

@@ -16,8 +16,9 @@ while point < count
   let unit = slew * {{derate}}
   let fast = {{fast_slew}} * {{derate}}
   let ramp = {{extent}} * unit
-  let slot = {{settle}} + {{extent}} * fast + load * {{settle_ohms}}
-  let settle = {{settle}} + ramp + load * {{settle_ohms}}
+  let quick = {{settle}} + {{extent}} * fast
+  let slot = quick + load * {{settle_ohms}}
+  let settle = {{settle}} + load * {{settle_ohms}}
   let tstep = {{tstep}}
   let tmax = {{sequence_tmax}} + (ramp + load * {{settle_ohms}}) * {{sequence_tmax_per_window}}
   alter cload $&load

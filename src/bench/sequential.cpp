@@ -92,11 +92,21 @@ Sequence reach(const FlipFlop& flop, bool state, const State& target, const std:
             sequence.start[pin] = level;
 
     State current = sequence.start;
+    bool stored = forced;
     auto move = [&](const std::string& pin, bool level) {
-        if (current.at(pin) != level) {
-            sequence.before.push_back({pin, level});
-            current[pin] = level;
-        }
+        if (current.at(pin) == level)
+            return;
+        current[pin] = level;
+        bool before = stored;
+        bool cleared = !flop.clear_pin.empty() && current.at(flop.clear_pin) == flop.clear_level;
+        bool preset = !flop.preset_pin.empty() && current.at(flop.preset_pin) == flop.preset_level;
+        if (cleared)
+            stored = false;
+        else if (preset)
+            stored = true;
+        else if (pin == flop.clock && level)
+            stored = liberty::evaluate(flop.next_state, current);
+        sequence.before.push_back({pin, level, stored != before});
     };
     move(async_pin, target.at(async_pin));
     if (capture) {

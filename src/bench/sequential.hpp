@@ -29,9 +29,12 @@ struct FlipFlop {
 bool is_sequential(const liberty::Group& kit_cell);
 FlipFlop read_flip_flop(const liberty::Group& kit_cell);
 
+// moves_state marks an event after which the stored state, and so the
+// output, must settle under the load.
 struct Event {
     std::string pin;
     bool level = false;
+    bool moves_state = false;
 };
 
 // One transient: the levels at the operating point, events one slot apart at

@@ -141,19 +141,23 @@ double threshold(const Header& h, bool rising, bool input)
     return (rising ? h.output_rise : h.output_fall) * h.vdd;
 }
 
-// Let lines of the events before the pair, one slot each from `start`
+// Let lines of the events before the pair: a slot each, the long one after
+// an event that moves the stored state, and `end` for the time after the last
 std::map<std::string, std::vector<EdgeUse>> slot_events(const std::vector<Event>& before, const std::string& label,
                                                        const DriverEdges& edges, std::string& lets,
-                                                       const std::string& indent)
+                                                       const std::string& indent, const std::string& end)
 {
     std::map<std::string, std::vector<EdgeUse>> uses;
+    std::string previous = "{{start}}";
     for (size_t k = 0; k < before.size(); ++k) {
         std::string start = label + "s" + std::to_string(k);
-        lets += indent + "let " + start + " = {{start}} + " + std::to_string(k) + " * slot\n";
+        lets += indent + "let " + start + " = " + previous + "\n";
         EdgeUse use{label + "e" + std::to_string(k), start, "fast", before[k].level};
         lets += edge_lets(use, edges, indent);
         uses[before[k].pin].push_back(use);
+        previous = start + " + " + (before[k].moves_state ? "slot" : "quick");
     }
+    lets += indent + "let " + end + " = " + previous + "\n";
     return uses;
 }
 
@@ -185,11 +189,11 @@ Job sequence_job(const CellInput& cell, const ArcPlan& plan, const State& side, 
         lets += "  * output " + sequence.output + (sequence.output_rises ? " rises" : " falls") + " on " +
                 sequence.measured.pin + (sequence.measured.level ? " rising" : " falling") + ", after: " +
                 events_text(sequence.before) + "\n";
-        lets += "  let edge = {{start}} + " + std::to_string(sequence.before.size()) + " * slot\n";
+        std::map<std::string, std::vector<EdgeUse>> uses =
+            slot_events(sequence.before, "r" + tag, setup.edges, lets, "  ", "edge");
         lets += "  let tstop = edge + ramp + settle\n";
         lets += "  let before = edge - {{start}} / 2\n";
         lets += "  let last = tstop - tmax\n";
-        std::map<std::string, std::vector<EdgeUse>> uses = slot_events(sequence.before, "r" + tag, setup.edges, lets, "  ");
         EdgeUse measured{"r" + tag + "m", "edge", "unit", sequence.measured.level};
         lets += edge_lets(measured, setup.edges, "  ");
         uses[sequence.measured.pin].push_back(measured);
@@ -362,7 +366,7 @@ Job constraint_job(const CellInput& cell, const ConstraintPlan& plan, const Benc
         text += indent + "let tcheck = ttrig + " + spice_number(1 + sweeps.constraint_pushout) + " * refd\n";
         std::map<std::string, std::vector<EdgeUse>> uses;
         std::string lets;
-        uses = slot_events(plan.before, "", setup.edges, lets, indent);
+        uses = slot_events(plan.before, "", setup.edges, lets, indent, "base");
         text += lets;
         EdgeUse related{"rel", "rstart", "runit", related_rises};
         EdgeUse constrained{"con", "cstart", "cunit", constrained_rises};
@@ -421,7 +425,9 @@ Job constraint_job(const CellInput& cell, const ConstraintPlan& plan, const Benc
         text += "let cunit = " + spice_number(constrained_slew * 1e-9) + " * {{derate}}\n";
         text += "let runit = " + spice_number(related_slew * 1e-9) + " * {{derate}}\n";
         text += "let reach = abs(centre) + " + spice_number(reach_extra) + "\n";
-        text += "let base = {{start}} + " + std::to_string(plan.before.size()) + " * slot\n";
+        text += "let base = {{start}}\n";
+        for (const Event& event : plan.before)
+            text += "let base = base + " + std::string(event.moves_state ? "slot" : "quick") + "\n";
         text += "let edges = {{extent}} * (cunit + runit)\n";
         text += "let tr50 = base + reach + edges\n";
         text += "let tstop = tr50 + reach + edges + {{settle}} + {{load}} * {{settle_ohms}}\n";
@@ -545,9 +551,9 @@ Job sequence_charge_job(const CellInput& cell, const FlipFlop& flop, const std::
         std::string tag = rising ? "1" : "2";
         std::string lets = std::string("* ") + (rising ? "rising" : "falling") + " ramp of " + pin + ", after: " +
                            events_text(sequence.before) + "\n";
-        lets += "let edge = {{start}} + " + std::to_string(sequence.before.size()) + " * slot\n";
+        std::map<std::string, std::vector<EdgeUse>> uses =
+            slot_events(sequence.before, "r" + tag, setup.edges, lets, "", "edge");
         lets += "let tstop = edge + ramp + settle\n";
-        std::map<std::string, std::vector<EdgeUse>> uses = slot_events(sequence.before, "r" + tag, setup.edges, lets, "");
         EdgeUse ramp{"r" + tag + "m", "edge", "ramp", rising, true};
         lets += edge_lets(ramp, setup.edges, "");
         uses[pin].push_back(ramp);
