@@ -56,6 +56,11 @@ TEST_CASE("a zero lifetime reproduces the fresh tables and netlists exactly", "[
             CHECK(fresh.arcs[i].index_2 == zero.arcs[i].index_2);
             CHECK(fresh.arcs[i].tables == zero.arcs[i].tables);
         }
+        REQUIRE(fresh.constraints.size() == zero.constraints.size());
+        for (size_t i = 0; i < fresh.constraints.size(); ++i) {
+            CHECK(fresh.constraints[i].timing_type == zero.constraints[i].timing_type);
+            CHECK(fresh.constraints[i].values == zero.constraints[i].values);
+        }
         for (const auto& [pin, capacitance] : fresh.pins) {
             CHECK(capacitance.rise == zero.pins.at(pin).rise);
             CHECK(capacitance.fall == zero.pins.at(pin).fall);
@@ -64,6 +69,23 @@ TEST_CASE("a zero lifetime reproduces the fresh tables and netlists exactly", "[
               read_text(build_dir() + "/lib/typ_zero_lifetime/netlist/" + cell + ".sp"));
         for (const auto& device : zero.ageing.at("devices"))
             CHECK(device.at("shift_mv").get<double>() == 0.0);
+    }
+}
+
+TEST_CASE("every flip-flop constraint of both corners is measured, the aged ones from their own runs", "[lib]")
+{
+    for (const std::string& cell : ci_cells()) {
+        bench::CellResult fresh = load("typ", cell);
+        if (fresh.constraints.empty())
+            continue;
+        bench::CellResult aged = load("typ_stress", cell);
+        std::printf("lib: %s has %zu constraint tables fresh and %zu aged\n", cell.c_str(), fresh.constraints.size(),
+                    aged.constraints.size());
+        REQUIRE(aged.constraints.size() == fresh.constraints.size());
+        int moved = 0;
+        for (size_t i = 0; i < fresh.constraints.size(); ++i)
+            moved += fresh.constraints[i].values != aged.constraints[i].values;
+        CHECK(moved == static_cast<int>(fresh.constraints.size()));
     }
 }
 
