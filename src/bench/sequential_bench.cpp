@@ -206,16 +206,27 @@ Job sequence_job(const CellInput& cell, const ArcPlan& plan, const State& side, 
         std::string out_edge = sequence.output_rises ? "rise" : "fall";
         double from = (sequence.output_rises ? h.slew_lower : h.slew_upper) * h.vdd;
         double to = (sequence.output_rises ? h.slew_upper : h.slew_lower) * h.vdd;
-        lets += "  meas tran delay_" + tag + " trig " + in + " val=" +
+        lets += "  meas tran start_" + tag + " find " + out + " at=$&before\n";
+        lets += "  meas tran level_" + tag + " find " + out + " at=$&last\n";
+
+        // An output that starts or ends on the wrong side of its slew
+        // thresholds has no edge to measure, and a failed meas would void the
+        // job. It echoes zero delay and slew instead, so that
+        // sequence_quantities names the level that is wrong.
+        std::string starts = "start_" + tag + (sequence.output_rises ? " lt " : " gt ") + spice_number(from);
+        std::string ends = "level_" + tag + (sequence.output_rises ? " gt " : " lt ") + spice_number(to);
+        lets += "  if (" + starts + ") and (" + ends + ")\n";
+        lets += "    meas tran delay_" + tag + " trig " + in + " val=" +
                 spice_number(threshold(h, sequence.measured.level, true)) + " " + in_edge + "=1 td=$&edge targ " +
                 out + " val=" + spice_number(threshold(h, sequence.output_rises, false)) + " " + out_edge +
                 "=1 td=$&edge\n";
-        lets += "  meas tran slew_" + tag + " trig " + out + " val=" + spice_number(from) + " " + out_edge +
+        lets += "    meas tran slew_" + tag + " trig " + out + " val=" + spice_number(from) + " " + out_edge +
                 "=1 td=$&edge targ " + out + " val=" + spice_number(to) + " " + out_edge + "=1 td=$&edge\n";
-        lets += "  meas tran start_" + tag + " find " + out + " at=$&before\n";
-        lets += "  meas tran level_" + tag + " find " + out + " at=$&last\n";
-        lets += "  set run_" + tag + " = \"$&delay_" + tag + " $&slew_" + tag + " $&start_" + tag + " $&level_" + tag +
-                "\"\n";
+        lets += "    set run_" + tag + " = \"$&delay_" + tag + " $&slew_" + tag + " $&start_" + tag + " $&level_" +
+                tag + "\"\n";
+        lets += "  else\n";
+        lets += "    set run_" + tag + " = \"0 0 $&start_" + tag + " $&level_" + tag + "\"\n";
+        lets += "  end\n";
         lets += "  destroy all\n";
         runs += lets;
         echoed += " $run_" + tag;
