@@ -18,7 +18,7 @@ ifdef CELLS
 CELL_LIST := $(BUILD)/cells.toml
 endif
 
-SAMPLE_CELLS ?= sg13g2_dfrbp_2
+SAMPLE_CELLS ?= sg13g2_dfrbp_1,sg13g2_dfrbp_2
 SAMPLE_CORNERS ?= typ,typ_stress
 
 .PHONY: samples samples-ci all rageta lib test map-check signoff clean-cache fault-tree idvg check-lib cap-check path-check
@@ -80,7 +80,8 @@ test: $(CMAKE_DIR)/Makefile
 map-check: rageta
 	@set -e; for corner in $$(echo $(CORNERS) | tr ',' ' '); do \
 	  tcl/map_check.sh $(BUILD)/lib/$$corner/rageta_$$corner.lib tests/cases/map/c17.v $(BUILD)/map/$$corner/c17; \
-	  tcl/map_check.sh $(BUILD)/lib/$$corner/rageta_$$corner.lib tests/cases/map/s27.v $(BUILD)/map/$$corner/s27; \
+	  tcl/map_check.sh $(BUILD)/lib/$$corner/rageta_$$corner.lib tests/cases/map/s27.v $(BUILD)/map/$$corner/s27 \
+	    samples/$$corner/rageta_samples_$$corner.lib; \
 	done
 
 signoff:

@@ -3,7 +3,7 @@ rageta user guide
 
 rageta characterises the IHP SG13G2 standard cells with ngspice on the kit's transistor netlists and writes Liberty from the results. A fresh corner describes the cells as the kit ships them. An aged corner describes the same cells at the end of a mission profile's lifetime, when NBTI has raised the threshold of the stressed PMOS devices. Every number in a written table, capacitance or netlist comes from rageta's own ngspice runs. The kit's Liberty supplies only the header attributes, the cell structure (pins, functions, timing groups and their ``when``) and the table templates.
 
-The design has six stages. This release builds stage 1 (bench) and stage 4 (Liberty) for the CI sample (sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_dfrbp_1) at the kit's typical corner, fresh (``typ``) and aged under the ``stress`` mission profile (``typ_stress``). sg13g2_dfrbp_2 is built outside CI by ``make samples`` and committed under ``samples/``, where signoff judges it in CI. The buffer is in the sample because Yosys's ABC warns "genlib library reader cannot detect the buffer gate" on a library of inverter, NAND and NOR alone, and ``make map-check`` fails on any warning. Duty-cycle propagation, the compact ageing model and its fit, the port timing report and the proof runs are not built yet and stand on the pending list.
+The design has six stages. This release builds stage 1 (bench) and stage 4 (Liberty) for the CI sample (sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1 and sg13g2_nor2_1) at the kit's typical corner, fresh (``typ``) and aged under the ``stress`` mission profile (``typ_stress``). The flip-flops sg13g2_dfrbp_1 and sg13g2_dfrbp_2 are built outside CI by ``make samples`` and committed under ``samples/``, where signoff judges them in CI at both corners. The buffer is in the sample because Yosys's ABC warns "genlib library reader cannot detect the buffer gate" on a library of inverter, NAND and NOR alone, and ``make map-check`` fails on any warning. Duty-cycle propagation, the compact ageing model and its fit, the port timing report and the proof runs are not built yet and stand on the pending list.
 
 Running rageta
 --------------
@@ -250,7 +250,11 @@ Outputs
    * - ``build/lib/CORNER/netlist/CELL.sp``
      - the netlist that the corner's tables were measured on (the kit's subcircuit, unchanged, at a fresh corner)
    * - ``build/bench/CORNER/CELL.json``
-     - tables, final index, added points with their reasons, unresolved centres, transient count, pin capacitances and, when aged, the profile's name, file and SHA-256, the stress map, and the duty cycle, threshold and shift of every PMOS
+     - tables, final index, added points with their reasons, unresolved centres, the points of every job (``chunks``), constraint tables with every search step, transient count, pin capacitances and, when aged, the profile's name, file and SHA-256, the stress map, and the duty cycle, threshold and shift of every PMOS
+   * - ``samples/CORNER/rageta_samples_CORNER.lib``, ``samples/CORNER/netlist/CELL.sp``
+     - the cells built outside CI (``SAMPLE_CELLS``, the two flip-flops) and the netlists that they were measured on, written by ``make samples`` into ``build/samples`` and copied here; committed, and judged by signoff in CI
+   * - ``samples/ci/CORNER/CELL.lib``
+     - the cell files of the CI sample as ``make samples-ci`` copied them from a build; committed, and held by signoff's ``[[rebuilt]]`` to what CI has just built, within 1 % or 0.5 ps
    * - ``build/bench/shift_method.txt``
      - how the shift was applied
    * - ``build/bench/jobs.txt``, ``joblog.txt``, ``runs/``

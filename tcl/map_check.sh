@@ -3,7 +3,7 @@
 
 set -u
 
-usage="usage: map_check.sh LIB DESIGN.v OUTDIR"
+usage="usage: map_check.sh LIB DESIGN.v OUTDIR [FLOP_LIB]"
 name=map_check
 
 fail() {
@@ -20,23 +20,28 @@ offending_lines() {
   grep -nE "$problem" "$1" | sed "s|^|  $1:|" >&2
 }
 
-if [ $# -ne 3 ]; then
+if [ $# -ne 3 ] && [ $# -ne 4 ]; then
   echo "$usage" >&2
   exit 2
 fi
 lib=$1
 design=$2
 outdir=$3
+flop_lib=${4:-}
 
 # Check the inputs and the tool
 [ -f "$lib" ] || fail "library $lib: no such file"
 [ -r "$lib" ] || fail "library $lib: not readable"
 [ -s "$lib" ] || fail "library $lib: empty file"
+if [ -n "$flop_lib" ]; then
+  [ -f "$flop_lib" ] || fail "flip-flop library $flop_lib: no such file"
+  [ -s "$flop_lib" ] || fail "flip-flop library $flop_lib: empty file"
+fi
 [ -f "$design" ] || fail "design $design: no such file"
 [ -r "$design" ] || fail "design $design: not readable"
 yosys=${YOSYS:-yosys}
 command -v "$yosys" >/dev/null 2>&1 || fail "yosys not found (looked for '$yosys')"
-case "$lib$design$outdir" in
+case "$lib$design$outdir$flop_lib" in
   *'"'*) fail "paths must not contain double quotes" ;;
 esac
 
@@ -45,6 +50,14 @@ export TMPDIR=/tmp
 
 mkdir -p "$outdir" || fail "cannot create $outdir"
 lib=$(realpath "$lib")
+[ -z "$flop_lib" ] || flop_lib=$(realpath "$flop_lib")
+seq_lib=${flop_lib:-$lib}
+flop_read=""
+flop_stat=""
+if [ -n "$flop_lib" ]; then
+  flop_read="read_liberty -lib \"$flop_lib\""
+  flop_stat=" -liberty \"$flop_lib\""
+fi
 design=$(realpath "$design")
 outdir=$(realpath "$outdir")
 rm -f "$outdir"/synth.log "$outdir"/synth.il "$outdir"/synth_stat.txt \
@@ -65,10 +78,16 @@ fi
 # List the library cells
 mapfile -t lib_cells < <(sed -nE 's/^[[:space:]]*cell[[:space:]]*\([[:space:]]*"?([^")[:space:]]+)"?[[:space:]]*\).*/\1/p' "$lib")
 [ ${#lib_cells[@]} -gt 0 ] || fail "library $lib: no cell group found"
-lib_flops=$(grep -cE '^[[:space:]]*ff[[:space:]]*\(' "$lib")
-lib_latches=$(grep -cE '^[[:space:]]*latch[[:space:]]*\(' "$lib")
+if [ -n "$flop_lib" ]; then
+  mapfile -t flop_cells < <(sed -nE 's/^[[:space:]]*cell[[:space:]]*\([[:space:]]*"?([^")[:space:]]+)"?[[:space:]]*\).*/\1/p' "$flop_lib")
+  [ ${#flop_cells[@]} -gt 0 ] || fail "flip-flop library $flop_lib: no cell group found"
+  lib_cells+=("${flop_cells[@]}")
+fi
+lib_flops=$(grep -cE '^[[:space:]]*ff[[:space:]]*\(' "$seq_lib")
+lib_latches=$(grep -cE '^[[:space:]]*latch[[:space:]]*\(' "$seq_lib")
 echo "$name: $top from $design"
-echo "$name: library $lib (${#lib_cells[@]} cells, $lib_flops flip-flops, $lib_latches latches)"
+echo "$name: library $lib (${#lib_cells[@]} cells)"
+echo "$name: sequential cells from $seq_lib ($lib_flops flip-flops, $lib_latches latches)"
 
 # Synthesise to internal gates
 # The abc step inside synth is skipped, because its scorr step warns on every
@@ -76,6 +95,7 @@ echo "$name: library $lib (${#lib_cells[@]} cells, $lib_flops flip-flops, $lib_l
 echo "$name: synthesising $top"
 cat > "$outdir/synth.ys" <<EOF
 read_liberty -lib "$lib"
+$flop_read
 read_verilog -sv -icells "$design"
 synth -top $top -flatten -noabc
 tee -q -o "$outdir/synth_stat.txt" stat
@@ -107,7 +127,7 @@ if [ -n "$latches" ] && [ "$lib_latches" -eq 0 ]; then
   done <<< "$latches"
   missing=1
 fi
-[ $missing -eq 0 ] || fail "$top needs sequential cells that $lib does not have"
+[ $missing -eq 0 ] || fail "$top needs sequential cells that $seq_lib does not have"
 
 # Map to the library
 # The ABC script is the old fast one (strash, dretime, map), because the
@@ -115,7 +135,7 @@ fi
 # without a buffer cell.
 dfflibmap=""
 if [ -n "$flops$latches" ]; then
-  dfflibmap="dfflibmap -liberty \"$lib\""
+  dfflibmap="dfflibmap -liberty \"$seq_lib\""
 fi
 printf 'strash\ndretime\nmap\n' > "$outdir/map.abc"
 
@@ -127,7 +147,7 @@ $dfflibmap
 abc -liberty "$lib" -script "$outdir/map.abc"
 opt_clean
 delete t:\$scopeinfo
-tee -q -o "$outdir/map_stat.txt" stat -liberty "$lib"
+tee -q -o "$outdir/map_stat.txt" stat -liberty "$lib"$flop_stat
 check -assert
 write_verilog -noattr -noexpr "$outdir/mapped.v"
 EOF

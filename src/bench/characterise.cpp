@@ -16,6 +16,7 @@
 #include <regex>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 namespace rageta::bench {
 
@@ -1001,7 +1002,7 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
 
     // Flip-flop inputs: every level of the other inputs and both stored states
     std::string sequence_charge_template = read_text(setup.templates_dir + "/sequence_charge_control.sp");
-    std::vector<std::pair<const CellInput*, std::string>> flop_charge_pins;
+    std::vector<std::tuple<const CellInput*, std::string, std::array<bool, 2>>> flop_charge_pins;
     std::vector<Job> flop_charge_jobs;
     for (const CellInput& cell : cells) {
         if (!is_sequential(*cell.kit_cell))
@@ -1017,21 +1018,29 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
                                                   templates.at("sequence_deck"), sequence_charge_template);
                     runner.prepare(job);
                     flop_charge_jobs.push_back(job);
-                    flop_charge_pins.push_back({&cell, pin});
+                    flop_charge_pins.push_back({&cell, pin, charge_stored_states(flop, pin, stored)});
                 }
     }
     charge_jobs.insert(charge_jobs.end(), flop_charge_jobs.begin(), flop_charge_jobs.end());
 
-    // Constraint tables of the flip-flops, one job each
+    // Constraint tables of the flip-flops, one job a related slew, so that
+    // no job holds a whole table's 200 runs against the time-out backstop
     std::vector<std::pair<const CellInput*, ConstraintPlan>> constraint_plans;
+    std::vector<std::vector<size_t>> constraint_job_indexes;
     std::vector<Job> constraint_jobs;
     for (const CellInput& cell : cells) {
         if (!is_sequential(*cell.kit_cell))
             continue;
         for (const ConstraintPlan& plan : plan_constraints(*cell.kit_cell)) {
-            Job job = constraint_job(cell, plan, setup, templates.at("sequence_deck"), templates.at("constraint_control"));
-            runner.prepare(job);
-            constraint_jobs.push_back(job);
+            std::vector<size_t> indexes;
+            for (size_t part = 0; part < constraint_parts(plan).size(); ++part) {
+                Job job = constraint_job(cell, plan, setup, templates.at("sequence_deck"),
+                                         templates.at("constraint_control"), static_cast<int>(part));
+                runner.prepare(job);
+                indexes.push_back(constraint_jobs.size());
+                constraint_jobs.push_back(job);
+            }
+            constraint_job_indexes.push_back(indexes);
             constraint_plans.push_back({&cell, plan});
         }
     }
@@ -1052,18 +1061,24 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
     }
     for (size_t k = 0; k < flop_charge_jobs.size(); ++k) {
         const Job& job = last_jobs[charge_work.size() + k];
-        const auto& [cell, pin] = flop_charge_pins[k];
-        charges[cell][pin].push_back(
-            sequence_charge_capacitance(runner.results(job).at(0).values, setup.header, job.run_dir + "/deck.sp"));
+        const auto& [cell, pin, stored] = flop_charge_pins[k];
+        charges[cell][pin].push_back(sequence_charge_capacitance(runner.results(job).at(0).values, setup.header, stored,
+                                                                 setup.sweeps.settled_fraction,
+                                                                 job.run_dir + "/deck.sp"));
         transients[cell->cell] += 2;
     }
     std::map<const CellInput*, std::vector<results::ConstraintResult>> constraints;
     for (size_t k = 0; k < constraint_plans.size(); ++k) {
-        const Job& job = last_jobs[charge_jobs.size() + k];
         const auto& [cell, plan] = constraint_plans[k];
-        runner.results(job);
-        constraints[cell].push_back(read_constraint(plan, runner.echoed(job), setup.sweeps, job.run_dir + "/deck.sp",
-                                                    transients[cell->cell]));
+        std::vector<std::string> echoed, where;
+        for (size_t index : constraint_job_indexes[k]) {
+            const Job& job = last_jobs[charge_jobs.size() + index];
+            runner.results(job);
+            echoed.push_back(runner.echoed(job));
+            where.push_back(job.run_dir + "/deck.sp");
+        }
+        constraints[cell].push_back(
+            read_constraint_parts(plan, echoed, setup.sweeps, where, transients[cell->cell]));
     }
 
     std::vector<CellResult> results;

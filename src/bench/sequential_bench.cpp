@@ -6,6 +6,7 @@
 #include "util/text.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <limits>
 #include <sstream>
@@ -302,8 +303,24 @@ Quantities sequence_quantities(const std::vector<double>& values, const ArcPlan&
     return q;
 }
 
+std::vector<std::vector<std::pair<size_t, size_t>>> constraint_parts(const ConstraintPlan& plan)
+{
+    std::vector<std::vector<std::pair<size_t, size_t>>> parts;
+    if (plan.index_2.empty()) {
+        parts.push_back(search_order(1, plan.index_1.size()));
+        return parts;
+    }
+    for (size_t column = 0; column < plan.index_2.size(); ++column) {
+        std::vector<std::pair<size_t, size_t>> part;
+        for (size_t row = 0; row < plan.index_1.size(); ++row)
+            part.push_back({row, column});
+        parts.push_back(part);
+    }
+    return parts;
+}
+
 Job constraint_job(const CellInput& cell, const ConstraintPlan& plan, const BenchSetup& setup,
-                   const std::string& deck_template, const std::string& control_template)
+                   const std::string& deck_template, const std::string& control_template, int part)
 {
     const Header& h = setup.header;
     const Sweeps& sweeps = setup.sweeps;
@@ -350,8 +367,15 @@ Job constraint_job(const CellInput& cell, const ConstraintPlan& plan, const Benc
     fields["doublings"] = std::to_string(sweeps.constraint_doublings);
     fields["bisections"] = std::to_string(sweeps.constraint_bisections);
 
-    std::vector<std::pair<size_t, size_t>> order = search_order(plan.index_2.empty() ? 1 : plan.index_1.size(),
-                                                                plan.index_2.empty() ? plan.index_1.size() : plan.index_2.size());
+    std::vector<std::pair<size_t, size_t>> order =
+        part < 0 ? search_order(plan.index_2.empty() ? 1 : plan.index_1.size(),
+                                plan.index_2.empty() ? plan.index_1.size() : plan.index_2.size())
+                 : constraint_parts(plan).at(static_cast<size_t>(part));
+    if (part >= 0) {
+        name += " part " + std::to_string(part);
+        fields["arc"] = name;
+        fields["constraint"] = name + ", output " + plan.output;
+    }
     auto kit_value = [&](std::pair<size_t, size_t> entry) { return plan.kit_values.at(entry.first).at(entry.second); };
     fields["first_centre"] = spice_number(kit_value(order.front()) * 1e-9);
 
@@ -450,8 +474,11 @@ Job constraint_job(const CellInput& cell, const ConstraintPlan& plan, const Benc
     // References: one a related slew, because the constrained edge is then
     // far away; a pulse width has one a slew.
     std::string points;
-    size_t reference_count = plan.index_2.empty() ? plan.index_1.size() : plan.index_2.size();
-    for (size_t column = 0; column < reference_count; ++column) {
+    std::vector<size_t> reference_columns;
+    for (const auto& entry : order)
+        if (std::find(reference_columns.begin(), reference_columns.end(), entry.second) == reference_columns.end())
+            reference_columns.push_back(entry.second);
+    for (size_t column : reference_columns) {
         double related_slew = plan.index_2.empty() ? plan.index_1[column] : plan.index_2[column];
         double constrained_slew = plan.index_2.empty() ? related_slew : plan.index_1[0];
         points += "\n* reference " + std::to_string(column) + ": " + plan.related + " slew " +
@@ -565,6 +592,7 @@ Job sequence_charge_job(const CellInput& cell, const FlipFlop& flop, const std::
         std::map<std::string, std::vector<EdgeUse>> uses =
             slot_events(sequence.before, "r" + tag, setup.edges, lets, "", "edge");
         lets += "let tstop = edge + ramp + settle\n";
+        lets += "let before = edge - {{start}} / 2\n";
         EdgeUse ramp{"r" + tag + "m", "edge", "ramp", rising, true};
         lets += edge_lets(ramp, setup.edges, "");
         uses[pin].push_back(ramp);
@@ -572,7 +600,8 @@ Job sequence_charge_job(const CellInput& cell, const FlipFlop& flop, const std::
             lets += pwl_alter(source(input), sequence.start.at(input), uses[input], setup.edges, h.vdd, "");
         lets += "tran $&tstep $&tstop 0 $&tmax\n";
         lets += "meas tran charge_" + tag + " integ i(" + source(pin) + ") from=$&edge to=$&r" + tag + "m_1\n";
-        lets += "set run_" + tag + " = \"$&charge_" + tag + "\"\n";
+        lets += "meas tran stored_" + tag + " find v(" + node(flop.q_pin) + ") at=$&before\n";
+        lets += "set run_" + tag + " = \"$&charge_" + tag + " $&stored_" + tag + "\"\n";
         lets += "destroy all\n";
         runs += lets;
         echoed += " $run_" + tag;
@@ -586,30 +615,54 @@ Job sequence_charge_job(const CellInput& cell, const FlipFlop& flop, const std::
     job.control = render_template("sequence_charge_control.sp", control_template, fields);
     job.netlist = cell.netlist;
     job.points = 1;
-    job.values = 2;
+    job.values = 4;
     return job;
 }
 
+std::array<bool, 2> charge_stored_states(const FlipFlop& flop, const std::string& pin, bool stored)
+{
+    std::array<bool, 2> states = {stored, stored};
+    for (int ramp = 0; ramp < 2; ++ramp) {
+        bool level = ramp == 1;
+        if (pin == flop.clear_pin && level == flop.clear_level)
+            states[ramp] = false;
+        else if (pin == flop.preset_pin && level == flop.preset_level)
+            states[ramp] = true;
+    }
+    return states;
+}
+
 PinCapacitance sequence_charge_capacitance(const std::vector<double>& values, const Header& header,
+                                           const std::array<bool, 2>& stored, double settled_fraction,
                                            const std::string& where)
 {
-    if (values.size() != 2)
-        throw Error(where + ": expected 2 values, found " + std::to_string(values.size()));
+    if (values.size() != 4)
+        throw Error(where + ": expected 4 values, found " + std::to_string(values.size()));
+
+    // Check the stored state before each ramp
+    for (int ramp = 0; ramp < 2; ++ramp) {
+        double rail = stored[ramp] ? header.vdd : 0;
+        if (std::fabs(values[2 * ramp + 1] - rail) > settled_fraction * header.vdd)
+            throw Error(where + ": Q is " + spice_number(values[2 * ramp + 1]) + " V before the " +
+                        (ramp == 0 ? "rising" : "falling") + " ramp, not within " +
+                        spice_number(settled_fraction * 100) + " % of " + spice_number(rail) +
+                        " V, so the stored state was not reached");
+    }
 
     // The driver sources charge on the rising ramp, so its branch current is negative there.
     PinCapacitance capacitance;
     capacitance.rise = -values[0] / header.vdd * 1e12;
-    capacitance.fall = values[1] / header.vdd * 1e12;
+    capacitance.fall = values[2] / header.vdd * 1e12;
     if (!(capacitance.rise > 0) || !(capacitance.fall > 0))
         throw Error(where + ": input charge has the wrong sign (" + spice_number(values[0]) + " C, " +
-                    spice_number(values[1]) + " C)");
+                    spice_number(values[2]) + " C)");
     return capacitance;
 }
 
 std::vector<SearchRecord> parse_search(const std::string& echoed, size_t entries, const std::string& where,
-                                       size_t* reference_runs)
+                                       std::vector<size_t>* reference_columns)
 {
-    size_t references = 0;
+    std::vector<size_t> references;
     std::vector<SearchRecord> records(entries);
     std::vector<bool> seen(entries, false);
     std::istringstream lines(echoed);
@@ -653,10 +706,13 @@ std::vector<SearchRecord> parse_search(const std::string& echoed, size_t entries
             step.pass = read_flag(fields, "verdict");
             records[entry].steps.push_back(step);
         } else if (tag == "rageta_reference") {
-            read_number(fields, "reference column");
+            double column = read_number(fields, "reference column");
+            if (column < 0 || column != std::floor(column) || column > 1e6)
+                throw Error(where + ": line " + std::to_string(number) + " names reference column " +
+                            spice_number(column));
             read_number(fields, "reference delay");
             read_flag(fields, "reference verdict");
-            ++references;
+            references.push_back(static_cast<size_t>(column));
         } else if (tag == "rageta_point") {
             size_t entry = read_entry(fields);
             if (seen[entry])
@@ -689,34 +745,33 @@ std::vector<SearchRecord> parse_search(const std::string& echoed, size_t entries
     for (size_t entry = 0; entry < entries; ++entry)
         if (!seen[entry])
             throw Error(where + ": no result for entry " + std::to_string(entry));
-    if (reference_runs)
-        *reference_runs = references;
+    if (reference_columns)
+        *reference_columns = references;
     return records;
 }
 
-results::ConstraintResult read_constraint(const ConstraintPlan& plan, const std::string& echoed, const Sweeps& sweeps,
-                                          const std::string& where, long& transients)
+namespace {
+
+// Read the entries of one job into the table, each from its neighbour's result
+void read_entries(const ConstraintPlan& plan, const std::vector<std::pair<size_t, size_t>>& order,
+                  const std::string& echoed, const Sweeps& sweeps, const std::string& where, long& transients,
+                  results::ConstraintResult& result, std::vector<bool>& filled)
 {
     bool pulse = plan.index_2.empty();
-    size_t rows = pulse ? 1 : plan.index_1.size();
     size_t columns = pulse ? plan.index_1.size() : plan.index_2.size();
-    std::vector<std::pair<size_t, size_t>> order = search_order(rows, columns);
-    size_t references = 0;
+    std::vector<size_t> references;
     std::vector<SearchRecord> records = parse_search(echoed, order.size(), where, &references);
-    if (references != (pulse ? plan.index_1.size() : plan.index_2.size()))
-        throw Error(where + ": " + std::to_string(references) + " reference runs, expected one a related slew");
-    transients += static_cast<long>(references);
+    std::vector<size_t> reference_columns;
+    for (const auto& entry : order)
+        if (std::find(reference_columns.begin(), reference_columns.end(), entry.second) == reference_columns.end())
+            reference_columns.push_back(entry.second);
+    if (references.size() != reference_columns.size())
+        throw Error(where + ": " + std::to_string(references.size()) +
+                    " reference runs, expected one a related slew");
+    if (references != reference_columns)
+        throw Error(where + ": the reference runs are of other related slews than the job's entries");
+    transients += static_cast<long>(references.size());
 
-    results::ConstraintResult result;
-    result.pin = plan.pin;
-    result.related = plan.related;
-    result.timing_type = plan.timing_type;
-    result.timing_index = plan.timing_index;
-    result.table = plan.table;
-    result.index_1 = plan.index_1;
-    result.index_2 = plan.index_2;
-    result.values.assign(rows, std::vector<double>(columns, 0));
-    result.points.resize(order.size());
     bool toggles = plan.expect == Expect::rise || plan.expect == Expect::fall;
     double centre = plan.kit_values.at(order[0].first).at(order[0].second) * 1e-9;
     for (size_t k = 0; k < order.size(); ++k) {
@@ -737,11 +792,62 @@ results::ConstraintResult read_constraint(const ConstraintPlan& plan, const std:
         point.reference_delay *= 1e9;
         for (results::SearchStep& step : point.steps)
             step.value *= 1e9;
+        size_t flat = row * columns + column;
+        if (filled.at(flat))
+            throw Error(entry + ": searched twice");
+        filled[flat] = true;
         result.values[row][column] = point.value;
-        result.points[k] = point;
+        result.points[flat] = point;
         transients += static_cast<long>(record.steps.size());
     }
+}
+
+results::ConstraintResult empty_table(const ConstraintPlan& plan)
+{
+    bool pulse = plan.index_2.empty();
+    size_t rows = pulse ? 1 : plan.index_1.size();
+    size_t columns = pulse ? plan.index_1.size() : plan.index_2.size();
+    results::ConstraintResult result;
+    result.pin = plan.pin;
+    result.related = plan.related;
+    result.timing_type = plan.timing_type;
+    result.timing_index = plan.timing_index;
+    result.table = plan.table;
+    result.index_1 = plan.index_1;
+    result.index_2 = plan.index_2;
+    result.values.assign(rows, std::vector<double>(columns, 0));
+    result.points.resize(rows * columns);
     return result;
 }
+
+}
+
+results::ConstraintResult read_constraint_parts(const ConstraintPlan& plan, const std::vector<std::string>& echoed,
+                                                const Sweeps& sweeps, const std::vector<std::string>& where,
+                                                long& transients)
+{
+    std::vector<std::vector<std::pair<size_t, size_t>>> parts = constraint_parts(plan);
+    if (echoed.size() != parts.size() || where.size() != parts.size())
+        throw Error(plan.pin + " " + plan.timing_type + " " + plan.table + ": " + std::to_string(echoed.size()) +
+                    " job outputs for " + std::to_string(parts.size()) + " parts");
+    results::ConstraintResult result = empty_table(plan);
+    std::vector<bool> filled(result.points.size(), false);
+    for (size_t part = 0; part < parts.size(); ++part)
+        read_entries(plan, parts[part], echoed[part], sweeps, where[part], transients, result, filled);
+    return result;
+}
+
+results::ConstraintResult read_constraint(const ConstraintPlan& plan, const std::string& echoed, const Sweeps& sweeps,
+                                          const std::string& where, long& transients)
+{
+    bool pulse = plan.index_2.empty();
+    size_t rows = pulse ? 1 : plan.index_1.size();
+    size_t columns = pulse ? plan.index_1.size() : plan.index_2.size();
+    results::ConstraintResult result = empty_table(plan);
+    std::vector<bool> filled(result.points.size(), false);
+    read_entries(plan, search_order(rows, columns), echoed, sweeps, where, transients, result, filled);
+    return result;
+}
+
 
 }

@@ -390,3 +390,44 @@ TEST_CASE("a constraint job cut after its first entry fails naming the missing e
     std::printf("flop bench: cut job fails with: %s\n", message.c_str());
     CHECK_THAT(message, ContainsSubstring(where + ": no result for entry 1"));
 }
+
+TEST_CASE("CLK to Q of dfrbp_1 at the slowest slew and least load agrees with 1 ps steps", "[runner]")
+{
+    const FlopBench bench;
+    Runner runner(bench.kit, fresh_folder("flop-steps"), bench.setup.sweeps.timeout_s);
+    const std::vector<ArcPlan> plans = plan_flip_flop_arcs(*bench.cell.kit_cell);
+    auto found = std::find_if(plans.begin(), plans.end(), [](const ArcPlan& plan) {
+        return plan.related == "CLK" && plan.output == "Q" && plan.timing_type == "rising_edge";
+    });
+    REQUIRE(found != plans.end());
+    const ArcPlan& plan = *found;
+    const std::vector<Sequence> sequences = arc_sequences(bench.flop, plan, plan.states[0]);
+    const std::vector<std::pair<double, double>> points = {{plan.index_1.back(), plan.index_2.front()}};
+    std::printf("flop bench: CLK->Q at slew %g ns and load %g pF, bench steps and 1 ps steps\n", points[0].first,
+                points[0].second);
+
+    // The same deck with the step limit at 1 ps throughout
+    Job bench_job = sequence_job(bench.cell, plan, plan.states[0], sequences, points, bench.setup,
+                                 bench.deck_template, bench.sequence_control);
+    Job fine_job = bench_job;
+    const std::string tmax_line = "  let tmax = ";
+    size_t at = fine_job.control.find(tmax_line);
+    REQUIRE(at != std::string::npos);
+    size_t end = fine_job.control.find('\n', at);
+    fine_job.control.replace(at, end - at, "  let tmax = 1e-12");
+    fine_job.name += " with 1 ps steps";
+    std::vector<Job> jobs = {bench_job, fine_job};
+    run_jobs(runner, jobs, "bench and 1 ps steps");
+
+    const std::vector<double> coarse = runner.results(jobs[0]).at(0).values;
+    const std::vector<double> fine = runner.results(jobs[1]).at(0).values;
+    REQUIRE(coarse.size() == 8);
+    REQUIRE(fine.size() == 8);
+    const char* names[] = {"rise delay", "rise transition", "", "", "fall delay", "fall transition"};
+    for (size_t k : {0, 1, 4, 5}) {
+        double difference = (coarse[k] - fine[k]) * 1e12;
+        std::printf("flop bench: %s %.2f ps with bench steps, %.2f ps with 1 ps steps (%+.2f ps)\n", names[k],
+                    coarse[k] * 1e12, fine[k] * 1e12, difference);
+        CHECK(std::fabs(difference) <= 0.5);
+    }
+}

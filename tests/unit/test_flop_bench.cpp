@@ -11,6 +11,7 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <algorithm>
+#include <array>
 #include <functional>
 #include <iostream>
 #include <limits>
@@ -167,12 +168,13 @@ SearchRecord search(const std::function<bool(double)>& pass, double centre, doub
 }
 
 // The lines that the control script echoes for these records
-// references gives the number of shared reference runs echoed first
-std::string echoed(const std::vector<SearchRecord>& records, size_t references = 0)
+// references gives the number of shared reference runs echoed first, from
+// column first_column on
+std::string echoed(const std::vector<SearchRecord>& records, size_t references = 0, size_t first_column = 0)
 {
     std::ostringstream text;
     text.precision(12);
-    for (size_t column = 0; column < references; ++column)
+    for (size_t column = first_column; column < first_column + references; ++column)
         text << "rageta_reference " << column << " " << records.front().reference_delay << " 1\n";
     for (size_t entry = 0; entry < records.size(); ++entry) {
         const SearchRecord& record = records[entry];
@@ -735,4 +737,87 @@ TEST_CASE("crossing offset interpolates a shape and fails outside it", "[sequent
     for (double share : {0.0, 1.0, -0.1, 1.1, std::numeric_limits<double>::quiet_NaN()})
         REQUIRE_THROWS_WITH(crossing_offset(shape, share), ContainsSubstring("does not cross"));
     REQUIRE_THROWS_AS(crossing_offset(EdgeShape{}, 0.5), rageta::Error);
+}
+
+TEST_CASE("constraint tables split into one job a related slew and read back whole", "[sequential]")
+{
+    std::cout << "sequential: toy flop hold table searched in column parts" << std::endl;
+    std::vector<ConstraintPlan> plans = plan_constraints(toy_flop::cell());
+    const ConstraintPlan& hold = plans[3];
+    REQUIRE(hold.timing_type == "hold_rising");
+    auto parts = constraint_parts(hold);
+    REQUIRE(parts.size() == hold.index_2.size());
+    for (size_t column = 0; column < parts.size(); ++column) {
+        REQUIRE(parts[column].size() == hold.index_1.size());
+        for (size_t row = 0; row < parts[column].size(); ++row)
+            CHECK(parts[column][row] == std::pair<size_t, size_t>{row, column});
+    }
+
+    // Each column starts from the kit's value and searches down its rows,
+    // with boundaries that differ in both axes
+    std::vector<std::string> texts, where;
+    for (size_t column = 0; column < parts.size(); ++column) {
+        std::vector<SearchRecord> records;
+        double centre = hold.kit_values.at(0).at(column) * 1e-9;
+        for (size_t row = 0; row < parts[column].size(); ++row) {
+            double boundary = (7.7 + 0.01 * static_cast<double>(row) + 0.03 * static_cast<double>(column)) * 1e-9;
+            records.push_back(search([&](double value) { return value >= boundary; }, centre));
+            centre = records.back().value;
+        }
+        texts.push_back(echoed(records, 1, column));
+        where.push_back("column " + std::to_string(column));
+    }
+    long transients = 0;
+    rageta::results::ConstraintResult table = read_constraint_parts(hold, texts, search_sweeps(), where, transients);
+    CHECK(table.values[0][0] == Approx(7.7).margin(0.0004));
+    CHECK(table.values[2][0] == Approx(7.72).margin(0.0004));
+    CHECK(table.values[0][2] == Approx(7.76).margin(0.0004));
+    CHECK(table.values[2][2] == Approx(7.78).margin(0.0004));
+    CHECK(transients == 3 + 9 * 12);
+
+    // Missing, extra or swapped parts fail
+    std::vector<std::string> short_texts(texts.begin(), texts.end() - 1);
+    std::vector<std::string> short_where(where.begin(), where.end() - 1);
+    REQUIRE_THROWS_WITH(read_constraint_parts(hold, short_texts, search_sweeps(), short_where, transients),
+                        ContainsSubstring("2 job outputs for 3 parts"));
+    std::vector<std::string> swapped = texts;
+    std::swap(swapped[0], swapped[2]);
+    REQUIRE_THROWS_WITH(read_constraint_parts(hold, swapped, search_sweeps(), where, transients),
+                        ContainsSubstring("other related slews"));
+    std::vector<std::string> two_references = texts;
+    two_references[1] = "rageta_reference 0 4e-11 1\n" + two_references[1];
+    REQUIRE_THROWS_WITH(read_constraint_parts(hold, two_references, search_sweeps(), where, transients),
+                        ContainsSubstring("2 reference runs"));
+}
+
+TEST_CASE("a flip-flop input's charge needs the stored state before each ramp", "[sequential]")
+{
+    std::cout << "sequential: toy flop charge runs and their stored states" << std::endl;
+    FlipFlop flop = read_flip_flop(toy_flop::cell());
+    rageta::bench::Header header;
+    header.vdd = 1.2;
+
+    // A rising RESET_B ramp starts with the clear asserted, whatever was asked
+    CHECK(charge_stored_states(flop, "RESET_B", true) == std::array<bool, 2>{false, true});
+    CHECK(charge_stored_states(flop, "RESET_B", false) == std::array<bool, 2>{false, false});
+    CHECK(charge_stored_states(flop, "D", true) == std::array<bool, 2>{true, true});
+
+    // Q within 1 % of its rail before each ramp, charges of the right sign
+    std::vector<double> values = {-3.0e-15, 1.2, 2.9e-15, 1.2};
+    PinCapacitance c = sequence_charge_capacitance(values, header, {true, true}, 0.01, "clean");
+    CHECK(c.rise == Approx(0.0025));
+    CHECK(c.fall == Approx(0.0029 / 1.2));
+
+    values[3] = 1.2 - 0.013;
+    REQUIRE_THROWS_WITH(sequence_charge_capacitance(values, header, {true, true}, 0.01, "off the rail"),
+                        ContainsSubstring("before the falling ramp"));
+    values[3] = 1.2 - 0.011;
+    CHECK_NOTHROW(sequence_charge_capacitance(values, header, {true, true}, 0.01, "just within"));
+    REQUIRE_THROWS_WITH(sequence_charge_capacitance(values, header, {false, true}, 0.01, "wrong state"),
+                        ContainsSubstring("before the rising ramp"));
+    values[0] = 3.0e-15;
+    REQUIRE_THROWS_WITH(sequence_charge_capacitance(values, header, {true, true}, 0.01, "sign"),
+                        ContainsSubstring("wrong sign"));
+    REQUIRE_THROWS_WITH(sequence_charge_capacitance({1, 2}, header, {true, true}, 0.01, "short"),
+                        ContainsSubstring("expected 4 values"));
 }
