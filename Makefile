@@ -66,10 +66,12 @@ samples: rageta
 	  echo "samples: samples/$$corner/rageta_samples_$$corner.lib"; \
 	done
 
-samples-ci:
+samples-ci: rageta $(if $(CELLS),$(BUILD)/cells.toml)
 	@set -e; for corner in $$(echo $(CORNERS) | tr ',' ' '); do \
 	  mkdir -p samples/ci/$$corner; rm -f samples/ci/$$corner/*.lib; \
-	  cp $(BUILD)/lib/$$corner/cells/*.lib samples/ci/$$corner/; \
+	  for cell in $$($(RAGETA) cells --cells $(CELL_LIST) --names); do \
+	    cp $(BUILD)/lib/$$corner/cells/$$cell.lib samples/ci/$$corner/; \
+	  done; \
 	  echo "samples-ci: samples/ci/$$corner"; \
 	done
 
