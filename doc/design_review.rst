@@ -23,13 +23,13 @@ Design review of the architecture
    * - R2
      - The six named cells at typ need about 23,000 transients, which takes about an hour on 2 cores against a 15-minute slot.
      - high
-     - The CI sample of this part is sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1 and sg13g2_nor2_1 (``bench/ci_cells.toml``). sg13g2_buf_1 joined the sample because ABC warns on a library without a buffer, which fails ``make map-check`` (R12). The bench prints the transient count of every cell next to its bound from ``[transients]`` in ``bench/sweeps.toml`` and fails when a count is over. CI prints the wall time of ``make lib``. The measured cost per transient is in A2.
-     - The bench output of ``make lib`` in CI. sg13g2_dfrbp_1, sg13g2_ebufn_2 and the 3 by 3 sub-grid sensitivities are later parts (``part:cell:sg13g2_dfrbp_1``, ``part:cell:sg13g2_ebufn_2``, ``part:bench:sensitivities``).
+     - The CI sample is sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1 and sg13g2_nor2_1 (``bench/ci_cells.toml``). sg13g2_buf_1 joined the sample because ABC warns on a library without a buffer, which fails ``make map-check`` (R12). The bench prints the transient count of every cell next to its bound from ``[transients]`` in ``bench/sweeps.toml`` and fails when a count is over. CI prints the wall time of ``make lib``. The measured cost per transient is in A2 and B3. The flip-flops are built outside CI (B3, G3) and committed under ``samples/``, where signoff judges them at both corners, and ``[[rebuilt]]`` holds the committed cell files of the CI sample to what CI builds.
+     - The bench output of ``make lib`` in CI. sg13g2_ebufn_2 and the 3 by 3 sub-grid sensitivities are later parts (``part:cell:sg13g2_ebufn_2``, ``part:bench:sensitivities``).
    * - R3
      - sg13g2_dfrbp_1 hold_rising at (18.6 ps, 516 ps) is -2.74 ps in the kit. A bracket of 0.25 to 4 times that value cannot hold a true value of +3 ps, so bisection would settle on an end of the bracket.
      - high
-     - The bracket will be the neighbouring point's result plus and minus 200 ps. Both ends are simulated first, the bracket doubles up to three times, and an arc whose bracket never splits fails.
-     - This point, with the flip-flop bench (later part, ``part:bench:constraints``).
+     - Fixed. The bracket is the neighbouring entry's result (the kit's value at the first entry of each job) plus and minus 200 ps. Both ends are simulated first, the bracket doubles up to three times, and a table whose bracket never splits fails by name. Ten bisection steps resolve 0.39 ps. The search runs in the control script (``constraint_job`` in ``src/bench/sequential_bench.cpp``), and ``check_search`` rebuilds every search from its echoed steps and refuses one that does not follow.
+     - ``tests/runner/test_flop_bench_run.cpp``: at this point the bracket -202.74 and +197.26 ps splits at once and the search ends at -7.43 ps with 0.39 ps resolution, the cell captures there and is disturbed 30 % plus 2 ps short of it. A removal with its sign flipped, whose pass lies below the boundary, is searched to 47.99 ps from the other side. ``tests/unit/test_flop_bench.cpp`` "check_search" holds the bracket rules with a true value of +3 ps and the swapped case, and refuses tampered searches. signoff's setup, hold, recovery, removal and pulse items pass for both flip-flops.
    * - R4
      - sg13g2_ebufn_2 TE_B rising with Z high into 1 fF. The output keeps its charge, so three_state_disable has no crossing to measure.
      - high
@@ -59,7 +59,7 @@ Design review of the architecture
      - sg13g2_a21o_1 B1 to X falling at 329 ps and 23.4 fF is 245.0 ps with A1=1, A2=0 and 211.0 ps with A1=A2=0. Writing the slowest state into every group misses the ``!A1 & !A2`` group by 16 %.
      - medium
      - Each timing group is measured at every side state that its own ``when`` allows and that sensitises the arc (``sensitising_states`` in ``src/liberty/function.cpp``, ``plan_arcs`` in ``src/bench/characterise.cpp``). Each table entry takes the slowest state (``worst_of``).
-     - ``tests/unit/test_function.cpp`` "sensitising states" and "sensitising states under a when condition". ``tests/unit/test_bench_characterise.cpp`` "arcs of the kit inverter and the two-input gates" and "worst of the side states takes each quantity on its own". The CI cells have no ``when`` groups, so the a21o_1 arc waits for a cell that has them (later part).
+     - ``tests/unit/test_function.cpp`` "sensitising states" and "sensitising states under a when condition". ``tests/unit/test_bench_characterise.cpp`` "arcs of the kit inverter and the two-input gates" and "worst of the side states takes each quantity on its own". The flip-flops' clear and preset groups have no ``when``, so every level of CLK and D is a side state, screened as G4 describes, and signoff's delay items of RESET_B to Q and Q_N, which it takes at the slowest side state, pass. No cell built so far has a ``when`` group, so the a21o_1 arc waits for a cell that has them (later part).
    * - R10
      - With the exponent n fitted, a patch that multiplies n by 10 is undone by the fit, and no table moves.
      - medium
@@ -273,8 +273,8 @@ One reviewer with no part in the repair read the specification, the plan, the ea
    * - B1
      - An edge that starts from the operating point leaves a flip-flop's stored state to chance. With CLK at 0 and RESET_B at 1, sg13g2_dfrbp_1 settles to Q = 1.2 V with D = 0 and Q = 0 V with D = 1 at mos_tt, to Q = 0 V for both at mos_ss, to Q = 1.32 V for both at mos_ff, and to Q = 1.2 V for both at mos_tt with every PMOS shifted by 45 mV. The pre-edge check would then fail the stage.
      - high
-     - Open for the flip-flop part. The state will be set inside the same transient (a reset pulse, or a clock edge with the opposite D) and settled for a tested window before the measured edge, and the pre-edge check stays.
-     - ``part:cell:sg13g2_dfrbp_1``
+     - Fixed. Every flip-flop transient starts at the operating point with the clear asserted and reaches its stored state by events one slot apart (``reach_state`` in ``src/bench/sequential.cpp``), and the output must be within 1 % of its rail before the measured edge. The stress map walk, the charge runs and the constraint runs reach their states the same way.
+     - ``tests/runner/test_flop_bench_run.cpp``: both CLK to Q sequences of dfrbp_1 start settled (0.0000 V and 1.2000 V), and the Q-falling sequence without its capturing clock edge fails with the message on the stored state. ``tests/unit/test_flop_bench.cpp`` replays every sequence of the toy flop through a software model.
    * - B2
      - The operating point cannot give sg13g2_ebufn_2's three-state arcs their starting level. With TE_B at 1 and 1 fF on Z, Z floats at 1.082 V (A = 1) and 0.631 V (A = 0) at mos_tt. With the 10 kOhm pull of R4, the enabled level is 1.001 V at tt and 0.812 V at ss, so a 10 % change measured from the rail has already happened before the edge.
      - high
@@ -283,8 +283,8 @@ One reviewer with no part in the repair read the specification, the plan, the ea
    * - B3
      - sg13g2_dfrbp_1 costs 0.99 s a transient on one core against 0.080 s for inv_1 (the plan assumed 0.37 s). With its four timing groups on the template grid, the plan's constraint searches and the sensitivities, the bench needs at least 41.8 minutes on 2 cores against its 15-minute slot, before ebufn_2 is added. The four gates of this part took 629 s for typ and typ_stress on 2 cores.
      - high
-     - Open for the flip-flop part, which must restate the budget from these figures and may characterise dfrbp_1 outside CI, committed as a sample that signoff judges.
-     - ``part:cell:sg13g2_dfrbp_1``
+     - Restated from the flip-flop bench. One corner of sg13g2_dfrbp_1 takes 2,426 transients (delay and slew grids with their centres and added points, side-state screening, 32 charge runs and 1,332 constraint runs) and took 1,118 s on 2 cores (0.92 s a transient). Both corners take about 37 minutes, so the flip-flops are built outside CI by ``make samples`` and judged by signoff in CI from ``samples/``. The gates' step limit now follows the load's settle as well as the ramp, which brought their bench from 560 s to 338 s for both corners on 2 cores.
+     - ``bench: typ wall time`` and the transient counts printed by ``make lib`` and ``make samples``, with the bounds of ``[transients]``. ``part:ci:flip_flops`` states what CI does not rebuild.
    * - B5
      - One capacitance per edge, taken at 18.6 ps, misleads a slow driver. A kit inv_1 whose input ramps at 2.5074 ns drives sg13g2_buf_1 A with 1 fF on X. The written 2.108 fF gives the pin a 249.5 ps edge where the real pin gives 293.9 ps (-15.1 %), and OpenSTA times the path 252.1 ps against 266.2 ps in ngspice (-5.3 %). The driver's own delay is off by -1.6 %, so the capacitance check at 18.6 ps passes.
      - low
@@ -325,3 +325,53 @@ A second reviewer with no part in the work read the same documents and the drive
      - low
      - Fixed. A12 gives the path check's figures, where both sides see the same edge, and the user guide says that a slew in a rageta library means the 20 to 80 % time of the measured edge.
      - ``make path-check``
+
+Review of the flip-flop bench
+-----------------------------
+
+A reviewer with no part in the work read the specification, the plan, the earlier findings and the flip-flop bench (event sequences, solver settings, side-state screening, the constraint search in the control script, the charge runs, the replay of the fresh jobs and the budget), and worked cases through them on the machine. G1 to G5 are its findings, G6 and G7 were found by the tests and runs of the same part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - id
+     - finding
+     - severity
+     - done
+     - test, run or pending row
+   * - G1
+     - With trtol at ngspice's 7, CLK to Q rise_transition at 2.5074 ns and 1 fF read 21.85 ps against 19.49 ps with converged steps (+2.36 ps, over the 2 ps bound), and the clear's fall_transition 20.59 against 15.13 ps. The default chgtol of 1e-14 C had left the step control idle before, and a 20 ps edge was sampled by 18 ps steps.
+     - high
+     - Fixed. The flip-flop decks run with chgtol 1e-17 and trtol 1 (``[run]`` of ``bench/sweeps.toml``), at 37 % more run time than trtol 7. The remaining error at that point is 0.36 ps.
+     - ``tests/runner/test_flop_bench_run.cpp`` "CLK to Q of dfrbp_1 at the slowest slew and least load agrees with 1 ps steps": 517.47 against 517.65 ps rise delay, 19.87 against 19.51 ps rise transition, 461.11 against 461.20 ps and 15.10 against 14.91 ps falling, each within 0.5 ps.
+   * - G2
+     - ``make cap-check`` planned its states with the combinational arc planner and stopped on sg13g2_dfrbp_1 before any run, so no flip-flop pin had the capacitance check.
+     - high
+     - The check takes the flip-flop's sequences for its second deck and its driver runs (see the capacitance check in the user guide).
+     - ``make cap-check`` on the samples, with its report under ``samples/``.
+   * - G3
+     - The CI budget does not hold sg13g2_dfrbp_1. Measured at 1.10 s a delay run and 1.25 s a constraint run of CPU, one corner costs about 2,880 CPU-s, and typ and typ_stress 48 minutes on 2 cores with perfect packing, which with the gates' bench leaves nothing for the rest of CI.
+     - high
+     - Fixed with B3: both flip-flops are built outside CI and committed, and signoff judges them in CI.
+     - ``part:ci:flip_flops``. CI's wall time is printed by ``.ci/run``.
+   * - G4
+     - One job a constraint table holds about 196 runs, 245 s of CPU against the 600 s time-out backstop. On two loaded cores the hold tables reached entry 8 of 16 when the backstop stopped them, and the bench failed after 1,446 s.
+     - medium
+     - Fixed. A table runs as one job a related slew (``constraint_parts``), each with its one reference run and its entries from the kit's value down the column, about 49 runs a job.
+     - ``tests/unit/test_flop_bench.cpp`` "constraint tables split into one job a related slew and read back whole", which also refuses swapped or missing parts and references of another slew.
+   * - G5
+     - The RESET_B charge runs labelled Q = 1 start their rising ramp with the clear asserted, so they repeat the Q = 0 runs (4.711 fC against 4.684 fC), and no charge run checked Q before its ramp.
+     - low
+     - Fixed. ``charge_stored_states`` gives the state that the pin's level before the ramp forces, and Q must be within 1 % of that rail before each ramp.
+     - ``tests/unit/test_flop_bench.cpp`` "a flip-flop input's charge needs the stored state before each ramp".
+   * - G6
+     - The pre-edge check of B1 could never fire, because a sequence that missed its state failed its delay measurement in ngspice first, which voided the whole job.
+     - medium
+     - Fixed. The delay and slew are measured only when the output starts and ends on the right sides of its slew thresholds, and otherwise the levels reach the check.
+     - ``tests/runner/test_flop_bench_run.cpp`` "CLK to Q of dfrbp_1 reaches its stored state inside the transient, and a sequence without it fails".
+   * - G7
+     - The tables load only the measured output and leave the other open. Loading Q_N with the same load as Q moves CLK to Q by -2.3 ps at 18.6 ps and 1 fF and by -12.8 ps at 2.5074 ns and 0.3 pF, and signoff reads CLK to Q rise at (18.6 ps, 23.4 fF) 9.9 ps (4.0 %) below the table and RESET_B to Q fall at (96.6 ps, 39 fF) 7.8 to 10.5 ps below it, where Q_N's load has the same sign.
+     - low
+     - Not changed. A Liberty table is indexed by its own output's load, and an unused Q_N is open in a design. The items pass within the arcs bound.
+     - signoff's arcs items of both flip-flops.
