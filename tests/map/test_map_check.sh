@@ -116,6 +116,22 @@ expect_pass four_cells_one_inverter "" "$cases/four_cells.lib" "$cases/one_inver
 expect_fail four_cells_latch "" "library has no latch cell for \$_DLATCH_P_" \
   "$check" "$cases/four_cells.lib" "$cases/latch.v" "$work/four_cells_latch"
 
+# Map with a separate flip-flop library
+expect_fail four_cells_s27_without_flops "" "library has no flip-flop cell" \
+  "$check" "$cases/four_cells.lib" "$cases/s27.v" "$work/four_cells_s27_no_flops"
+label=four_cells_s27_kit_flops
+echo "----  $label"
+if "$check" "$cases/four_cells.lib" "$cases/s27.v" "$work/$label" "$kit_lib" > "$work/$label.txt" 2>&1 \
+   && grep -q "sg13g2_dfrbp_1\|sg13g2_dfrbp_2\|sg13g2_dfrbpq_1\|sg13g2_dfrbpq_2" "$work/$label/mapped.v"; then
+  sed 's/^/      /' "$work/$label.txt"
+  record "$label" "" 1 ""
+else
+  sed 's/^/      /' "$work/$label.txt"
+  record "$label" "" 0 "map_check with a flip-flop library failed or mapped no kit flip-flop"
+fi
+expect_fail missing_flop_library "" "flip-flop library $work/nokit.lib: no such file" \
+  "$check" "$cases/four_cells.lib" "$cases/s27.v" "$work/missing_flop_library" "$work/nokit.lib"
+
 # Reject netlists outside the library
 expect_fail four_cells_wire_only "" "holds no cells" \
   "$check" "$cases/four_cells.lib" "$cases/wire_only.v" "$work/four_cells_wire_only"
