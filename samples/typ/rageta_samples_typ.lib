@@ -67,19 +67,25 @@ library (rageta_samples_typ) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+    index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  lu_table_template (TIMING_DELAY_7x7ds1_7x8) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  lu_table_template (TIMING_DELAY_7x7ds1_7x10) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   lu_table_template (TIMING_DELAY_7x7ds1_7x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
-  }
-  lu_table_template (TIMING_DELAY_7x7ds1_7x10) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
   }
   lu_table_template (TIMING_DELAY_7x7ds1_7x11) {
     variable_1 : input_net_transition;
@@ -113,6 +119,354 @@ library (rageta_samples_typ) {
   }
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
+  cell (sg13g2_dfrbp_1) {
+    area : 52.6176;
+    cell_footprint : "dfrbp";
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        sdf_edges : start_edge;
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_7x7ds1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.188244, 0.206645, 0.222665, 0.254052, 0.29736, 0.368578, 0.487626, 0.685791, 1.01621", \
+            "0.223451, 0.241823, 0.257843, 0.289223, 0.332534, 0.403691, 0.522689, 0.721133, 1.05145", \
+            "0.246699, 0.265099, 0.281119, 0.312499, 0.355864, 0.427052, 0.545957, 0.744321, 1.07475", \
+            "0.283167, 0.301538, 0.317549, 0.348931, 0.392209, 0.463438, 0.582568, 0.780918, 1.1112", \
+            "0.336388, 0.354793, 0.370791, 0.402152, 0.445504, 0.516736, 0.635913, 0.834036, 1.16425", \
+            "0.412084, 0.430514, 0.446513, 0.477876, 0.521207, 0.592417, 0.711634, 0.910483, 1.24072", \
+            "0.517466, 0.536117, 0.552071, 0.583426, 0.626725, 0.697914, 0.816949, 1.0152, 1.34608" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0190265, 0.0374441, 0.0585924, 0.1025, 0.164727, 0.267634, 0.439951, 0.727831, 1.20803", \
+            "0.0190454, 0.0373603, 0.0586421, 0.102507, 0.164915, 0.267582, 0.439964, 0.728271, 1.20726", \
+            "0.018956, 0.0373849, 0.0584694, 0.102947, 0.164677, 0.267459, 0.440205, 0.727828, 1.20827", \
+            "0.0190289, 0.0373934, 0.058437, 0.102577, 0.164842, 0.267811, 0.439974, 0.727747, 1.2073", \
+            "0.0190956, 0.0374024, 0.0585487, 0.102958, 0.165203, 0.268469, 0.440807, 0.727992, 1.20852", \
+            "0.0192684, 0.037538, 0.0586817, 0.103056, 0.165213, 0.267516, 0.443024, 0.730678, 1.20879", \
+            "0.019873, 0.0379373, 0.0587731, 0.102758, 0.164995, 0.26749, 0.443775, 0.73233, 1.2128" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.167354, 0.18357, 0.196984, 0.222323, 0.256853, 0.313566, 0.408353, 0.566184, 0.829116", \
+            "0.201868, 0.218073, 0.23148, 0.256818, 0.291366, 0.348025, 0.442795, 0.600762, 0.863726", \
+            "0.224618, 0.240827, 0.254242, 0.279587, 0.31414, 0.370901, 0.465537, 0.623301, 0.886389", \
+            "0.259632, 0.275842, 0.289258, 0.314591, 0.349138, 0.405808, 0.500754, 0.65836, 0.921297", \
+            "0.308878, 0.325103, 0.338519, 0.36385, 0.398388, 0.455113, 0.550069, 0.707935, 0.970799", \
+            "0.374355, 0.390577, 0.403991, 0.429308, 0.463856, 0.52056, 0.615592, 0.773102, 1.03678", \
+            "0.461114, 0.477322, 0.490732, 0.516047, 0.550608, 0.60737, 0.702164, 0.859809, 1.12421" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0150461, 0.0300492, 0.0458031, 0.0782378, 0.124201, 0.20033, 0.328725, 0.542797, 0.899146", \
+            "0.0150813, 0.0301143, 0.0456815, 0.0780648, 0.124028, 0.200251, 0.328593, 0.542331, 0.898869", \
+            "0.0151073, 0.0301147, 0.0458076, 0.0781672, 0.124426, 0.200425, 0.328277, 0.542894, 0.899509", \
+            "0.0150527, 0.0301761, 0.0458118, 0.0784668, 0.12424, 0.200704, 0.329086, 0.542169, 0.898881", \
+            "0.0150513, 0.0301737, 0.0458116, 0.078452, 0.125011, 0.201062, 0.329571, 0.543885, 0.899907", \
+            "0.0150156, 0.030053, 0.0456764, 0.0784568, 0.124352, 0.201788, 0.328869, 0.543869, 0.899159", \
+            "0.0151006, 0.0300732, 0.0456784, 0.0784206, 0.123995, 0.202502, 0.328843, 0.547764, 0.899814" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        sdf_edges : start_edge;
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (TIMING_DELAY_7x7ds1_7x8) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.243638, 0.274321, 0.299856, 0.334494, 0.391246, 0.486085, 0.643808, 0.90693", \
+            "0.278782, 0.309472, 0.335006, 0.369675, 0.426408, 0.521221, 0.678915, 0.941977", \
+            "0.311015, 0.340643, 0.366034, 0.400619, 0.457421, 0.552363, 0.710471, 0.973461", \
+            "0.366103, 0.395748, 0.421149, 0.455789, 0.512789, 0.607702, 0.765474, 1.02851", \
+            "0.450029, 0.479676, 0.505094, 0.539752, 0.596578, 0.691772, 0.849676, 1.11313", \
+            "0.569532, 0.59922, 0.624662, 0.659321, 0.716165, 0.811408, 0.969476, 1.23257", \
+            "0.731385, 0.76109, 0.786548, 0.821209, 0.878206, 0.973442, 1.13159, 1.3948" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1_7x8) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0177543, 0.0470349, 0.0791165, 0.124706, 0.200834, 0.328826, 0.542688, 0.899541", \
+            "0.0177556, 0.0471956, 0.0793597, 0.124638, 0.201028, 0.329016, 0.543034, 0.899563", \
+            "0.0177137, 0.0470685, 0.0790266, 0.12438, 0.201128, 0.328961, 0.543052, 0.899684", \
+            "0.0177343, 0.0470983, 0.0792245, 0.124878, 0.201377, 0.328983, 0.543025, 0.899987", \
+            "0.0177509, 0.0473885, 0.0792569, 0.124986, 0.202234, 0.330433, 0.543344, 0.89996", \
+            "0.0177185, 0.0474591, 0.0792797, 0.124949, 0.202539, 0.331226, 0.545563, 0.901949", \
+            "0.0178876, 0.0472106, 0.0793018, 0.125249, 0.20126, 0.331945, 0.544631, 0.905768" \
+          );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : "output";
+      function : "IQN";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        sdf_edges : start_edge;
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_7x7ds1_7x10) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.12977, 0.144403, 0.15637, 0.176557, 0.211642, 0.256078, 0.327663, 0.446908, 0.645354, 0.975715", \
+            "0.164275, 0.178916, 0.190874, 0.211049, 0.24613, 0.290572, 0.362072, 0.481432, 0.679868, 1.0104", \
+            "0.187051, 0.201667, 0.213629, 0.233819, 0.268889, 0.313314, 0.384888, 0.50412, 0.702417, 1.03315", \
+            "0.222049, 0.236676, 0.248645, 0.268828, 0.303899, 0.348318, 0.419897, 0.539036, 0.737466, 1.06784", \
+            "0.271259, 0.285929, 0.297891, 0.318078, 0.353149, 0.397582, 0.469265, 0.58841, 0.7867, 1.11722", \
+            "0.336822, 0.351415, 0.363353, 0.383512, 0.418584, 0.463027, 0.534667, 0.654165, 0.852247, 1.18348", \
+            "0.423704, 0.438198, 0.450063, 0.470134, 0.5051, 0.549472, 0.621191, 0.740655, 0.938792, 1.26966" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1_7x10) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0248673, 0.0374973, 0.0485954, 0.0698536, 0.110821, 0.169513, 0.270015, 0.441564, 0.729655, 1.20961", \
+            "0.0249329, 0.0374204, 0.0486268, 0.0698459, 0.11065, 0.169461, 0.270002, 0.441986, 0.729603, 1.20945", \
+            "0.0249059, 0.0375336, 0.0485713, 0.0698423, 0.110713, 0.169891, 0.269825, 0.441704, 0.729827, 1.20988", \
+            "0.0248874, 0.0375454, 0.0485618, 0.0698723, 0.110957, 0.169925, 0.270669, 0.441826, 0.729842, 1.20997", \
+            "0.02483, 0.0375353, 0.0486185, 0.0698911, 0.110967, 0.170357, 0.271108, 0.442563, 0.72972, 1.2097", \
+            "0.0246823, 0.0374654, 0.0485618, 0.0698595, 0.110732, 0.170003, 0.270576, 0.444171, 0.72964, 1.21012", \
+            "0.0248587, 0.0374365, 0.0483636, 0.0696021, 0.11071, 0.170017, 0.27215, 0.442151, 0.735786, 1.21375" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1_7x10) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.143558, 0.161538, 0.175633, 0.198141, 0.233035, 0.272601, 0.332002, 0.427716, 0.585902, 0.849075", \
+            "0.178703, 0.196698, 0.210766, 0.233292, 0.268205, 0.307782, 0.367171, 0.462961, 0.620962, 0.884273", \
+            "0.201953, 0.21996, 0.234036, 0.25654, 0.291469, 0.33106, 0.39048, 0.486202, 0.644271, 0.90735", \
+            "0.238488, 0.256372, 0.270419, 0.292912, 0.327868, 0.36749, 0.426914, 0.522673, 0.680811, 0.943912", \
+            "0.291648, 0.309512, 0.323553, 0.346047, 0.381028, 0.420701, 0.480187, 0.576015, 0.734358, 0.99751", \
+            "0.366597, 0.38482, 0.398964, 0.421571, 0.456671, 0.496397, 0.555926, 0.651794, 0.809807, 1.07339", \
+            "0.469073, 0.488839, 0.503657, 0.526954, 0.562553, 0.602481, 0.662146, 0.758052, 0.916211, 1.18012" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1_7x10) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0315506, 0.0446584, 0.0549895, 0.0722889, 0.101354, 0.141457, 0.211456, 0.335096, 0.546909, 0.90295", \
+            "0.0316174, 0.0448286, 0.0550633, 0.0723733, 0.101379, 0.141664, 0.211585, 0.335161, 0.547073, 0.903136", \
+            "0.0317981, 0.0447492, 0.0551211, 0.0724366, 0.101429, 0.141985, 0.211676, 0.334826, 0.547151, 0.903194", \
+            "0.0317869, 0.044966, 0.0552352, 0.0725274, 0.102064, 0.141898, 0.212114, 0.335412, 0.547312, 0.90256", \
+            "0.0323114, 0.0453101, 0.055538, 0.0726906, 0.101738, 0.141634, 0.211955, 0.335158, 0.548143, 0.902314", \
+            "0.0342853, 0.0468029, 0.0568295, 0.0736096, 0.102314, 0.142122, 0.212451, 0.335057, 0.548074, 0.9028", \
+            "0.0393639, 0.0514244, 0.0608477, 0.0766203, 0.104625, 0.143435, 0.212169, 0.337017, 0.55459, 0.903401" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        sdf_edges : start_edge;
+        timing_sense : negative_unate;
+        timing_type : preset;
+        cell_rise (TIMING_DELAY_7x7ds1_7x10) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.196602, 0.215723, 0.230533, 0.254295, 0.292953, 0.339351, 0.411897, 0.531461, 0.730021, 1.0607", \
+            "0.240555, 0.25486, 0.266466, 0.289439, 0.328083, 0.374513, 0.447019, 0.56662, 0.765031, 1.09562", \
+            "0.273867, 0.288249, 0.299838, 0.319409, 0.35387, 0.400242, 0.472762, 0.592307, 0.791052, 1.1217", \
+            "0.32886, 0.343272, 0.354885, 0.374467, 0.408869, 0.453157, 0.525106, 0.64429, 0.84289, 1.17352", \
+            "0.412553, 0.427076, 0.438752, 0.458368, 0.492777, 0.537055, 0.60901, 0.728678, 0.926832, 1.25757", \
+            "0.531531, 0.546348, 0.558117, 0.577836, 0.612294, 0.656614, 0.728716, 0.848242, 1.04708, 1.37814", \
+            "0.692427, 0.707774, 0.719783, 0.739684, 0.774209, 0.818524, 0.890526, 1.01007, 1.20895, 1.5402" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1_7x10) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0356889, 0.0497058, 0.0612524, 0.0818309, 0.120725, 0.177001, 0.275115, 0.445094, 0.732388, 1.21124", \
+            "0.0356, 0.0497324, 0.0612376, 0.0817627, 0.120903, 0.177233, 0.275225, 0.445288, 0.7324, 1.21174", \
+            "0.0357187, 0.0497672, 0.0611883, 0.0818652, 0.121029, 0.17734, 0.275281, 0.445442, 0.732469, 1.21236", \
+            "0.0357673, 0.0497837, 0.0612501, 0.0819065, 0.120769, 0.177519, 0.275345, 0.444864, 0.732195, 1.2118", \
+            "0.0359353, 0.0499576, 0.0613885, 0.0820044, 0.121092, 0.177794, 0.276341, 0.445103, 0.732951, 1.21128", \
+            "0.0362571, 0.0503855, 0.0616633, 0.0822394, 0.121364, 0.177057, 0.276163, 0.447922, 0.734017, 1.21265", \
+            "0.037636, 0.0513172, 0.062325, 0.0826342, 0.121398, 0.177287, 0.276079, 0.453097, 0.734209, 1.21551" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00276986;
+      rise_capacitance : 0.00280815;
+      fall_capacitance : 0.00273158;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      driver_waveform_rise : "rageta_driver_rise";
+      driver_waveform_fall : "rageta_driver_fall";
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ("0.115363, 0.289972, 0.440753, 0.600519");
+        }
+        fall_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ("0.132635, 0.249823, 0.342401, 0.427948");
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      nextstate_type : "data";
+      max_transition : 2.5074;
+      capacitance : 0.00121667;
+      rise_capacitance : 0.00117852;
+      fall_capacitance : 0.00125482;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      driver_waveform_rise : "rageta_driver_rise";
+      driver_waveform_fall : "rageta_driver_fall";
+      timing () {
+        related_pin : "CLK";
+        sdf_edges : both_edges;
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.0460831, -0.0070392, 0.0228105, 0.0569013", \
+            "-0.152333, -0.13282, -0.104143, -0.0700518", \
+            "-0.212489, -0.221102, -0.194768, -0.161067", \
+            "-0.265614, -0.30782, -0.288518, -0.257552" \
+          );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.0204594, 0.0704179, 0.131997, 0.20066", \
+            "-0.155616, -0.0815353, -0.0230815, 0.0459721", \
+            "-0.236866, -0.199895, -0.150425, -0.0852779", \
+            "-0.315772, -0.324113, -0.290269, -0.233715" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_edges : both_edges;
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.120682, 0.0530703, 0.0136821, -0.027574", \
+            "0.283182, 0.197992, 0.151182, 0.10602", \
+            "0.410135, 0.311664, 0.25626, 0.20641", \
+            "0.545682, 0.43432, 0.371104, 0.315785" \
+          );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.117268, -0.00051385, -0.0757768, -0.154325", \
+            "0.294221, 0.178392, 0.100395, 0.018331", \
+            "0.441487, 0.327221, 0.251176, 0.169112", \
+            "0.607893, 0.490111, 0.418364, 0.339425" \
+          );
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00383134;
+      rise_capacitance : 0.00393965;
+      fall_capacitance : 0.00372303;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      driver_waveform_rise : "rageta_driver_rise";
+      driver_waveform_fall : "rageta_driver_fall";
+      timing () {
+        related_pin : "CLK";
+        sdf_edges : both_edges;
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.129189, 0.0614911, 0.0224068, -0.0186976", \
+            "0.283095, 0.204069, 0.160688, 0.11763", \
+            "0.418642, 0.32946, 0.280219, 0.233255", \
+            "0.58583, 0.487272, 0.432172, 0.380912" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_edges : both_edges;
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.102307, -0.0479922, -0.0143008, 0.0233131", \
+            "-0.248792, -0.185883, -0.150238, -0.112234", \
+            "-0.372229, -0.303461, -0.265082, -0.225906", \
+            "-0.518714, -0.449164, -0.410004, -0.369656" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ("0.100128, 0.291535, 0.439972, 0.603644");
+        }
+      }
+    }
+    ff (IQ, IQN) {
+      clear : "!RESET_B";
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+  }
   cell (sg13g2_dfrbp_2) {
     area : 54.432;
     cell_footprint : "dfrbp";
@@ -355,20 +709,20 @@ library (rageta_samples_typ) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0456925, -0.00584877, 0.0238387, 0.0582137", \
-            "-0.151552, -0.131239, -0.102724, -0.0683488", \
-            "-0.211318, -0.21913, -0.193349, -0.159755", \
-            "-0.264052, -0.305068, -0.286708, -0.255458" \
+            "-0.0456925, -0.00586732, 0.0238198, 0.0580372", \
+            "-0.151552, -0.131258, -0.102743, -0.0685253", \
+            "-0.211318, -0.219149, -0.193368, -0.159541", \
+            "-0.264833, -0.305086, -0.286727, -0.255635" \
           );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0224125, 0.069775, 0.131884, 0.200244", \
-            "-0.161475, -0.0829594, -0.0231937, 0.0455563", \
-            "-0.248194, -0.201709, -0.150537, -0.0853031", \
-            "-0.332569, -0.326709, -0.2896, -0.232569" \
+            "-0.0224125, 0.0696366, 0.131834, 0.200269", \
+            "-0.161475, -0.0827071, -0.0232439, 0.0459721", \
+            "-0.248194, -0.201457, -0.150588, -0.0852779", \
+            "-0.332178, -0.326457, -0.28965, -0.232544" \
           );
         }
       }
@@ -380,20 +734,20 @@ library (rageta_samples_typ) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.117456, 0.0522215, 0.0139403, -0.0266847", \
-            "0.279175, 0.197143, 0.15144, 0.106909", \
-            "0.404956, 0.310425, 0.256909, 0.20769", \
-            "0.53894, 0.43269, 0.371362, 0.317065" \
+            "0.117456, 0.0522891, 0.0139101, -0.0267927", \
+            "0.279175, 0.197211, 0.15141, 0.107192", \
+            "0.404956, 0.310492, 0.256879, 0.207582", \
+            "0.53894, 0.432367, 0.371332, 0.316957" \
           );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.117268, -0.000310375, -0.0753104, -0.154217", \
-            "0.294612, 0.178987, 0.100862, 0.0188303", \
-            "0.441487, 0.327815, 0.251643, 0.170002", \
-            "0.608283, 0.490705, 0.41883, 0.339924" \
+            "0.117268, -0.000123225, -0.0753862, -0.15397", \
+            "0.294611, 0.178783, 0.100786, 0.0186862", \
+            "0.441487, 0.328002, 0.251958, 0.169858", \
+            "0.608283, 0.490892, 0.419145, 0.340171" \
           );
         }
       }
@@ -416,10 +770,10 @@ library (rageta_samples_typ) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.125963, 0.061119, 0.0228378, -0.0177872", \
-            "0.279869, 0.203307, 0.161119, 0.118932", \
-            "0.415025, 0.328697, 0.28065, 0.234166", \
-            "0.582213, 0.48651, 0.432213, 0.381822" \
+            "0.125963, 0.0609485, 0.0227974, -0.0179164", \
+            "0.279869, 0.203527, 0.161079, 0.118802", \
+            "0.415025, 0.328527, 0.28061, 0.234427", \
+            "0.582213, 0.48673, 0.432172, 0.381693" \
           );
         }
       }
@@ -431,10 +785,10 @@ library (rageta_samples_typ) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.103479, -0.0491824, -0.0155886, 0.0219114", \
-            "-0.250745, -0.187464, -0.151917, -0.113635", \
-            "-0.374573, -0.305432, -0.267151, -0.227698", \
-            "-0.522229, -0.452307, -0.412464, -0.372229" \
+            "-0.103479, -0.0491641, -0.0154726, 0.0217506", \
+            "-0.250745, -0.187445, -0.151801, -0.113796", \
+            "-0.374573, -0.305805, -0.267426, -0.227859", \
+            "-0.522229, -0.452289, -0.412738, -0.371999" \
           );
         }
       }
