@@ -226,11 +226,13 @@ The specification asks that ageing only increase delay. rageta holds that rule f
 Capacitance check
 -----------------
 
-``make cap-check`` runs ``rageta capacitance-check --cells FILE --corner NAME [--profile FILE]`` for each corner of ``CORNERS``. It reads the written ``rise_capacitance`` and ``fall_capacitance`` of every input pin from ``build/lib/CORNER/cells/CELL.lib`` through rageta's Liberty reader, so the check judges what was written. Every run goes through the bench's job runner and cache. All decks are simulated at the capacitance point of each timing group whose related pin is the checked pin, and at each of its side states.
+``make cap-check`` runs ``rageta capacitance-check --cells FILE --corner NAME [--profile FILE]`` for each corner of ``CORNERS``. It reads the written ``rise_capacitance`` and ``fall_capacitance`` of every input pin from ``build/lib/CORNER/cells/CELL.lib`` through rageta's Liberty reader, so the check judges what was written. Every run goes through the bench's job runner and cache. The decks of a combinational pin are simulated at the capacitance point of each timing group whose related pin is the checked pin, and at each of its side states. Flip-flop pins are described below.
 
 The second deck (``bench/templates/charge_deck.sp`` and ``charge_control.sp``) is written apart from the bench's. Each edge is a transient of its own that starts from the operating point. A PWL source ramps the pin through a 0 V sense source, and the cell is the corner's netlist (``build/lib/CORNER/netlist/CELL.sp``) with its output loaded. A current-controlled current source copies the sense current into a 1 fF integrator, which is held at 0 V at the operating point so that the cell's standing leakage leaves no offset. The charge between the start and the end of the ramp, divided by the supply, is taken as the pin's capacitance for that edge, and the largest value over timing groups and side states must lie within 1 % of the written value. The rise to fall split of sg13g2_inv_1 A is 3.4 %, so values written with the edges swapped fail.
 
 The driver test (``drive_deck.sp`` and ``drive_control.sp``) places the kit's own sg13g2_inv_1, unaged and renamed to ``rageta_drive_inv_1``, in front of the pin. Its input ramps at the capacitance point's slew, and the cell is held at the side state and output load of the timing group. The driver's delay from its input to the pin is measured between the delay thresholds of the Liberty header, once with the pin rising and once with it falling. The same driver is then loaded with a capacitor of the written value, and its delay must lie within 5 % or 1 ps, whichever is larger, of the delay with the real pin. ``rise_capacitance`` is judged with the pin rising. Where a pin has several side states, the state with the largest delay is used.
+
+A flip-flop input, such as CLK, D and RESET_B of sg13g2_dfrbp_1, is measured in the bench's states: every level of the other inputs, with clear and preset released unless they are the pin, and both stored states, at the capacitance point of the cell's first delay arc with Q loaded. An operating point leaves a flip-flop's stored state to chance, so each deck starts with clear asserted and reaches its state inside the transient through the events of ``bench::reach_state``, one slot apart at the template's fastest slew. ``flop_charge_control.sp`` and ``flop_drive_control.sp`` also read Q at the start of the ramp, and a Q more than 1 % of the supply from the state's level stops the command. The second deck's largest value over the states is compared with the written value, per edge, and the report names its state beside the edge, for example ``rise (D=1 Q=0)``. The driver drives the real pin in that state only, with the pin's events inverted on its input. A state name gives the stored state that the events aim at: while RESET_B is held low before its rising edge, Q stays 0 whichever is named.
 
 The delay-equivalent capacitance is the capacitor that gives the driver the same delay as the pin. It is bisected in 14 steps between 0 and four times the second deck's value, one round of jobs per step. A bisection whose interval never moves away from one of its ends gives no value, because the capacitance may lie outside the interval, and the pin fails.
 

@@ -9,8 +9,9 @@ vdd vdd 0 {{vdd}}
 vss vss 0 0
 {{side_sources}}
 
-* straight ramp through a sense source into the pin, output loaded
-vramp drive 0 pwl(0 {{from}} {{start}} {{from}} {{ramp_end}} {{to}})
+* straight ramp through a sense source into the pin, after any events that
+* set a flip-flop's state, output loaded
+vramp drive 0 pwl({{ramp_pwl}})
 vsense drive pin 0
 xcell {{ports}} {{cell}}
 cload {{output_node}} 0 {{load}}

@@ -11,7 +11,7 @@ vss vss 0 0
 
 * kit inverter as the driver, renamed so that it cannot clash with an aged cell
 {{driver}}
-vramp drive_in 0 pwl(0 {{from}} {{start}} {{from}} {{ramp_end}} {{to}})
+vramp drive_in 0 pwl({{driver_pwl}})
 xdrive {{driver_ports}} {{driver_cell}}
 
 * load on the driven pin

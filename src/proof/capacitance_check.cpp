@@ -3,6 +3,7 @@
 
 #include "util/error.hpp"
 #include "util/files.hpp"
+#include "util/template.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -37,6 +38,11 @@ bool delay_within_limit(double pin_delay, double written_delay)
     if (!positive(pin_delay) || !positive(written_delay))
         return false;
     return std::fabs(written_delay - pin_delay) <= delay_bound(pin_delay);
+}
+
+std::string edge_label(const EdgeCheck& check, const std::string& edge)
+{
+    return check.state.empty() ? edge : edge + " (" + check.state + ")";
 }
 
 std::vector<std::string> edge_misses(const EdgeCheck& check, const std::string& edge)
@@ -107,6 +113,111 @@ size_t largest_position(const std::vector<double>& values)
             position = i;
     }
     return position;
+}
+
+std::string flop_state_name(const bench::State& side, const std::string& q_pin, bool stored)
+{
+    std::string text;
+    for (const auto& [pin, level] : side)
+        text += pin + "=" + (level ? "1" : "0") + " ";
+    return text + q_pin + "=" + (stored ? "1" : "0");
+}
+
+bool output_before_edge(const bench::FlipFlop& flop, bool stored, const bench::Sequence& sequence)
+{
+    bench::State levels = sequence.start;
+    for (const bench::Event& event : sequence.before)
+        levels[event.pin] = event.level;
+    auto asserted = [&](const std::string& pin, bool level) {
+        return !pin.empty() && levels.count(pin) && levels.at(pin) == level;
+    };
+    bool clear = asserted(flop.clear_pin, flop.clear_level);
+    bool preset = asserted(flop.preset_pin, flop.preset_level);
+    if (clear && preset)
+        throw Error("output_before_edge: clear and preset are both asserted, which leaves the output to the cell");
+    if (clear)
+        return false;
+    if (preset)
+        return true;
+    return stored;
+}
+
+StatePick largest_state(const std::vector<std::string>& states, const std::vector<double>& values)
+{
+    if (states.size() != values.size())
+        throw Error("largest_state: " + std::to_string(states.size()) + " state names for " +
+                    std::to_string(values.size()) + " values");
+    StatePick pick;
+    pick.position = largest_position(values);
+    pick.state = states[pick.position];
+    pick.value = values[pick.position];
+    return pick;
+}
+
+double flop_edge(const FlopTiming& timing, const bench::Sequence& sequence)
+{
+    return timing.start + static_cast<double>(sequence.before.size()) * timing.slot;
+}
+
+std::vector<std::pair<double, double>> flop_pwl(const bench::Sequence& sequence, const std::string& input,
+                                                const std::string& measured, bool rising,
+                                                const bench::DriverEdges& edges, const FlopTiming& timing,
+                                                bool inverted)
+{
+    if (!sequence.start.count(input))
+        throw Error("flop_pwl: the sequence gives " + input + " no starting level");
+    if (!positive(timing.start) || !positive(timing.slot) || !positive(timing.ramp) || !positive(timing.vdd))
+        throw Error("flop_pwl: start, slot, ramp and supply must be positive");
+    auto volts = [&](bool level) { return level != inverted ? timing.vdd : 0.0; };
+
+    // Events that set the state, each a shaped edge at the start of its slot
+    bool level = sequence.start.at(input);
+    std::vector<std::pair<double, double>> points = {{0.0, volts(level)}};
+    for (size_t k = 0; k < sequence.before.size(); ++k) {
+        const bench::Event& event = sequence.before[k];
+        if (event.pin != input)
+            continue;
+        if (event.level == level)
+            throw Error("flop_pwl: event " + std::to_string(k) + " leaves " + input + " at its level");
+        bool up = event.level != inverted;
+        double start = timing.start + static_cast<double>(k) * timing.slot;
+        for (const auto& point :
+             bench::edge_pwl(edges.edge(up), start, timing.fast_slew, timing.derate, timing.vdd, up))
+            points.push_back(point);
+        level = event.level;
+    }
+
+    // Measured ramp
+    if (input == measured) {
+        if (level == rising)
+            throw Error("flop_pwl: " + input + " stands " + (level ? "high" : "low") + " before its " +
+                        (rising ? "rising" : "falling") + " ramp");
+        double edge = flop_edge(timing, sequence);
+        points.push_back({edge, volts(level)});
+        points.push_back({edge + timing.ramp, volts(rising)});
+    }
+    for (size_t k = 1; k < points.size(); ++k)
+        if (!(points[k].first > points[k - 1].first))
+            throw Error("flop_pwl: the edges of " + input + " overlap at " + format("%g", points[k].first) +
+                        " s; the slot is too short");
+    return points;
+}
+
+std::string pwl_text(const std::vector<std::pair<double, double>>& points)
+{
+    std::string text;
+    for (const auto& [time, level] : points)
+        text += (text.empty() ? "" : " ") + spice_number(time) + " " + spice_number(level);
+    return text;
+}
+
+void require_output_level(double level, bool high, double vdd, double settled_fraction, const std::string& where)
+{
+    double rail = high ? vdd : 0;
+    if (!std::isfinite(level) || !positive(vdd) || !(std::fabs(level - rail) <= settled_fraction * vdd))
+        throw Error(where + ": the stored output is " + format("%g", level) + " V at the measured edge, not within " +
+                    format("%g", 100 * settled_fraction) + " % of " + format("%g", rail) +
+                    " V, so the state was not reached");
 }
 
 Bisection::Bisection(double target, double high) : target_(target), low_(0), high_(high)
@@ -185,7 +296,7 @@ double pin_capacitance(const liberty::Group& cell, const std::string& pin, const
 std::string check_line(const PinCheck& check, const std::string& corner)
 {
     auto edge = [](const EdgeCheck& e, const char* name) {
-        return std::string(name) + " written " + format("%.4f", e.written) + " kit " + format("%.4f", e.kit) +
+        return edge_label(e, name) + " written " + format("%.4f", e.written) + " kit " + format("%.4f", e.kit) +
                " deck " + format("%.4f", e.second_deck) + " equivalent " + format("%.4f", e.equivalent) +
                " fF, driver " + format("%.2f", e.pin_delay) + " ps pin " + format("%.2f", e.written_delay) +
                " ps written";
@@ -202,8 +313,10 @@ std::string check_markdown(const std::vector<PinCheck>& checks, const std::strin
             format("%g", 100 * charge_limit) + " % of it. A kit sg13g2_inv_1 then drives the pin and, in a second "
             "run, a capacitor of the written value. The two 50 % delays must agree within " +
             format("%g", 100 * delay_limit) + " % or " + format("%g", delay_floor_ps) + " ps, whichever is "
-            "larger. The delay-equivalent capacitance gives the driver the same delay as the pin. Capacitances are "
-            "in fF and delays in ps.\n\n";
+            "larger. The delay-equivalent capacitance gives the driver the same delay as the pin. A flip-flop pin "
+            "is measured from every level of the other inputs and both stored states, each set by events inside "
+            "the transient; its edge names the state of the second deck's largest value, where the driver runs "
+            "too. Capacitances are in fF and delays in ps.\n\n";
     text += "| cell | pin | edge | written | kit | second deck | delay-equivalent | driver delay, pin | "
             "driver delay, written | verdict |\n";
     text += "|---|---|---|---|---|---|---|---|---|---|\n";
@@ -211,11 +324,12 @@ std::string check_markdown(const std::vector<PinCheck>& checks, const std::strin
     for (const PinCheck& check : checks) {
         for (const auto& [edge, name] : {std::pair<const EdgeCheck*, const char*>{&check.rise, "rise"},
                                          {&check.fall, "fall"}}) {
-            text += "| " + check.cell + " | " + check.pin + " | " + name + " | " + format("%.4f", edge->written) +
-                    " | " + format("%.4f", edge->kit) + " | " + format("%.4f", edge->second_deck) + " | " +
+            text += "| " + check.cell + " | " + check.pin + " | " + edge_label(*edge, name) + " | " +
+                    format("%.4f", edge->written) + " | " + format("%.4f", edge->kit) + " | " +
+                    format("%.4f", edge->second_deck) + " | " +
                     format("%.4f", edge->equivalent) + " | " + format("%.3f", edge->pin_delay) + " | " +
                     format("%.3f", edge->written_delay) + " | " + verdict(*edge) + " |\n";
-            for (const std::string& miss : edge_misses(*edge, name))
+            for (const std::string& miss : edge_misses(*edge, edge_label(*edge, name)))
                 misses.push_back(check.cell + " " + check.pin + " " + miss);
         }
     }
@@ -240,7 +354,7 @@ std::string check_csv(const std::vector<PinCheck>& checks)
     for (const PinCheck& check : checks)
         for (const auto& [edge, name] : {std::pair<const EdgeCheck*, const char*>{&check.rise, "rise"},
                                          {&check.fall, "fall"}})
-            text += check.cell + "," + check.pin + "," + name + "," + number(edge->written) + "," +
+            text += check.cell + "," + check.pin + "," + edge_label(*edge, name) + "," + number(edge->written) + "," +
                     number(edge->kit) + "," + number(edge->second_deck) + "," + number(edge->equivalent) + "," +
                     number(edge->pin_delay) + "," + number(edge->written_delay) + "," + verdict(*edge) + "\n";
     return text;

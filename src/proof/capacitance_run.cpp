@@ -4,6 +4,7 @@
 #include "bench/characterise.hpp"
 #include "bench/kit.hpp"
 #include "bench/runner.hpp"
+#include "bench/sequential.hpp"
 #include "bench/spice_netlist.hpp"
 #include "bench/sweeps.hpp"
 #include "liberty/reader.hpp"
@@ -37,7 +38,9 @@ struct Setup {
     std::string models;
     bench::Header header;
     bench::Sweeps sweeps;
+    bench::DriverEdges edges;
     std::string charge_deck, charge_control, drive_deck, drive_control;
+    std::string flop_charge_control, flop_drive_control;
     std::string driver_text;
     std::string driver_ports;
 };
@@ -57,12 +60,32 @@ struct StatePoint {
     double load_pf = 0;
 };
 
+// One state of a flip-flop input: the other inputs' levels and the stored
+// state, set on each edge by the events of its sequence
+struct FlopPoint {
+    std::string name;
+    std::array<bench::Sequence, 2> sequences;
+    std::array<bool, 2> stored_levels{};
+};
+
+// A flip-flop input is measured at the capacitance point of the cell's first
+// delay arc, with the events at that template's fastest slew, as the bench does.
+struct FlopWork {
+    std::string q_pin;
+    std::vector<std::string> inputs;
+    double slew_ns = 0;
+    double load_pf = 0;
+    double fast_ns = 0;
+    std::vector<FlopPoint> points;
+};
+
 struct EdgeWork {
     std::vector<bench::Job> charge_jobs, pin_jobs;
     std::optional<bench::Job> written_job;
     std::optional<bench::Job> step_job;
     std::optional<Bisection> bisection;
     double slew_ns = 0;
+    size_t picked = 0;
 };
 
 struct PinWork {
@@ -70,6 +93,7 @@ struct PinWork {
     std::string netlist;
     std::vector<std::string> ports;
     std::vector<StatePoint> points;
+    std::optional<FlopWork> flop;
     std::array<EdgeWork, 2> edges;
 };
 
@@ -97,7 +121,8 @@ std::string side_sources(const bench::State& state, double vdd)
 
 // Nodes of the cell's ports: the driven pin, the side inputs, the loaded
 // output, and an open node for every other output.
-std::string cell_ports(const std::vector<std::string>& ports, const std::string& pin, const StatePoint& point)
+std::string cell_ports(const std::vector<std::string>& ports, const std::string& pin, const bench::State& sides,
+                       const std::string& output)
 {
     std::string text;
     for (const std::string& port : ports) {
@@ -107,9 +132,9 @@ std::string cell_ports(const std::vector<std::string>& ports, const std::string&
             node = lowered;
         else if (port == pin)
             node = "pin";
-        else if (point.state.count(port))
+        else if (sides.count(port))
             node = "side_" + lowered;
-        else if (port == point.plan.output)
+        else if (port == output)
             node = "out";
         else
             node = "open_" + lowered;
@@ -121,6 +146,13 @@ std::string cell_ports(const std::vector<std::string>& ports, const std::string&
 double ramp_ns(double slew_ns, const bench::Header& header)
 {
     return slew_ns * header.derate / (header.slew_upper - header.slew_lower);
+}
+
+// The PWL text of one straight ramp from the start
+std::string straight_pwl(double from, double to, const std::map<std::string, std::string>& fields)
+{
+    return "0 " + spice_number(from) + " " + fields.at("start") + " " + spice_number(from) + " " +
+           fields.at("ramp_end") + " " + spice_number(to);
 }
 
 std::map<std::string, std::string> common_fields(const Setup& setup, const std::string& cell, const std::string& pin,
@@ -151,9 +183,8 @@ bench::Job charge_job(const Setup& setup, const PinWork& work, const StatePoint&
     double ramp = ramp_ns(point.slew_ns, setup.header) * 1e-9;
     double vdd = setup.header.vdd;
     fields["side_sources"] = side_sources(point.state, vdd);
-    fields["from"] = spice_number(edge.rising ? 0 : vdd);
-    fields["to"] = spice_number(edge.rising ? vdd : 0);
-    fields["ports"] = cell_ports(work.ports, pin, point);
+    fields["ramp_pwl"] = straight_pwl(edge.rising ? 0 : vdd, edge.rising ? vdd : 0, fields);
+    fields["ports"] = cell_ports(work.ports, pin, point.state, point.plan.output);
     fields["output_node"] = "out";
     fields["load"] = spice_number(point.load_pf * 1e-12);
     fields["tstop"] = spice_number(start_ns * 1e-9 + ramp * 1.1);
@@ -168,6 +199,22 @@ bench::Job charge_job(const Setup& setup, const PinWork& work, const StatePoint&
     return job;
 }
 
+// Fields of a driver deck. The pin rises when the driver's input falls.
+std::map<std::string, std::string> drive_fields(const Setup& setup, const PinWork& work, const Edge& edge,
+                                                const std::string& state, double slew_ns)
+{
+    const bench::Header& h = setup.header;
+    auto fields = common_fields(setup, work.check.cell, work.check.pin, edge, state, slew_ns);
+    fields["input_level"] = spice_number((edge.rising ? h.input_fall : h.input_rise) * h.vdd);
+    fields["input_edge"] = edge.rising ? "fall" : "rise";
+    fields["pin_level"] = spice_number((edge.rising ? h.output_rise : h.output_fall) * h.vdd);
+    fields["pin_edge"] = edge.rising ? "rise" : "fall";
+    fields["driver"] = setup.driver_text;
+    fields["driver_ports"] = setup.driver_ports;
+    fields["driver_cell"] = driver_name;
+    return fields;
+}
+
 // The driver sees the real pin when point is given, else a capacitor of
 // capacitance_ff on its output.
 bench::Job drive_job(const Setup& setup, const PinWork& work, const Edge& edge, double slew_ns,
@@ -177,27 +224,17 @@ bench::Job drive_job(const Setup& setup, const PinWork& work, const Edge& edge, 
     const std::string& pin = work.check.pin;
     const bench::Header& h = setup.header;
     std::string state = point ? state_text(point->state) : "none";
-    auto fields = common_fields(setup, cell, pin, edge, state, slew_ns);
+    auto fields = drive_fields(setup, work, edge, state, slew_ns);
     double ramp = ramp_ns(slew_ns, h) * 1e-9;
-
-    // The pin rises when the driver's input falls.
-    fields["from"] = spice_number(edge.rising ? h.vdd : 0);
-    fields["to"] = spice_number(edge.rising ? 0 : h.vdd);
-    fields["input_level"] = spice_number((edge.rising ? h.input_fall : h.input_rise) * h.vdd);
-    fields["input_edge"] = edge.rising ? "fall" : "rise";
-    fields["pin_level"] = spice_number((edge.rising ? h.output_rise : h.output_fall) * h.vdd);
-    fields["pin_edge"] = edge.rising ? "rise" : "fall";
-    fields["driver"] = setup.driver_text;
-    fields["driver_ports"] = setup.driver_ports;
-    fields["driver_cell"] = driver_name;
+    fields["driver_pwl"] = straight_pwl(edge.rising ? h.vdd : 0, edge.rising ? 0 : h.vdd, fields);
     fields["tstop"] = spice_number(start_ns * 1e-9 + 2 * ramp + drive_settle_ns * 1e-9);
 
     bench::Job job;
     if (point) {
         fields["load_name"] = "real pin";
         fields["side_sources"] = side_sources(point->state, h.vdd);
-        fields["load"] = "xcell " + cell_ports(work.ports, pin, *point) + " " + cell + "\ncload out 0 " +
-                         spice_number(point->load_pf * 1e-12);
+        fields["load"] = "xcell " + cell_ports(work.ports, pin, point->state, point->plan.output) + " " + cell +
+                         "\ncload out 0 " + spice_number(point->load_pf * 1e-12);
         job.netlist = work.netlist;
     } else {
         fields["load_name"] = "capacitor " + spice_number(capacitance_ff) + " fF";
@@ -211,6 +248,107 @@ bench::Job drive_job(const Setup& setup, const PinWork& work, const Edge& edge, 
     job.control = render_template("drive_control.sp", setup.drive_control, fields);
     job.points = 1;
     job.values = 1;
+    return job;
+}
+
+// A slot is the bench's: the settle window, the extent of a fast edge and the
+// load's settling through settle_ohms.
+FlopTiming flop_timing(const Setup& setup, const FlopWork& flop)
+{
+    const bench::Header& h = setup.header;
+    FlopTiming timing;
+    timing.start = start_ns * 1e-9;
+    timing.fast_slew = flop.fast_ns * 1e-9;
+    timing.ramp = ramp_ns(flop.slew_ns, h) * 1e-9;
+    timing.derate = h.derate;
+    timing.vdd = h.vdd;
+    timing.slot = setup.sweeps.settle_ns * 1e-9 + setup.edges.extent() * timing.fast_slew * h.derate +
+                  flop.load_pf * 1e-12 * setup.sweeps.settle_ohms;
+    return timing;
+}
+
+// PWL sources of the inputs other than the pin, through their events
+std::string flop_sources(const Setup& setup, const PinWork& work, const bench::Sequence& sequence, const Edge& edge,
+                         const FlopTiming& timing)
+{
+    std::string text;
+    for (const std::string& input : work.flop->inputs) {
+        if (input == work.check.pin)
+            continue;
+        std::string name = lower_case(input);
+        text += "vside_" + name + " side_" + name + " 0 pwl(" +
+                pwl_text(flop_pwl(sequence, input, work.check.pin, edge.rising, setup.edges, timing, false)) + ")\n";
+    }
+    return text;
+}
+
+std::string flop_ports(const PinWork& work)
+{
+    bench::State sides;
+    for (const std::string& input : work.flop->inputs)
+        if (input != work.check.pin)
+            sides[input] = false;
+    return cell_ports(work.ports, work.check.pin, sides, work.flop->q_pin);
+}
+
+bench::Job flop_charge_job(const Setup& setup, const PinWork& work, const FlopPoint& point, int e)
+{
+    const FlopWork& flop = *work.flop;
+    const Edge& edge = edges[e];
+    const bench::Sequence& sequence = point.sequences[e];
+    FlopTiming timing = flop_timing(setup, flop);
+    double at = flop_edge(timing, sequence);
+
+    auto fields = common_fields(setup, work.check.cell, work.check.pin, edge, point.name, flop.slew_ns);
+    fields["start"] = spice_number(at);
+    fields["ramp_end"] = spice_number(at + timing.ramp);
+    fields["side_sources"] = flop_sources(setup, work, sequence, edge, timing);
+    fields["ramp_pwl"] =
+        pwl_text(flop_pwl(sequence, work.check.pin, work.check.pin, edge.rising, setup.edges, timing, false));
+    fields["ports"] = flop_ports(work);
+    fields["output_node"] = "out";
+    fields["load"] = spice_number(flop.load_pf * 1e-12);
+    fields["tstop"] = spice_number(at + timing.ramp * 1.1);
+
+    bench::Job job;
+    job.name = work.check.cell + " " + work.check.pin + " " + edge.name + " charge [" + point.name + "] (" +
+               setup.corner + ")";
+    job.deck = render_template("charge_deck.sp", setup.charge_deck, fields);
+    job.control = render_template("flop_charge_control.sp", setup.flop_charge_control, fields);
+    job.netlist = work.netlist;
+    job.points = 1;
+    job.values = 3;
+    return job;
+}
+
+// The kit driver's input carries the pin's events inverted, then its ramp.
+bench::Job flop_drive_job(const Setup& setup, const PinWork& work, const FlopPoint& point, int e)
+{
+    const FlopWork& flop = *work.flop;
+    const Edge& edge = edges[e];
+    const bench::Sequence& sequence = point.sequences[e];
+    FlopTiming timing = flop_timing(setup, flop);
+    double at = flop_edge(timing, sequence);
+
+    auto fields = drive_fields(setup, work, edge, point.name, flop.slew_ns);
+    fields["start"] = spice_number(at);
+    fields["ramp_end"] = spice_number(at + timing.ramp);
+    fields["driver_pwl"] =
+        pwl_text(flop_pwl(sequence, work.check.pin, work.check.pin, edge.rising, setup.edges, timing, true));
+    fields["tstop"] = spice_number(at + 2 * timing.ramp + drive_settle_ns * 1e-9);
+    fields["load_name"] = "real pin";
+    fields["side_sources"] = flop_sources(setup, work, sequence, edge, timing);
+    fields["load"] = "xcell " + flop_ports(work) + " " + work.check.cell + "\ncload out 0 " +
+                     spice_number(flop.load_pf * 1e-12);
+
+    bench::Job job;
+    job.name = work.check.cell + " " + work.check.pin + " " + edge.name + " driver, real pin [" + point.name + "] (" +
+               setup.corner + ")";
+    job.deck = render_template("drive_deck.sp", setup.drive_deck, fields);
+    job.control = render_template("flop_drive_control.sp", setup.flop_drive_control, fields);
+    job.netlist = work.netlist;
+    job.points = 1;
+    job.values = 2;
     return job;
 }
 
@@ -269,8 +407,8 @@ std::string driver_ports(const bench::Subckt& subckt, const liberty::Group& kit_
     return text;
 }
 
-void prepare_pin(PinWork& work, const liberty::Group& kit_cell, const liberty::Group* written_cell,
-                 const std::string& written_problem, const std::vector<bench::ArcPlan>& plans, const Setup& setup)
+void read_pin_values(PinWork& work, const liberty::Group& kit_cell, const liberty::Group* written_cell,
+                     const std::string& written_problem)
 {
     const std::string& pin = work.check.pin;
     for (int e = 0; e < 2; ++e) {
@@ -291,7 +429,11 @@ void prepare_pin(PinWork& work, const liberty::Group& kit_cell, const liberty::G
             check.problems.push_back(failure.what());
         }
     }
+}
 
+void plan_points(PinWork& work, const std::vector<bench::ArcPlan>& plans, const Setup& setup)
+{
+    const std::string& pin = work.check.pin;
     for (const bench::ArcPlan& plan : plans) {
         if (plan.related != pin)
             continue;
@@ -307,6 +449,52 @@ void prepare_pin(PinWork& work, const liberty::Group& kit_cell, const liberty::G
     if (work.points.empty())
         for (int e = 0; e < 2; ++e)
             edge_check(work.check, e).problems.push_back("no timing group has " + pin + " as its related pin");
+}
+
+// Every state of the bench: each level of the other inputs, both stored states
+void plan_flop_points(PinWork& work, const bench::FlipFlop& flop, const liberty::Group& kit_cell, const Setup& setup)
+{
+    const std::string& pin = work.check.pin;
+    const bench::ArcPlan first = bench::plan_flip_flop_arcs(kit_cell).at(0);
+    size_t slew_index = static_cast<size_t>(setup.sweeps.capacitance_slew_index);
+    size_t load_index = static_cast<size_t>(setup.sweeps.capacitance_load_index);
+    if (slew_index >= first.index_1.size() || load_index >= first.index_2.size())
+        throw Error(work.check.cell + ": the capacitance point of bench/sweeps.toml lies outside the " +
+                    std::to_string(first.index_1.size()) + " by " + std::to_string(first.index_2.size()) +
+                    " template");
+
+    FlopWork& flop_work = work.flop.emplace();
+    flop_work.q_pin = flop.q_pin;
+    flop_work.inputs = flop.inputs;
+    flop_work.slew_ns = first.index_1[slew_index];
+    flop_work.load_pf = first.index_2[load_index];
+    flop_work.fast_ns = first.index_1.at(0);
+    for (const bench::State& side : bench::charge_states(flop, pin)) {
+        for (bool stored : {false, true}) {
+            FlopPoint point;
+            point.name = flop_state_name(side, flop.q_pin, stored);
+            for (int e = 0; e < 2; ++e) {
+                bench::State target = side;
+                target[pin] = !edges[e].rising;
+                std::string where = work.check.cell + " " + pin + " " + edges[e].name + " [" + point.name + "]";
+                point.sequences[e] = bench::reach_state(flop, stored, target, where);
+                point.stored_levels[e] = output_before_edge(flop, stored, point.sequences[e]);
+            }
+            flop_work.points.push_back(point);
+        }
+    }
+}
+
+// Bisection and the written capacitor, once the edge has its second deck's
+// value, real-pin delay and slew
+void start_bisection(const Setup& setup, PinWork& work, int e)
+{
+    EdgeWork& edge = work.edges[e];
+    EdgeCheck& check = edge_check(work.check, e);
+    check.bracket = bracket_factor * check.second_deck;
+    edge.bisection.emplace(check.pin_delay, check.bracket);
+    if (check.written > 0)
+        edge.written_job = drive_job(setup, work, edges[e], edge.slew_ns, nullptr, check.written);
 }
 
 }
@@ -325,11 +513,15 @@ int run_capacitance_check(const bench::FlowOptions& options)
     setup.models = kit_corner.model_section;
     setup.header = bench::read_header(kit_library);
     setup.sweeps = bench::load_sweeps(root + "/bench/sweeps.toml");
+    setup.edges = bench::load_driver_edges(root + "/bench/edge_shape.toml");
+    bench::require_header_thresholds(setup.edges, setup.header, root + "/bench/edge_shape.toml");
     std::string templates = root + "/bench/templates/";
     setup.charge_deck = read_text(templates + "charge_deck.sp");
     setup.charge_control = read_text(templates + "charge_control.sp");
     setup.drive_deck = read_text(templates + "drive_deck.sp");
     setup.drive_control = read_text(templates + "drive_control.sp");
+    setup.flop_charge_control = read_text(templates + "flop_charge_control.sp");
+    setup.flop_drive_control = read_text(templates + "flop_drive_control.sp");
 
     // Take the driver from the kit's own netlist, never the corner's
     const liberty::Group* driver_cell = kit_library.group("cell", driver_kit_cell);
@@ -358,7 +550,12 @@ int run_capacitance_check(const bench::FlowOptions& options)
             written_problem = failure.what();
         }
 
-        std::vector<bench::ArcPlan> plans = bench::plan_arcs(*kit_cell);
+        std::optional<bench::FlipFlop> flop;
+        std::vector<bench::ArcPlan> plans;
+        if (bench::is_sequential(*kit_cell))
+            flop = bench::read_flip_flop(*kit_cell);
+        else
+            plans = bench::plan_arcs(*kit_cell);
         for (const liberty::Group* pin : kit_cell->groups("pin")) {
             if (pin->value("direction") != "input")
                 continue;
@@ -367,14 +564,19 @@ int run_capacitance_check(const bench::FlowOptions& options)
             work.check.pin = pin->name();
             work.netlist = netlist;
             work.ports = subckt.ports;
-            prepare_pin(work, *kit_cell, written_cell ? &*written_cell : nullptr, written_problem, plans, setup);
+            read_pin_values(work, *kit_cell, written_cell ? &*written_cell : nullptr, written_problem);
+            if (flop)
+                plan_flop_points(work, *flop, *kit_cell, setup);
+            else
+                plan_points(work, plans, setup);
             pins.push_back(work);
         }
     }
     if (pins.empty())
         throw Error(options.cells_file + ": no input pin to check");
 
-    // Measure charge and real-pin delay at every arc and side state
+    // Measure charge and real-pin delay at every arc and side state, and the
+    // charge of every flip-flop state
     bench::Runner runner(kit, options.build_dir, setup.sweeps.timeout_s);
     std::vector<bench::Job*> jobs;
     for (PinWork& work : pins) {
@@ -384,6 +586,9 @@ int run_capacitance_check(const bench::FlowOptions& options)
                 edge.charge_jobs.push_back(charge_job(setup, work, point, edges[e]));
                 edge.pin_jobs.push_back(drive_job(setup, work, edges[e], point.slew_ns, &point, 0));
             }
+            if (work.flop)
+                for (const FlopPoint& point : work.flop->points)
+                    edge.charge_jobs.push_back(flop_charge_job(setup, work, point, e));
             for (bench::Job& job : edge.charge_jobs)
                 jobs.push_back(&job);
             for (bench::Job& job : edge.pin_jobs)
@@ -394,6 +599,8 @@ int run_capacitance_check(const bench::FlowOptions& options)
 
     // Take the largest of each pin and edge and start the bisections
     for (PinWork& work : pins) {
+        if (work.flop)
+            continue;
         for (int e = 0; e < 2; ++e) {
             EdgeWork& edge = work.edges[e];
             EdgeCheck& check = edge_check(work.check, e);
@@ -410,10 +617,54 @@ int run_capacitance_check(const bench::FlowOptions& options)
             check.second_deck = largest(charges);
             check.pin_delay = largest(delays);
             edge.slew_ns = work.points.at(largest_position(delays)).slew_ns;
-            check.bracket = bracket_factor * check.second_deck;
-            edge.bisection.emplace(check.pin_delay, check.bracket);
-            if (check.written > 0)
-                edge.written_job = drive_job(setup, work, edges[e], edge.slew_ns, nullptr, check.written);
+            start_bisection(setup, work, e);
+        }
+    }
+
+    // Pick each flip-flop edge's state of the largest charge and drive the
+    // real pin there
+    jobs.clear();
+    for (PinWork& work : pins) {
+        if (!work.flop)
+            continue;
+        for (int e = 0; e < 2; ++e) {
+            EdgeWork& edge = work.edges[e];
+            EdgeCheck& check = edge_check(work.check, e);
+            std::vector<std::string> names;
+            std::vector<double> charges;
+            for (size_t k = 0; k < edge.charge_jobs.size(); ++k) {
+                const bench::Job& job = edge.charge_jobs[k];
+                const FlopPoint& point = work.flop->points.at(k);
+                std::vector<double> values = runner.results(job).at(0).values;
+                std::string where = job.run_dir + "/deck.sp";
+                require_output_level(values.at(2), point.stored_levels[e], setup.header.vdd,
+                                     setup.sweeps.settled_fraction, where);
+                names.push_back(point.name);
+                charges.push_back(
+                    charge_capacitance(values.at(0), values.at(1), setup.header.vdd, edges[e].rising, where));
+            }
+            StatePick pick = largest_state(names, charges);
+            edge.picked = pick.position;
+            check.state = pick.state;
+            check.second_deck = pick.value;
+            edge.pin_jobs.push_back(flop_drive_job(setup, work, work.flop->points.at(pick.position), e));
+            jobs.push_back(&edge.pin_jobs.back());
+        }
+    }
+    run_round(runner, jobs, setup.corner, "real flip-flop pin at the largest charge's state");
+    for (PinWork& work : pins) {
+        if (!work.flop)
+            continue;
+        for (int e = 0; e < 2; ++e) {
+            EdgeWork& edge = work.edges[e];
+            EdgeCheck& check = edge_check(work.check, e);
+            const bench::Job& job = edge.pin_jobs.at(0);
+            require_output_level(runner.results(job).at(0).values.at(1),
+                                 work.flop->points.at(edge.picked).stored_levels[e], setup.header.vdd,
+                                 setup.sweeps.settled_fraction, job.run_dir + "/deck.sp");
+            check.pin_delay = delay_ps(runner, job);
+            edge.slew_ns = work.flop->slew_ns;
+            start_bisection(setup, work, e);
         }
     }
 

@@ -1,6 +1,7 @@
 // pin capacitance check tests
 #include "bench/runner.hpp"
 #include "proof/capacitance_check.hpp"
+#include "toy_flop.hpp"
 #include "util/error.hpp"
 #include "util/files.hpp"
 #include "util/table.hpp"
@@ -87,6 +88,28 @@ double rise_delay(double capacitance_ff)
 double fall_delay(double capacitance_ff)
 {
     return interpolate1(driver_sweep().capacitance, driver_sweep().fall, capacitance_ff);
+}
+
+// A four-point edge shape and deck times round enough to read in the PWL
+bench::DriverEdges four_point_edges()
+{
+    bench::EdgeShape shape;
+    shape.lower = 0.2;
+    shape.upper = 0.8;
+    shape.points = {{-0.5, 0}, {0, 0.2}, {1, 0.8}, {1.5, 1}};
+    return {shape, shape};
+}
+
+FlopTiming round_timing()
+{
+    FlopTiming timing;
+    timing.start = 0.1e-9;
+    timing.slot = 1e-9;
+    timing.fast_slew = 20e-12;
+    timing.ramp = 30e-12;
+    timing.derate = 1;
+    timing.vdd = 1.2;
+    return timing;
 }
 
 double bisect(const std::function<double(double)>& delay, double target, double high)
@@ -331,4 +354,169 @@ TEST_CASE("the report names every pin, edge and miss", "[capacitance]")
 
     CHECK_THAT(check_line(good, "typ"), ContainsSubstring("| pass"));
     CHECK_THAT(check_line(bad, "typ"), ContainsSubstring("| FAIL"));
+}
+
+TEST_CASE("the flip-flop state of the largest charge is picked in either order", "[capacitance]")
+{
+    std::printf("capacitance: flip-flop state picking\n");
+    std::vector<std::string> names = {"D=0 Q=0", "D=0 Q=1"};
+    StatePick up = largest_state(names, {2.9, 3.1});
+    CHECK(up.position == 1);
+    CHECK(up.state == "D=0 Q=1");
+    CHECK(up.value == 3.1);
+    StatePick down = largest_state(names, {3.1, 2.9});
+    CHECK(down.position == 0);
+    CHECK(down.state == "D=0 Q=0");
+    CHECK(down.value == 3.1);
+
+    StatePick middle = largest_state({"D=0 Q=0", "D=0 Q=1", "D=1 Q=0", "D=1 Q=1"}, {2.90, 2.95, 3.02, 2.99});
+    CHECK(middle.state == "D=1 Q=0");
+    CHECK(largest_state(names, {3.1, 3.1}).position == 0);
+
+    CHECK_THROWS_AS(largest_state({}, {}), Error);
+    CHECK_THROWS_WITH(largest_state({"D=0 Q=0"}, {2.9, 3.1}), ContainsSubstring("1 state names for 2 values"));
+    CHECK_THROWS_AS(largest_state(names, {2.9, std::nan("")}), Error);
+    CHECK_THROWS_AS(largest_state(names, {std::nan(""), 2.9}), Error);
+}
+
+TEST_CASE("flip-flop states are named as the bench names them, with the output that the events leave",
+          "[capacitance]")
+{
+    std::printf("capacitance: toy flip-flop states and stored output levels\n");
+    bench::FlipFlop flop = bench::read_flip_flop(toy_flop::cell());
+    CHECK(flop_state_name({{"D", true}}, "Q", false) == "D=1 Q=0");
+    CHECK(flop_state_name({{"CLK", false}, {"D", true}}, "Q", true) == "CLK=0 D=1 Q=1");
+    CHECK(flop_state_name({}, "Q", true) == "Q=1");
+
+    // D and CLK keep the stored state up to their edge
+    for (bool stored : {false, true}) {
+        bench::Sequence d = bench::reach_state(flop, stored, {{"CLK", true}, {"D", false}}, "D");
+        bench::Sequence clk = bench::reach_state(flop, stored, {{"CLK", false}, {"D", true}}, "CLK");
+        CHECK(output_before_edge(flop, stored, d) == stored);
+        CHECK(output_before_edge(flop, stored, clk) == stored);
+    }
+
+    // RESET_B held low before its rising edge clears the state either way
+    bench::State held = {{"CLK", true}, {"D", true}, {"RESET_B", false}};
+    CHECK_FALSE(output_before_edge(flop, true, bench::reach_state(flop, true, held, "RESET_B")));
+    CHECK_FALSE(output_before_edge(flop, false, bench::reach_state(flop, false, held, "RESET_B")));
+    bench::State released = {{"CLK", true}, {"D", true}, {"RESET_B", true}};
+    CHECK(output_before_edge(flop, true, bench::reach_state(flop, true, released, "RESET_B")));
+}
+
+TEST_CASE("a flip-flop pin's PWL carries its events, then the measured ramp", "[capacitance]")
+{
+    std::printf("capacitance: PWL of CLK from stored state 1 with D=0\n");
+    bench::FlipFlop flop = bench::read_flip_flop(toy_flop::cell());
+    bench::Sequence sequence = bench::reach_state(flop, true, {{"D", false}, {"CLK", false}}, "CLK");
+    REQUIRE(sequence.before.size() == 4);
+    FlopTiming timing = round_timing();
+    CHECK(flop_edge(timing, sequence) == Approx(4.1e-9));
+
+    // RESET_B rises, CLK rises and falls to capture 1, D falls, then CLK ramps up
+    auto clk = flop_pwl(sequence, "CLK", "CLK", true, four_point_edges(), timing, false);
+    std::vector<std::pair<double, double>> expected = {
+        {0, 0},        {1.1e-9, 0},    {1.11e-9, 0.24}, {1.13e-9, 0.96}, {1.14e-9, 1.2}, {2.1e-9, 1.2},
+        {2.11e-9, 0.96}, {2.13e-9, 0.24}, {2.14e-9, 0},    {4.1e-9, 0},     {4.13e-9, 1.2}};
+    REQUIRE(clk.size() == expected.size());
+    for (size_t k = 0; k < expected.size(); ++k) {
+        CHECK(clk[k].first == Approx(expected[k].first).margin(1e-18));
+        CHECK(clk[k].second == Approx(expected[k].second).margin(1e-12));
+    }
+
+    // The driver's input is the same waveform the other way up
+    auto driver = flop_pwl(sequence, "CLK", "CLK", true, four_point_edges(), timing, true);
+    REQUIRE(driver.size() == clk.size());
+    for (size_t k = 0; k < clk.size(); ++k) {
+        CHECK(driver[k].first == clk[k].first);
+        CHECK(driver[k].second == Approx(1.2 - clk[k].second).margin(1e-12));
+    }
+
+    // A side input keeps its level after its last event
+    auto d = flop_pwl(sequence, "D", "CLK", true, four_point_edges(), timing, false);
+    CHECK(d.front().second == 1.2);
+    CHECK(d.back().second == 0);
+    CHECK(d.back().first == Approx(3.14e-9).margin(1e-18));
+    CHECK(pwl_text({{0, 0}, {2.1e-9, 1.2}}) == "0 0 2.1e-09 1.2");
+}
+
+TEST_CASE("a flip-flop PWL that cannot reach its state fails", "[capacitance]")
+{
+    std::printf("capacitance: bad flip-flop PWLs\n");
+    bench::FlipFlop flop = bench::read_flip_flop(toy_flop::cell());
+    bench::Sequence sequence = bench::reach_state(flop, true, {{"D", false}, {"CLK", false}}, "CLK");
+    FlopTiming timing = round_timing();
+    CHECK_THROWS_WITH(flop_pwl(sequence, "CLK", "CLK", false, four_point_edges(), timing, false),
+                      ContainsSubstring("stands low before its falling ramp"));
+    CHECK_THROWS_WITH(flop_pwl(sequence, "Q", "CLK", true, four_point_edges(), timing, false),
+                      ContainsSubstring("no starting level"));
+
+    // A slot just shorter than an edge's 40 ps overlaps the next event
+    timing.slot = 39e-12;
+    CHECK_THROWS_WITH(flop_pwl(sequence, "CLK", "CLK", true, four_point_edges(), timing, false),
+                      ContainsSubstring("the slot is too short"));
+    timing.slot = 41e-12;
+    CHECK_NOTHROW(flop_pwl(sequence, "CLK", "CLK", true, four_point_edges(), timing, false));
+
+    bench::Sequence stuck = sequence;
+    stuck.before.push_back(stuck.before.back());
+    CHECK_THROWS_WITH(flop_pwl(stuck, "D", "CLK", true, four_point_edges(), round_timing(), false),
+                      ContainsSubstring("leaves D at its level"));
+}
+
+TEST_CASE("the stored output must sit within 1 % of its rail at the edge", "[capacitance]")
+{
+    std::printf("capacitance: stored output levels at 1.2 V\n");
+    CHECK_NOTHROW(require_output_level(1.1881, true, 1.2, 0.01, "deck"));
+    CHECK_THROWS_WITH(require_output_level(1.1879, true, 1.2, 0.01, "deck"),
+                      ContainsSubstring("so the state was not reached"));
+    CHECK_NOTHROW(require_output_level(0.0119, false, 1.2, 0.01, "deck"));
+    CHECK_THROWS_AS(require_output_level(0.0121, false, 1.2, 0.01, "deck"), Error);
+    CHECK_THROWS_AS(require_output_level(1.2, false, 1.2, 0.01, "deck"), Error);
+    CHECK_THROWS_AS(require_output_level(0, true, 1.2, 0.01, "deck"), Error);
+    CHECK_THROWS_AS(require_output_level(std::nan(""), true, 1.2, 0.01, "deck"), Error);
+}
+
+TEST_CASE("garbled or missing flip-flop charge output fails", "[capacitance]")
+{
+    std::printf("capacitance: ngspice output of the flip-flop charge deck\n");
+    auto parse = [](const std::string& file) {
+        return bench::parse_ngspice_output(read_text(case_path(file)), 1, 3, file);
+    };
+    CHECK_THROWS_WITH(parse("flop_charge_garbled.out"), ContainsSubstring("garbled value"));
+    CHECK_THROWS_WITH(parse("flop_charge_short.out"), ContainsSubstring("expected 3"));
+    CHECK_THROWS_WITH(parse("charge_error.out"), ContainsSubstring("out of interval"));
+    CHECK_THROWS_WITH(parse("charge_empty.out"), ContainsSubstring("0 of 1 points"));
+
+    // sg13g2_dfrbp_1 CLK rising from D=0 Q=1 at typ
+    std::vector<double> values = parse("flop_charge.out").at(0).values;
+    CHECK_NOTHROW(require_output_level(values[2], true, 1.2, 0.01, "flop_charge.out"));
+    CHECK(charge_capacitance(values[0], values[1], 1.2, true, "rise") == Approx(2.80816).epsilon(1e-5));
+
+    // RESET_B rising from CLK=1 D=0 Q=1 at typ, where RESET_B held low keeps Q at 0
+    std::vector<double> low = parse("flop_charge_low.out").at(0).values;
+    CHECK_NOTHROW(require_output_level(low[2], false, 1.2, 0.01, "flop_charge_low.out"));
+    CHECK_THROWS_WITH(require_output_level(low[2], true, 1.2, 0.01, "flop_charge_low.out"),
+                      ContainsSubstring("not reached"));
+}
+
+TEST_CASE("a flip-flop pin's edges name their state in the report", "[capacitance]")
+{
+    std::printf("capacitance: report text with flip-flop states\n");
+    PinCheck check;
+    check.cell = "sg13g2_dfrbp_1";
+    check.pin = "CLK";
+    check.rise = passing_edge(3.01, 3.01);
+    check.rise.state = "D=1 Q=0";
+    check.fall = passing_edge(2.91, 2.91);
+    check.fall.state = "D=0 Q=1";
+    check.fall.written = 3.01;
+
+    CHECK(edge_label(check.rise, "rise") == "rise (D=1 Q=0)");
+    CHECK(edge_label(passing_edge(3.01, 3.01), "rise") == "rise");
+    std::string markdown = check_markdown({check}, "typ", "the capacitance point");
+    CHECK_THAT(markdown, ContainsSubstring("| sg13g2_dfrbp_1 | CLK | rise (D=1 Q=0) | 3.0100 |"));
+    CHECK_THAT(markdown, ContainsSubstring("- sg13g2_dfrbp_1 CLK fall (D=0 Q=1): written 3.0100 fF"));
+    CHECK_THAT(check_csv({check}), ContainsSubstring("sg13g2_dfrbp_1,CLK,fall (D=0 Q=1),3.01,"));
+    CHECK_THAT(check_line(check, "typ"), ContainsSubstring("rise (D=1 Q=0) written 3.0100"));
 }
