@@ -114,8 +114,7 @@ TEST_CASE("transient bound of a cell that is not listed fails", "[bench]")
 TEST_CASE("CI cell list loads", "[bench]")
 {
     std::vector<std::string> cells = load_cell_list(source_dir + "/bench/ci_cells.toml");
-    CHECK(cells == std::vector<std::string>{"sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_nor2_1",
-                                            "sg13g2_dfrbp_1"});
+    CHECK(cells == std::vector<std::string>{"sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_nor2_1"});
 }
 
 TEST_CASE("broken cell lists fail naming the file", "[bench]")
