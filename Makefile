@@ -65,6 +65,12 @@ samples: rageta
 	  done; \
 	  echo "samples: samples/$$corner/rageta_samples_$$corner.lib"; \
 	done
+	@status=0; $(MAKE) cap-check CELLS=$(SAMPLE_CELLS) CORNERS=$(SAMPLE_CORNERS) BUILD=$(BUILD)/samples \
+	  CMAKE_DIR=$(abspath $(CMAKE_DIR)) || status=$$?; \
+	for corner in $$(echo $(SAMPLE_CORNERS) | tr ',' ' '); do \
+	  cp $(BUILD)/samples/report/$$corner/capacitance.md samples/$$corner/; \
+	  echo "samples: samples/$$corner/capacitance.md"; \
+	done; exit $$status
 
 samples-ci: rageta $(if $(CELLS),$(BUILD)/cells.toml)
 	@set -e; for corner in $$(echo $(CORNERS) | tr ',' ' '); do \
