@@ -348,8 +348,8 @@ A reviewer with no part in the work read the specification, the plan, the earlie
    * - G2
      - ``make cap-check`` planned its states with the combinational arc planner and stopped on sg13g2_dfrbp_1 before any run, so no flip-flop pin had the capacitance check.
      - high
-     - The check takes the flip-flop's sequences for its second deck and its driver runs (see the capacitance check in the user guide).
-     - ``make cap-check`` on the samples, with its report under ``samples/``.
+     - Fixed. The check measures a flip-flop pin from every level of the other inputs and both stored states, set by events inside the transient, in a second deck of its own, and runs the kit driver and the bisection at the state of the largest charge. ``make samples`` runs it on both flip-flops at both corners outside CI. Every pin passes but RESET_B rise, where the driver takes 28.131 ps into the written 3.94 fF against 26.740 ps into the real pin at typ (1.391 ps where 1.337 ps is allowed).
+     - ``samples/typ/capacitance.md``, ``samples/typ_stress/capacitance.md``, ``part:cap:flip_flop_reset``. ``tests/unit/test_capacitance_check.cpp`` holds the flip-flop cases of the check.
    * - G3
      - The CI budget does not hold sg13g2_dfrbp_1. Measured at 1.10 s a delay run and 1.25 s a constraint run of CPU, one corner costs about 2,880 CPU-s, and typ and typ_stress 48 minutes on 2 cores with perfect packing, which with the gates' bench leaves nothing for the rest of CI.
      - high

@@ -294,7 +294,7 @@ The second deck (``bench/templates/charge_deck.sp`` and ``charge_control.sp``) i
 
 The driver test (``drive_deck.sp`` and ``drive_control.sp``) places the kit's own sg13g2_inv_1, unaged and renamed to ``rageta_drive_inv_1``, in front of the pin. Its input ramps at the capacitance point's slew, and the cell is held at the side state and output load of the timing group. The driver's delay from its input to the pin is measured between the delay thresholds of the Liberty header, once with the pin rising and once with it falling. The same driver is then loaded with a capacitor of the written value, and its delay must lie within 5 % or 1 ps, whichever is larger, of the delay with the real pin. ``rise_capacitance`` is judged with the pin rising. Where a pin has several side states, the state with the largest delay is used.
 
-A flip-flop input, such as CLK, D and RESET_B of sg13g2_dfrbp_1, is measured in the bench's states: every level of the other inputs, with clear and preset released unless they are the pin, and both stored states, at the capacitance point of the cell's first delay arc with Q loaded. An operating point leaves a flip-flop's stored state to chance, so each deck starts with clear asserted and reaches its state inside the transient through the events of ``bench::reach_state``, one slot apart at the template's fastest slew. ``flop_charge_control.sp`` and ``flop_drive_control.sp`` also read Q at the start of the ramp, and a Q more than 1 % of the supply from the state's level stops the command. The second deck's largest value over the states is compared with the written value, per edge, and the report names its state beside the edge, for example ``rise (D=1 Q=0)``. The driver drives the real pin in that state only, with the pin's events inverted on its input. A state name gives the stored state that the events aim at: while RESET_B is held low before its rising edge, Q stays 0 whichever is named.
+A flip-flop input, such as CLK, D and RESET_B of sg13g2_dfrbp_1, is measured in the bench's states: every level of the other inputs, with clear and preset released unless they are the pin, and both stored states, at the capacitance point of the cell's first delay arc with Q loaded. An operating point leaves a flip-flop's stored state to chance, so each deck starts with clear asserted and reaches its state inside the transient through the events of ``bench::reach_state``, one slot apart at the template's fastest slew. ``flop_charge_control.sp`` and ``flop_drive_control.sp`` also read Q at the start of the ramp, and a Q more than 1 % of the supply from the state's level stops the command. The second deck's largest value over the states is compared with the written value, per edge, and the report names its state beside the edge, for example ``rise (D=1 Q=0)``. The driver drives the real pin in that state only, with the pin's events inverted on its input. A state name gives the stored state that the events aim at: while RESET_B is held low before its rising edge, Q stays 0 whichever is named. The flip-flops are built outside CI, so ``make samples`` runs this check on them at both corners and copies the report to ``samples/CORNER/capacitance.md``.
 
 The delay-equivalent capacitance is the capacitor that gives the driver the same delay as the pin. It is bisected in 14 steps between 0 and four times the second deck's value, one round of jobs per step. A bisection whose interval never moves away from one of its ends gives no value, because the capacitance may lie outside the interval, and the pin fails.
 
