@@ -371,7 +371,7 @@ A reviewer with no part in the work read the specification, the plan, the earlie
      - Fixed. The delay and slew are measured only when the output starts and ends on the right sides of its slew thresholds, and otherwise the levels reach the check.
      - ``tests/runner/test_flop_bench_run.cpp`` "CLK to Q of dfrbp_1 reaches its stored state inside the transient, and a sequence without it fails".
    * - G7
-     - The tables load only the measured output and leave the other open. Loading Q_N with the same load as Q moves CLK to Q by -2.3 ps at 18.6 ps and 1 fF and by -12.8 ps at 2.5074 ns and 0.3 pF, and signoff reads CLK to Q rise at (18.6 ps, 23.4 fF) 9.9 ps (4.0 %) below the table and RESET_B to Q fall at (96.6 ps, 39 fF) 7.8 to 10.5 ps below it, where Q_N's load has the same sign.
+     - The tables load only the measured output and leave the other open. Loading Q_N with the same load as Q makes CLK to Q faster, by 2.3 ps at 18.6 ps and 1 fF, 12.8 ps at 2.5074 ns and 0.3 pF, and 21.07 ps (568.63 against 547.56 ps) for sg13g2_dfrbp_2 rising at 96.6 ps and 216 fF, and signoff reads 547.4 ps there. Its CLK to Q items of both flip-flops sit 3.8 to 4.0 % (0.77 to 0.80 of the bound) below the tables, and its RESET_B to Q fall of sg13g2_dfrbp_1 at (96.6 ps, 39 fF) 7.8 to 10.5 ps below.
      - low
-     - Not changed. A Liberty table is indexed by its own output's load, and an unused Q_N is open in a design. The items pass within the arcs bound.
-     - signoff's arcs items of both flip-flops.
+     - Not changed. A Liberty table is indexed by its own output's load, an unused Q_N is open in a design, and the open Q_N gives the slower Q, so the table errs on the safe side for setup paths. Q_N's delay does not move with Q's load. The items pass within the arcs bound.
+     - signoff's arcs items of both flip-flops. The 21.07 ps figure is from a run of the bench's own deck for that point with and without a load on Q_N.
