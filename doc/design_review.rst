@@ -373,5 +373,5 @@ A reviewer with no part in the work read the specification, the plan, the earlie
    * - G7
      - The tables load only the measured output and leave the other open. Loading Q_N with the same load as Q makes CLK to Q faster, by 2.3 ps at 18.6 ps and 1 fF, 12.8 ps at 2.5074 ns and 0.3 pF, and 21.07 ps (568.63 against 547.56 ps) for sg13g2_dfrbp_2 rising at 96.6 ps and 216 fF, and signoff reads 547.4 ps there. Its CLK to Q items of both flip-flops sit 3.8 to 4.0 % (0.77 to 0.80 of the bound) below the tables, and its RESET_B to Q fall of sg13g2_dfrbp_1 at (96.6 ps, 39 fF) 7.8 to 10.5 ps below.
      - low
-     - Not changed. A Liberty table is indexed by its own output's load, an unused Q_N is open in a design, and the open Q_N gives the slower Q, so the table errs on the safe side for setup paths. Q_N's delay does not move with Q's load. The items pass within the arcs bound.
+     - Not changed. A Liberty table is indexed by its own output's load, an unused Q_N is open in a design, and the open Q_N gives the slower Q, so the table errs on the safe side for setup paths and by up to 4 % on the unsafe side for hold paths where Q_N carries as much load as Q. Q_N's delay does not move with Q's load. The items pass within the arcs bound.
      - signoff's arcs items of both flip-flops. The 21.07 ps figure is from a run of the bench's own deck for that point with and without a load on Q_N.
