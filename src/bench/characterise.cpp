@@ -778,14 +778,6 @@ Quantities arc_quantities(const ArcWork& arc, size_t state, const std::vector<do
     return point_quantities(values, state_inverts(arc, state), setup.header, setup.sweeps.settled_fraction, where);
 }
 
-std::string side_text(const State& state)
-{
-    std::string text;
-    for (const auto& [pin, level] : state)
-        text += (text.empty() ? "" : " ") + pin + "=" + (level ? "1" : "0");
-    return text.empty() ? "none" : text;
-}
-
 }
 
 std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const BenchSetup& setup, Runner& runner)
@@ -837,7 +829,7 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
                 for (const State& state : fresh->plan.states) {
                     auto found = std::find(plan.states.begin(), plan.states.end(), state);
                     if (found == plan.states.end())
-                        throw Error(cell.cell + ": the fresh result keeps side state " + side_text(state) +
+                        throw Error(cell.cell + ": the fresh result keeps side state " + state_text(state) +
                                     ", which the arc " + plan.related + "->" + plan.output + " does not allow");
                     if (sequential)
                         kept_sequences.push_back(arc.sequences[found - plan.states.begin()]);
@@ -896,7 +888,7 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
                     if (std::find(kept.begin(), kept.end(), state) == kept.end())
                         std::cout << "bench: " << arc->cell->cell << " " << arc->result.plan.related << "->"
                                   << arc->result.plan.output << " " << arc->result.plan.timing_type << ": side state "
-                                  << side_text(arc->result.plan.states[state])
+                                  << state_text(arc->result.plan.states[state])
                                   << " left out: the kept states come within screen_within of the slowest at every "
                                      "screening point"
                                   << std::endl;

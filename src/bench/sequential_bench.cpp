@@ -348,10 +348,9 @@ Job constraint_job(const CellInput& cell, const ConstraintPlan& plan, const Benc
     }
     fields["input_sources"] = sources;
 
-    const liberty::Group* output_pin = cell.kit_cell->group("pin", plan.output);
-    (void)output_pin;
+    std::vector<ArcPlan> arcs = plan_flip_flop_arcs(*cell.kit_cell);
     std::vector<double> loads;
-    for (const ArcPlan& arc : plan_flip_flop_arcs(*cell.kit_cell))
+    for (const ArcPlan& arc : arcs)
         if (arc.output == plan.output) {
             loads = arc.index_2;
             break;
@@ -360,7 +359,7 @@ Job constraint_job(const CellInput& cell, const ConstraintPlan& plan, const Benc
         throw Error(cell.cell + " " + name + ": constraint load_index lies outside the delay template");
     double load = loads[sweeps.constraint_load_index] * 1e-12;
     fields["load"] = spice_number(load);
-    fields["fast_slew"] = spice_number(plan_flip_flop_arcs(*cell.kit_cell).at(0).index_1.at(0) * 1e-9);
+    fields["fast_slew"] = spice_number(arcs.at(0).index_1.at(0) * 1e-9);
     double half = sweeps.constraint_half_ps * 1e-12;
     double reach_extra = half * std::pow(2.0, sweeps.constraint_doublings);
     fields["half"] = spice_number(half);
