@@ -1010,7 +1010,7 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
                                                   templates.at("sequence_deck"), sequence_charge_template);
                     runner.prepare(job);
                     flop_charge_jobs.push_back(job);
-                    flop_charge_pins.push_back({&cell, pin, charge_stored_states(flop, pin, stored)});
+                    flop_charge_pins.push_back({&cell, pin, charge_stored_states(flop, pin, side, stored)});
                 }
     }
     charge_jobs.insert(charge_jobs.end(), flop_charge_jobs.begin(), flop_charge_jobs.end());

@@ -63,8 +63,12 @@ State data_for(const FlipFlop& flop, bool state, const State& preferred, const s
 // Events that take the flip-flop from its operating point, with the
 // asynchronous input asserted, to stored state `state` and input levels
 // `target`. The clock rises only while the data gives `state`.
+Sequence reach_latch(const FlipFlop& flop, bool state, const State& target, const std::string& where);
+
 Sequence reach(const FlipFlop& flop, bool state, const State& target, const std::string& where)
 {
+    if (flop.latch)
+        return reach_latch(flop, state, target, where);
     Sequence sequence;
     std::string async_pin;
     bool forced = false;
@@ -121,12 +125,60 @@ Sequence reach(const FlipFlop& flop, bool state, const State& target, const std:
     return sequence;
 }
 
+// A latch is transparent at its operating point with the enable open and
+// clear and preset released, so it starts holding `state` there, closes, and
+// then moves the other inputs. An enable that the target opens again makes
+// the state follow the data, which must then still give `state`.
+Sequence reach_latch(const FlipFlop& flop, bool state, const State& target, const std::string& where)
+{
+    Sequence sequence;
+    sequence.start = target;
+    if (!flop.clear_pin.empty())
+        sequence.start[flop.clear_pin] = !flop.clear_level;
+    if (!flop.preset_pin.empty())
+        sequence.start[flop.preset_pin] = !flop.preset_level;
+    sequence.start[flop.clock] = flop.clock_level;
+    for (const auto& [pin, level] : data_for(flop, state, target, where))
+        sequence.start[pin] = level;
+
+    State current = sequence.start;
+    bool stored = state;
+    auto move = [&](const std::string& pin, bool level) {
+        if (current.at(pin) == level)
+            return;
+        current[pin] = level;
+        bool before = stored;
+        bool cleared = !flop.clear_pin.empty() && current.at(flop.clear_pin) == flop.clear_level;
+        bool preset = !flop.preset_pin.empty() && current.at(flop.preset_pin) == flop.preset_level;
+        if (cleared)
+            stored = false;
+        else if (preset)
+            stored = true;
+        else if (current.at(flop.clock) == flop.clock_level)
+            stored = liberty::evaluate(flop.next_state, current);
+        sequence.before.push_back({pin, level, stored != before});
+    };
+    if (target.at(flop.clock) != flop.clock_level)
+        move(flop.clock, !flop.clock_level);
+    for (const auto& [pin, level] : target)
+        if (pin != flop.clock)
+            move(pin, level);
+    move(flop.clock, target.at(flop.clock));
+    bool asserted = (!flop.clear_pin.empty() && current.at(flop.clear_pin) == flop.clear_level) ||
+                    (!flop.preset_pin.empty() && current.at(flop.preset_pin) == flop.preset_level);
+    if (stored != state && !asserted)
+        throw Error(where + ": the latch is open at the target levels, whose data do not hold state " +
+                    std::to_string(state));
+    return sequence;
+}
+
 // Every input at its resting level: clock low, asynchronous inputs released
 State resting(const FlipFlop& flop)
 {
     State levels;
     for (const std::string& pin : flop.inputs)
         levels[pin] = false;
+    levels[flop.clock] = !flop.clock_level;
     if (!flop.clear_pin.empty())
         levels[flop.clear_pin] = !flop.clear_level;
     if (!flop.preset_pin.empty())
@@ -192,26 +244,37 @@ bool is_sequential(const liberty::Group& kit_cell)
 
 FlipFlop read_flip_flop(const liberty::Group& kit_cell)
 {
-    for (const char* type : {"latch", "ff_bank", "latch_bank", "statetable"})
+    for (const char* type : {"ff_bank", "latch_bank", "statetable"})
         if (!kit_cell.groups(type).empty())
             throw Error(kit_cell.where() + ": " + kit_cell.name() + " has a " + type +
                         " group, which the bench does not build yet");
     std::vector<const liberty::Group*> groups = kit_cell.groups("ff");
-    if (groups.size() != 1)
-        throw Error(kit_cell.where() + ": " + kit_cell.name() + " needs exactly one ff group");
-    const liberty::Group& ff = *groups[0];
+    std::vector<const liberty::Group*> latches = kit_cell.groups("latch");
+    if (groups.size() + latches.size() != 1)
+        throw Error(kit_cell.where() + ": " + kit_cell.name() + " needs exactly one ff or latch group");
+    bool latch = !latches.empty();
+    const liberty::Group& ff = latch ? *latches[0] : *groups[0];
     if (ff.names.size() != 2)
-        throw Error(ff.where() + ": ff group needs two state names");
-    if (ff.attribute("clocked_on_also"))
-        throw Error(ff.where() + ": clocked_on_also is not supported by the bench");
+        throw Error(ff.where() + ": " + ff.type + " group needs two state names");
+    if (ff.attribute("clocked_on_also") || ff.attribute("enable_also"))
+        throw Error(ff.where() + ": clocked_on_also and enable_also are not supported by the bench");
 
     FlipFlop flop;
-    liberty::Expression clock = liberty::parse_function(ff.value("clocked_on"));
-    if (clock.operation != liberty::Operation::variable)
-        throw Error(ff.where() + ": clocked_on \"" + ff.value("clocked_on") +
-                    "\" is not one pin on its rising edge, which the bench does not support");
-    flop.clock = clock.name;
-    flop.next_state = liberty::parse_function(ff.value("next_state"));
+    flop.latch = latch;
+    const char* clock_name = latch ? "enable" : "clocked_on";
+    liberty::Expression clock = liberty::parse_function(ff.value(clock_name));
+    if (clock.operation == liberty::Operation::variable) {
+        flop.clock = clock.name;
+    } else if (latch && clock.operation == liberty::Operation::negation &&
+               clock.operands.at(0).operation == liberty::Operation::variable) {
+        flop.clock = clock.operands[0].name;
+        flop.clock_level = false;
+    } else {
+        throw Error(ff.where() + ": " + clock_name + " \"" + ff.value(clock_name) + "\" is not " +
+                    (latch ? "one pin or its inversion" : "one pin on its rising edge") +
+                    ", which the bench does not support");
+    }
+    flop.next_state = liberty::parse_function(ff.value(latch ? "data_in" : "next_state"));
     read_async(ff, "clear", flop.clear_pin, flop.clear_level);
     read_async(ff, "preset", flop.preset_pin, flop.preset_level);
 
@@ -260,9 +323,19 @@ std::vector<results::ArcPlan> plan_flip_flop_arcs(const liberty::Group& kit_cell
 
             // Inputs that the arc leaves free
             std::vector<std::string> free;
-            if (plan.timing_type == "rising_edge") {
+            std::string opening = flop.clock_level ? "rising_edge" : "falling_edge";
+            if (flop.latch && plan.timing_type == "combinational") {
+                std::set<std::string> data = liberty::variables(flop.next_state);
+                if (!data.count(plan.related))
+                    throw Error(timing->where() + ": combinational arc of a latch from " + plan.related +
+                                ", which is not in data_in");
+                for (const std::string& input : flop.inputs)
+                    if (input != plan.related && input != flop.clock && input != flop.clear_pin &&
+                        input != flop.preset_pin)
+                        free.push_back(input);
+            } else if (plan.timing_type == opening) {
                 if (plan.related != flop.clock)
-                    throw Error(timing->where() + ": rising_edge arc is not related to the clock " + flop.clock);
+                    throw Error(timing->where() + ": " + opening + " arc is not related to the clock " + flop.clock);
                 std::set<std::string> data = liberty::variables(flop.next_state);
                 for (const std::string& input : flop.inputs)
                     if (input != flop.clock && !data.count(input) && input != flop.clear_pin &&
@@ -290,6 +363,8 @@ std::vector<results::ArcPlan> plan_flip_flop_arcs(const liberty::Group& kit_cell
                     state[free[bit]] = (code >> (free.size() - 1 - bit)) & 1;
                 if (!plan.when.empty()) {
                     State all = resting(flop);
+                    if (plan.timing_type == "combinational")
+                        all[flop.clock] = flop.clock_level;
                     for (const auto& [name, level] : state)
                         all[name] = level;
                     if (!liberty::evaluate(when_expression, all))
@@ -321,7 +396,37 @@ std::vector<Sequence> arc_sequences(const FlipFlop& flop, const results::ArcPlan
     std::string where = plan.related + "->" + plan.output;
     bool on_q = plan.output == flop.q_pin;
     std::vector<Sequence> sequences;
-    if (plan.timing_type == "rising_edge") {
+
+    // Transparent latch: the data edge passes with the enable open
+    if (flop.latch && plan.timing_type == "combinational") {
+        for (bool output_rises : {true, false}) {
+            bool after = on_q == output_rises;
+            State target = resting(flop);
+            for (const auto& [pin, level] : side)
+                target[pin] = level;
+            target[flop.clock] = flop.clock_level;
+            State moved = target;
+            bool level = false;
+            for (bool candidate : {true, false}) {
+                moved[plan.related] = candidate;
+                if (liberty::evaluate(flop.next_state, moved) == after)
+                    level = candidate;
+            }
+            moved[plan.related] = level;
+            target[plan.related] = !level;
+            if (liberty::evaluate(flop.next_state, moved) != after ||
+                liberty::evaluate(flop.next_state, target) == after)
+                throw Error(where + ": " + plan.related + " does not reach data_in at the side state");
+            Sequence sequence = reach(flop, !after, target, where);
+            sequence.measured = {plan.related, level};
+            sequence.output = plan.output;
+            sequence.output_rises = output_rises;
+            sequences.push_back(sequence);
+        }
+        return sequences;
+    }
+
+    if (plan.timing_type == "rising_edge" || plan.timing_type == "falling_edge") {
         for (bool output_rises : {true, false}) {
             bool after = on_q == output_rises;
             State target = resting(flop);
@@ -330,7 +435,7 @@ std::vector<Sequence> arc_sequences(const FlipFlop& flop, const results::ArcPlan
             for (const auto& [pin, level] : data_for(flop, after, target, where))
                 target[pin] = level;
             Sequence sequence = reach(flop, !after, target, where);
-            sequence.measured = {flop.clock, true};
+            sequence.measured = {flop.clock, flop.clock_level};
             sequence.output = plan.output;
             sequence.output_rises = output_rises;
             sequences.push_back(sequence);
@@ -388,7 +493,35 @@ std::vector<ConstraintPlan> plan_constraints(const liberty::Group& kit_cell)
                     throw Error(where + ": a constraint with when is not built in the bench yet");
 
                 State target = resting(flop);
-                if (plan.timing_type == "setup_rising" || plan.timing_type == "hold_rising") {
+                std::string closing = flop.clock_level ? "_falling" : "_rising";
+                if (flop.latch &&
+                    (plan.timing_type == "setup" + closing || plan.timing_type == "hold" + closing)) {
+                    // A latch takes its data until the enable closes: setup
+                    // must pass the new level through, hold must keep the old.
+                    if (!data.count(plan.pin) || plan.related != flop.clock)
+                        throw Error(where + ": needs a data pin of data_in related to the enable");
+                    bool setup = plan.timing_type == "setup" + closing;
+                    target[flop.clock] = flop.clock_level;
+                    target[plan.pin] = !rises;
+                    bool old_state = liberty::evaluate(flop.next_state, target);
+                    State moved = target;
+                    moved[plan.pin] = rises;
+                    if (liberty::evaluate(flop.next_state, moved) == old_state)
+                        throw Error(where + ": " + plan.pin + " does not reach data_in at the resting levels");
+                    Sequence sequence = reach(flop, old_state, target, where);
+                    plan.start = sequence.start;
+                    plan.before = sequence.before;
+                    plan.related_edge = {flop.clock, !flop.clock_level};
+                    plan.constrained_edge = {plan.pin, rises};
+                    plan.sign = setup ? -1 : 1;
+                    plan.trigger_second = setup;
+                    if (setup)
+                        plan.expect = old_state ? Expect::fall : Expect::rise;
+                    else
+                        plan.expect = old_state ? Expect::stay_high : Expect::stay_low;
+                } else if (flop.latch && plan.timing_type != "min_pulse_width") {
+                    throw Error(where + ": timing_type " + plan.timing_type + " of a latch is not built in the bench yet");
+                } else if (plan.timing_type == "setup_rising" || plan.timing_type == "hold_rising") {
                     if (!data.count(plan.pin) || plan.related != flop.clock)
                         throw Error(where + ": needs a data pin of next_state related to the clock");
                     bool setup = plan.timing_type == "setup_rising";
@@ -450,9 +583,11 @@ std::vector<ConstraintPlan> plan_constraints(const liberty::Group& kit_cell)
                         Sequence sequence = reach(flop, false, target, where);
                         plan.start = sequence.start;
                         plan.before = sequence.before;
+                        if (flop.latch && rises != flop.clock_level)
+                            throw Error(where + ": only a pulse that opens the latch is built in the bench");
                         plan.related_edge = {flop.clock, rises};
                         plan.constrained_edge = {flop.clock, !rises};
-                        plan.trigger_second = !rises;
+                        plan.trigger_second = flop.latch ? false : !rises;
                         plan.expect = Expect::rise;
                     } else if (plan.pin == flop.clear_pin || plan.pin == flop.preset_pin) {
                         bool is_clear = plan.pin == flop.clear_pin;

@@ -13,8 +13,12 @@ namespace rageta::bench {
 
 using results::State;
 
-// A positive-edge flip-flop with an optional clear and preset, each on one pin
+// A positive-edge flip-flop, or a latch, with an optional clear and preset,
+// each on one pin. A latch keeps its enable in clock, transparent while the
+// enable is at clock_level, and its data_in in next_state.
 struct FlipFlop {
+    bool latch = false;
+    bool clock_level = true;
     std::string clock;
     liberty::Expression next_state;
     std::string clear_pin;

@@ -303,6 +303,31 @@ Quantities sequence_quantities(const std::vector<double>& values, const ArcPlan&
     return q;
 }
 
+namespace {
+
+// A 2-D table whose output answers the constrained edge keys its references
+// by constrained slew (row), every other one by its last index (column).
+bool by_constrained_slew(const ConstraintPlan& plan)
+{
+    return plan.trigger_second && !plan.index_2.empty();
+}
+
+size_t reference_key(const ConstraintPlan& plan, const std::pair<size_t, size_t>& entry)
+{
+    return by_constrained_slew(plan) ? entry.first : entry.second;
+}
+
+std::vector<size_t> reference_keys(const ConstraintPlan& plan, const std::vector<std::pair<size_t, size_t>>& order)
+{
+    std::vector<size_t> keys;
+    for (const auto& entry : order)
+        if (std::find(keys.begin(), keys.end(), reference_key(plan, entry)) == keys.end())
+            keys.push_back(reference_key(plan, entry));
+    return keys;
+}
+
+}
+
 std::vector<std::vector<std::pair<size_t, size_t>>> constraint_parts(const ConstraintPlan& plan)
 {
     std::vector<std::vector<std::pair<size_t, size_t>>> parts;
@@ -471,15 +496,17 @@ Job constraint_job(const CellInput& cell, const ConstraintPlan& plan, const Benc
     };
 
     // References: one a related slew, because the constrained edge is then
-    // far away; a pulse width has one a slew.
+    // far away; a pulse width has one a slew, and a table whose output answers
+    // the constrained edge one a constrained slew.
     std::string points;
-    std::vector<size_t> reference_columns;
-    for (const auto& entry : order)
-        if (std::find(reference_columns.begin(), reference_columns.end(), entry.second) == reference_columns.end())
-            reference_columns.push_back(entry.second);
+    std::vector<size_t> reference_columns = reference_keys(plan, order);
     for (size_t column : reference_columns) {
-        double related_slew = plan.index_2.empty() ? plan.index_1[column] : plan.index_2[column];
-        double constrained_slew = plan.index_2.empty() ? related_slew : plan.index_1[0];
+        auto first = *std::find_if(order.begin(), order.end(), [&](const std::pair<size_t, size_t>& entry) {
+            return reference_key(plan, entry) == column;
+        });
+        double related_slew = plan.index_2.empty() ? plan.index_1[column] : plan.index_2[first.second];
+        double constrained_slew =
+            plan.index_2.empty() ? related_slew : plan.index_1[by_constrained_slew(plan) ? first.first : 0];
         points += "\n* reference " + std::to_string(column) + ": " + plan.related + " slew " +
                   spice_number(related_slew) + " ns, constrained edge far away\n";
         points += entry_window(constrained_slew, related_slew);
@@ -502,8 +529,8 @@ Job constraint_job(const CellInput& cell, const ConstraintPlan& plan, const Benc
         text += "\n";
         text += "let point = " + std::to_string(k) + "\n";
         text += entry_window(constrained_slew, related_slew);
-        text += "let refd = reference_" + std::to_string(column) + "\n";
-        text += "let reference_ok = reference_ok_" + std::to_string(column) + "\n";
+        text += "let refd = reference_" + std::to_string(reference_key(plan, order[k])) + "\n";
+        text += "let reference_ok = reference_ok_" + std::to_string(reference_key(plan, order[k])) + "\n";
         text += "let half = {{half}}\n";
         text += "let tries = 0\n";
         text += "let split = 0\n";
@@ -581,10 +608,11 @@ Job sequence_charge_job(const CellInput& cell, const FlipFlop& flop, const std::
     fields["load"] = spice_number(load * 1e-12);
 
     std::string runs, echoed;
+    std::array<bool, 2> states = charge_stored_states(flop, pin, side, stored);
     for (bool rising : {true, false}) {
         State target = side;
         target[pin] = !rising;
-        Sequence sequence = reach_state(flop, stored, target, cell.cell + " " + name);
+        Sequence sequence = reach_state(flop, states[rising ? 0 : 1], target, cell.cell + " " + name);
         std::string tag = rising ? "1" : "2";
         std::string lets = std::string("* ") + (rising ? "rising" : "falling") + " ramp of " + pin + ", after: " +
                            events_text(sequence.before) + "\n";
@@ -618,17 +646,29 @@ Job sequence_charge_job(const CellInput& cell, const FlipFlop& flop, const std::
     return job;
 }
 
-std::array<bool, 2> charge_stored_states(const FlipFlop& flop, const std::string& pin, bool stored)
+std::array<bool, 2> charge_stored_states(const FlipFlop& flop, const std::string& pin, const State& side, bool stored)
 {
     std::array<bool, 2> states = {stored, stored};
     for (int ramp = 0; ramp < 2; ++ramp) {
         bool level = ramp == 1;
-        if (pin == flop.clear_pin && level == flop.clear_level)
+        if (pin == flop.clear_pin && level == flop.clear_level) {
             states[ramp] = false;
-        else if (pin == flop.preset_pin && level == flop.preset_level)
+        } else if (pin == flop.preset_pin && level == flop.preset_level) {
             states[ramp] = true;
+        } else if (flop.latch) {
+            // An open latch holds what its data give
+            State levels = side;
+            levels[pin] = level;
+            if (levels.count(flop.clock) && levels.at(flop.clock) == flop.clock_level)
+                states[ramp] = liberty::evaluate(flop.next_state, levels);
+        }
     }
     return states;
+}
+
+std::array<bool, 2> charge_stored_states(const FlipFlop& flop, const std::string& pin, bool stored)
+{
+    return charge_stored_states(flop, pin, State{}, stored);
 }
 
 PinCapacitance sequence_charge_capacitance(const std::vector<double>& values, const Header& header,
@@ -760,10 +800,7 @@ void read_entries(const ConstraintPlan& plan, const std::vector<std::pair<size_t
     size_t columns = pulse ? plan.index_1.size() : plan.index_2.size();
     std::vector<size_t> references;
     std::vector<SearchRecord> records = parse_search(echoed, order.size(), where, &references);
-    std::vector<size_t> reference_columns;
-    for (const auto& entry : order)
-        if (std::find(reference_columns.begin(), reference_columns.end(), entry.second) == reference_columns.end())
-            reference_columns.push_back(entry.second);
+    std::vector<size_t> reference_columns = reference_keys(plan, order);
     if (references.size() != reference_columns.size())
         throw Error(where + ": " + std::to_string(references.size()) +
                     " reference runs, expected one a related slew");

@@ -48,6 +48,8 @@ Job sequence_charge_job(const CellInput& cell, const FlipFlop& flop, const std::
                         const std::string& deck_template, const std::string& control_template);
 // Stored state before the rising and the falling ramp: the one asked for,
 // unless the pin's level before the ramp asserts clear or preset
+// An open latch holds what its data give at the side levels.
+std::array<bool, 2> charge_stored_states(const FlipFlop& flop, const std::string& pin, const State& side, bool stored);
 std::array<bool, 2> charge_stored_states(const FlipFlop& flop, const std::string& pin, bool stored);
 
 // Charge and Q level before the ramp, rising then falling; Q must hold the
