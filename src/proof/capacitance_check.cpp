@@ -1,6 +1,7 @@
 // pin capacitance check
 #include "proof/capacitance_check.hpp"
 
+#include "liberty/function.hpp"
 #include "util/error.hpp"
 #include "util/files.hpp"
 #include "util/template.hpp"
@@ -139,6 +140,8 @@ bool output_before_edge(const bench::FlipFlop& flop, bool stored, const bench::S
         return false;
     if (preset)
         return true;
+    if (flop.latch && levels.count(flop.clock) && levels.at(flop.clock) == flop.clock_level)
+        return liberty::evaluate(flop.next_state, levels);
     return stored;
 }
 

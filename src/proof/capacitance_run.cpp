@@ -5,6 +5,7 @@
 #include "bench/kit.hpp"
 #include "bench/runner.hpp"
 #include "bench/sequential.hpp"
+#include "bench/sequential_bench.hpp"
 #include "bench/spice_netlist.hpp"
 #include "bench/sweeps.hpp"
 #include "liberty/reader.hpp"
@@ -473,11 +474,12 @@ void plan_flop_points(PinWork& work, const bench::FlipFlop& flop, const liberty:
         for (bool stored : {false, true}) {
             FlopPoint point;
             point.name = flop_state_name(side, flop.q_pin, stored);
+            std::array<bool, 2> states = bench::charge_stored_states(flop, pin, side, stored);
             for (int e = 0; e < 2; ++e) {
                 bench::State target = side;
                 target[pin] = !edges[e].rising;
                 std::string where = work.check.cell + " " + pin + " " + edges[e].name + " [" + point.name + "]";
-                point.sequences[e] = bench::reach_state(flop, stored, target, where);
+                point.sequences[e] = bench::reach_state(flop, states[edges[e].rising ? 0 : 1], target, where);
                 point.stored_levels[e] = output_before_edge(flop, stored, point.sequences[e]);
             }
             flop_work.points.push_back(point);
