@@ -148,6 +148,8 @@ A clear or preset group has no ``when``, so each level of CLK and D is a side st
 
 The flip-flop decks run with ``chgtol`` at 1e-17 C (``[run]`` of ``bench/sweeps.toml``). With ngspice's default of 1e-14 C, larger than any node charge of a cell, the truncation error control never limits the step, so a 20 ps output edge after a slow clock was sampled with 18 ps steps and its transition came out 5.6 ps long. The step limit is then 5 ps plus 0.01 of the ramp and load settle, and only bounds flat stretches.
 
+A latch (sg13g2_dlhq_1) is planned from its ``latch`` group: the enable (``enable``, one pin or its inversion) takes the clock's place and ``data_in`` that of ``next_state``. At its operating point a latch is transparent with the enable open and clear and preset released, so its state is known there, and its transients start open and close the enable before they move the data. The ``combinational`` arc from D is measured with the enable held open, and the ``rising_edge`` (or, for an active-low enable, ``falling_edge``) arc from the enable on its opening edge with D already settled. Setup and hold are taken on the closing edge: setup must pass the new level through before the latch closes, measured from the data edge, whose delay to Q then sets the reference, one a constrained slew. Hold must keep the old level. The pulse width is that of a pulse that opens the latch. Recovery and removal of a latch, and constraints with ``when``, are not built yet.
+
 Constraints
 ~~~~~~~~~~~
 
