@@ -47,11 +47,23 @@ std::string vector_text(const std::map<std::string, bool>& vector, const std::ve
     return text.empty() ? "(no inputs)" : text;
 }
 
+const StressStorage* stored_state(const StressMap& map)
+{
+    if (map.flip_flop && map.latch)
+        throw Error(map.cell + ": stress map holds both a flip-flop and a latch");
+    if (map.flip_flop)
+        return &*map.flip_flop;
+    if (map.latch)
+        return &*map.latch;
+    return nullptr;
+}
+
 std::string point_text(const StressMap& map, const StressPoint& point)
 {
     std::string text = "vector " + vector_text(map.vectors.at(point.vector), map.inputs);
-    if (point.state && map.flip_flop)
-        text += ", " + map.flip_flop->state + "=" + (*point.state ? "1" : "0") + (point.forced ? " (forced)" : "");
+    const StressStorage* storage = stored_state(map);
+    if (point.state && storage)
+        text += ", " + storage->state + "=" + (*point.state ? "1" : "0") + (point.forced ? " (forced)" : "");
     return text;
 }
 
@@ -95,17 +107,172 @@ void rename_pins(liberty::Expression& expression, const std::function<std::strin
         rename_pins(operand, spelling);
 }
 
-bool acting(const StressFlipFlop& flip_flop, const std::optional<StateControl>& control,
+bool acting(const StressStorage& storage, const std::optional<StateControl>& control,
             const std::map<std::string, bool>& vector)
 {
     if (!control)
         return false;
     auto level = vector.find(control->pin);
     if (level == vector.end())
-        throw Error(flip_flop.where + ": " + flip_flop.group + " " + control->function +
+        throw Error(storage.where + ": " + storage.group + " " + control->function +
                     ": the vector has no level for pin " + control->pin);
     return level->second == control->active;
 }
+
+std::optional<bool> control_state(const StressStorage& storage, const std::map<std::string, bool>& vector)
+{
+    bool clear = acting(storage, storage.clear, vector);
+    bool preset = acting(storage, storage.preset, vector);
+    if (clear && preset) {
+        if (!storage.both_acting)
+            throw Error(storage.where + ": " + storage.group + " gives no state for clear and preset acting together");
+        return *storage.both_acting;
+    }
+    if (clear)
+        return false;
+    if (preset)
+        return true;
+    return std::nullopt;
+}
+
+// Refuse every stored state but a single ff or latch group
+const liberty::Group* storage_group(const liberty::Group& kit_cell, const std::string& type)
+{
+    const std::string cell = kit_cell.name();
+    for (const char* other : {"ff_bank", "latch_bank", "statetable"}) {
+        std::vector<const liberty::Group*> found = kit_cell.groups(other);
+        if (!found.empty())
+            throw Error(found.front()->where() + ": " + cell + " holds its state in a " + group_label(*found.front()) +
+                        " group, and the stress map handles only a single rising-edge ff or latch group");
+    }
+    std::vector<const liberty::Group*> flip_flops = kit_cell.groups("ff");
+    std::vector<const liberty::Group*> latches = kit_cell.groups("latch");
+    if (!flip_flops.empty() && !latches.empty())
+        throw Error(latches.front()->where() + ": " + cell + " has both " + group_label(*flip_flops.front()) + " and " +
+                    group_label(*latches.front()) + ", and the stress map handles only one stored state");
+    std::vector<const liberty::Group*>& groups = type == "ff" ? flip_flops : latches;
+    if (groups.empty())
+        return nullptr;
+    if (groups.size() > 1)
+        throw Error(groups[1]->where() + ": " + cell + " has a second " + type + " group " + group_label(*groups[1]) +
+                    ", and the stress map handles only one");
+    return groups.front();
+}
+
+// Reads the parts that ff and latch groups share
+class StorageReader {
+public:
+    StorageReader(const liberty::Group& kit_cell, const liberty::Group& group, StressStorage& storage)
+        : kit_cell(kit_cell), group(group), storage(storage)
+    {
+        storage.group = group_label(group);
+        storage.where = group.where();
+        context = group.where() + ": " + kit_cell.name() + " " + storage.group;
+        if (group.names.size() != 2)
+            fail("names " + std::to_string(group.names.size()) + " variables, not the state and its inverse");
+        storage.state = group.names[0];
+        storage.inverted_state = group.names[1];
+    }
+
+    [[noreturn]] void fail(const std::string& reason) const
+    {
+        refuse(context, reason);
+    }
+
+    void check_attributes(const std::set<std::string>& known, const std::string& second, const std::string& reason)
+    {
+        for (const liberty::Node& child : group.children) {
+            if (const liberty::Group* inner = child.group())
+                fail("holds a " + group_label(*inner) + " group, which the stress map does not read");
+            const liberty::Attribute* attribute = child.attribute();
+            if (attribute->name == second)
+                fail("has " + second + ", " + reason);
+            if (!known.count(attribute->name))
+                fail("has attribute " + attribute->name + ", which the stress map does not read");
+        }
+    }
+
+    std::pair<std::string, liberty::Expression> function(const std::string& name) const
+    {
+        if (!group.attribute(name))
+            fail("has no " + name);
+        std::string text = group.value(name);
+        try {
+            return std::make_pair(text, liberty::parse_function(text));
+        } catch (const Error& failure) {
+            fail(name + ": " + failure.what());
+        }
+    }
+
+    bool is_state(const std::string& name) const
+    {
+        return name == storage.state || name == storage.inverted_state;
+    }
+
+    // Clear and preset may not read the clock or enable pin
+    void read_controls(const std::string& timing)
+    {
+        auto control = [&](const std::string& name) -> std::optional<StateControl> {
+            if (!group.attribute(name))
+                return std::nullopt;
+            auto [text, expression] = function(name);
+            bool inverted = is_inverted_pin(expression);
+            if (!inverted && !is_single_pin(expression))
+                fail(name + " \"" + text + "\" is not a single pin or its inverse");
+            const std::string& pin = inverted ? expression.operands.front().name : expression.name;
+            if (is_state(pin) || pin == timing)
+                fail(name + " \"" + text + "\" reads " + pin + ", which is not a data or control input");
+            return StateControl{text, pin, !inverted};
+        };
+        storage.clear = control("clear");
+        storage.preset = control("preset");
+        if (storage.clear && storage.preset) {
+            if (storage.clear->pin == storage.preset->pin)
+                fail("clear and preset both read pin " + storage.clear->pin);
+            if (!group.attribute("clear_preset_var1") || !group.attribute("clear_preset_var2"))
+                fail("has clear and preset without clear_preset_var1 and clear_preset_var2");
+            std::string first = group.value("clear_preset_var1");
+            std::string second = group.value("clear_preset_var2");
+            if (first == "H" && second == "L")
+                storage.both_acting = true;
+            else if (first == "L" && second == "H")
+                storage.both_acting = false;
+            else
+                fail("clear_preset_var1 " + first + " and clear_preset_var2 " + second +
+                     " leave no single state when clear and preset act together");
+        }
+    }
+
+    void read_outputs()
+    {
+        const std::string cell = kit_cell.name();
+        for (const liberty::Group* pin : kit_cell.groups("pin")) {
+            const liberty::Attribute* direction = pin->attribute("direction");
+            if (!direction || direction->values.size() != 1 || direction->values[0] != "output" ||
+                !pin->attribute("function"))
+                continue;
+            std::string text = pin->value("function");
+            liberty::Expression expression;
+            try {
+                expression = liberty::parse_function(text);
+            } catch (const Error& failure) {
+                throw Error(pin->where() + ": " + cell + " pin " + pin->name() + ": " + failure.what());
+            }
+            std::set<std::string> names = liberty::variables(expression);
+            if (names.count(storage.state) || names.count(storage.inverted_state))
+                storage.outputs.push_back({pin->name(), text, expression});
+        }
+        if (storage.outputs.empty())
+            fail("no output pin's function reads " + storage.state + " or " + storage.inverted_state +
+                 ", so the stored state cannot be checked");
+    }
+
+private:
+    const liberty::Group& kit_cell;
+    const liberty::Group& group;
+    StressStorage& storage;
+    std::string context;
+};
 
 std::string time_at(size_t step, bool after_edge)
 {
@@ -116,130 +283,72 @@ std::string time_at(size_t step, bool after_edge)
 
 std::optional<StressFlipFlop> read_stress_flip_flop(const liberty::Group& kit_cell)
 {
-    const std::string cell = kit_cell.name();
-
-    // Refuse every stored state but one rising-edge ff
-    for (const char* type : {"latch", "ff_bank", "latch_bank", "statetable"}) {
-        std::vector<const liberty::Group*> found = kit_cell.groups(type);
-        if (!found.empty())
-            throw Error(found.front()->where() + ": " + cell + " holds its state in a " + group_label(*found.front()) +
-                        " group, and the stress map handles only a single rising-edge ff group");
-    }
-    std::vector<const liberty::Group*> groups = kit_cell.groups("ff");
-    if (groups.empty())
+    const liberty::Group* group = storage_group(kit_cell, "ff");
+    if (!group)
         return std::nullopt;
-    if (groups.size() > 1)
-        throw Error(groups[1]->where() + ": " + cell + " has a second ff group " + group_label(*groups[1]) +
-                    ", and the stress map handles only one");
-
-    const liberty::Group& group = *groups.front();
     StressFlipFlop flip_flop;
-    flip_flop.group = group_label(group);
-    flip_flop.where = group.where();
-    const std::string context = group.where() + ": " + cell + " " + flip_flop.group;
-    if (group.names.size() != 2)
-        refuse(context, "names " + std::to_string(group.names.size()) + " variables, not the state and its inverse");
-    flip_flop.state = group.names[0];
-    flip_flop.inverted_state = group.names[1];
-
-    // Check the attributes
-    const std::set<std::string> known = {"clocked_on", "next_state", "clear", "preset",
-                                         "clear_preset_var1", "clear_preset_var2", "power_down_function"};
-    for (const liberty::Node& child : group.children) {
-        if (const liberty::Group* inner = child.group())
-            refuse(context, "holds a " + group_label(*inner) + " group, which the stress map does not read");
-        const liberty::Attribute* attribute = child.attribute();
-        if (attribute->name == "clocked_on_also")
-            refuse(context, "has clocked_on_also, a second clock, and the stress map handles only one rising edge");
-        if (!known.count(attribute->name))
-            refuse(context, "has attribute " + attribute->name + ", which the stress map does not read");
-    }
-    auto function = [&](const std::string& name) {
-        if (!group.attribute(name))
-            refuse(context, "has no " + name);
-        std::string text = group.value(name);
-        try {
-            return std::make_pair(text, liberty::parse_function(text));
-        } catch (const Error& failure) {
-            refuse(context, name + ": " + failure.what());
-        }
-    };
-    auto is_state = [&](const std::string& name) {
-        return name == flip_flop.state || name == flip_flop.inverted_state;
-    };
+    StorageReader reader(kit_cell, *group, flip_flop);
+    reader.check_attributes({"clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2",
+                             "power_down_function"},
+                            "clocked_on_also", "a second clock, and the stress map handles only one rising edge");
 
     // Read the clock
-    auto [clock_text, clock] = function("clocked_on");
+    auto [clock_text, clock] = reader.function("clocked_on");
     if (is_inverted_pin(clock))
-        refuse(context, "clocked_on \"" + clock_text +
-                            "\" is a falling edge, and the stress map handles only a rising edge");
-    if (!is_single_pin(clock) || is_state(clock.name))
-        refuse(context, "clocked_on \"" + clock_text + "\" is not a single input pin");
+        reader.fail("clocked_on \"" + clock_text + "\" is a falling edge, and the stress map handles only a rising edge");
+    if (!is_single_pin(clock) || reader.is_state(clock.name))
+        reader.fail("clocked_on \"" + clock_text + "\" is not a single input pin");
     flip_flop.clock = clock.name;
 
     // Read the next state
-    auto [next_text, next_state] = function("next_state");
+    auto [next_text, next_state] = reader.function("next_state");
     for (const std::string& name : liberty::variables(next_state)) {
-        if (is_state(name))
-            refuse(context, "next_state \"" + next_text + "\" reads the stored state " + name);
+        if (reader.is_state(name))
+            reader.fail("next_state \"" + next_text + "\" reads the stored state " + name);
         if (name == flip_flop.clock)
-            refuse(context, "next_state \"" + next_text + "\" reads the clock " + name);
+            reader.fail("next_state \"" + next_text + "\" reads the clock " + name);
     }
     flip_flop.next_state_function = next_text;
     flip_flop.next_state = next_state;
 
-    // Read clear and preset
-    auto control = [&](const std::string& name) -> std::optional<StateControl> {
-        if (!group.attribute(name))
-            return std::nullopt;
-        auto [text, expression] = function(name);
-        bool inverted = is_inverted_pin(expression);
-        if (!inverted && !is_single_pin(expression))
-            refuse(context, name + " \"" + text + "\" is not a single pin or its inverse");
-        const std::string& pin = inverted ? expression.operands.front().name : expression.name;
-        if (is_state(pin) || pin == flip_flop.clock)
-            refuse(context, name + " \"" + text + "\" reads " + pin + ", which is not a data or control input");
-        return StateControl{text, pin, !inverted};
-    };
-    flip_flop.clear = control("clear");
-    flip_flop.preset = control("preset");
-    if (flip_flop.clear && flip_flop.preset) {
-        if (flip_flop.clear->pin == flip_flop.preset->pin)
-            refuse(context, "clear and preset both read pin " + flip_flop.clear->pin);
-        if (!group.attribute("clear_preset_var1") || !group.attribute("clear_preset_var2"))
-            refuse(context, "has clear and preset without clear_preset_var1 and clear_preset_var2");
-        std::string first = group.value("clear_preset_var1");
-        std::string second = group.value("clear_preset_var2");
-        if (first == "H" && second == "L")
-            flip_flop.both_acting = true;
-        else if (first == "L" && second == "H")
-            flip_flop.both_acting = false;
-        else
-            refuse(context, "clear_preset_var1 " + first + " and clear_preset_var2 " + second +
-                   " leave no single state when clear and preset act together");
-    }
-
-    // Find the outputs that show the state
-    for (const liberty::Group* pin : kit_cell.groups("pin")) {
-        const liberty::Attribute* direction = pin->attribute("direction");
-        if (!direction || direction->values.size() != 1 || direction->values[0] != "output" ||
-            !pin->attribute("function"))
-            continue;
-        std::string text = pin->value("function");
-        liberty::Expression expression;
-        try {
-            expression = liberty::parse_function(text);
-        } catch (const Error& failure) {
-            throw Error(pin->where() + ": " + cell + " pin " + pin->name() + ": " + failure.what());
-        }
-        std::set<std::string> names = liberty::variables(expression);
-        if (names.count(flip_flop.state) || names.count(flip_flop.inverted_state))
-            flip_flop.outputs.push_back({pin->name(), text, expression});
-    }
-    if (flip_flop.outputs.empty())
-        refuse(context, "no output pin's function reads " + flip_flop.state + " or " + flip_flop.inverted_state +
-               ", so the stored state cannot be checked");
+    reader.read_controls(flip_flop.clock);
+    reader.read_outputs();
     return flip_flop;
+}
+
+std::optional<StressLatch> read_stress_latch(const liberty::Group& kit_cell)
+{
+    const liberty::Group* group = storage_group(kit_cell, "latch");
+    if (!group)
+        return std::nullopt;
+    StressLatch latch;
+    StorageReader reader(kit_cell, *group, latch);
+    reader.check_attributes({"enable", "data_in", "clear", "preset", "clear_preset_var1", "clear_preset_var2",
+                             "power_down_function"},
+                            "enable_also", "a second enable, and the stress map handles only one");
+
+    // Read the enable
+    auto [enable_text, enable] = reader.function("enable");
+    bool inverted = is_inverted_pin(enable);
+    const liberty::Expression& pin = inverted ? enable.operands.front() : enable;
+    if (!is_single_pin(pin) || reader.is_state(pin.name))
+        reader.fail("enable \"" + enable_text + "\" is not a single input pin or its inverse");
+    latch.enable = {enable_text, pin.name, !inverted};
+
+    // Read the data
+    auto [data_text, data_in] = reader.function("data_in");
+    for (const std::string& name : liberty::variables(data_in)) {
+        if (reader.is_state(name))
+            reader.fail("data_in \"" + data_text + "\" reads the stored state " + name);
+        if (name == latch.enable.pin)
+            reader.fail("data_in \"" + data_text + "\" reads the enable " + name);
+    }
+    latch.data_in_function = data_text;
+    latch.data_in = data_in;
+
+    reader.read_controls(latch.enable.pin);
+    reader.read_outputs();
+    return latch;
 }
 
 std::vector<std::map<std::string, bool>> stress_vectors(const std::vector<std::string>& inputs)
@@ -260,18 +369,15 @@ std::vector<std::map<std::string, bool>> stress_vectors(const std::vector<std::s
 
 std::optional<bool> forced_state(const StressFlipFlop& flip_flop, const std::map<std::string, bool>& vector)
 {
-    bool clear = acting(flip_flop, flip_flop.clear, vector);
-    bool preset = acting(flip_flop, flip_flop.preset, vector);
-    if (clear && preset) {
-        if (!flip_flop.both_acting)
-            throw Error(flip_flop.where + ": " + flip_flop.group +
-                        " gives no state for clear and preset acting together");
-        return *flip_flop.both_acting;
-    }
-    if (clear)
-        return false;
-    if (preset)
-        return true;
+    return control_state(flip_flop, vector);
+}
+
+std::optional<bool> forced_state(const StressLatch& latch, const std::map<std::string, bool>& vector)
+{
+    if (std::optional<bool> state = control_state(latch, vector))
+        return state;
+    if (acting(latch, latch.enable, vector))
+        return liberty::evaluate(latch.data_in, vector);
     return std::nullopt;
 }
 
@@ -391,6 +497,110 @@ StressWalk plan_stress_walk(const std::string& cell, const std::vector<std::stri
     return walk;
 }
 
+// A latch reaches a stored state by capture where it can be: the data settle
+// with the enable closed, the enable opens and closes, and only then do the
+// other inputs move to the vector. A state that no data give is set by its
+// clear or preset. The enable never changes in a step that moves another
+// input, so that no closing enable sees data in motion.
+StressWalk plan_stress_walk(const std::string& cell, const std::vector<std::string>& inputs, const StressLatch& latch)
+{
+    StressWalk walk;
+    std::vector<std::map<std::string, bool>> vectors = stress_vectors(inputs);
+    const StateControl& enable = latch.enable;
+
+    // Check that the latch group reads only inputs
+    std::set<std::string> pins = liberty::variables(latch.data_in);
+    pins.insert(enable.pin);
+    for (const std::optional<StateControl>* control : {&latch.clear, &latch.preset})
+        if (*control)
+            pins.insert((*control)->pin);
+    for (const std::string& pin : pins)
+        if (std::find(inputs.begin(), inputs.end(), pin) == inputs.end())
+            throw Error(cell + ": " + latch.group + " reads pin " + pin + ", which is not an input");
+
+    // Hold the enable closed while the other inputs move
+    auto move = [&](const std::map<std::string, bool>& levels) {
+        if (!walk.steps.empty()) {
+            std::map<std::string, bool> last = walk.steps.back().levels;
+            std::map<std::string, bool> others = last;
+            others[enable.pin] = levels.at(enable.pin);
+            if (last.at(enable.pin) != levels.at(enable.pin) && others != levels) {
+                std::map<std::string, bool> closed = last.at(enable.pin) == enable.active ? last : levels;
+                closed[enable.pin] = !enable.active;
+                walk.steps.push_back({closed, std::nullopt});
+            }
+        }
+        if (walk.steps.empty() || walk.steps.back().levels != levels)
+            walk.steps.push_back({levels, std::nullopt});
+    };
+
+    // Sample a point at the end of a step that holds the vector
+    auto sample = [&](const std::map<std::string, bool>& levels, const StressPoint& point) {
+        move(levels);
+        walk.points.push_back(point);
+        if (walk.steps.back().point)
+            walk.steps.push_back({levels, std::nullopt});
+        walk.steps.back().point = walk.points.size() - 1;
+    };
+
+    // List the data levels that capture each state
+    std::vector<std::string> data;
+    for (const std::string& input : inputs)
+        if (input != enable.pin)
+            data.push_back(input);
+    std::vector<std::map<std::string, bool>> captures[2];
+    for (std::map<std::string, bool> levels : stress_vectors(data)) {
+        levels[enable.pin] = !enable.active;
+        if (control_state(latch, levels))
+            continue;
+        captures[liberty::evaluate(latch.data_in, levels)].push_back(levels);
+    }
+
+    for (size_t index = 0; index < vectors.size(); ++index) {
+        const std::map<std::string, bool>& vector = vectors[index];
+        if (std::optional<bool> forced = forced_state(latch, vector)) {
+            sample(vector, {index, forced, true});
+            continue;
+        }
+        for (bool state : {false, true}) {
+            // Pick the capture nearest the vector, the first in counting order on a tie
+            const std::map<std::string, bool>* nearest = nullptr;
+            size_t least = 0;
+            for (const std::map<std::string, bool>& levels : captures[state]) {
+                size_t distance = 0;
+                for (const std::string& input : data)
+                    distance += levels.at(input) != vector.at(input);
+                if (!nearest || distance < least) {
+                    nearest = &levels;
+                    least = distance;
+                }
+            }
+
+            if (nearest) {
+                std::map<std::string, bool> levels = *nearest;
+                move(levels);
+                levels[enable.pin] = enable.active;
+                move(levels);
+                levels[enable.pin] = !enable.active;
+                move(levels);
+            } else {
+                const std::optional<StateControl>& control = state ? latch.preset : latch.clear;
+                std::map<std::string, bool> levels = vector;
+                if (control)
+                    levels[control->pin] = control->active;
+                if (!control || forced_state(latch, levels) != state)
+                    throw Error(cell + ": " + latch.group + " cannot reach " + latch.state + "=" + (state ? "1" : "0") +
+                                " before vector " + vector_text(vector, inputs) + ": data_in \"" +
+                                latch.data_in_function + "\" never gives it and no " + (state ? "preset" : "clear") +
+                                " sets it");
+                move(levels);
+            }
+            sample(vector, {index, state, false});
+        }
+    }
+    return walk;
+}
+
 StressPlan plan_stress_map(const Subckt& cell, const std::vector<PinInfo>& pins, const liberty::Group& kit_cell,
                            double vdd, const std::string& model_section, double temperature,
                            const std::string& deck_template, const std::string& control_template)
@@ -447,28 +657,39 @@ StressPlan plan_stress_map(const Subckt& cell, const std::vector<PinInfo>& pins,
 
     // Read the stored state in the netlist's spelling
     map.flip_flop = read_stress_flip_flop(kit_cell);
-    if (map.flip_flop) {
-        StressFlipFlop& ff = *map.flip_flop;
+    map.latch = read_stress_latch(kit_cell);
+    StressStorage* storage = nullptr;
+    if (map.flip_flop)
+        storage = &*map.flip_flop;
+    if (map.latch)
+        storage = &*map.latch;
+    if (storage) {
+        StressStorage& stored = *storage;
         auto input = [&](const std::string& pin) {
             const std::string* found = find_net(map.inputs, pin);
             if (!found)
-                throw Error(ff.where + ": " + name + " " + ff.group + " reads pin " + pin +
+                throw Error(stored.where + ": " + name + " " + stored.group + " reads pin " + pin +
                             ", which is not an input of the subcircuit");
             return *found;
         };
-        ff.clock = input(ff.clock);
-        rename_pins(ff.next_state, input);
-        for (std::optional<StateControl>* control : {&ff.clear, &ff.preset})
+        if (map.flip_flop) {
+            map.flip_flop->clock = input(map.flip_flop->clock);
+            rename_pins(map.flip_flop->next_state, input);
+        } else {
+            map.latch->enable.pin = input(map.latch->enable.pin);
+            rename_pins(map.latch->data_in, input);
+        }
+        for (std::optional<StateControl>* control : {&stored.clear, &stored.preset})
             if (*control)
                 (*control)->pin = input((*control)->pin);
-        for (StateOutput& output : ff.outputs) {
+        for (StateOutput& output : stored.outputs) {
             const std::string* port = find_net(outputs, output.pin);
             if (!port)
-                throw Error(ff.where + ": " + name + " output " + output.pin + " of " + ff.group +
+                throw Error(stored.where + ": " + name + " output " + output.pin + " of " + stored.group +
                             " is not an output of the subcircuit");
             output.pin = *port;
             rename_pins(output.expression, [&](const std::string& pin) {
-                return pin == ff.state || pin == ff.inverted_state ? pin : input(pin);
+                return pin == stored.state || pin == stored.inverted_state ? pin : input(pin);
             });
         }
     }
@@ -496,12 +717,13 @@ StressPlan plan_stress_map(const Subckt& cell, const std::vector<PinInfo>& pins,
         const std::string* port = find_net(cell.ports, net);
         plan.probes.push_back("v(" + (port ? port_node(*port) : "xdut." + lower_case(net)) + ")");
     }
-    if (map.flip_flop)
-        for (const StateOutput& output : map.flip_flop->outputs)
+    if (storage)
+        for (const StateOutput& output : storage->outputs)
             plan.probes.push_back("v(" + port_node(output.pin) + ")");
 
     map.vectors = stress_vectors(map.inputs);
-    StressWalk walk = plan_stress_walk(name, map.inputs, map.flip_flop);
+    StressWalk walk = map.latch ? plan_stress_walk(name, map.inputs, *map.latch)
+                                : plan_stress_walk(name, map.inputs, map.flip_flop);
     map.points = walk.points;
     plan.steps = walk.steps;
 
@@ -562,7 +784,8 @@ StressMap read_stress_map(const StressPlan& plan, const std::vector<PointValues>
     if (points.size() != map.points.size())
         throw Error(where + ": stress map has " + std::to_string(points.size()) + " of " +
                     std::to_string(map.points.size()) + " points");
-    std::vector<StateOutput> outputs = map.flip_flop ? map.flip_flop->outputs : std::vector<StateOutput>();
+    const StressStorage* storage = stored_state(map);
+    std::vector<StateOutput> outputs = storage ? storage->outputs : std::vector<StateOutput>();
 
     double band = stress_rail_fraction * plan.vdd;
     std::string rails = spice_number(stress_rail_fraction * 100) + " % of VDD " + spice_number(plan.vdd) + " V";
@@ -590,12 +813,12 @@ StressMap read_stress_map(const StressPlan& plan, const std::vector<PointValues>
 
         // Check that the cell holds the intended state
         for (size_t output = 0; output < outputs.size(); ++output) {
-            const StressFlipFlop& ff = *map.flip_flop;
             if (!stress_point.state)
-                throw Error(where + ": stress map point " + std::to_string(index) + " of a flip-flop has no state");
+                throw Error(where + ": stress map point " + std::to_string(index) + " of a " +
+                            (map.latch ? "latch" : "flip-flop") + " has no state");
             std::map<std::string, bool> values = map.vectors.at(stress_point.vector);
-            values[ff.state] = *stress_point.state;
-            values[ff.inverted_state] = !*stress_point.state;
+            values[storage->state] = *stress_point.state;
+            values[storage->inverted_state] = !*stress_point.state;
             bool high = liberty::evaluate(outputs[output].expression, values);
             double level = point.values[map.gate_nets.size() + output];
             double rail = high ? plan.vdd : 0;
@@ -632,6 +855,7 @@ double group_duty(const StressMap& map, const std::string& gate_net, const std::
         throw Error(map.cell + ": stress map of gate net " + *net + " does not cover every point");
 
     // Check that each vector has one point, or one a state
+    const StressStorage* storage = stored_state(map);
     std::vector<std::vector<const StressPoint*>> by_vector(map.vectors.size());
     for (const StressPoint& point : map.points) {
         if (point.vector >= map.vectors.size())
@@ -642,7 +866,7 @@ double group_duty(const StressMap& map, const std::string& gate_net, const std::
     for (size_t index = 0; index < map.vectors.size(); ++index) {
         const std::vector<const StressPoint*>& found = by_vector[index];
         bool complete = false;
-        if (!map.flip_flop)
+        if (!storage)
             complete = found.size() == 1 && !found[0]->state;
         else if (found.size() == 1)
             complete = found[0]->forced && found[0]->state;
@@ -651,7 +875,7 @@ double group_duty(const StressMap& map, const std::string& gate_net, const std::
                        *found[0]->state != *found[1]->state;
         if (!complete)
             throw Error(map.cell + ": stress map does not cover vector " + std::to_string(index) +
-                        (map.flip_flop ? " once with a forced state or once in each state" : " once"));
+                        (storage ? " once with a forced state or once in each state" : " once"));
     }
 
     // Look up each input's p1
@@ -672,18 +896,20 @@ double group_duty(const StressMap& map, const std::string& gate_net, const std::
         probabilities[input] = *found;
     }
 
-    // The stored state is what the last edge captured, independent of the vector
+    // The stored state is what the last edge or open enable captured, independent of the vector
     double state_high = 0;
-    if (map.flip_flop) {
-        std::map<std::string, double> data;
-        for (const std::string& name : liberty::variables(map.flip_flop->next_state)) {
+    if (storage) {
+        const liberty::Expression& data = map.latch ? map.latch->data_in : map.flip_flop->next_state;
+        const std::string& text = map.latch ? map.latch->data_in_function : map.flip_flop->next_state_function;
+        std::map<std::string, double> levels;
+        for (const std::string& name : liberty::variables(data)) {
             auto found = probabilities.find(name);
             if (found == probabilities.end())
-                throw Error(map.cell + ": next_state \"" + map.flip_flop->next_state_function + "\" reads " + name +
-                            ", which is not an input");
-            data[name] = found->second;
+                throw Error(map.cell + ": " + (map.latch ? "data_in" : "next_state") + " \"" + text + "\" reads " +
+                            name + ", which is not an input");
+            levels[name] = found->second;
         }
-        state_high = liberty::one_probability(map.flip_flop->next_state, data);
+        state_high = liberty::one_probability(data, levels);
     }
 
     double duty = 0;
@@ -734,6 +960,22 @@ nlohmann::json stress_map_json(const StressMap& map)
             {"next_state", ff.next_state_function},
             {"clear", ff.clear ? nlohmann::json(ff.clear->function) : nlohmann::json(nullptr)},
             {"preset", ff.preset ? nlohmann::json(ff.preset->function) : nlohmann::json(nullptr)},
+            {"outputs", outputs},
+        };
+    }
+    json["latch"] = nullptr;
+    if (map.latch) {
+        const StressLatch& latch = *map.latch;
+        nlohmann::json outputs = nlohmann::json::object();
+        for (const StateOutput& output : latch.outputs)
+            outputs[output.pin] = output.function;
+        json["latch"] = {
+            {"group", latch.group},
+            {"state", latch.state},
+            {"enable", latch.enable.function},
+            {"data_in", latch.data_in_function},
+            {"clear", latch.clear ? nlohmann::json(latch.clear->function) : nlohmann::json(nullptr)},
+            {"preset", latch.preset ? nlohmann::json(latch.preset->function) : nlohmann::json(nullptr)},
             {"outputs", outputs},
         };
     }

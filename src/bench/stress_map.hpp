@@ -18,14 +18,15 @@ namespace rageta::bench {
 // Vectors grow as 2^inputs. The kit's largest combinational cell (a 4-input
 // multiplexer) has 6 inputs, so 8 leaves room without a runaway deck. A
 // flip-flop takes at most two points a vector and four steps a point, so its
-// walk stays within 2048 steps.
+// walk stays within 2048 steps. A latch point that follows an open enable
+// takes five steps, but the forced point under that enable at most two.
 constexpr std::size_t max_stress_inputs = 8;
 
 // A level counts as a rail only within this fraction of VDD of it
 constexpr double stress_rail_fraction = 0.1;
 
-// Single-pin clear or preset, such as "!RESET_B"; active is the pin level
-// at which it acts.
+// Single-pin clear, preset or latch enable, such as "!RESET_B"; active is
+// the pin level at which it acts.
 struct StateControl {
     std::string function;
     std::string pin;
@@ -39,25 +40,38 @@ struct StateOutput {
     liberty::Expression expression;
 };
 
-// Rising-edge flip-flop of a Liberty ff group. A plan renames its pins to the
+// Stored state of a Liberty ff or latch group. A plan renames its pins to the
 // netlist's spelling. both_acting is the state when clear and preset act
 // together, from clear_preset_var1.
-struct StressFlipFlop {
+struct StressStorage {
     std::string group;
     std::string where;
     std::string state;
     std::string inverted_state;
-    std::string clock;
-    std::string next_state_function;
-    liberty::Expression next_state;
     std::optional<StateControl> clear;
     std::optional<StateControl> preset;
     std::optional<bool> both_acting;
     std::vector<StateOutput> outputs;
 };
 
+// Rising-edge flip-flop of a Liberty ff group
+struct StressFlipFlop : StressStorage {
+    std::string clock;
+    std::string next_state_function;
+    liberty::Expression next_state;
+};
+
+// Level-sensitive latch of a Liberty latch group, transparent while its
+// enable pin sits at the enable's active level
+struct StressLatch : StressStorage {
+    StateControl enable;
+    std::string data_in_function;
+    liberty::Expression data_in;
+};
+
 // One sampled step: a vector and, in a sequential cell, the stored state.
-// A forced state is the one that an acting clear or preset sets.
+// A forced state is the one that an acting clear or preset sets, or in a
+// latch the one that an active enable passes.
 struct StressPoint {
     std::size_t vector = 0;
     std::optional<bool> state;
@@ -83,6 +97,7 @@ struct StressMap {
     std::vector<std::string> inputs;
     std::vector<std::map<std::string, bool>> vectors;
     std::optional<StressFlipFlop> flip_flop;
+    std::optional<StressLatch> latch;
     std::vector<StressPoint> points;
     std::vector<std::string> gate_nets;
     std::map<std::string, std::vector<bool>> low;
@@ -104,12 +119,18 @@ struct StressPlan {
 
 std::optional<StressFlipFlop> read_stress_flip_flop(const liberty::Group& kit_cell);
 
+std::optional<StressLatch> read_stress_latch(const liberty::Group& kit_cell);
+
 std::vector<std::map<std::string, bool>> stress_vectors(const std::vector<std::string>& inputs);
 
 std::optional<bool> forced_state(const StressFlipFlop& flip_flop, const std::map<std::string, bool>& vector);
 
+std::optional<bool> forced_state(const StressLatch& latch, const std::map<std::string, bool>& vector);
+
 StressWalk plan_stress_walk(const std::string& cell, const std::vector<std::string>& inputs,
                             const std::optional<StressFlipFlop>& flip_flop);
+
+StressWalk plan_stress_walk(const std::string& cell, const std::vector<std::string>& inputs, const StressLatch& latch);
 
 StressPlan plan_stress_map(const Subckt& cell, const std::vector<PinInfo>& pins, const liberty::Group& kit_cell,
                            double vdd, const std::string& model_section, double temperature,

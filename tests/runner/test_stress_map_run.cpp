@@ -139,3 +139,54 @@ TEST_CASE("the kit flip-flops with Q only and with reset and set hold each walke
             CHECK(map.output_levels.at(output.pin).size() == map.points.size());
     }
 }
+
+TEST_CASE("stress maps of the kit latches hold each walked state, and only the data path follows D", "[runner]")
+{
+    const std::string folder = fresh_folder("stress-latches");
+
+    // Enable nets of each latch, and the share of time its clear is released
+    struct Latch {
+        const char* cell;
+        std::vector<std::string> enable_nets;
+        double released;
+    };
+    for (const Latch& latch : {Latch{"sg13g2_dlhq_1", {"GATE", "GATE_B", "GATE_BB"}, 1.0},
+                               Latch{"sg13g2_dllrq_1", {"GATE_N", "gnb", "gnbb"}, 0.5}}) {
+        const std::string cell = latch.cell;
+        StressMap map = measure_kit_cell(cell, folder);
+        std::printf("runner: %s\n", stress_map_json(map).dump().c_str());
+        REQUIRE(map.latch);
+        CHECK(map.output_levels.at("Q").size() == map.points.size());
+
+        // Print every group's duty at three p1 of D, through each device as the aged bench asks
+        std::map<double, std::map<std::string, double>> duties;
+        for (double data : {0.5, 0.1, 0.9}) {
+            std::map<std::string, double> p1;
+            for (const std::string& input : map.inputs)
+                p1[input] = input == "D" ? data : 0.5;
+            for (const auto& [device, net] : map.device_gate)
+                duties[data][net] = group_duty(map, net, p1);
+            for (const auto& [net, duty] : duties[data])
+                std::printf("runner: %s gate net %-8s duty %.4f at p1(D) = %.1f\n", cell.c_str(), net.c_str(), duty,
+                            data);
+        }
+        REQUIRE(duties[0.5].size() == map.gate_nets.size());
+
+        // Check that the enable and its inversions ignore D
+        for (const std::string& net : latch.enable_nets)
+            for (double data : {0.5, 0.1, 0.9}) {
+                INFO(cell << " " << net << " at p1(D) = " << data);
+                CHECK_THAT(duties[data].at(net), WithinAbs(0.5, 1e-12));
+            }
+
+        // Check that the data path and the stored state follow D
+        for (double data : {0.5, 0.1, 0.9}) {
+            INFO(cell << " at p1(D) = " << data);
+            CHECK_THAT(duties[data].at("D"), WithinAbs(1 - data, 1e-12));
+            CHECK_THAT(duties[data].at("Db"), WithinAbs(data, 1e-12));
+            CHECK_THAT(duties[data].at("qint_b"), WithinAbs(latch.released * data, 1e-12));
+        }
+        CHECK(duties[0.9].at("Db") > duties[0.1].at("Db"));
+        CHECK(duties[0.1].at("D") > duties[0.9].at("D"));
+    }
+}

@@ -188,6 +188,91 @@ void replay(const StressWalk& walk, const StressFlipFlop& flip_flop, const std::
     }
 }
 
+// Latch cell with outputs Q and QN and the given latch attributes
+rageta::liberty::Group latch_cell(const std::string& attributes, const std::string& extra = "")
+{
+    return liberty_cell("test_latch", "    pin (Q) {\n      direction : \"output\";\n      function : \"IQ\";\n    }\n"
+                                      "    pin (QN) {\n      direction : \"output\";\n      function : \"IQN\";\n    }\n"
+                                      "    latch (IQ,IQN) {\n" + attributes + "    }\n" + extra);
+}
+
+StressLatch read_test_latch(const std::string& attributes)
+{
+    std::optional<StressLatch> latch = read_stress_latch(latch_cell(attributes));
+    REQUIRE(latch);
+    return *latch;
+}
+
+// Latch map whose gate nets are low by a rule on each vector and state
+StressMap hand_latch_map(const std::vector<std::string>& inputs, const std::string& attributes,
+                         const std::map<std::string, LowRule>& rules)
+{
+    StressMap map;
+    map.cell = "test_latch";
+    map.inputs = inputs;
+    map.vectors = stress_vectors(inputs);
+    map.latch = read_test_latch(attributes);
+    map.points = plan_stress_walk(map.cell, inputs, *map.latch).points;
+    for (const auto& [net, rule] : rules) {
+        map.gate_nets.push_back(net);
+        for (const StressPoint& point : map.points)
+            map.low[net].push_back(rule(map.vectors[point.vector], *point.state));
+    }
+    return map;
+}
+
+// Replay a walk on the latch group's behaviour: each sampled point must hold
+// its state, and the enable must never change in a step that moves another input.
+void replay_latch(const StressWalk& walk, const StressLatch& latch, const std::vector<std::string>& inputs)
+{
+    std::vector<std::map<std::string, bool>> vectors = stress_vectors(inputs);
+    std::optional<bool> state;
+    const std::map<std::string, bool>* previous = nullptr;
+    std::vector<int> sampled(walk.points.size(), 0);
+    for (size_t step = 0; step < walk.steps.size(); ++step) {
+        const std::map<std::string, bool>& levels = walk.steps[step].levels;
+        INFO("step " << step);
+        REQUIRE(levels.size() == inputs.size());
+        if (previous && previous->at(latch.enable.pin) != levels.at(latch.enable.pin))
+            for (const std::string& input : inputs)
+                if (input != latch.enable.pin)
+                    CHECK(levels.at(input) == previous->at(input));
+        if (std::optional<bool> forced = forced_state(latch, levels))
+            state = forced;
+
+        if (walk.steps[step].point) {
+            size_t index = *walk.steps[step].point;
+            REQUIRE(index < walk.points.size());
+            const StressPoint& point = walk.points[index];
+            ++sampled[index];
+            REQUIRE(state);
+            REQUIRE(point.state);
+            CHECK(*state == *point.state);
+            CHECK(levels == vectors.at(point.vector));
+            CHECK(point.forced == forced_state(latch, levels).has_value());
+        }
+        previous = &levels;
+    }
+    CHECK(sampled == std::vector<int>(walk.points.size(), 1));
+
+    // Check each vector: one forced point, or one point in each state
+    for (size_t index = 0; index < vectors.size(); ++index) {
+        std::vector<StressPoint> found;
+        for (const StressPoint& point : walk.points)
+            if (point.vector == index)
+                found.push_back(point);
+        std::optional<bool> forced = forced_state(latch, vectors[index]);
+        INFO("vector " << index);
+        if (forced) {
+            REQUIRE(found.size() == 1);
+            CHECK(*found[0].state == *forced);
+        } else {
+            REQUIRE(found.size() == 2);
+            CHECK(*found[0].state != *found[1].state);
+        }
+    }
+}
+
 // Levels at the step whose clock edge captures the state of a point
 std::map<std::string, bool> capture_levels(const StressWalk& walk, size_t point, const std::string& clock)
 {
@@ -415,7 +500,7 @@ TEST_CASE("gate nets that differ only in case form one group with the netlist's 
           std::map<std::string, std::string>{{"XP0", "A"}, {"XP1", "NB"}, {"XP2", "A"}});
 }
 
-TEST_CASE("the ff groups of kit cells are read, and latches and clock gates refused", "[stress]")
+TEST_CASE("the ff groups of kit cells are read, and clock gates refused", "[stress]")
 {
     SECTION("flip-flop with reset")
     {
@@ -456,14 +541,19 @@ TEST_CASE("the ff groups of kit cells are read, and latches and clock gates refu
         for (const char* name : {"sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_nor2_1"})
             CHECK_FALSE(read_stress_flip_flop(kit_cell(name)));
     }
-    SECTION("latches and clock gates")
+    SECTION("latches hold no ff group")
     {
-        for (const char* name : {"sg13g2_dlhq_1", "sg13g2_dllr_1", "sg13g2_lgcp_1", "sg13g2_slgcp_1"}) {
+        for (const char* name : {"sg13g2_dlhq_1", "sg13g2_dllr_1"})
+            CHECK_FALSE(read_stress_flip_flop(kit_cell(name)));
+    }
+    SECTION("clock gates")
+    {
+        for (const char* name : {"sg13g2_lgcp_1", "sg13g2_slgcp_1"}) {
             std::cout << "stress: refusing " << name << "\n";
             REQUIRE_THROWS_WITH(read_stress_flip_flop(kit_cell(name)),
                                 ContainsSubstring(name) && ContainsSubstring("group, and the stress map handles only"));
+            REQUIRE_THROWS_WITH(read_stress_latch(kit_cell(name)), ContainsSubstring("statetable"));
         }
-        REQUIRE_THROWS_WITH(read_stress_flip_flop(kit_cell("sg13g2_dlhq_1")), ContainsSubstring("latch (IQ,IQN)"));
     }
 }
 
@@ -661,6 +751,282 @@ TEST_CASE("a flip-flop walk captures with the data nearest the vector, the first
     REQUIRE(*walk.points[1].state == true);
     REQUIRE(walk.points[1].vector == 0);
     CHECK(capture_levels(walk, 1, "CLK") == std::map<std::string, bool>{{"CLK", true}, {"A", true}, {"B", true}});
+}
+
+TEST_CASE("the latch groups of kit latches are read with their enable, data and clear", "[stress]")
+{
+    SECTION("latch with an active-high enable")
+    {
+        std::optional<StressLatch> latch = read_stress_latch(kit_cell("sg13g2_dlhq_1"));
+        REQUIRE(latch);
+        CHECK(latch->group == "latch (IQ,IQN)");
+        CHECK(latch->state == "IQ");
+        CHECK(latch->enable.pin == "GATE");
+        CHECK(latch->enable.active == true);
+        CHECK(latch->data_in_function == "D");
+        CHECK_FALSE(latch->clear);
+        CHECK_FALSE(latch->preset);
+        REQUIRE(latch->outputs.size() == 1);
+        CHECK(latch->outputs[0].pin == "Q");
+    }
+    SECTION("latch with an active-low enable and a clear")
+    {
+        std::optional<StressLatch> latch = read_stress_latch(kit_cell("sg13g2_dllrq_1"));
+        REQUIRE(latch);
+        CHECK(latch->enable.function == "!GATE_N");
+        CHECK(latch->enable.pin == "GATE_N");
+        CHECK(latch->enable.active == false);
+        REQUIRE(latch->clear);
+        CHECK(latch->clear->pin == "RESET_B");
+        CHECK(latch->clear->active == false);
+    }
+    SECTION("flip-flops and combinational cells hold no latch group")
+    {
+        for (const char* name : {"sg13g2_dfrbp_1", "sg13g2_inv_1", "sg13g2_nand2_1"})
+            CHECK_FALSE(read_stress_latch(kit_cell(name)));
+    }
+}
+
+TEST_CASE("a garbled or unhandled latch group fails naming the cell and the group", "[stress]")
+{
+    const std::string enable = "      enable : \"GATE\";\n";
+    const std::string data = "      data_in : \"D\";\n";
+    auto refused = [](const std::string& attributes, const std::string& message, const std::string& extra = "") {
+        INFO(attributes << extra);
+        REQUIRE_THROWS_WITH(read_stress_latch(latch_cell(attributes, extra)),
+                            ContainsSubstring("test_latch latch (IQ,IQN): ") && ContainsSubstring(message));
+    };
+
+    SECTION("enable that is not a single pin or its inverse")
+    {
+        refused("      enable : \"GATE & D\";\n" + data,
+                "enable \"GATE & D\" is not a single input pin or its inverse");
+        refused("      enable : \"!!GATE\";\n" + data, "enable \"!!GATE\" is not a single input pin or its inverse");
+        refused("      enable : \"1\";\n" + data, "enable \"1\" is not a single input pin or its inverse");
+        refused("      enable : \"IQN\";\n" + data, "enable \"IQN\" is not a single input pin or its inverse");
+    }
+    SECTION("second enable")
+    {
+        refused(enable + data + "      enable_also : \"G2\";\n", "has enable_also, a second enable");
+    }
+    SECTION("missing enable or data")
+    {
+        refused(data, "has no enable");
+        refused(enable, "has no data_in");
+    }
+    SECTION("data that cannot be read or reads the state or the enable")
+    {
+        refused(enable + "      data_in : \"D &\";\n", "data_in: function \"D &\"");
+        refused(enable + "      data_in : \"D & IQ\";\n", "data_in \"D & IQ\" reads the stored state IQ");
+        refused(enable + "      data_in : \"D ^ GATE\";\n", "data_in \"D ^ GATE\" reads the enable GATE");
+    }
+    SECTION("clear on the enable pin, and clear and preset without a single state")
+    {
+        refused(enable + data + "      clear : \"!GATE\";\n", "which is not a data or control input");
+        refused(enable + data + "      clear : \"!R\";\n      preset : \"!S\";\n",
+                "without clear_preset_var1 and clear_preset_var2");
+    }
+    SECTION("other shapes of the group")
+    {
+        refused(enable + data + "      clocked_on : \"GATE\";\n", "has attribute clocked_on");
+        REQUIRE_THROWS_WITH(read_stress_latch(liberty_cell("test_latch", "    latch (IQ) {\n" + enable + data + "    }\n")),
+                            ContainsSubstring("test_latch latch (IQ): names 1 variables"));
+        rageta::liberty::Group quiet = liberty_cell(
+            "test_latch", "    pin (Q) {\n      direction : \"output\";\n      function : \"D\";\n    }\n"
+                          "    latch (IQ,IQN) {\n" + enable + data + "    }\n");
+        REQUIRE_THROWS_WITH(read_stress_latch(quiet), ContainsSubstring("no output pin's function reads IQ or IQN"));
+    }
+    SECTION("two latches, or a latch beside an ff group")
+    {
+        rageta::liberty::Group two = latch_cell(enable + data, "    latch (IQ2,IQN2) {\n" + enable + data + "    }\n");
+        REQUIRE_THROWS_WITH(read_stress_latch(two), ContainsSubstring("test_latch has a second latch group latch (IQ2,IQN2)"));
+        rageta::liberty::Group both = latch_cell(
+            enable + data, "    ff (IF,IFN) {\n      clocked_on : \"GATE\";\n      next_state : \"D\";\n    }\n");
+        for (auto read : {std::function<void()>([&] { read_stress_latch(both); }),
+                          std::function<void()>([&] { read_stress_flip_flop(both); })})
+            REQUIRE_THROWS_WITH(read(), ContainsSubstring("test_latch has both ff (IF,IFN) and latch (IQ,IQN)"));
+    }
+}
+
+TEST_CASE("a latch walk forces the state under an open enable and reaches both states behind a closed one",
+          "[stress]")
+{
+    SECTION("kit latch with an active-high enable")
+    {
+        std::vector<std::string> inputs = {"D", "GATE"};
+        StressLatch latch = *read_stress_latch(kit_cell("sg13g2_dlhq_1"));
+        StressWalk walk = plan_stress_walk("sg13g2_dlhq_1", inputs, latch);
+        std::cout << "stress: sg13g2_dlhq_1 walks " << walk.points.size() << " points in " << walk.steps.size()
+                  << " steps\n";
+        replay_latch(walk, latch, inputs);
+
+        // GATE=1 passes D as a forced state; GATE=0 holds either state
+        REQUIRE(walk.points.size() == 6);
+        std::vector<std::map<std::string, bool>> vectors = stress_vectors(inputs);
+        for (const StressPoint& point : walk.points) {
+            const std::map<std::string, bool>& vector = vectors[point.vector];
+            INFO("vector " << point.vector);
+            CHECK(point.forced == vector.at("GATE"));
+            if (point.forced)
+                CHECK(*point.state == vector.at("D"));
+        }
+    }
+    SECTION("kit latch with an active-low enable and a clear that overrides it")
+    {
+        std::vector<std::string> inputs = {"D", "GATE_N", "RESET_B"};
+        StressLatch latch = *read_stress_latch(kit_cell("sg13g2_dllrq_1"));
+        StressWalk walk = plan_stress_walk("sg13g2_dllrq_1", inputs, latch);
+        std::cout << "stress: sg13g2_dllrq_1 walks " << walk.points.size() << " points in " << walk.steps.size()
+                  << " steps\n";
+        replay_latch(walk, latch, inputs);
+        CHECK(walk.points.size() == 10);
+        CHECK(forced_state(latch, {{"D", true}, {"GATE_N", false}, {"RESET_B", false}}) == false);
+        CHECK(forced_state(latch, {{"D", true}, {"GATE_N", false}, {"RESET_B", true}}) == true);
+        CHECK(forced_state(latch, {{"D", false}, {"GATE_N", false}, {"RESET_B", true}}) == false);
+        CHECK_FALSE(forced_state(latch, {{"D", true}, {"GATE_N", true}, {"RESET_B", true}}));
+    }
+    SECTION("data of two inputs, with the enable last and first")
+    {
+        StressLatch latch = read_test_latch("      enable : \"G\";\n      data_in : \"A & !B\";\n"
+                                            "      preset : \"!S\";\n");
+        for (const std::vector<std::string>& inputs :
+             {std::vector<std::string>{"A", "B", "S", "G"}, std::vector<std::string>{"G", "S", "B", "A"}}) {
+            StressWalk walk = plan_stress_walk("test_latch", inputs, latch);
+            replay_latch(walk, latch, inputs);
+        }
+    }
+    SECTION("state that no data give is set by the clear with the enable closed")
+    {
+        std::vector<std::string> inputs = {"D", "G", "R"};
+        StressLatch latch = read_test_latch("      enable : \"G\";\n      data_in : \"1\";\n      clear : \"!R\";\n");
+        replay_latch(plan_stress_walk("test_latch", inputs, latch), latch, inputs);
+    }
+    SECTION("state that nothing gives")
+    {
+        StressLatch latch = read_test_latch("      enable : \"G\";\n      data_in : \"0\";\n      clear : \"!R\";\n");
+        REQUIRE_THROWS_WITH(plan_stress_walk("test_latch", {"D", "G", "R"}, latch),
+                            ContainsSubstring("test_latch: latch (IQ,IQN) cannot reach IQ=1 before vector D=0 G=0 R=1") &&
+                                ContainsSubstring("no preset sets it"));
+    }
+    SECTION("latch group on a pin that is not an input")
+    {
+        StressLatch latch = read_test_latch("      enable : \"G\";\n      data_in : \"E\";\n");
+        REQUIRE_THROWS_WITH(plan_stress_walk("test_latch", {"D", "G"}, latch),
+                            ContainsSubstring("reads pin E, which is not an input"));
+    }
+    SECTION("latch at the input limit and one input past it")
+    {
+        StressLatch latch = read_test_latch("      enable : \"G\";\n      data_in : \"I1 ^ I2\";\n");
+        std::vector<std::string> inputs;
+        for (size_t i = 1; i < max_stress_inputs; ++i)
+            inputs.push_back("I" + std::to_string(i));
+        inputs.push_back("G");
+        StressWalk walk = plan_stress_walk("test_latch", inputs, latch);
+        std::cout << "stress: latch with " << inputs.size() << " inputs walks " << walk.points.size()
+                  << " points in " << walk.steps.size() << " steps\n";
+        CHECK(walk.points.size() == size_t(3) << (max_stress_inputs - 1));
+        CHECK(walk.steps.size() <= size_t(8) << max_stress_inputs);
+        replay_latch(walk, latch, inputs);
+        inputs.push_back("I" + std::to_string(max_stress_inputs));
+        REQUIRE_THROWS_WITH(plan_stress_walk("test_latch", inputs, latch), ContainsSubstring("inputs, more than"));
+    }
+}
+
+TEST_CASE("group duty of a latch weighs a held state by the p1 of its data", "[stress]")
+{
+    const std::string reset = "      enable : \"G\";\n      data_in : \"D\";\n      clear : \"!R\";\n";
+    using Vector = std::map<std::string, bool>;
+    StressMap map = hand_latch_map(
+        {"D", "G", "R"}, reset,
+        {{"enable_bar", [](const Vector& vector, bool) { return vector.at("G"); }},
+         {"state_bar", [](const Vector&, bool state) { return state; }},
+         {"data_low", [](const Vector& vector, bool state) { return !vector.at("D") && !state; }}});
+
+    SECTION("the enable's inverse follows the enable whatever D is")
+    {
+        for (double data : {0.1, 0.9}) {
+            CHECK_THAT(group_duty(map, "enable_bar", {{"D", data}, {"G", 0.5}, {"R", 0.5}}), WithinAbs(0.5, 1e-12));
+            CHECK_THAT(group_duty(map, "enable_bar", {{"D", data}, {"G", 0.3}, {"R", 0.7}}), WithinAbs(0.3, 1e-12));
+            CHECK_THAT(group_duty(map, "enable_bar", {{"D", data}, {"G", 0.7}, {"R", 0.3}}), WithinAbs(0.7, 1e-12));
+        }
+    }
+    SECTION("IQ=1 needs the clear released and D high, unequal p1 in both orders")
+    {
+        // P(R=1) * (P(G=1) * P(D=1) + P(G=0) * P(D=1))
+        CHECK_THAT(group_duty(map, "state_bar", {{"D", 0.2}, {"G", 0.3}, {"R", 0.7}}), WithinAbs(0.14, 1e-12));
+        CHECK_THAT(group_duty(map, "state_bar", {{"D", 0.7}, {"G", 0.3}, {"R", 0.2}}), WithinAbs(0.14, 1e-12));
+        CHECK_THAT(group_duty(map, "state_bar", {{"D", 0.9}, {"G", 0.5}, {"R", 0.5}}), WithinAbs(0.45, 1e-12));
+    }
+    SECTION("a net low on D=0 and IQ=0 counts a forced state once")
+    {
+        // P(D=0) * (P(R=0) + P(R=1) * (P(G=1) + P(G=0) * P(D=0)))
+        CHECK_THAT(group_duty(map, "data_low", {{"D", 0.2}, {"G", 0.4}, {"R", 0.7}}),
+                   WithinAbs(0.8 * (0.3 + 0.7 * (0.4 + 0.6 * 0.8)), 1e-12));
+        CHECK_THAT(group_duty(map, "data_low", {{"D", 0.7}, {"G", 0.4}, {"R", 0.2}}),
+                   WithinAbs(0.3 * (0.8 + 0.2 * (0.4 + 0.6 * 0.3)), 1e-12));
+    }
+    SECTION("data of two inputs, unequal p1 in both orders")
+    {
+        StressMap pair = hand_latch_map({"A", "B", "G"}, "      enable : \"!G\";\n      data_in : \"A & !B\";\n",
+                                        {{"state_bar", [](const Vector&, bool state) { return state; }}});
+        CHECK_THAT(group_duty(pair, "state_bar", {{"A", 0.2}, {"B", 0.7}, {"G", 0.5}}), WithinAbs(0.06, 1e-12));
+        CHECK_THAT(group_duty(pair, "state_bar", {{"A", 0.7}, {"B", 0.2}, {"G", 0.5}}), WithinAbs(0.56, 1e-12));
+    }
+    SECTION("states of every vector sum to one")
+    {
+        map.low["every"] = std::vector<bool>(map.points.size(), true);
+        map.gate_nets.push_back("every");
+        CHECK_THAT(group_duty(map, "every", {{"D", 0.8}, {"G", 0.3}, {"R", 0.6}}), WithinAbs(1.0, 1e-12));
+    }
+    SECTION("a vector under an open enable with a second point fails")
+    {
+        StressMap garbled = map;
+        size_t forced = 0;
+        while (!garbled.points[forced].forced || !garbled.vectors[garbled.points[forced].vector].at("R"))
+            ++forced;
+        garbled.points[forced].forced = false;
+        REQUIRE_THROWS_WITH(group_duty(garbled, "state_bar", {{"D", 0.5}, {"G", 0.5}, {"R", 0.5}}),
+                            ContainsSubstring("does not cover vector"));
+    }
+}
+
+TEST_CASE("stress job of a kit latch samples its output and fails when the latch does not hold", "[stress]")
+{
+    StressPlan plan = kit_plan("sg13g2_dllrq_1");
+    std::cout << "stress: sg13g2_dllrq_1 job with " << plan.job.points << " points in " << plan.steps.size()
+              << " steps\n";
+    REQUIRE(plan.map.latch);
+    CHECK_FALSE(plan.map.flip_flop);
+    CHECK(plan.map.inputs == std::vector<std::string>{"D", "GATE_N", "RESET_B"});
+    CHECK(plan.job.points == 10);
+    CHECK(plan.probes.back() == "v(p_q)");
+    CHECK_THAT(plan.job.control, ContainsSubstring("* point 0: vector D=0 GATE_N=0 RESET_B=0, IQ=0 (forced)\n"));
+    CHECK_THAT(plan.job.control, ContainsSubstring("vector D=1 GATE_N=0 RESET_B=1, IQ=1 (forced)\n"));
+    replay_latch({plan.map.points, plan.steps}, *plan.map.latch, plan.map.inputs);
+
+    // Every gate net low, Q at the state
+    std::vector<PointValues> points;
+    for (size_t index = 0; index < plan.map.points.size(); ++index) {
+        PointValues point{static_cast<int>(index), std::vector<double>(plan.map.gate_nets.size(), 0.0)};
+        point.values.push_back(*plan.map.points[index].state ? 1.2 : 0.0);
+        points.push_back(point);
+    }
+    StressMap map = read_stress_map(plan, points);
+    CHECK(map.output_levels.at("Q").size() == 10);
+    nlohmann::json json = stress_map_json(map);
+    std::cout << "stress: sg13g2_dllrq_1 latch record " << json["latch"].dump() << "\n";
+    CHECK(json["flip_flop"].is_null());
+    CHECK(json["latch"]["enable"] == "!GATE_N");
+    CHECK(json["latch"]["data_in"] == "D");
+    CHECK(json["latch"]["clear"] == "!RESET_B");
+    CHECK(json["latch"]["outputs"]["Q"] == "IQ");
+
+    size_t held = 0;
+    while (plan.map.points[held].forced)
+        ++held;
+    points[held].values.back() = *plan.map.points[held].state ? 0.0 : 1.2;
+    REQUIRE_THROWS_WITH(read_stress_map(plan, points),
+                        ContainsSubstring("sg13g2_dllrq_1 does not hold vector") && ContainsSubstring("output Q (IQ)"));
 }
 
 TEST_CASE("group duty weighs each vector by its input probabilities", "[stress]")
