@@ -18,7 +18,7 @@ ifdef CELLS
 CELL_LIST := $(BUILD)/cells.toml
 endif
 
-SAMPLE_CELLS ?= sg13g2_dfrbp_1,sg13g2_dfrbp_2
+SAMPLE_CELLS ?= sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_dlhq_1
 SAMPLE_CORNERS ?= typ,typ_stress
 
 .PHONY: samples samples-ci all rageta lib test map-check signoff clean-cache fault-tree idvg check-lib cap-check path-check
