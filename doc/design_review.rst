@@ -375,3 +375,28 @@ A reviewer with no part in the work read the specification, the plan, the earlie
      - low
      - Not changed. A Liberty table is indexed by its own output's load, an unused Q_N is open in a design, and the open Q_N gives the slower Q, so the table errs on the safe side for setup paths and by up to 4 % on the unsafe side for hold paths where Q_N carries as much load as Q. Q_N's delay does not move with Q's load. The items pass within the arcs bound.
      - signoff's arcs items of both flip-flops. The 21.07 ps figure is from a run of the bench's own deck for that point with and without a load on Q_N.
+
+Review of the latch
+-------------------
+
+A reviewer with no part in the work read the same documents and the latch extension for sg13g2_dlhq_1 (the latch's sequences, setup and hold on the closing edge, references by constrained slew, the latch's stress map walk), and ran the bench's own decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - id
+     - finding
+     - severity
+     - done
+     - test, run or pending row
+   * - L1
+     - With a slow closing edge the setup's 10 % push-out rule measures the weakening pass gate, not the capture. setup_falling rise_constraint at D 18.6 ps and GATE 2.5074 ns is written as 253.7 ps against the kit's 138.4 ps. The reference D to Q delay is 172.9 ps, and Q crosses 50 % 201.2 ps after D at 177.6 ps, 210.9 ps at 138.4 ps and 274.9 ps at 50 ps, and still captures in each, while at 0 ps Q never moves. At GATE 1.263 ns the table gives 159.7 ps against the kit's 101.9 ps. The other setup and hold entries lie within about 16 ps of the kit.
+     - medium
+     - Not changed in this part. The rule is the plan's (a 10 % growth of the delay), and it errs on the safe side, by up to 115 ps at that corner of the table. signoff's setup items pass.
+     - ``part:bench:latch_setup``
+   * - L2
+     - The pending list and the user guide still said that latches were not built.
+     - low
+     - Fixed. The row of sg13g2_dlhq_1 left the list, and the user guide describes the latch and its constraint rows.
+     - ``signoff/pending``, the user guide

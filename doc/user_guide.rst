@@ -3,7 +3,7 @@ rageta user guide
 
 rageta characterises the IHP SG13G2 standard cells with ngspice on the kit's transistor netlists and writes Liberty from the results. A fresh corner describes the cells as the kit ships them. An aged corner describes the same cells at the end of a mission profile's lifetime, when NBTI has raised the threshold of the stressed PMOS devices. Every number in a written table, capacitance or netlist comes from rageta's own ngspice runs. The kit's Liberty supplies only the header attributes, the cell structure (pins, functions, timing groups and their ``when``) and the table templates.
 
-The design has six stages. This release builds stage 1 (bench) and stage 4 (Liberty) for the CI sample (sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1 and sg13g2_nor2_1) at the kit's typical corner, fresh (``typ``) and aged under the ``stress`` mission profile (``typ_stress``). The flip-flops sg13g2_dfrbp_1 and sg13g2_dfrbp_2 are built outside CI by ``make samples`` and committed under ``samples/``, where signoff judges them in CI at both corners. The buffer is in the sample because Yosys's ABC warns "genlib library reader cannot detect the buffer gate" on a library of inverter, NAND and NOR alone, and ``make map-check`` fails on any warning. Duty-cycle propagation, the compact ageing model and its fit, the port timing report and the proof runs are not built yet and stand on the pending list.
+The design has six stages. This release builds stage 1 (bench) and stage 4 (Liberty) for the CI sample (sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1 and sg13g2_nor2_1) at the kit's typical corner, fresh (``typ``) and aged under the ``stress`` mission profile (``typ_stress``). The flip-flops sg13g2_dfrbp_1 and sg13g2_dfrbp_2 and the latch sg13g2_dlhq_1 are built outside CI by ``make samples`` and committed under ``samples/``, where signoff judges them in CI at both corners. The buffer is in the sample because Yosys's ABC warns "genlib library reader cannot detect the buffer gate" on a library of inverter, NAND and NOR alone, and ``make map-check`` fails on any warning. Duty-cycle propagation, the compact ageing model and its fit, the port timing report and the proof runs are not built yet and stand on the pending list.
 
 Running rageta
 --------------
@@ -125,7 +125,7 @@ Each timing group starts from the kit's template index of its ``cell_rise`` tabl
 Flip-flops
 ~~~~~~~~~~
 
-A cell with an ``ff`` group (sg13g2_dfrbp_1 and sg13g2_dfrbp_2) is planned from that group: the clock (``clocked_on``, rising edge), the data (``next_state``), and the clear and preset, each one pin or its inversion. Latches, banks, statetables and ``clocked_on_also`` are refused by name.
+A cell with an ``ff`` group (sg13g2_dfrbp_1 and sg13g2_dfrbp_2) is planned from that group: the clock (``clocked_on``, rising edge), the data (``next_state``), and the clear and preset, each one pin or its inversion. A latch is planned from its ``latch`` group, as described below. Banks, statetables, ``clocked_on_also`` and ``enable_also`` are refused by name.
 
 An operating point leaves a flip-flop's stored state to chance, so every transient starts at the operating point with the clear asserted and reaches its state inside the same run. Events follow one slot apart at the template's fastest slew (18.6 ps). A slot is ``settle_ns`` plus the edge's extent plus the load times ``settle_ohms``. The clock only rises while the data give the state that is wanted, and the data move afterwards. The measured edge comes last, at the table's slew. The output must be within ``settled_fraction`` of its rail just before the measured edge and at the end, or the point fails and names the stored state.
 
@@ -173,6 +173,12 @@ Setup, hold, recovery, removal and minimum pulse width are searched on the kit's
      - a high pulse (``rise_constraint``) must capture D = 1 on its first edge, and a low pulse (``fall_constraint``) on its second
    * - ``min_pulse_width`` of RESET_B
      - a low pulse (``fall_constraint``) must clear Q
+   * - ``setup_falling`` of a latch's D
+     - D moves v before GATE falls, and Q must take the new level, measured from the D edge
+   * - ``hold_falling`` of a latch's D
+     - D moves v after GATE falls, and Q must stay at the old level
+   * - ``min_pulse_width`` of GATE
+     - a high pulse (``rise_constraint``) must pass a new D to Q
 
 A run passes when Q crosses its delay threshold no later than 1.1 times its reference delay after the edge that triggers it (``pushout`` in ``[constraints]``), and ends within 10 % of its rail (``rail_fraction``). For removal, Q must stay within 10 % of its rail. The reference delay is measured once a related slew, with the constrained edge as far away as the widest bracket reaches. Q carries the delay template's least load (1 fF). A pulse drives its pin through the smaller (high pulse) or the larger (low pulse) of two sources, one for each edge, so that edges closer than their own extent overlap as one driver would give them.
 
@@ -386,7 +392,7 @@ Known limits
 Every unmet figure and every part not built stands on ``signoff/pending`` with its reason. CI prints the list, and ``rageta pending`` refuses a list that holds an accuracy gate. In short:
 
 - Only ``typ`` is characterised, and the slow and fast corners are not (``part:corner:slow``, ``part:corner:fast``, ``part:corner:aged_oxide``). The slow corner also needs a longer settle window first. With the window of ``[run]``, sg13g2_nor2_1 A to Y at 18.6 ps slew and 0.3 pF ends 3.3 % short of the rail at ``mos_ss``, 1.08 V and 125 C, where the settling check allows 1 %.
-- The bench builds combinational arcs and flip-flops with a clear. Latches, the scan flip-flop and three-state cells stop arc planning (``part:cell:*``).
+- The bench builds combinational arcs, flip-flops with a clear and a latch without one. A latch's recovery and removal, constraints with ``when``, the scan flip-flop and three-state cells stop arc planning (``part:cell:*``).
 - The written cells carry no power or leakage groups (``part:format:power``).
 - Every cell input is held at p1 = 0.5 (``part:duty:propagation``, ``part:duty:registers``).
 - The sensitivities, the compact model and its fit, the timing report and the proof runs are not built (``part:bench:sensitivities``, ``part:model:*``, ``part:timing:*``, ``part:proof:*``).

@@ -12,7 +12,7 @@ This builds rageta and runs the tests:
 
     tools/install-deps && make test
 
-The libraries are written to `build/lib/typ/rageta_typ.lib` and `build/lib/typ_stress/rageta_typ_stress.lib`, with one file per cell under `cells/` and the netlist of every cell under `netlist/`. The flip-flops sg13g2_dfrbp_1 and sg13g2_dfrbp_2 take about 37 minutes a cell on two cores, so they are built outside CI by `make samples` and committed under `samples/`, where signoff judges them.
+The libraries are written to `build/lib/typ/rageta_typ.lib` and `build/lib/typ_stress/rageta_typ_stress.lib`, with one file per cell under `cells/` and the netlist of every cell under `netlist/`. The flip-flops sg13g2_dfrbp_1 and sg13g2_dfrbp_2 take about 37 minutes a cell on two cores, so they and the latch sg13g2_dlhq_1 are built outside CI by `make samples` and committed under `samples/`, where signoff judges them.
 
 ## Requirements
 
@@ -30,7 +30,7 @@ The project also needs `signoff`, the sign-off command installed on the machine.
 | `make cap-check` | checks every written pin capacitance against a second deck and against a kit inverter's delay into the real pin |
 | `make path-check` | times small designs with each written Liberty in OpenSTA and at transistor level in ngspice, and fails when a path is off by more than 10 % |
 | `make map-check` | maps a small design with each written Liberty through Yosys and fails on any warning |
-| `make samples` | characterises the flip-flops (`SAMPLE_CELLS`) at typ and typ_stress outside CI and copies their libraries and netlists under `samples/` |
+| `make samples` | characterises the flip-flops and the latch (`SAMPLE_CELLS`) at typ and typ_stress outside CI and copies their libraries and netlists under `samples/` |
 | `make samples-ci` | copies the cell files of the CI sample under `samples/ci/`, which signoff holds to what CI builds |
 | `make signoff` | runs `signoff run signoff/rageta.toml` |
 
