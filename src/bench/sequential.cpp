@@ -65,6 +65,18 @@ State data_for(const FlipFlop& flop, bool state, const State& preferred, const s
 // `target`. The clock rises only while the data gives `state`.
 Sequence reach_latch(const FlipFlop& flop, bool state, const State& target, const std::string& where);
 
+// Stored state once `pin` has moved to `level`, with every input at `current`:
+// clear and preset first, then a flip-flop's rising clock or an open latch
+bool stored_after(const FlipFlop& flop, const State& current, const std::string& pin, bool level, bool stored)
+{
+    if (!flop.clear_pin.empty() && current.at(flop.clear_pin) == flop.clear_level)
+        return false;
+    if (!flop.preset_pin.empty() && current.at(flop.preset_pin) == flop.preset_level)
+        return true;
+    bool takes_data = flop.latch ? current.at(flop.clock) == flop.clock_level : pin == flop.clock && level;
+    return takes_data ? liberty::evaluate(flop.next_state, current) : stored;
+}
+
 Sequence reach(const FlipFlop& flop, bool state, const State& target, const std::string& where)
 {
     if (flop.latch)
@@ -102,14 +114,7 @@ Sequence reach(const FlipFlop& flop, bool state, const State& target, const std:
             return;
         current[pin] = level;
         bool before = stored;
-        bool cleared = !flop.clear_pin.empty() && current.at(flop.clear_pin) == flop.clear_level;
-        bool preset = !flop.preset_pin.empty() && current.at(flop.preset_pin) == flop.preset_level;
-        if (cleared)
-            stored = false;
-        else if (preset)
-            stored = true;
-        else if (pin == flop.clock && level)
-            stored = liberty::evaluate(flop.next_state, current);
+        stored = stored_after(flop, current, pin, level, stored);
         sequence.before.push_back({pin, level, stored != before});
     };
     move(async_pin, target.at(async_pin));
@@ -148,14 +153,7 @@ Sequence reach_latch(const FlipFlop& flop, bool state, const State& target, cons
             return;
         current[pin] = level;
         bool before = stored;
-        bool cleared = !flop.clear_pin.empty() && current.at(flop.clear_pin) == flop.clear_level;
-        bool preset = !flop.preset_pin.empty() && current.at(flop.preset_pin) == flop.preset_level;
-        if (cleared)
-            stored = false;
-        else if (preset)
-            stored = true;
-        else if (current.at(flop.clock) == flop.clock_level)
-            stored = liberty::evaluate(flop.next_state, current);
+        stored = stored_after(flop, current, pin, level, stored);
         sequence.before.push_back({pin, level, stored != before});
     };
     if (target.at(flop.clock) != flop.clock_level)
