@@ -18,10 +18,10 @@ ifdef CELLS
 CELL_LIST := $(BUILD)/cells.toml
 endif
 
-SAMPLE_CELLS ?= sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_dlhq_1
+SAMPLE_CELLS ?= sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_sdfbbp_1
 SAMPLE_CORNERS ?= typ,typ_stress
 
-.PHONY: samples samples-ci all rageta lib test map-check signoff clean-cache fault-tree idvg check-lib cap-check path-check
+.PHONY: samples samples-ci all rageta lib test map-check signoff clean-cache fault-tree idvg check-lib cap-check path-check constraint-check
 
 all: lib
 
@@ -122,6 +122,17 @@ cap-check: rageta
 	  kit=$${corner%%_*}; profile=""; \
 	  if [ "$$kit" != "$$corner" ]; then profile="--profile profiles/$${corner#*_}.toml"; fi; \
 	  $(RAGETA) capacitance-check --cells $(CELL_LIST) --corner $$kit $$profile --build $(BUILD) || status=1; \
+	done; exit $$status
+
+# Own check of the committed samples' tables that signoff does not simulate
+# (non_seq_setup, non_seq_hold), ngspice at one grid point of each, at each
+# corner. Every corner is run before the target fails.
+constraint-check: rageta
+	@status=0; for corner in $$(echo $(SAMPLE_CORNERS) | tr ',' ' '); do \
+	  kit=$${corner%%_*}; profile=""; \
+	  if [ "$$kit" != "$$corner" ]; then profile="--profile profiles/$${corner#*_}.toml"; fi; \
+	  $(RAGETA) constraint-check --lib samples/$$corner/rageta_samples_$$corner.lib --netlists samples/$$corner/netlist \
+	    --corner $$kit $$profile --build $(BUILD) || status=1; \
 	done; exit $$status
 
 # Timed path check of the designs in tests/cases/paths at each corner, OpenSTA

@@ -3,6 +3,7 @@
 #include "bench/kit.hpp"
 #include "bench/runner.hpp"
 #include "proof/capacitance_run.hpp"
+#include "proof/constraint_run.hpp"
 #include "proof/path_run.hpp"
 #include "report/pending.hpp"
 #include "util/error.hpp"
@@ -20,6 +21,7 @@ const char* usage =
     "       rageta ageing-report --cells FILE --corner NAME --profile FILE [--build DIR]\n"
     "       rageta capacitance-check --cells FILE --corner NAME [--profile FILE] [--build DIR]\n"
     "       rageta path-check --corner NAME [--profile FILE] [--build DIR]\n"
+    "       rageta constraint-check --lib FILE --netlists DIR --corner NAME [--profile FILE] [--build DIR]\n"
     "       rageta cells   --cells FILE [--names]\n"
     "       rageta edge-shape --corner NAME --out FILE [--build DIR]\n"
     "       rageta pending FILE\n"
@@ -49,6 +51,10 @@ rageta::bench::FlowOptions parse_options(int argc, char** argv)
             options.out_file = value;
         else if (flag == "--library")
             options.library_prefix = value;
+        else if (flag == "--lib")
+            options.written_library = value;
+        else if (flag == "--netlists")
+            options.netlist_dir = value;
         else
             throw rageta::Error("unknown option " + flag + "\n" + usage);
     }
@@ -83,6 +89,11 @@ int main(int argc, char** argv)
             if (options.corner.empty())
                 throw rageta::Error(std::string("path-check needs --corner\n") + usage);
             return rageta::proof::run_path_check(options);
+        }
+        if (command == "constraint-check") {
+            if (options.corner.empty() || options.written_library.empty() || options.netlist_dir.empty())
+                throw rageta::Error(std::string("constraint-check needs --corner, --lib and --netlists\n") + usage);
+            return rageta::proof::run_constraint_check(options);
         }
         if (options.cells_file.empty())
             throw rageta::Error(std::string("--cells is required\n") + usage);

@@ -1089,7 +1089,7 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
         }
         for (const auto& [pin, values] : charges[&cell])
             result.pins[pin] = largest_capacitance(values);
-        result.constraints = constraints[&cell];
+        result.constraints = merge_worst(constraints[&cell]);
         results.push_back(result);
     }
     return results;

@@ -13,6 +13,10 @@ struct FlowOptions {
     std::string build_dir = "build";
     std::string out_file;
     std::string library_prefix = "rageta";
+    // A written library and the folder of its netlists, for the checks that
+    // read a merged library such as the committed samples
+    std::string written_library;
+    std::string netlist_dir;
     bool names_only = false;
 };
 

@@ -6,6 +6,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <map>
 #include <set>
 
 namespace rageta::bench {
@@ -41,8 +42,9 @@ std::string pin_with_function(const liberty::Group& kit_cell, const std::string&
 }
 
 // Levels of the data inputs that make next_state equal to `state`, keeping
-// the given levels where they already do
-State data_for(const FlipFlop& flop, bool state, const State& preferred, const std::string& where)
+// the given levels where they already do and never moving a `fixed` pin
+State data_for(const FlipFlop& flop, bool state, const State& preferred, const std::string& where,
+               const std::set<std::string>& fixed = {})
 {
     std::set<std::string> names = liberty::variables(flop.next_state);
     std::vector<std::string> data(names.begin(), names.end());
@@ -51,13 +53,74 @@ State data_for(const FlipFlop& flop, bool state, const State& preferred, const s
         levels[pin] = preferred.count(pin) ? preferred.at(pin) : false;
     if (liberty::evaluate(flop.next_state, levels) == state)
         return levels;
+    State kept = levels;
     for (size_t code = 0; code < (size_t(1) << data.size()); ++code) {
-        for (size_t bit = 0; bit < data.size(); ++bit)
+        bool moves_fixed = false;
+        for (size_t bit = 0; bit < data.size(); ++bit) {
             levels[data[bit]] = (code >> (data.size() - 1 - bit)) & 1;
-        if (liberty::evaluate(flop.next_state, levels) == state)
+            if (fixed.count(data[bit]) && levels[data[bit]] != kept.at(data[bit]))
+                moves_fixed = true;
+        }
+        if (!moves_fixed && liberty::evaluate(flop.next_state, levels) == state)
             return levels;
     }
     throw Error(where + ": no data input levels give next_state " + std::to_string(state));
+}
+
+// Every level of the other data inputs at which `pin` moves next_state (or
+// data_in), in the order of their codes with every other pin low first
+std::vector<State> sensitising_levels(const FlipFlop& flop, const std::string& pin)
+{
+    std::set<std::string> names = liberty::variables(flop.next_state);
+    std::vector<std::string> others;
+    for (const std::string& name : names)
+        if (name != pin)
+            others.push_back(name);
+    std::vector<State> states;
+    for (size_t code = 0; code < (size_t(1) << others.size()); ++code) {
+        State levels;
+        for (size_t bit = 0; bit < others.size(); ++bit)
+            levels[others[bit]] = (code >> (others.size() - 1 - bit)) & 1;
+        State low = levels, high = levels;
+        low[pin] = false;
+        high[pin] = true;
+        if (liberty::evaluate(flop.next_state, low) != liberty::evaluate(flop.next_state, high))
+            states.push_back(levels);
+    }
+    return states;
+}
+
+// The first of those levels for each level that the pin's rising edge
+// stores: one for a data pin, two for a select pin
+std::vector<State> sensitising_states(const FlipFlop& flop, const std::string& pin)
+{
+    std::vector<State> states;
+    std::set<bool> stored;
+    for (const State& levels : sensitising_levels(flop, pin)) {
+        State high = levels;
+        high[pin] = true;
+        if (stored.insert(liberty::evaluate(flop.next_state, high)).second)
+            states.push_back(levels);
+    }
+    return states;
+}
+
+// The second output of a flip-flop does the opposite of the first
+std::vector<std::pair<std::string, Expect>> watched_outputs(const FlipFlop& flop, Expect expect)
+{
+    if (flop.qn_pin.empty())
+        return {};
+    static const std::map<Expect, Expect> opposite = {{Expect::rise, Expect::fall},
+                                                      {Expect::fall, Expect::rise},
+                                                      {Expect::stay_high, Expect::stay_low},
+                                                      {Expect::stay_low, Expect::stay_high}};
+    return {{flop.qn_pin, opposite.at(expect)}};
+}
+
+// The output edge that asserting a clear or preset pin gives on `output`
+bool asserting_drives_high(const FlipFlop& flop, const std::string& pin, const std::string& output)
+{
+    return (pin == flop.preset_pin) == (output == flop.q_pin);
 }
 
 // Events that take the flip-flop from its operating point, with the
@@ -69,40 +132,59 @@ Sequence reach_latch(const FlipFlop& flop, bool state, const State& target, cons
 // clear and preset first, then a flip-flop's rising clock or an open latch
 bool stored_after(const FlipFlop& flop, const State& current, const std::string& pin, bool level, bool stored)
 {
-    if (!flop.clear_pin.empty() && current.at(flop.clear_pin) == flop.clear_level)
+    bool clearing = !flop.clear_pin.empty() && current.at(flop.clear_pin) == flop.clear_level;
+    bool presetting = !flop.preset_pin.empty() && current.at(flop.preset_pin) == flop.preset_level;
+    if (clearing && presetting)
+        return flop.both_state == 1;
+    if (clearing)
         return false;
-    if (!flop.preset_pin.empty() && current.at(flop.preset_pin) == flop.preset_level)
+    if (presetting)
         return true;
     bool takes_data = flop.latch ? current.at(flop.clock) == flop.clock_level : pin == flop.clock && level;
     return takes_data ? liberty::evaluate(flop.next_state, current) : stored;
 }
 
-Sequence reach(const FlipFlop& flop, bool state, const State& target, const std::string& where)
+// `clocked` reaches the state through a clock edge even where clear or
+// preset gives it, as a flip-flop in operation holds it
+Sequence reach(const FlipFlop& flop, bool state, const State& target, const std::string& where, bool clocked = false)
 {
     if (flop.latch)
         return reach_latch(flop, state, target, where);
     Sequence sequence;
+    if (flop.clear_pin.empty() && flop.preset_pin.empty())
+        throw Error(where + ": a flip-flop without clear or preset has no known state at the operating point");
+    // The operating point asserts the asynchronous input that the target
+    // asserts (both where it asserts both), else the one that gives the
+    // state, so that no clock edge is spent where none is needed
+    bool has_clear = !flop.clear_pin.empty(), has_preset = !flop.preset_pin.empty();
+    bool clear_wanted = has_clear && target.at(flop.clear_pin) == flop.clear_level;
+    bool preset_wanted = has_preset && target.at(flop.preset_pin) == flop.preset_level;
     std::string async_pin;
     bool forced = false;
-    if (!flop.clear_pin.empty()) {
+    if (clear_wanted && preset_wanted) {
         async_pin = flop.clear_pin;
-        sequence.start[async_pin] = flop.clear_level;
+        forced = flop.both_state == 1;
+        sequence.start[flop.preset_pin] = flop.preset_level;
+    } else if (clear_wanted || (!preset_wanted && (!state || !has_preset) && has_clear)) {
+        async_pin = flop.clear_pin;
         forced = false;
-    } else if (!flop.preset_pin.empty()) {
-        async_pin = flop.preset_pin;
-        sequence.start[async_pin] = flop.preset_level;
-        forced = true;
     } else {
-        throw Error(where + ": a flip-flop without clear or preset has no known state at the operating point");
+        async_pin = flop.preset_pin;
+        forced = true;
     }
-    if (!flop.preset_pin.empty() && flop.preset_pin != async_pin)
-        sequence.start[flop.preset_pin] = !flop.preset_level;
+    sequence.start[async_pin] = async_pin == flop.clear_pin ? flop.clear_level : flop.preset_level;
+    if (!(clear_wanted && preset_wanted)) {
+        if (has_clear && async_pin != flop.clear_pin)
+            sequence.start[flop.clear_pin] = !flop.clear_level;
+        if (has_preset && async_pin != flop.preset_pin)
+            sequence.start[flop.preset_pin] = !flop.preset_level;
+    }
     for (const auto& [pin, level] : target)
         if (!sequence.start.count(pin))
             sequence.start[pin] = level;
     sequence.start[flop.clock] = false;
 
-    bool capture = forced != state || target.at(flop.clock);
+    bool capture = forced != state || target.at(flop.clock) || clocked;
     if (capture)
         for (const auto& [pin, level] : data_for(flop, state, target, where))
             sequence.start[pin] = level;
@@ -275,6 +357,18 @@ FlipFlop read_flip_flop(const liberty::Group& kit_cell)
     flop.next_state = liberty::parse_function(ff.value(latch ? "data_in" : "next_state"));
     read_async(ff, "clear", flop.clear_pin, flop.clear_level);
     read_async(ff, "preset", flop.preset_pin, flop.preset_level);
+    if (!flop.clear_pin.empty() && !flop.preset_pin.empty()) {
+        // Both acting: the state of clear_preset_var1, with the second output its opposite
+        std::string first = ff.value("clear_preset_var1");
+        std::string second = ff.value("clear_preset_var2");
+        if (flop.clear_pin == flop.preset_pin)
+            throw Error(ff.where() + ": clear and preset both read pin " + flop.clear_pin);
+        if ((first == "H" && second == "L") || (first == "L" && second == "H"))
+            flop.both_state = first == "H" ? 1 : 0;
+        else
+            throw Error(ff.where() + ": clear_preset_var1 \"" + first + "\" and clear_preset_var2 \"" + second +
+                        "\" do not give two opposite states, which the bench needs with clear and preset together");
+    }
 
     for (const liberty::Group* pin : kit_cell.groups("pin"))
         if (pin->value("direction") == "input")
@@ -319,11 +413,18 @@ std::vector<results::ArcPlan> plan_flip_flop_arcs(const liberty::Group& kit_cell
             if (plan.output != flop.q_pin && plan.output != flop.qn_pin)
                 throw Error(timing->where() + ": output " + plan.output + " is neither state of the ff group");
 
-            // Inputs that the arc leaves free
+            // Inputs that the arc leaves free. An opening arc's side states
+            // leave out the one data pin that switches next_state there.
             std::vector<std::string> free;
+            std::set<std::string> data = liberty::variables(flop.next_state);
             std::string opening = flop.clock_level ? "rising_edge" : "falling_edge";
+            bool is_async = plan.related == flop.clear_pin || plan.related == flop.preset_pin;
+            // A latch's clear released while it is open lets data_in through:
+            // the kit calls that arc preset (or clear) of the released pin
+            bool release = flop.latch && is_async &&
+                           (plan.timing_type == "clear" || plan.timing_type == "preset") &&
+                           (plan.timing_type == "preset") != asserting_drives_high(flop, plan.related, plan.output);
             if (flop.latch && plan.timing_type == "combinational") {
-                std::set<std::string> data = liberty::variables(flop.next_state);
                 if (!data.count(plan.related))
                     throw Error(timing->where() + ": combinational arc of a latch from " + plan.related +
                                 ", which is not in data_in");
@@ -334,17 +435,17 @@ std::vector<results::ArcPlan> plan_flip_flop_arcs(const liberty::Group& kit_cell
             } else if (plan.timing_type == opening) {
                 if (plan.related != flop.clock)
                     throw Error(timing->where() + ": " + opening + " arc is not related to the clock " + flop.clock);
-                std::set<std::string> data = liberty::variables(flop.next_state);
                 for (const std::string& input : flop.inputs)
                     if (input != flop.clock && !data.count(input) && input != flop.clear_pin &&
                         input != flop.preset_pin)
                         free.push_back(input);
             } else if (plan.timing_type == "clear" || plan.timing_type == "preset") {
-                if (plan.related != flop.clear_pin && plan.related != flop.preset_pin)
+                if (!is_async)
                     throw Error(timing->where() + ": " + plan.timing_type + " arc is related to " + plan.related +
                                 ", which is neither clear nor preset of the ff group");
                 for (const std::string& input : flop.inputs)
-                    if (input != plan.related && input != flop.clear_pin && input != flop.preset_pin)
+                    if (input != plan.related && input != flop.clear_pin && input != flop.preset_pin &&
+                        !(release && (input == flop.clock || data.count(input))))
                         free.push_back(input);
             } else {
                 throw Error(timing->where() + ": timing_type " + plan.timing_type + " of " + kit_cell.name() +
@@ -355,17 +456,47 @@ std::vector<results::ArcPlan> plan_flip_flop_arcs(const liberty::Group& kit_cell
             liberty::Expression when_expression;
             if (!plan.when.empty())
                 when_expression = liberty::parse_function(plan.when);
+            auto allowed = [&](const State& levels) {
+                if (plan.when.empty())
+                    return true;
+                State all = resting(flop);
+                if (plan.timing_type == "combinational")
+                    all[flop.clock] = flop.clock_level;
+                for (const auto& [name, level] : levels)
+                    all[name] = level;
+                return liberty::evaluate(when_expression, all);
+            };
             for (size_t code = 0; code < (size_t(1) << free.size()); ++code) {
                 State state;
                 for (size_t bit = 0; bit < free.size(); ++bit)
                     state[free[bit]] = (code >> (free.size() - 1 - bit)) & 1;
-                if (!plan.when.empty()) {
+                if (plan.timing_type == opening) {
+                    // Each data pin in turn switches, at every level of the
+                    // others that lets it; both edges must meet the when
+                    for (const std::string& switching : data)
+                        for (const State& others : sensitising_levels(flop, switching)) {
+                            State side = state;
+                            for (const auto& [name, level] : others)
+                                side[name] = level;
+                            State low = side, high = side;
+                            low[switching] = false;
+                            high[switching] = true;
+                            if (allowed(low) && allowed(high) &&
+                                std::find(plan.states.begin(), plan.states.end(), side) == plan.states.end())
+                                plan.states.push_back(side);
+                        }
+                    continue;
+                }
+                if (!allowed(state))
+                    continue;
+                // A latch open at the side state must hold the state that the arc moves away from
+                if (flop.latch && !release && is_async && state.count(flop.clock) &&
+                    state.at(flop.clock) == flop.clock_level) {
                     State all = resting(flop);
-                    if (plan.timing_type == "combinational")
-                        all[flop.clock] = flop.clock_level;
                     for (const auto& [name, level] : state)
                         all[name] = level;
-                    if (!liberty::evaluate(when_expression, all))
+                    bool before = !asserting_drives_high(flop, plan.related, flop.q_pin);
+                    if (liberty::evaluate(flop.next_state, all) != before)
                         continue;
                 }
                 plan.states.push_back(state);
@@ -428,9 +559,12 @@ std::vector<Sequence> arc_sequences(const FlipFlop& flop, const results::ArcPlan
         for (bool output_rises : {true, false}) {
             bool after = on_q == output_rises;
             State target = resting(flop);
-            for (const auto& [pin, level] : side)
+            std::set<std::string> fixed;
+            for (const auto& [pin, level] : side) {
                 target[pin] = level;
-            for (const auto& [pin, level] : data_for(flop, after, target, where))
+                fixed.insert(pin);
+            }
+            for (const auto& [pin, level] : data_for(flop, after, target, where, fixed))
                 target[pin] = level;
             Sequence sequence = reach(flop, !after, target, where);
             sequence.measured = {flop.clock, flop.clock_level};
@@ -441,8 +575,35 @@ std::vector<Sequence> arc_sequences(const FlipFlop& flop, const results::ArcPlan
         return sequences;
     }
 
-    // Clear or preset: assert the related pin with the output at its other rail
     bool is_clear = plan.related == flop.clear_pin;
+    bool active = is_clear ? flop.clear_level : flop.preset_level;
+    bool drives_high = asserting_drives_high(flop, plan.related, plan.output);
+    if (plan.timing_type != "clear" && plan.timing_type != "preset")
+        throw Error(where + ": timing_type " + plan.timing_type + " has no sequences in the bench");
+    if (flop.latch && (plan.timing_type == "preset") != drives_high) {
+        // Release of a latch's clear (or preset) while it is open, with
+        // data_in at the other state, which the output then follows
+        bool output_rises = plan.timing_type == "preset";
+        bool after = on_q == output_rises;
+        State target = resting(flop);
+        for (const auto& [pin, level] : side)
+            target[pin] = level;
+        target[flop.clock] = flop.clock_level;
+        target[plan.related] = active;
+        for (const auto& [pin, level] : data_for(flop, after, target, where))
+            target[pin] = level;
+        if (!flop.clear_pin.empty() && !flop.preset_pin.empty() &&
+            target.at(flop.clear_pin) == flop.clear_level && target.at(flop.preset_pin) == flop.preset_level)
+            throw Error(where + ": the release arc starts with clear and preset both acting");
+        Sequence sequence = reach(flop, !after, target, where);
+        sequence.measured = {plan.related, !active};
+        sequence.output = plan.output;
+        sequence.output_rises = output_rises;
+        sequences.push_back(sequence);
+        return sequences;
+    }
+
+    // Clear or preset: assert the related pin with the output at its other rail
     bool after = !is_clear;
     bool output_rises = on_q == after;
     if ((plan.timing_type == "clear") == output_rises)
@@ -463,6 +624,7 @@ std::vector<ConstraintPlan> plan_constraints(const liberty::Group& kit_cell)
 {
     FlipFlop flop = read_flip_flop(kit_cell);
     std::set<std::string> data = liberty::variables(flop.next_state);
+    std::string closing = flop.clock_level ? "_falling" : "_rising";
     std::vector<ConstraintPlan> plans;
     for (const liberty::Group* pin : kit_cell.groups("pin")) {
         if (pin->value("direction") != "input")
@@ -474,71 +636,121 @@ std::vector<ConstraintPlan> plan_constraints(const liberty::Group& kit_cell)
                 std::vector<const liberty::Group*> tables = timing->groups(table_name);
                 if (tables.empty())
                     continue;
-                ConstraintPlan plan;
-                plan.pin = pin->name();
-                plan.related = timing->value("related_pin");
-                plan.timing_type = timing->value("timing_type");
-                plan.timing_index = timing_index;
-                plan.table = table_name;
-                plan.index_1 = tables[0]->numbers("index_1");
+                ConstraintPlan base;
+                base.pin = pin->name();
+                base.related = timing->value("related_pin");
+                base.timing_type = timing->value("timing_type");
+                base.timing_index = timing_index;
+                base.table = table_name;
+                base.index_1 = tables[0]->numbers("index_1");
                 if (tables[0]->attribute("index_2"))
-                    plan.index_2 = tables[0]->numbers("index_2");
-                plan.kit_values = kit_rows(*tables[0]);
-                plan.output = flop.q_pin;
-                bool rises = plan.table == "rise_constraint";
-                std::string where = timing->where() + ": " + plan.timing_type + " " + plan.table + " of " + plan.pin;
+                    base.index_2 = tables[0]->numbers("index_2");
+                base.kit_values = kit_rows(*tables[0]);
+                base.output = flop.q_pin;
+                bool rises = base.table == "rise_constraint";
+                std::string where = timing->where() + ": " + base.timing_type + " " + base.table + " of " + base.pin;
                 if (timing->attribute("when"))
                     throw Error(where + ": a constraint with when is not built in the bench yet");
+                size_t columns = base.index_2.empty() ? 1 : base.index_2.size();
+                if (base.kit_values.size() != (base.index_2.empty() ? 1 : base.index_1.size()) ||
+                    base.kit_values[0].size() != (base.index_2.empty() ? base.index_1.size() : columns))
+                    throw Error(where + ": kit table does not match its indexes");
 
+                bool latch_data = flop.latch && (base.timing_type == "setup" + closing ||
+                                                 base.timing_type == "hold" + closing);
+                bool flop_data = !flop.latch && (base.timing_type == "setup_rising" ||
+                                                 base.timing_type == "hold_rising");
+                if (latch_data || flop_data) {
+                    // One search at each level of the other data pins that
+                    // stores a different level: a select pin's table is the
+                    // worse of two
+                    if (!data.count(base.pin) || base.related != flop.clock)
+                        throw Error(where + (flop.latch ? ": needs a data pin of data_in related to the enable"
+                                                        : ": needs a data pin of next_state related to the clock"));
+                    std::vector<State> variants = sensitising_states(flop, base.pin);
+                    if (variants.empty())
+                        throw Error(where + ": " + base.pin + " does not reach " +
+                                    (flop.latch ? "data_in" : "next_state") + " at any level of the other data pins");
+                    for (const State& variant : variants) {
+                        ConstraintPlan plan = base;
+                        State target = resting(flop);
+                        for (const auto& [name, level] : variant) {
+                            target[name] = level;
+                            plan.variant += (plan.variant.empty() ? "" : " ") + name + "=" + (level ? "1" : "0");
+                        }
+                        target[plan.pin] = !rises;
+                        bool old_state = liberty::evaluate(flop.next_state, target);
+                        bool setup = plan.timing_type.rfind("setup", 0) == 0;
+                        if (flop.latch) {
+                            // A latch takes its data until the enable closes: setup
+                            // must pass the new level through, hold must keep the old.
+                            target[flop.clock] = flop.clock_level;
+                            Sequence sequence = reach(flop, old_state, target, where);
+                            plan.start = sequence.start;
+                            plan.before = sequence.before;
+                            plan.related_edge = {flop.clock, !flop.clock_level};
+                            plan.trigger_second = setup;
+                            if (setup)
+                                plan.expect = old_state ? Expect::fall : Expect::rise;
+                            else
+                                plan.expect = old_state ? Expect::stay_high : Expect::stay_low;
+                        } else {
+                            // Setup captures the new level, hold the old one, and the
+                            // output starts at the other state so that it must switch.
+                            // The stored state comes through a clock edge, because the
+                            // charge that one leaves in the stack nodes moves the result
+                            bool captured = setup ? !old_state : old_state;
+                            Sequence sequence = reach(flop, !captured, target, where, true);
+                            plan.start = sequence.start;
+                            plan.before = sequence.before;
+                            plan.related_edge = {flop.clock, true};
+                            plan.expect = captured ? Expect::rise : Expect::fall;
+                        }
+                        plan.constrained_edge = {plan.pin, rises};
+                        plan.sign = setup ? -1 : 1;
+                        plan.watched = watched_outputs(flop, plan.expect);
+                        plans.push_back(plan);
+                    }
+                    continue;
+                }
+
+                ConstraintPlan plan = base;
                 State target = resting(flop);
-                std::string closing = flop.clock_level ? "_falling" : "_rising";
-                if (flop.latch &&
-                    (plan.timing_type == "setup" + closing || plan.timing_type == "hold" + closing)) {
-                    // A latch takes its data until the enable closes: setup
-                    // must pass the new level through, hold must keep the old.
-                    if (!data.count(plan.pin) || plan.related != flop.clock)
-                        throw Error(where + ": needs a data pin of data_in related to the enable");
-                    bool setup = plan.timing_type == "setup" + closing;
+                if (flop.latch && (plan.timing_type == "recovery" + closing ||
+                                   plan.timing_type == "removal" + closing)) {
+                    // Released before the closing edge, the open latch passes
+                    // data_in, which it then holds; released after it, the
+                    // latch holds the forced state
+                    bool is_clear = plan.pin == flop.clear_pin;
+                    if ((!is_clear && plan.pin != flop.preset_pin) || plan.related != flop.clock)
+                        throw Error(where + ": needs clear or preset related to the enable");
+                    bool active = is_clear ? flop.clear_level : flop.preset_level;
+                    if (rises == active)
+                        throw Error(where + ": the table's edge asserts " + plan.pin + " instead of releasing it");
+                    bool forced = !is_clear;
                     target[flop.clock] = flop.clock_level;
-                    target[plan.pin] = !rises;
-                    bool old_state = liberty::evaluate(flop.next_state, target);
-                    State moved = target;
-                    moved[plan.pin] = rises;
-                    if (liberty::evaluate(flop.next_state, moved) == old_state)
-                        throw Error(where + ": " + plan.pin + " does not reach data_in at the resting levels");
-                    Sequence sequence = reach(flop, old_state, target, where);
+                    target[plan.pin] = active;
+                    for (const auto& [name, level] : data_for(flop, !forced, target, where))
+                        target[name] = level;
+                    Sequence sequence = reach(flop, forced, target, where);
                     plan.start = sequence.start;
-                    plan.before = sequence.before;
+                    plan.start[plan.pin] = active;
+                    for (const Event& event : sequence.before)
+                        if (event.pin != plan.pin)
+                            plan.before.push_back(event);
                     plan.related_edge = {flop.clock, !flop.clock_level};
-                    plan.constrained_edge = {plan.pin, rises};
-                    plan.sign = setup ? -1 : 1;
-                    plan.trigger_second = setup;
-                    if (setup)
-                        plan.expect = old_state ? Expect::fall : Expect::rise;
-                    else
-                        plan.expect = old_state ? Expect::stay_high : Expect::stay_low;
-                } else if (flop.latch && plan.timing_type != "min_pulse_width") {
+                    plan.constrained_edge = {plan.pin, !active};
+                    if (plan.timing_type == "recovery" + closing) {
+                        plan.sign = -1;
+                        plan.trigger_second = true;
+                        plan.expect = forced ? Expect::fall : Expect::rise;
+                    } else {
+                        plan.sign = 1;
+                        plan.expect = forced ? Expect::stay_high : Expect::stay_low;
+                    }
+                } else if (flop.latch && plan.timing_type != "min_pulse_width" &&
+                           plan.timing_type.rfind("non_seq_", 0) != 0) {
                     throw Error(where + ": timing_type " + plan.timing_type + " of a latch is not built in the bench yet");
-                } else if (plan.timing_type == "setup_rising" || plan.timing_type == "hold_rising") {
-                    if (!data.count(plan.pin) || plan.related != flop.clock)
-                        throw Error(where + ": needs a data pin of next_state related to the clock");
-                    bool setup = plan.timing_type == "setup_rising";
-                    target[plan.pin] = !rises;
-                    bool old_state = liberty::evaluate(flop.next_state, target);
-                    State moved = target;
-                    moved[plan.pin] = rises;
-                    if (liberty::evaluate(flop.next_state, moved) == old_state)
-                        throw Error(where + ": " + plan.pin + " does not reach next_state at the resting levels");
-                    // Setup captures the new level, hold the old one, and the
-                    // output starts at the other state so that it must switch.
-                    bool captured = setup ? !old_state : old_state;
-                    Sequence sequence = reach(flop, !captured, target, where);
-                    plan.start = sequence.start;
-                    plan.before = sequence.before;
-                    plan.related_edge = {flop.clock, true};
-                    plan.constrained_edge = {plan.pin, rises};
-                    plan.sign = setup ? -1 : 1;
-                    plan.expect = captured ? Expect::rise : Expect::fall;
                 } else if (plan.timing_type == "recovery_rising" || plan.timing_type == "removal_rising") {
                     bool is_clear = plan.pin == flop.clear_pin;
                     if ((!is_clear && plan.pin != flop.preset_pin) || plan.related != flop.clock)
@@ -553,7 +765,6 @@ std::vector<ConstraintPlan> plan_constraints(const liberty::Group& kit_cell)
                     Sequence sequence = reach(flop, forced, target, where);
                     plan.start = sequence.start;
                     plan.start[plan.pin] = active;
-                    plan.before.clear();
                     for (const Event& event : sequence.before)
                         if (event.pin != plan.pin)
                             plan.before.push_back(event);
@@ -566,6 +777,44 @@ std::vector<ConstraintPlan> plan_constraints(const liberty::Group& kit_cell)
                         plan.sign = 1;
                         plan.expect = forced ? Expect::stay_high : Expect::stay_low;
                     }
+                } else if (plan.timing_type == "non_seq_setup_rising" || plan.timing_type == "non_seq_hold_rising" ||
+                           plan.timing_type == "non_seq_setup_falling" ||
+                           plan.timing_type == "non_seq_hold_falling") {
+                    // Clear and preset both act from the operating point, in
+                    // the state of clear_preset_var1, and both are released:
+                    // the pin that is released first hands the state to the
+                    // other for the time between. Setup asks the constrained
+                    // pin out first, so that the related one sets the state;
+                    // hold asks it out last, so that it keeps its own.
+                    if (flop.both_state < 0)
+                        throw Error(where + ": needs a cell with clear and preset");
+                    std::set<std::string> pair = {flop.clear_pin, flop.preset_pin};
+                    if (!pair.count(plan.pin) || !pair.count(plan.related) || plan.pin == plan.related)
+                        throw Error(where + ": needs clear and preset, one constrained and one related");
+                    bool related_rises = plan.timing_type.size() > 7 &&
+                                         plan.timing_type.compare(plan.timing_type.size() - 7, 7, "_rising") == 0;
+                    auto level_of = [&](const std::string& name) {
+                        return name == flop.clear_pin ? flop.clear_level : flop.preset_level;
+                    };
+                    if (rises == level_of(plan.pin) || related_rises == level_of(plan.related))
+                        throw Error(where + ": the table's edges assert clear or preset instead of releasing them");
+                    bool both = flop.both_state == 1;
+                    bool setup = plan.timing_type.find("setup") != std::string::npos;
+                    bool handed = (setup ? plan.related : plan.pin) == flop.preset_pin;
+                    target[flop.clear_pin] = flop.clear_level;
+                    target[flop.preset_pin] = flop.preset_level;
+                    plan.start = target;
+                    plan.related_edge = {plan.related, related_rises};
+                    plan.constrained_edge = {plan.pin, rises};
+                    plan.sign = setup ? -1 : 1;
+                    plan.trigger_second = setup;
+                    if (handed == both)
+                        plan.expect = both ? Expect::stay_high : Expect::stay_low;
+                    else
+                        plan.expect = handed ? Expect::rise : Expect::fall;
+                    if (setup && handed == both)
+                        throw Error(where + ": releasing " + plan.pin + " first leaves the state of both acting, "
+                                    "so no setup can be seen");
                 } else if (plan.timing_type == "min_pulse_width") {
                     if (plan.related != plan.pin)
                         throw Error(where + ": min_pulse_width must be related to its own pin");
@@ -607,11 +856,7 @@ std::vector<ConstraintPlan> plan_constraints(const liberty::Group& kit_cell)
                 } else {
                     throw Error(where + ": timing_type " + plan.timing_type + " is not built in the bench yet");
                 }
-
-                size_t columns = plan.index_2.empty() ? 1 : plan.index_2.size();
-                if (plan.kit_values.size() != (plan.index_2.empty() ? 1 : plan.index_1.size()) ||
-                    plan.kit_values[0].size() != (plan.index_2.empty() ? plan.index_1.size() : columns))
-                    throw Error(where + ": kit table does not match its indexes");
+                plan.watched = watched_outputs(flop, plan.expect);
                 plans.push_back(plan);
             }
         }

@@ -25,6 +25,9 @@ struct FlipFlop {
     bool clear_level = false;
     std::string preset_pin;
     bool preset_level = false;
+    // Stored state while clear and preset act together (clear_preset_var1),
+    // -1 where the cell has not both
+    int both_state = -1;
     std::vector<std::string> inputs;
     std::string q_pin;
     std::string qn_pin;
@@ -91,6 +94,12 @@ struct ConstraintPlan {
     bool trigger_second = false;
     std::string output;
     Expect expect = Expect::rise;
+    // Other outputs, loaded as the checked one, and what each must do
+    std::vector<std::pair<std::string, Expect>> watched;
+    // Levels of the other data inputs where a data pin has more than one
+    // sensitising state ("SCE=0 SCD=1"); such tables are searched at each
+    // and written as the worst (see merge_worst)
+    std::string variant;
 };
 
 std::vector<ConstraintPlan> plan_constraints(const liberty::Group& kit_cell);

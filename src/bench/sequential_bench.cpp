@@ -352,6 +352,8 @@ Job constraint_job(const CellInput& cell, const ConstraintPlan& plan, const Benc
     std::vector<std::string> inputs = input_pins(cell);
     std::map<std::string, std::string> fields = common_fields(cell, setup);
     std::string name = plan.pin + " " + plan.timing_type + " " + plan.table;
+    if (!plan.variant.empty())
+        name += " at " + plan.variant;
     fields["arc"] = name;
     fields["constraint"] = name + ", output " + plan.output;
     fields["output_node"] = node(plan.output);
@@ -371,8 +373,6 @@ Job constraint_job(const CellInput& cell, const ConstraintPlan& plan, const Benc
             sources += source(pin) + " " + node(pin) + " 0 pwl(0 0 1 0)\n";
         }
     }
-    fields["input_sources"] = sources;
-
     std::vector<ArcPlan> arcs = plan_flip_flop_arcs(*cell.kit_cell);
     std::vector<double> loads;
     for (const ArcPlan& arc : arcs)
@@ -384,6 +384,13 @@ Job constraint_job(const CellInput& cell, const ConstraintPlan& plan, const Benc
         throw Error(cell.cell + " " + name + ": constraint load_index lies outside the delay template");
     double load = loads[sweeps.constraint_load_index] * 1e-12;
     fields["load"] = spice_number(load);
+
+    // The other outputs carry the same load as the checked one
+    if (!plan.watched.empty())
+        sources += "\n* load on the other outputs\n";
+    for (const auto& watched : plan.watched)
+        sources += "cload_" + lower_case(watched.first) + " " + node(watched.first) + " 0 " + spice_number(load) + "\n";
+    fields["input_sources"] = sources;
     fields["fast_slew"] = spice_number(arcs.at(0).index_1.at(0) * 1e-9);
     double half = sweeps.constraint_half_ps * 1e-12;
     double reach_extra = half * std::pow(2.0, sweeps.constraint_doublings);
@@ -467,6 +474,20 @@ Job constraint_job(const CellInput& cell, const ConstraintPlan& plan, const Benc
                     "\n";
             if (reference)
                 text += indent + "set refd_text = \"0\"\n";
+        }
+        // Every other output must end at, or keep to, its own rail
+        for (size_t k = 0; k < plan.watched.size(); ++k) {
+            const auto& [pin, expect] = plan.watched[k];
+            std::string other = "v(" + node(pin) + ")";
+            std::string name = "other" + std::to_string(k);
+            bool other_rises = expect == Expect::rise || expect == Expect::stay_high;
+            std::string rail = other_rises ? "gt " + spice_number(high_rail) : "lt " + spice_number(low_rail);
+            if (expect == Expect::rise || expect == Expect::fall)
+                text += indent + "meas tran " + name + " find " + other + " at=$&last\n";
+            else
+                text += indent + "meas tran " + name + " " + (other_rises ? "min " : "max ") + other +
+                        " from=$&ttrig to=$&last\n";
+            text += indent + "let ok = ok and (" + name + " " + rail + ")\n";
         }
         text += indent + "set ok_text = \"$&ok\"\n";
         text += indent + "destroy all\n";
@@ -832,6 +853,7 @@ void read_entries(const ConstraintPlan& plan, const std::vector<std::pair<size_t
         if (filled.at(flat))
             throw Error(entry + ": searched twice");
         filled[flat] = true;
+        point.side = plan.variant;
         result.values[row][column] = point.value;
         result.points[flat] = point;
         transients += static_cast<long>(record.steps.size());
@@ -885,5 +907,40 @@ results::ConstraintResult read_constraint(const ConstraintPlan& plan, const std:
     return result;
 }
 
+
+std::vector<results::ConstraintResult> merge_worst(const std::vector<results::ConstraintResult>& tables)
+{
+    std::vector<results::ConstraintResult> merged;
+    for (const results::ConstraintResult& table : tables) {
+        auto same = std::find_if(merged.begin(), merged.end(), [&](const results::ConstraintResult& kept) {
+            return kept.pin == table.pin && kept.timing_index == table.timing_index && kept.table == table.table;
+        });
+        if (same == merged.end()) {
+            merged.push_back(table);
+            continue;
+        }
+        std::string where = table.pin + " " + table.timing_type + " " + table.table;
+        if (same->related != table.related || same->timing_type != table.timing_type ||
+            same->index_1 != table.index_1 || same->index_2 != table.index_2 || same->values.size() != table.values.size() ||
+            same->points.size() != table.points.size())
+            throw Error(where + ": searches of one table at two side states have unequal indexes");
+        size_t columns = table.values.empty() ? 0 : table.values[0].size();
+        for (size_t row = 0; row < table.values.size(); ++row) {
+            if (table.values[row].size() != columns || same->values[row].size() != columns)
+                throw Error(where + ": searches of one table at two side states have unequal rows");
+            for (size_t column = 0; column < columns; ++column) {
+                double value = table.values[row][column];
+                if (!std::isfinite(value) || !std::isfinite(same->values[row][column]))
+                    throw Error(where + ": entry (" + std::to_string(row) + ", " + std::to_string(column) +
+                                ") is not a number");
+                if (value > same->values[row][column]) {
+                    same->values[row][column] = value;
+                    same->points.at(row * columns + column) = table.points.at(row * columns + column);
+                }
+            }
+        }
+    }
+    return merged;
+}
 
 }

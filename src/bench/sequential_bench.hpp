@@ -63,4 +63,10 @@ PinCapacitance sequence_charge_capacitance(const std::vector<double>& values, co
 std::vector<SearchRecord> parse_search(const std::string& echoed, size_t entries, const std::string& where,
                                        std::vector<size_t>* reference_columns = nullptr);
 
+// Tables of one timing group and edge that were searched at several side
+// states (plan.variant), as one table of the worst (largest) value entry by
+// entry, keeping that search's record; tables are kept in first-seen order.
+// Unequal indexes fail.
+std::vector<results::ConstraintResult> merge_worst(const std::vector<results::ConstraintResult>& tables);
+
 }

@@ -55,13 +55,16 @@ nlohmann::json constraint_json(const ConstraintResult& constraint)
         nlohmann::json steps = nlohmann::json::array();
         for (const SearchStep& step : point.steps)
             steps.push_back({step.value, step.pass ? 1 : 0});
-        item["points"].push_back({{"constrained_slew_ns", point.constrained_slew},
-                                  {"related_slew_ns", point.related_slew},
-                                  {"value_ns", point.value},
-                                  {"fail_value_ns", point.fail_value},
-                                  {"reference_delay_ns", point.reference_delay},
-                                  {"brackets", point.brackets},
-                                  {"steps", steps}});
+        nlohmann::json point_json = {{"constrained_slew_ns", point.constrained_slew},
+                                     {"related_slew_ns", point.related_slew},
+                                     {"value_ns", point.value},
+                                     {"fail_value_ns", point.fail_value},
+                                     {"reference_delay_ns", point.reference_delay},
+                                     {"brackets", point.brackets},
+                                     {"steps", steps}};
+        if (!point.side.empty())
+            point_json["side"] = point.side;
+        item["points"].push_back(point_json);
     }
     return item;
 }
@@ -85,6 +88,8 @@ ConstraintResult constraint_from_json(const nlohmann::json& item, const std::str
         point.fail_value = point_json.at("fail_value_ns");
         point.reference_delay = point_json.at("reference_delay_ns");
         point.brackets = point_json.at("brackets");
+        if (point_json.contains("side"))
+            point.side = point_json.at("side").get<std::string>();
         for (const auto& step : point_json.at("steps"))
             point.steps.push_back({step.at(0).get<double>(), step.at(1).get<int>() != 0});
         constraint.points.push_back(point);

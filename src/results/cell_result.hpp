@@ -74,6 +74,9 @@ struct ConstraintPoint {
     double reference_delay = 0;
     int brackets = 0;
     std::vector<SearchStep> steps;
+    // Levels of the other data pins of the search that gave the value, where
+    // the table is the worst of several ("SCE=0 SCD=1"); empty otherwise
+    std::string side;
 };
 
 // A constraint table of one timing group. index_2 is empty for a pulse width,

@@ -27,6 +27,11 @@ const rageta::liberty::Group& kit_cell(const std::string& name)
     return *cell;
 }
 
+std::string events_text(const Event& event)
+{
+    return event.pin + (event.level ? "+" : "-");
+}
+
 // A level-sensitive latch in software: open at the enable's active level,
 // where the state follows data_in, and cleared or preset first
 struct Latch {
@@ -36,6 +41,10 @@ struct Latch {
 
     Latch(const FlipFlop& latch, const State& start) : flop(latch), levels(start)
     {
+        if (!flop.clear_pin.empty() && levels.at(flop.clear_pin) == flop.clear_level) {
+            stored = false;
+            return;
+        }
         REQUIRE(is_open());
         stored = rageta::liberty::evaluate(flop.next_state, levels);
     }
@@ -148,4 +157,111 @@ TEST_CASE("latch setup and hold take the closing edge, the pulse width opens the
             CHECK((plan.expect == (old_state ? Expect::stay_high : Expect::stay_low)));
         }
     }
+}
+
+TEST_CASE("sg13g2_dllrq_1: an active-low enable, its clear, and the clear's release while open", "[sequential]")
+{
+    std::cout << "latch: arcs of sg13g2_dllrq_1 in a software latch" << std::endl;
+    const rageta::liberty::Group& cell = kit_cell("sg13g2_dllrq_1");
+    FlipFlop flop = read_flip_flop(cell);
+    std::vector<rageta::results::ArcPlan> plans = plan_flip_flop_arcs(cell);
+    REQUIRE(plans.size() == 4);
+    size_t replayed = 0;
+    for (const rageta::results::ArcPlan& plan : plans) {
+        INFO(plan.related << "->" << plan.output << " " << plan.timing_type);
+        if (plan.timing_type == "clear") {
+            // Open with D low holds no 1 to clear: three of four side states
+            CHECK(plan.states.size() == 3);
+            for (const State& side : plan.states)
+                CHECK_FALSE((side.at("GATE_N") == false && side.at("D") == false));
+        }
+        if (plan.timing_type == "preset")
+            CHECK(plan.states.size() == 1);
+        for (const State& side : plan.states) {
+            for (const Sequence& sequence : arc_sequences(flop, plan, side)) {
+                Latch model(flop, sequence.start);
+                for (const Event& event : sequence.before)
+                    model.apply(event);
+                CHECK(model.stored == !sequence.output_rises);
+                model.apply(sequence.measured);
+                CHECK(model.stored == sequence.output_rises);
+                if (plan.timing_type == "falling_edge")
+                    CHECK(events_text(sequence.measured) == "GATE_N-");
+                if (plan.timing_type == "preset") {
+                    // RESET_B released with the latch open and D high
+                    CHECK(events_text(sequence.measured) == "RESET_B+");
+                    CHECK(sequence.output_rises);
+                    CHECK(model.levels.at("GATE_N") == false);
+                    CHECK(model.levels.at("D"));
+                }
+                if (plan.timing_type == "clear")
+                    CHECK(events_text(sequence.measured) == "RESET_B-");
+                ++replayed;
+            }
+        }
+    }
+    // D and GATE_N two edges each, clear three states, release one
+    CHECK(replayed == 2 + 2 + 3 + 1);
+}
+
+TEST_CASE("sg13g2_dllrq_1: recovery and removal of the clear take the closing edge", "[sequential]")
+{
+    std::cout << "latch: constraints of sg13g2_dllrq_1 in a software latch" << std::endl;
+    const rageta::liberty::Group& cell = kit_cell("sg13g2_dllrq_1");
+    FlipFlop flop = read_flip_flop(cell);
+    std::vector<ConstraintPlan> plans = plan_constraints(cell);
+    REQUIRE(plans.size() == 8);
+    int async = 0;
+    for (const ConstraintPlan& plan : plans) {
+        INFO(plan.pin << " " << plan.timing_type << " " << plan.table);
+        CHECK(plan.variant.empty());
+        Latch model(flop, plan.start);
+        for (const Event& event : plan.before)
+            model.apply(event);
+        bool before = model.stored;
+        if (plan.pulse) {
+            model.apply(plan.related_edge);
+            model.apply(plan.constrained_edge);
+            CHECK(model.stored != before);
+            continue;
+        }
+        // related edge at 100, constrained at 100 + sign * value
+        auto run = [&](double value) {
+            Latch copy = model;
+            bool high = false, low = false;
+            std::vector<std::pair<double, Event>> pair = {{100, plan.related_edge},
+                                                          {100 + plan.sign * value, plan.constrained_edge}};
+            std::stable_sort(pair.begin(), pair.end(), [](const auto& a, const auto& b) { return a.first < b.first; });
+            for (const auto& entry : pair) {
+                copy.apply(entry.second);
+                high = high || copy.stored;
+                low = low || !copy.stored;
+            }
+            switch (plan.expect) {
+            case Expect::rise: return !before && copy.stored;
+            case Expect::fall: return before && !copy.stored;
+            case Expect::stay_low: return !before && !high;
+            case Expect::stay_high: return before && !low;
+            }
+            return false;
+        };
+        CHECK(run(50));
+        CHECK_FALSE(run(-50));
+        CHECK(events_text(plan.related_edge) == "GATE_N+");
+        if (plan.pin == "RESET_B") {
+            ++async;
+            CHECK(plan.start.at("RESET_B") == false);
+            CHECK(events_text(plan.constrained_edge) == "RESET_B+");
+            if (plan.timing_type == "recovery_rising") {
+                CHECK(plan.sign == -1);
+                CHECK(plan.trigger_second);
+                CHECK(plan.expect == Expect::rise);
+            } else {
+                CHECK(plan.timing_type == "removal_rising");
+                CHECK(plan.sign == 1);
+                CHECK(plan.expect == Expect::stay_low);
+            }
+        }
+    }
+    CHECK(async == 2);
 }

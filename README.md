@@ -12,7 +12,7 @@ This builds rageta and runs the tests:
 
     tools/install-deps && make test
 
-The libraries are written to `build/lib/typ/rageta_typ.lib` and `build/lib/typ_stress/rageta_typ_stress.lib`, with one file per cell under `cells/` and the netlist of every cell under `netlist/`. The flip-flops sg13g2_dfrbp_1 and sg13g2_dfrbp_2 take about 37 minutes a cell on two cores, so they and the latch sg13g2_dlhq_1 are built outside CI by `make samples` and committed under `samples/`, where signoff judges them.
+The libraries are written to `build/lib/typ/rageta_typ.lib` and `build/lib/typ_stress/rageta_typ_stress.lib`, with one file per cell under `cells/` and the netlist of every cell under `netlist/`. The flip-flops sg13g2_dfrbp_1 and sg13g2_dfrbp_2 take about 37 minutes a cell on two cores, so they, the scan flip-flop sg13g2_sdfbbp_1 and the latches sg13g2_dlhq_1 and sg13g2_dllrq_1 are built outside CI by `make samples` and committed under `samples/`, where signoff judges them.
 
 ## Requirements
 
@@ -25,12 +25,13 @@ The project also needs `signoff`, the sign-off command installed on the machine.
 | target | what it does |
 |---|---|
 | `make lib` | characterises `CELL_LIST` (or `CELLS=a,b`) at each of `CORNERS` (default `typ,typ_stress`) and merges the libraries |
-| `make test` | builds and runs the unit tests, the runner tests and the Id-Vg test |
+| `make test` | builds and runs the unit tests, the runner tests, the Id-Vg test and the tests of the own checks |
 | `make check-lib` | writes the ageing report, reruns the bench under a zero lifetime and checks the written corners |
 | `make cap-check` | checks every written pin capacitance against a second deck and against a kit inverter's delay into the real pin |
 | `make path-check` | times small designs with each written Liberty in OpenSTA and at transistor level in ngspice, and fails when a path is off by more than 10 % |
 | `make map-check` | maps a small design with each written Liberty through Yosys and fails on any warning |
-| `make samples` | characterises the flip-flops and the latch (`SAMPLE_CELLS`) at typ and typ_stress outside CI and copies their libraries and netlists under `samples/` |
+| `make constraint-check` | searches the samples' `non_seq_setup` and `non_seq_hold` tables, which signoff does not simulate, again with ngspice at one grid point each, and fails when one is off by more than 5 % or 2 ps |
+| `make samples` | characterises the flip-flops and the latches (`SAMPLE_CELLS`) at typ and typ_stress outside CI and copies their libraries and netlists under `samples/` |
 | `make samples-ci` | copies the cell files of the CI sample under `samples/ci/`, which signoff holds to what CI builds |
 | `make signoff` | runs `signoff run signoff/rageta.toml` |
 
