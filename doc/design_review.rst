@@ -394,9 +394,69 @@ A reviewer with no part in the work read the same documents and the latch extens
      - With a slow closing edge the setup's 10 % push-out rule measures the weakening pass gate, not the capture. setup_falling rise_constraint at D 18.6 ps and GATE 2.5074 ns is written as 253.7 ps against the kit's 138.4 ps. The reference D to Q delay is 172.9 ps, and Q crosses 50 % 201.2 ps after D at 177.6 ps, 210.9 ps at 138.4 ps and 274.9 ps at 50 ps, and still captures in each, while at 0 ps Q never moves. At GATE 1.263 ns the table gives 159.7 ps against the kit's 101.9 ps. The other setup and hold entries lie within about 16 ps of the kit.
      - medium
      - Not changed in this part. The rule is the plan's (a 10 % growth of the delay), and it errs on the safe side, by up to 115 ps at that corner of the table. signoff's setup items pass.
-     - ``part:bench:latch_setup``
+     - ``part:bench:pushout_rule``
    * - L2
      - The pending list and the user guide still said that latches were not built.
      - low
      - Fixed. The row of sg13g2_dlhq_1 left the list, and the user guide describes the latch and its constraint rows.
      - ``signoff/pending``, the user guide
+
+Review of the scan flip-flop and the latch with clear
+-----------------------------------------------------
+
+A reviewer with no part in the work read the same documents and the extension for sg13g2_dllrq_1 and sg13g2_sdfbbp_1 (side states of clock arcs with ``when``, sensitising levels of data and select pins, the worst of two searches, non-sequential constraints, the latch's recovery and removal and the release arc of its clear), together with the own constraint check, and ran about 150 transients at ``typ`` from decks written from the Liberty definitions. S1 to S7 are its findings. S8 was found by signoff on the first build of the scan flip-flop, and S9 by the own check on the same build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - id
+     - finding
+     - severity
+     - done
+     - test, run or pending row
+   * - S1
+     - ``non_seq_hold_rising`` watched Q alone, with Q_N open. Q_N is one inverter after the internal node and Q two, so a partial flip shows in full on Q_N. At SET_B 0.516 ns and RESET_B 1.263 ns the written -162.4 ps let Q dip to 1.079 V while Q_N pulsed to 1.120 V, and a 10 % rule on Q_N puts the value between -118 and -100 ps (the kit gives -135.4 ps). With 20 fF on Q_N, Q itself lost its state at -162.4 ps.
+     - high
+     - Fixed. Every constraint run of a flip-flop loads Q_N with the constraint load (1 fF) as well, and Q_N must end at, or keep to, its own rail. The tables hold for 1 fF on both outputs, which the user guide states. A heavily loaded Q_N is not covered.
+     - ``tests/checks/test_constraint_check.sh`` (the old -162.383 ps must fail), ``make constraint-check``, ``part:bench:constraint_load``
+   * - S2
+     - The own check took its sequences, expectations and output from the bench's plans, so it could not see S1.
+     - high
+     - Fixed. The check derives the non-sequential sequence from the written cell's ``ff`` group alone (``non_seq_sequence``), loads and watches every output of the state, and a unit test holds the bench's plans to it.
+     - ``test_constraint_check.cpp`` ("the check's own non_seq sequence follows Liberty")
+   * - S3
+     - The operating point that asserts the target's asynchronous input (S8) moves constraints through the charge that a clock edge leaves in the stack nodes. D ``setup_rising`` ``fall_constraint`` at 18.6 ps and 18.6 ps was 171.29 ps after a clock capture and 165.62 ps from a released preset, optimistic for a flop in operation. SET_B removal moved the other way (-123.0 ps after a clock edge, -111.0 ps with none).
+     - medium
+     - Fixed. Setup and hold of a data pin reach their stored state through a clock edge, as a flop in operation holds it. Recovery, removal and the non-sequential tables start from the asserted input, as signoff does.
+     - ``test_scan_flop_bench.cpp``, signoff's setup, hold, recovery and removal items of the samples
+   * - S4
+     - The 10 % push-out rule makes ``non_seq_setup`` far larger than the function needs. At SET_B 18.6 ps and RESET_B 2.507 ns the first build wrote 570 ps against the kit's 316.5 ps, while Q still ends low cleanly at 200 ps. This is the mechanism of L1.
+     - low
+     - Not changed. The rule is the plan's and errs on the safe side.
+     - ``part:bench:pushout_rule``
+   * - S5
+     - "Works at the written value plus the limit" adds nothing to the comparison within the limit.
+     - low
+     - Fixed. The cell must work at the written value moved by the bench's search resolution (0.39 ps) to its safe side. The first build's check failed at the written value itself by 0.25 ps (S9).
+     - ``make constraint-check``
+   * - S6
+     - "Disturbed 30 % short" has no floor, so a written 0 can never pass and a value under about 1.3 ps is taken short by less than the bench resolves.
+     - low
+     - Fixed. The short value is the written one less 30 % of its magnitude or the limit, whichever is larger.
+     - ``test_constraint_check.cpp`` (the floor just past where 30 % equals it)
+   * - S7
+     - CI cannot pass until the samples hold the scan flip-flop, because the own check finds nothing to check.
+     - low
+     - Fixed. The change lands with the regenerated samples.
+     - CI
+   * - S8
+     - signoff failed SET_B ``removal_rising`` of the first build at CLK 18.6 ps and SET_B 1.263 ns. The table gave -123.0 ps, and signoff's run from an operating point with SET_B asserted still failed at -114.3 ps. The bench had reached Q = 1 through a clock edge from the cleared state.
+     - medium
+     - Fixed. ``reach`` starts from the asynchronous input that the target asserts, else from the one that gives the wanted state. S3 then made data setup and hold clock their state in again.
+     - ``test_scan_flop_bench.cpp`` ("a scan flop run starts from the asynchronous input that its target asserts"), signoff on the samples
+   * - S9
+     - The own check tested the cell at the written value itself, and the first build's ``non_seq_hold_rising`` failed there: its boundary in the check's decks lay at -162.13 ps against the written -162.38 ps, within the bench's resolution.
+     - low
+     - Fixed by S5.
+     - ``make constraint-check``

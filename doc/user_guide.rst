@@ -125,9 +125,9 @@ Each timing group starts from the kit's template index of its ``cell_rise`` tabl
 Flip-flops
 ~~~~~~~~~~
 
-A cell with an ``ff`` group (sg13g2_dfrbp_1 and sg13g2_dfrbp_2) is planned from that group: the clock (``clocked_on``, rising edge), the data (``next_state``), and the clear and preset, each one pin or its inversion. A latch is planned from its ``latch`` group, as described below. Banks, statetables, ``clocked_on_also`` and ``enable_also`` are refused by name.
+A cell with an ``ff`` group (sg13g2_dfrbp_1, sg13g2_dfrbp_2 and the scan flip-flop sg13g2_sdfbbp_1) is planned from that group: the clock (``clocked_on``, rising edge), the data (``next_state``), and the clear and preset, each one pin or its inversion. Where a cell has both, ``clear_preset_var1`` must be ``H`` or ``L`` and ``clear_preset_var2`` its opposite, and that state holds while both act. A latch is planned from its ``latch`` group, as described below. Banks, statetables, ``clocked_on_also`` and ``enable_also`` are refused by name.
 
-An operating point leaves a flip-flop's stored state to chance, so every transient starts at the operating point with the clear asserted and reaches its state inside the same run. Events follow one slot apart at the template's fastest slew (18.6 ps). A slot is ``settle_ns`` plus the edge's extent plus the load times ``settle_ohms``. The clock only rises while the data give the state that is wanted, and the data move afterwards. The measured edge comes last, at the table's slew. The output must be within ``settled_fraction`` of its rail just before the measured edge and at the end, or the point fails and names the stored state.
+An operating point leaves a flip-flop's stored state to chance, so every transient starts at the operating point with the clear or the preset asserted and reaches its state inside the same run. The operating point asserts the input that the run's target asserts, or else the one that gives the wanted state. Setup and hold of a data pin then reach their stored state through a clock edge, as a flip-flop in operation holds it, while recovery, removal and the non-sequential constraints start from the asserted input with no clock edge. The charge that a clock edge leaves in the stack nodes moves a constraint by several picoseconds (design review S3 and S8). Events follow one slot apart at the template's fastest slew (18.6 ps). A slot is ``settle_ns`` plus the edge's extent plus the load times ``settle_ohms``. The clock only rises while the data give the state that is wanted, and the data move afterwards. The measured edge comes last, at the table's slew. The output must be within ``settled_fraction`` of its rail just before the measured edge and at the end, or the point fails and names the stored state.
 
 .. list-table::
    :header-rows: 1
@@ -144,11 +144,11 @@ An operating point leaves a flip-flop's stored state to chance, so every transie
 
 Only the measured output carries the load, and the other output is open. Loading Q_N with the same load as Q moves CLK to Q by up to 12.8 ps (0.3 pF, slow clock), about 1 %.
 
-A clear or preset group has no ``when``, so each level of CLK and D is a side state. Each side state is first measured at the four corners and the middle of the template. The grid is then measured at the fewest states, taken greedily, whose values come within ``screen_within`` (0.1) of the arcs bound of the slowest state at every one of those points. For sg13g2_dfrbp_1 at ``typ`` two of the four states remain for each group.
+A ``rising_edge`` group leaves out of its side states the one data pin that switches next_state, and takes every level of the other data pins at which that pin does, that its ``when`` allows on both output edges. For sg13g2_sdfbbp_1 the group without ``when`` has six such states (D, SCD or SCE switching), and the group with ``when : "SCE"`` two (SCD switching, D either level). A clear or preset group has no ``when``, so each level of CLK and D is a side state. Each side state is first measured at the four corners and the middle of the template. The grid is then measured at the fewest states, taken greedily, whose values come within ``screen_within`` (0.1) of the arcs bound of the slowest state at every one of those points. For sg13g2_dfrbp_1 at ``typ`` two of the four states remain for each group.
 
 The flip-flop decks run with ``chgtol`` at 1e-17 C (``[run]`` of ``bench/sweeps.toml``). With ngspice's default of 1e-14 C, larger than any node charge of a cell, the truncation error control never limits the step, so a 20 ps output edge after a slow clock was sampled with 18 ps steps and its transition came out 5.6 ps long. The step limit is then 5 ps plus 0.01 of the ramp and load settle, and only bounds flat stretches.
 
-A latch (sg13g2_dlhq_1) is planned from its ``latch`` group: the enable (``enable``, one pin or its inversion) takes the clock's place and ``data_in`` that of ``next_state``. At its operating point a latch is transparent with the enable open and clear and preset released, so its state is known there, and its transients start open and close the enable before they move the data. The ``combinational`` arc from D is measured with the enable held open, and the ``rising_edge`` (or, for an active-low enable, ``falling_edge``) arc from the enable on its opening edge with D already settled. Setup and hold are taken on the closing edge: setup must pass the new level through before the latch closes, measured from the data edge, whose delay to Q then sets the reference, one a constrained slew. Hold must keep the old level. The pulse width is that of a pulse that opens the latch. Recovery and removal of a latch, and constraints with ``when``, are not built yet.
+A latch (sg13g2_dlhq_1) is planned from its ``latch`` group: the enable (``enable``, one pin or its inversion) takes the clock's place and ``data_in`` that of ``next_state``. At its operating point a latch is transparent with the enable open and clear and preset released, so its state is known there, and its transients start open and close the enable before they move the data. The ``combinational`` arc from D is measured with the enable held open, and the ``rising_edge`` (or, for an active-low enable, ``falling_edge``) arc from the enable on its opening edge with D already settled. Setup and hold are taken on the closing edge: setup must pass the new level through before the latch closes, measured from the data edge, whose delay to Q then sets the reference, one a constrained slew. Hold must keep the old level. The pulse width is that of a pulse that opens the latch. A latch with a clear (sg13g2_dllrq_1) has two more arcs from RESET_B. The ``clear`` arc is measured with Q at 1, so a side state where the latch is open with D = 0 is left out. The kit's ``preset`` arc of RESET_B on Q is the release of the clear while the latch is open with D = 1, which Q then follows. Recovery and removal of the clear are taken on the closing edge with the latch open and D = 1. Constraints with ``when`` are not built yet.
 
 Constraints
 ~~~~~~~~~~~
@@ -179,8 +179,18 @@ Setup, hold, recovery, removal and minimum pulse width are searched on the kit's
      - D moves v after GATE falls, and Q must stay at the old level
    * - ``min_pulse_width`` of GATE
      - a high pulse (``rise_constraint``) must pass a new D to Q
+   * - ``recovery_rising`` of a latch's RESET_B
+     - RESET_B is released v before GATE_N rises (closes) with the latch open and D = 1, and Q must rise and stay high, measured from the RESET_B edge
+   * - ``removal_rising`` of a latch's RESET_B
+     - RESET_B is released v after GATE_N rises, and Q must stay low
+   * - ``non_seq_setup_rising`` of SET_B, related RESET_B
+     - both act at the operating point (Q = 1 by ``clear_preset_var1``), SET_B is released v before RESET_B, and Q must fall, measured from the SET_B edge
+   * - ``non_seq_hold_rising`` of SET_B, related RESET_B
+     - both act at the operating point, SET_B is released v after RESET_B, and Q must stay high
 
-A run passes when Q crosses its delay threshold no later than 1.1 times its reference delay after the edge that triggers it (``pushout`` in ``[constraints]``), and ends within 10 % of its rail (``rail_fraction``). For removal, Q must stay within 10 % of its rail. The reference delay is measured once a related slew, with the constrained edge as far away as the widest bracket reaches. Q carries the delay template's least load (1 fF). A pulse drives its pin through the smaller (high pulse) or the larger (low pulse) of two sources, one for each edge, so that edges closer than their own extent overlap as one driver would give them.
+A data pin's setup and hold are searched at the levels of the other data pins that let it move next_state (for D of sg13g2_sdfbbp_1, SCE = 0 and SCD = 0). A select pin moves it at two such levels, one for each level that its edge stores (SCE with SCD = 1 and D = 0, and with SCD = 0 and D = 1), so its tables are searched at both and the larger value of each entry is written. The result file names the levels that gave each entry.
+
+A run passes when Q crosses its delay threshold no later than 1.1 times its reference delay after the edge that triggers it (``pushout`` in ``[constraints]``), and ends within 10 % of its rail (``rail_fraction``). For removal, Q must stay within 10 % of its rail. Q_N must end at, or keep to, its own rail in the same way, because a partial flip of the internal node shows on Q_N first. The reference delay is measured once a related slew, with the constrained edge as far away as the widest bracket reaches. Q and Q_N each carry the delay template's least load (1 fF), so the tables hold for lightly loaded outputs. A heavily loaded Q_N can lose the stored state sooner (``part:bench:constraint_load``). A pulse drives its pin through the smaller (high pulse) or the larger (low pulse) of two sources, one for each edge, so that edges closer than their own extent overlap as one driver would give them.
 
 Each entry starts from its neighbour's result, along a row and back along the next (the first from the kit's value). Both ends of a bracket of plus and minus 200 ps around that value are simulated first and must give one pass and one fail. The bracket doubles up to three times otherwise, and an entry whose bracket never splits fails the table by name. Ten bisection steps then resolve 0.4 ps, and the passing end is written. An additive bracket is needed because a constraint can lie near zero or change sign: the kit gives sg13g2_dfrbp_1 ``hold_rising`` at (18.6 ps, 516 ps) as -2.74 ps, where a bracket of 0.25 to 4 times that value could not hold a true value of +3 ps. Every run is echoed (``rageta_step``), and rageta rebuilds each search from the echoed lines and refuses one whose brackets, bisection steps or result do not follow.
 
@@ -331,6 +341,15 @@ The command prints one line per pin, writes ``capacitance.md`` and ``capacitance
 
 Note that the second deck starts the falling edge from the operating point, whereas the bench's falling edge follows its rising edge after the settle window. A cell with an internal node that settles slowly gives a different falling-edge charge in the two. In sg13g2_nor2_1 the node between the two PMOS devices discharges through the B device in subthreshold while A is high. The A falling-edge charge at ``typ`` grows from 3.056 fF after the 1.207 ns for which the bench holds A high to 3.128 fF after 1 us and 3.135 fF from the operating point.
 
+Constraint check
+----------------
+
+signoff does not simulate ``non_seq_setup`` and ``non_seq_hold`` tables, so ``make constraint-check`` checks them with separate ngspice runs. It runs ``rageta constraint-check --lib FILE --netlists DIR --corner NAME [--profile FILE]`` on the committed samples at each corner (``samples/CORNER/rageta_samples_CORNER.lib`` and ``samples/CORNER/netlist``). Every table of those types in the library is checked at one grid point, the second constrained slew and the third related slew (0.516 ns and 1.263 ns on the kit's 4 by 4 template).
+
+The decks (``bench/templates/check_constraint_deck.sp`` and ``check_constraint_control.sp``) are written apart from the bench's. They hold one run each, with every edge a fixed PWL built from the written library's ``normalized_driver_waveform`` of the pin, and the netlist from the samples. The runs follow the bench's definition of a pass and its load (1 fF on Q). A reference run with the constrained edge 2 ns further on the passing side gives the delay of a switching output. The written value plus and minus four times the limit must then fail at the bottom and pass at the top, and eight bisection steps find the least passing value to 1/32 of the limit. The limit is the larger of 5 % of the written value and 2 ps, the bound of ``[grid]`` in ``bench/sweeps.toml``. The cell must also work at the written value moved by the limit to its safe side, as signoff takes setup and hold, and be disturbed 30 % short of the written value.
+
+The command prints one line per table, writes ``constraint_check.md`` under ``build/report/CORNER/`` and exits with status 1 when a table misses. A table of the kit cell that the written library lacks, a garbled table, a pin without a driver waveform, a library with no table to check, a run whose output does not start at its rail and a failed ngspice run stop the command with status 1. ``tests/checks/test_constraint_check.sh`` feeds it the typ sample with the checked ``non_seq_setup_rising`` entry 10 % high and 10 % low, each of which must fail on that table, and a garbled and an empty library.
+
 Timed path check
 ----------------
 
@@ -392,7 +411,7 @@ Known limits
 Every unmet figure and every part not built stands on ``signoff/pending`` with its reason. CI prints the list, and ``rageta pending`` refuses a list that holds an accuracy gate. In short:
 
 - Only ``typ`` is characterised, and the slow and fast corners are not (``part:corner:slow``, ``part:corner:fast``, ``part:corner:aged_oxide``). The slow corner also needs a longer settle window first. With the window of ``[run]``, sg13g2_nor2_1 A to Y at 18.6 ps slew and 0.3 pF ends 3.3 % short of the rail at ``mos_ss``, 1.08 V and 125 C, where the settling check allows 1 %.
-- The bench builds combinational arcs, flip-flops with a clear and a latch without one. A latch's recovery and removal, constraints with ``when``, the scan flip-flop and three-state cells stop arc planning (``part:cell:*``).
+- The bench builds combinational arcs, flip-flops with a clear, a preset or both, the scan flip-flop and latches with or without a clear. Constraints with ``when`` and three-state cells stop arc planning (``part:cell:sg13g2_ebufn_2``).
 - The written cells carry no power or leakage groups (``part:format:power``).
 - Every cell input is held at p1 = 0.5 (``part:duty:propagation``, ``part:duty:registers``).
 - The sensitivities, the compact model and its fit, the timing report and the proof runs are not built (``part:bench:sensitivities``, ``part:model:*``, ``part:timing:*``, ``part:proof:*``).
