@@ -77,34 +77,15 @@ bool ends_high(bench::Expect expect)
     return expect == bench::Expect::rise || expect == bench::Expect::stay_high;
 }
 
+// One vector a row of a table's values, each row through the Liberty reader's number list
 std::vector<std::vector<double>> table_rows(const liberty::Group& table)
 {
-    std::vector<std::vector<double>> rows;
     const liberty::Attribute* values = table.attribute("values");
     if (!values)
         throw Error(table.where() + ": table has no values");
-    for (const std::string& row : values->values) {
-        std::vector<double> numbers;
-        size_t position = 0;
-        while (position <= row.size()) {
-            size_t comma = row.find(',', position);
-            std::string field = trim(row.substr(position, comma == std::string::npos ? std::string::npos : comma - position));
-            size_t used = 0;
-            double number = 0;
-            try {
-                number = std::stod(field, &used);
-            } catch (const std::exception&) {
-                used = 0;
-            }
-            if (field.empty() || used != field.size() || !std::isfinite(number))
-                throw Error(table.where() + ": '" + field + "' is not a number");
-            numbers.push_back(number);
-            if (comma == std::string::npos)
-                break;
-            position = comma + 1;
-        }
-        rows.push_back(numbers);
-    }
+    std::vector<std::vector<double>> rows;
+    for (const std::string& row : values->values)
+        rows.push_back(liberty::split_numbers(row, table.where()));
     return rows;
 }
 

@@ -78,7 +78,7 @@ echo "----  $label"
 edited non_seq_setup_rising garbled "$work/$label.lib" || fail "$label: could not write the copy"
 if run_check "$label" "$work/$label.lib"; then
   fail "$label: the check passed"
-elif grep -q "is not a number" "$work/$label.txt"; then
+elif grep -q "garbled number .twelve." "$work/$label.txt"; then
   pass "$label fails naming the entry"
 else
   fail "$label: wrong failure"; cat "$work/$label.txt"

@@ -1,5 +1,6 @@
 // own constraint check: limits, waveform interpolation, run verdicts and the boundary search
 #include "bench/sequential.hpp"
+#include "kit_cells.hpp"
 #include "liberty/reader.hpp"
 #include "proof/constraint_check.hpp"
 #include "proof/constraint_run.hpp"
@@ -249,11 +250,7 @@ namespace {
 
 const rageta::liberty::Group& kit_scan_flop()
 {
-    static const rageta::liberty::Group library = rageta::liberty::read_file(
-        "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib");
-    const rageta::liberty::Group* cell = library.group("cell", "sg13g2_sdfbbp_1");
-    REQUIRE(cell != nullptr);
-    return *cell;
+    return kit_cells::typ_cell("sg13g2_sdfbbp_1");
 }
 
 }

@@ -1,5 +1,6 @@
 // latch bench planning
 #include "bench/sequential.hpp"
+#include "kit_cells.hpp"
 #include "liberty/function.hpp"
 #include "liberty/reader.hpp"
 #include "util/error.hpp"
@@ -17,14 +18,9 @@ using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
-const char* kit_typ_liberty = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
-
 const rageta::liberty::Group& kit_cell(const std::string& name)
 {
-    static const rageta::liberty::Group library = rageta::liberty::read_file(kit_typ_liberty);
-    const rageta::liberty::Group* cell = library.group("cell", name);
-    REQUIRE(cell != nullptr);
-    return *cell;
+    return kit_cells::typ_cell(name);
 }
 
 std::string events_text(const Event& event)

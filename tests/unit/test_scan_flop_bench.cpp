@@ -1,5 +1,6 @@
 // scan flip-flop with set and reset: arcs, side states and constraints of sg13g2_sdfbbp_1
 #include "bench/sequential.hpp"
+#include "kit_cells.hpp"
 #include "bench/sequential_bench.hpp"
 #include "liberty/function.hpp"
 #include "liberty/reader.hpp"
@@ -19,14 +20,9 @@ using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
-const char* kit_typ_liberty = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
-
 const rageta::liberty::Group& kit_cell(const std::string& name)
 {
-    static const rageta::liberty::Group library = rageta::liberty::read_file(kit_typ_liberty);
-    const rageta::liberty::Group* cell = library.group("cell", name);
-    REQUIRE(cell != nullptr);
-    return *cell;
+    return kit_cells::typ_cell(name);
 }
 
 // Software flip-flop after the Liberty ff group: clear and preset acting
