@@ -716,19 +716,21 @@ std::vector<ConstraintPlan> plan_constraints(const liberty::Group& kit_cell)
 
                 ConstraintPlan plan = base;
                 State target = resting(flop);
-                if (flop.latch && (plan.timing_type == "recovery" + closing ||
-                                   plan.timing_type == "removal" + closing)) {
-                    // Released before the closing edge, the open latch passes
-                    // data_in, which it then holds; released after it, the
-                    // latch holds the forced state
+                std::string capturing = flop.latch ? closing : "_rising";
+                if (plan.timing_type == "recovery" + capturing || plan.timing_type == "removal" + capturing) {
+                    // Released before the capturing edge, the flip-flop takes
+                    // its data, and the open latch passes data_in and holds
+                    // it; released after it, the forced state stays
                     bool is_clear = plan.pin == flop.clear_pin;
                     if ((!is_clear && plan.pin != flop.preset_pin) || plan.related != flop.clock)
-                        throw Error(where + ": needs clear or preset related to the enable");
+                        throw Error(where + (flop.latch ? ": needs clear or preset related to the enable"
+                                                        : ": needs clear or preset related to the clock"));
                     bool active = is_clear ? flop.clear_level : flop.preset_level;
                     if (rises == active)
                         throw Error(where + ": the table's edge asserts " + plan.pin + " instead of releasing it");
                     bool forced = !is_clear;
-                    target[flop.clock] = flop.clock_level;
+                    if (flop.latch)
+                        target[flop.clock] = flop.clock_level;
                     target[plan.pin] = active;
                     for (const auto& [name, level] : data_for(flop, !forced, target, where))
                         target[name] = level;
@@ -738,11 +740,12 @@ std::vector<ConstraintPlan> plan_constraints(const liberty::Group& kit_cell)
                     for (const Event& event : sequence.before)
                         if (event.pin != plan.pin)
                             plan.before.push_back(event);
-                    plan.related_edge = {flop.clock, !flop.clock_level};
+                    plan.related_edge = {flop.clock, flop.latch ? !flop.clock_level : true};
                     plan.constrained_edge = {plan.pin, !active};
-                    if (plan.timing_type == "recovery" + closing) {
+                    if (plan.timing_type == "recovery" + capturing) {
+                        // An open latch's output answers the release itself
                         plan.sign = -1;
-                        plan.trigger_second = true;
+                        plan.trigger_second = flop.latch;
                         plan.expect = forced ? Expect::fall : Expect::rise;
                     } else {
                         plan.sign = 1;
@@ -751,32 +754,6 @@ std::vector<ConstraintPlan> plan_constraints(const liberty::Group& kit_cell)
                 } else if (flop.latch && plan.timing_type != "min_pulse_width" &&
                            plan.timing_type.rfind("non_seq_", 0) != 0) {
                     throw Error(where + ": timing_type " + plan.timing_type + " of a latch is not built in the bench yet");
-                } else if (plan.timing_type == "recovery_rising" || plan.timing_type == "removal_rising") {
-                    bool is_clear = plan.pin == flop.clear_pin;
-                    if ((!is_clear && plan.pin != flop.preset_pin) || plan.related != flop.clock)
-                        throw Error(where + ": needs clear or preset related to the clock");
-                    bool active = is_clear ? flop.clear_level : flop.preset_level;
-                    if (rises == active)
-                        throw Error(where + ": the table's edge asserts " + plan.pin + " instead of releasing it");
-                    bool forced = !is_clear;
-                    target[plan.pin] = active;
-                    for (const auto& [name, level] : data_for(flop, !forced, target, where))
-                        target[name] = level;
-                    Sequence sequence = reach(flop, forced, target, where);
-                    plan.start = sequence.start;
-                    plan.start[plan.pin] = active;
-                    for (const Event& event : sequence.before)
-                        if (event.pin != plan.pin)
-                            plan.before.push_back(event);
-                    plan.related_edge = {flop.clock, true};
-                    plan.constrained_edge = {plan.pin, !active};
-                    if (plan.timing_type == "recovery_rising") {
-                        plan.sign = -1;
-                        plan.expect = forced ? Expect::fall : Expect::rise;
-                    } else {
-                        plan.sign = 1;
-                        plan.expect = forced ? Expect::stay_high : Expect::stay_low;
-                    }
                 } else if (plan.timing_type == "non_seq_setup_rising" || plan.timing_type == "non_seq_hold_rising" ||
                            plan.timing_type == "non_seq_setup_falling" ||
                            plan.timing_type == "non_seq_hold_falling") {

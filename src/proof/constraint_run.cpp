@@ -23,10 +23,9 @@ namespace rageta::proof {
 
 namespace {
 
-// Deck timing in ns: the first edge after the operating point, the spacing
-// of earlier events, and the time given to the output after the last edge
+// Deck timing in ns: the first edge after the operating point, and the time
+// given to the output after the last edge
 const double base_ns = 0.5;
-const double slot_ns = 3.0;
 const double tail_ns = 3.0;
 // The reference run puts the constrained edge this far on the passing side
 const double reference_extra_ns = 2.0;
@@ -61,7 +60,6 @@ struct TableWork {
     std::map<std::string, std::string> nodes;
     std::vector<std::string> inputs;
     double load_pf = 0;
-    double fast_slew = 0;
     std::map<std::string, std::array<DriverWaveform, 2>> waveforms;
     double reference_delay = 0;
     std::optional<BoundarySearch> search;
@@ -414,7 +412,7 @@ int run_constraint_check(const bench::FlowOptions& options)
         work.reference_delay = delay * 1e9;
     }
 
-    // Bracket ends, the written value and the value 30 % short
+    // Bracket ends, the written value plus the bench's resolution, and the value taken short
     jobs.clear();
     for (const TableWork& work : tables) {
         double written_value = work.check.written, half = span * work.check.tolerance;
