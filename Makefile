@@ -21,7 +21,8 @@ endif
 SAMPLE_CELLS ?= sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_sdfbbp_1
 SAMPLE_CORNERS ?= typ,typ_stress
 
-.PHONY: samples samples-ci all rageta lib test map-check signoff clean-cache fault-tree idvg check-lib cap-check path-check constraint-check
+.PHONY: samples samples-ci all rageta lib test map-check signoff clean-cache fault-tree idvg check-lib cap-check path-check constraint-check \
+	manifest-check print-sample-cells print-sample-corners
 
 all: lib
 
@@ -65,12 +66,35 @@ samples: rageta
 	  done; \
 	  echo "samples: samples/$$corner/rageta_samples_$$corner.lib"; \
 	done
+	@{ cat bench/manifest_header.txt; \
+	  for corner in $$(echo $(SAMPLE_CORNERS) | tr ',' ' '); do \
+	    cat $(BUILD)/samples/bench/$$corner/manifest.txt; \
+	    echo "library $$corner rageta_samples_$$corner.lib $$(sha256sum < samples/$$corner/rageta_samples_$$corner.lib | cut -d' ' -f1)"; \
+	  done; \
+	} > samples/manifest.txt.tmp && mv samples/manifest.txt.tmp samples/manifest.txt
+	@echo "samples: samples/manifest.txt, $$(grep -c '^job ' samples/manifest.txt) jobs"
 	@status=0; $(MAKE) cap-check CELLS=$(SAMPLE_CELLS) CORNERS=$(SAMPLE_CORNERS) BUILD=$(BUILD)/samples \
 	  CMAKE_DIR=$(abspath $(CMAKE_DIR)) || status=$$?; \
 	for corner in $$(echo $(SAMPLE_CORNERS) | tr ',' ' '); do \
 	  cp $(BUILD)/samples/report/$$corner/capacitance.md samples/$$corner/; \
 	  echo "samples: samples/$$corner/capacitance.md"; \
 	done; exit $$status
+
+# Plan the samples' jobs again with the code just built, without ngspice, and
+# hold them and the committed netlists to samples/manifest.txt
+$(BUILD)/sample_cells.toml: FORCE
+	@mkdir -p $(BUILD)
+	@printf 'cells = [%s]\n' "$$(echo '$(SAMPLE_CELLS)' | sed 's/[^,][^,]*/"&"/g; s/,/, /g')" > $@.tmp && mv $@.tmp $@
+
+manifest-check: rageta $(BUILD)/sample_cells.toml
+	$(RAGETA) manifest-check --cells $(BUILD)/sample_cells.toml --corners $(SAMPLE_CORNERS) --manifest samples/manifest.txt \
+	  --samples samples --build $(BUILD)
+
+print-sample-cells:
+	@echo $(SAMPLE_CELLS)
+
+print-sample-corners:
+	@echo $(SAMPLE_CORNERS)
 
 samples-ci: rageta $(if $(CELLS),$(BUILD)/cells.toml)
 	@set -e; for corner in $$(echo $(CORNERS) | tr ',' ' '); do \

@@ -151,12 +151,12 @@ R17 was found by running the first slice on a clean clone and timing a design wi
    * - R17
      - The bench integrated the driver's current over each input edge and the settling after it. Over a whole settle both edges move the same charge, so sg13g2_inv_1 A had 3.749 fF on both edges, with the full Miller charge, where the kit has 2.92 and 2.82 fF.
      - high
-     - The charge is integrated only while the input ramps, per edge (``edge_measures`` in ``src/bench/characterise.cpp``, ``charge_1`` and ``charge_2``). Each edge now starts from the operating point (A9). At the template's second slew this gives 3.01 fF rising and 2.91 fF falling on sg13g2_inv_1 A at typ, and at the fastest slew, the capacitance point since A11, 2.72 and 2.66 fF.
+     - The charge is integrated only while the input ramps, per edge (``edge_measures`` in ``src/bench/characterise.cpp``, ``charge_1`` and ``charge_2``). Each edge now starts from the operating point (A9). At the template's second slew this gives 3.01 fF rising and 2.91 fF falling on sg13g2_inv_1 A at typ, and at the fastest slew, the capacitance point since A11, 2.72 and 2.66 fF. Since C1 the window ends at the input's delay threshold, which gives 2.71 and 2.61 fF.
      - The capacitance check (``make cap-check``) in CI at typ and typ_stress, and its unit tests, among them the inv_1 case.
    * - R18
      - An inverter driver's delay moves by about 9 % per fF, so a 5 % delay bound accepts any inv_1 rise value from 2.17 to 3.23 fF, swapped edges included, and signoff compares a whole-settle charge.
      - high
-     - A second deck, written apart from the bench's, measures the ramp-window charge per edge and holds each written value within 1 %. A kit inv_1 driver drives the real pin and a bisected capacitor, and the delay-equivalent capacitance is reported beside the written value. The driver's delay with the written value must stay within 5 % or 1 ps of its delay with the real pin.
+     - A second deck, written apart from the bench's, measures the ramp-window charge per edge (since C1 up to the delay threshold) and holds each written value within 1 %. A kit inv_1 driver drives the real pin and a bisected capacitor, and the delay-equivalent capacitance is reported beside the written value. The driver's delay with the written value must stay within 5 % or 1 ps of its delay with the real pin.
      - ``make cap-check`` in CI, and the unit tests of the check with swapped values.
    * - R19
      - With one duty cycle on every PMOS group, the model's ageing term is the sum of the groups' sensitivities, which the all-groups training run already fixes, so a model that swaps two groups' sensitivities passes every such point.
@@ -460,3 +460,59 @@ A reviewer with no part in the work read the same documents and the extension fo
      - low
      - Fixed by S5.
      - ``make constraint-check``
+
+Review of the samples' manifest and the pin charge window
+----------------------------------------------------------
+
+The repair of the committed samples added a manifest that CI holds to the code (C2) and moved the end of the pin charge window from the end of the input ramp to the input's delay threshold (C1). One reviewer with no part in the work read the specification, the plan, the earlier findings and both changes, ran the built tool against edited copies of ``bench/`` and of the manifest, and ran six ngspice decks. M1 to M6 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - id
+     - finding
+     - severity
+     - done
+     - test, run or pending row
+   * - C1
+     - The capacitance check missed RESET_B rise of sg13g2_dfrbp_1 and sg13g2_dfrbp_2. A kit inv_1 driver took 28.099 ps into the written 3.93 fF against 26.671 ps into the real pin at typ (1.429 ps where 1.334 ps is allowed), and 28.037 against 26.644 ps at typ_stress. With a gate source of its own on each of the six devices on RESET_B, the charge of the lower half of the ramp gives 3.435 fF and that of the upper half 4.42 fF. The three clear NMOS devices (XN1, XN7 and XN13, each at the bottom of a stack whose upper node is high) draw 0.48 to 0.50 fF each below 50 % and 0.89 to 1.10 fF above it, because their channels form only there and XN1 discharges its stack node from 1.2 to 0.37 V within the ramp. A driver's 50 % delay never sees that charge, and the delay-equivalent capacitance is 3.44 fF. Its 20 to 80 % edge does: a kit inv_1 driver gives the real pin a 23.56 ps edge, a 3.93 fF capacitor 22.43 ps and a 3.44 fF capacitor 20.47 ps (decks of the repair at typ, with CLK = 0 and D = 1).
+     - high
+     - Fixed. The charge is integrated from the start of the straight ramp to the input's delay threshold of the kit header and divided by the swing to it, in the bench (``charge_point_control.sp``, ``sequence_charge_job``) and in the check's second deck. The samples' capacitance check (``make samples``) now passes every pin at both corners. RESET_B rise of sg13g2_dfrbp_1 is written as 3.4702 fF at typ, where the state of the largest charge is now CLK = 1 and D = 0, and a kit inv_1 driver takes 26.762 ps into it against 26.782 ps into the real pin (3.4613 fF, 26.736 against 26.755 ps at typ_stress). sg13g2_dfrbp_2 gives the same figures to 0.001 ps. On the CI cells every written value now lies within 1.5 % of its delay-equivalent capacitance (the CI run's ``capacitance.md``), where the old window lay up to 10 % above it.
+     - ``samples/typ/capacitance.md``, ``samples/typ_stress/capacitance.md``, ``make cap-check`` in CI, ``test_bench_characterise.cpp`` ("the delay threshold gives each edge its share of the swing")
+   * - C2
+     - Five cells exist only as committed samples, which CI never rebuilds. signoff re-simulates their numbers, but nothing failed when a change to a deck template, a sweep, a shift or the stress walk would now write different samples.
+     - high
+     - Fixed. ``make samples`` writes ``samples/manifest.txt`` with the cache key of every job whose plan needs no earlier result, the duty and threshold behind every aged PMOS shift, digests of the sweeps and the profile, and the SHA-256 of each library. The bench fails when it did not run a job that it lists. ``make manifest-check`` in CI plans the same jobs from the kit and the committed netlists without ngspice, rewrites the aged netlists from the listed duties and thresholds, and fails naming the job and both keys, or the job, netlist, input or library that differs. It does not cover the rounds after screening, the refinement rounds, the arc jobs of an aged corner, the code that turns results into tables, or the duty rule alone, and the manifest's header says so.
+     - ``tests/checks/test_manifest_check.sh``, ``test_manifest.cpp``, ``make manifest-check`` in CI
+   * - M1
+     - As first submitted, two unit tests still expected the charge over the whole supply, a test header without delay thresholds threw, and ``samples/ci``, the samples and the ``tool:`` rows held values of the old window (buf_1 A rise 2.1083 fF committed against 1.9179 fF built, -9.0 %, past the 1 % of ``[[rebuilt]]``).
+     - high
+     - Fixed. The tests divide by the swing to the threshold and test unequal thresholds (30 and 60 %) and shares just outside (0, 1]. The samples, ``samples/ci`` and the ``tool:`` rows were rebuilt from the new window.
+     - ``make test``, the CI run
+   * - M2
+     - The threshold window matches a driver's delay at the capacitance point (18.6 ps) only. A kit inv_1 whose input ramps in 2.5074 ns drives sg13g2_buf_1 A with 1 fF on X: its delay into the real pin is 140.0 ps rising and 178.8 ps falling, into the old 2.108 and 2.054 fF 137.9 and 176.7 ps (-1.5 and -1.2 %), and into the new 1.918 and 1.877 fF 132.3 and 171.6 ps (-5.5 and -4.0 %). The pin's slew is 15 to 17 % short with either value.
+     - medium
+     - Open. One Liberty capacitance cannot hold both a fast and a slow driver's view of a pin whose inner stage switches inside a slow edge. The figures stand in ``part:bench:capacitance_slew``, which asks for the check at the slowest slew, with the pin's slew held as well. The timed paths of ``make path-check`` (100 ps input transition) stay within the 10 % bound (the CI run).
+     - ``part:bench:capacitance_slew``; the reviewer's six decks
+   * - M3
+     - The second deck took its window from the bench's ``threshold_share``, so a wrong share would agree with itself. The rise to fall split of sg13g2_nand2_1 B is now 1.3 % (2.6429 and 2.6089 fF), so the same value on both edges passes the 1 % bound and swapped values miss it by 0.02 %.
+     - low
+     - Fixed in part. The check computes the threshold share from the header itself. The 1 % bound is kept: a swap that it cannot see moves a kit inv_1 driver's delay by about 0.1 ps (3.6 ps per fF on nand2_1 B rising).
+     - ``test_capacitance_check.cpp`` (swapped inv_1 values)
+   * - M4
+     - The manifest covered only what enters a cache key. A copy of ``bench/sweeps.toml`` with ``max_added_per_axis`` 1, ``screen_within`` 0.5 or ``bound_pct`` 10 passed, although each would change the samples, and so would a change to the capacitance arithmetic alone. The header and the user guide claimed more.
+     - medium
+     - Fixed. ``input`` lines hold a digest of every sweep value that can change a result (all but the time-out and the transient bounds) and the SHA-256 of the profile, and the check compares them. The header, the user guide and C2 state the classes that are not covered.
+     - ``test_manifest_check.sh`` ("a sweep that enters no deck", ``max_added_per_axis`` 8 to 7)
+   * - M5
+     - Nothing tied the committed libraries to the manifest, so a manifest with the new keys passed against libraries of the old window.
+     - low
+     - Fixed. ``make samples`` adds the SHA-256 of each committed library, and the check compares it.
+     - ``test_manifest_check.sh`` ("a committed library changed")
+   * - M6
+     - The plan's capacitance row, R17 and R18, the samples' capacitance reports and the user guide's 3.4 % split of sg13g2_inv_1 A described the old window. The plan also lists sensitivity runs in the manifest, which are not built.
+     - low
+     - Fixed here and in the user guide, and the reports were rebuilt. The plan's row is superseded by C1. Sensitivity runs will join the manifest with the sensitivity bench (``part:bench:sensitivities``).
+     - this table, ``doc/user_guide.rst``
+

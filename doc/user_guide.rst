@@ -3,7 +3,7 @@ rageta user guide
 
 rageta characterises the IHP SG13G2 standard cells with ngspice on the kit's transistor netlists and writes Liberty from the results. A fresh corner describes the cells as the kit ships them. An aged corner describes the same cells at the end of a mission profile's lifetime, when NBTI has raised the threshold of the stressed PMOS devices. Every number in a written table, capacitance or netlist comes from rageta's own ngspice runs. The kit's Liberty supplies only the header attributes, the cell structure (pins, functions, timing groups and their ``when``) and the table templates.
 
-The design has six stages. This release builds stage 1 (bench) and stage 4 (Liberty) for the CI sample (sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1 and sg13g2_nor2_1) at the kit's typical corner, fresh (``typ``) and aged under the ``stress`` mission profile (``typ_stress``). The flip-flops sg13g2_dfrbp_1 and sg13g2_dfrbp_2 and the latch sg13g2_dlhq_1 are built outside CI by ``make samples`` and committed under ``samples/``, where signoff judges them in CI at both corners. The buffer is in the sample because Yosys's ABC warns "genlib library reader cannot detect the buffer gate" on a library of inverter, NAND and NOR alone, and ``make map-check`` fails on any warning. Duty-cycle propagation, the compact ageing model and its fit, the port timing report and the proof runs are not built yet and stand on the pending list.
+The design has six stages. This release builds stage 1 (bench) and stage 4 (Liberty) for the CI sample (sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1 and sg13g2_nor2_1) at the kit's typical corner, fresh (``typ``) and aged under the ``stress`` mission profile (``typ_stress``). The flip-flops sg13g2_dfrbp_1 and sg13g2_dfrbp_2, the scan flip-flop sg13g2_sdfbbp_1 and the latches sg13g2_dlhq_1 and sg13g2_dllrq_1 are built outside CI by ``make samples`` and committed under ``samples/``, where signoff judges them in CI at both corners and ``make manifest-check`` holds them to the code (see Committed samples). The buffer is in the sample because Yosys's ABC warns "genlib library reader cannot detect the buffer gate" on a library of inverter, NAND and NOR alone, and ``make map-check`` fails on any warning. Duty-cycle propagation, the compact ageing model and its fit, the port timing report and the proof runs are not built yet and stand on the pending list.
 
 Running rageta
 --------------
@@ -28,6 +28,10 @@ You need ngspice, Yosys, OpenSTA and ``signoff`` on the PATH and the kit under `
      - checks the written pin capacitances of each corner of ``CORNERS`` with a second deck and a kit driver (see below)
    * - ``make path-check``
      - times the designs of ``tests/cases/paths/`` with each written library in OpenSTA and in ngspice, and fails when a path misses by more than 10 % (see below)
+   * - ``make samples``
+     - characterises the five sample cells at ``typ`` and ``typ_stress`` on all cores, copies their libraries, netlists and capacitance reports under ``samples/`` and writes ``samples/manifest.txt``
+   * - ``make manifest-check``
+     - plans the samples' jobs again with the code just built, without ngspice, and fails when a cache key or a committed netlist differs from ``samples/manifest.txt``
    * - ``make map-check``
      - maps the ISCAS-85 c17 design (``tests/cases/map/c17.v``) with each written Liberty through Yosys and fails on any error or warning
    * - ``make signoff``
@@ -99,7 +103,7 @@ The thresholds are read from the kit's Liberty header, never typed in. At ``typ`
    * - ``rise_transition``, ``fall_transition``
      - time between the output's slew thresholds, divided by the derate
    * - ``rise_capacitance``, ``fall_capacitance``
-     - charge drawn from the driver while a straight input ramp runs from 0 to 100 %, divided by the supply, with the output loaded, in a job of its own for each side state, at the template point named in ``[capacitance]`` (the fastest slew of the template, 18.6 ps, and its second load). The rising edge gives ``rise_capacitance`` and the falling edge ``fall_capacitance``. The largest value over the pin's timing groups and side states is written. The charge is not taken over the whole settle, because over a whole settle both edges move the same charge and the value carries the full Miller charge of the output swing. The fastest slew is used because a slow ramp lets an internal stage switch inside the window. At 96.6 ps the window of sg13g2_buf_1 A holds the Miller charge of its first stage and gives 2.76 fF, where the real pin loads a kit sg13g2_inv_1 driver like 1.98 fF. A kit inv_1 driving one inv_1 input gives a 17.8 ps edge (20 to 80 %) at 18.6 ps input slew. The ramp is straight here, unlike the driver edge of the tables, because the tail of the shaped edge also lets the output swing inside the window. Over the shaped edge sg13g2_buf_1 A read 2.78 fF against a delay-equivalent 1.90 fF, and four of the six pins failed the capacitance check. On sg13g2_inv_1 A at ``typ`` the window gives 2.72 fF rising and 2.66 fF falling (3.01 and 2.91 fF at 96.6 ps), and the whole settle 3.75 fF on both edges. No capacitance range is written, because the bench sees only the sensitising side states.
+     - charge drawn from the driver from the start of a straight input ramp to the input's delay threshold, divided by the swing to that threshold (50 % of the supply at ``typ``), with the output loaded, in a job of its own for each side state, at the template point named in ``[capacitance]`` (the fastest slew of the template, 18.6 ps, and its second load). The rising edge gives ``rise_capacitance`` and the falling edge ``fall_capacitance``. The largest value over the pin's timing groups and side states is written. The charge is not taken over the whole settle, because over a whole settle both edges move the same charge and the value carries the full Miller charge of the output swing. It is not taken to the end of the ramp either, because a driver's delay never sees the charge that the pin draws after it has crossed its delay threshold. On RESET_B of sg13g2_dfrbp_1 rising, the three clear NMOS devices (XN1, XN7 and XN13, each at the bottom of a stack whose upper node is high) form their channels only in the upper half of the ramp, and XN1 discharges its stack node from 1.2 to 0.37 V within it. The whole ramp gave 3.93 fF, where the lower half gives 3.44 fF and a kit inv_1 driver sees the delay of 3.44 fF (design review C1). The fastest slew is used because a slow ramp lets an internal stage switch inside the window. At 96.6 ps the window of sg13g2_buf_1 A holds the Miller charge of its first stage and gives 2.76 fF, where the real pin loads a kit sg13g2_inv_1 driver like 1.98 fF. A kit inv_1 driving one inv_1 input gives a 17.8 ps edge (20 to 80 %) at 18.6 ps input slew. The ramp is straight here, unlike the driver edge of the tables, because the tail of the shaped edge also lets the output swing inside the window. Over the shaped edge sg13g2_buf_1 A read 2.78 fF against a delay-equivalent 1.90 fF, and four of the six pins failed the capacitance check. On sg13g2_inv_1 A at ``typ`` the window gives 2.71 fF rising and 2.61 fF falling (the whole ramp gave 2.72 and 2.66 fF), and the whole settle 3.75 fF on both edges. Note that a pin whose charge grows after its delay threshold makes its driver's output transition longer than a capacitor of the written value does. A kit inv_1 driving RESET_B of sg13g2_dfrbp_1 gives the pin a 23.56 ps edge, and a 3.44 fF capacitor 20.47 ps (design review C1, ``part:bench:capacitance_slew``). No capacitance range is written, because the bench sees only the sensitising side states.
    * - settling
      - the output must be within ``settled_fraction`` of its rail before each input edge and at the end of its transient, or the point fails
 
@@ -140,7 +144,7 @@ An operating point leaves a flip-flop's stored state to chance, so every transie
    * - ``clear`` RESET_B to Q, ``preset`` RESET_B to Q_N
      - Q is set to 1 by a clock edge, CLK and D move to the side state, then RESET_B falls
    * - pin capacitance
-     - a straight ramp of the pin, rising and falling, after the events that reach each level of the other inputs and each stored state, the largest value written
+     - a straight ramp of the pin, rising and falling, after the events that reach each level of the other inputs and each stored state, charge to the delay threshold, the largest value written
 
 Only the measured output carries the load, and the other output is open. Loading Q_N with the same load as Q moves CLK to Q by up to 12.8 ps (0.3 pF, slow clock), about 1 %.
 
@@ -270,7 +274,11 @@ Outputs
    * - ``build/bench/CORNER/CELL.json``
      - tables, final index, added points with their reasons, unresolved centres, the points of every job (``chunks``), constraint tables with every search step, transient count, pin capacitances and, when aged, the profile's name, file and SHA-256, the stress map, and the duty cycle, threshold and shift of every PMOS
    * - ``samples/CORNER/rageta_samples_CORNER.lib``, ``samples/CORNER/netlist/CELL.sp``
-     - the cells built outside CI (``SAMPLE_CELLS``, the two flip-flops) and the netlists that they were measured on, written by ``make samples`` into ``build/samples`` and copied here; committed, and judged by signoff in CI
+     - the cells built outside CI (``SAMPLE_CELLS``, the five sample cells) and the netlists that they were measured on, written by ``make samples`` into ``build/samples`` and copied here; committed, and judged by signoff in CI
+   * - ``samples/manifest.txt``
+     - the cache keys of the samples' jobs whose plan needs no earlier result, and the duty and threshold behind every aged PMOS shift; written by ``make samples`` and held to the code by ``make manifest-check`` in CI
+   * - ``build/bench/CORNER/manifest.txt``
+     - the same lists for the cells of one bench run, which ``make samples`` concatenates
    * - ``samples/ci/CORNER/CELL.lib``
      - the cell files of the CI sample as ``make samples-ci`` copied them from a build; committed, and held by signoff's ``[[rebuilt]]`` to what CI has just built, within 1 % or 0.5 ps
    * - ``build/bench/shift_method.txt``
@@ -308,7 +316,7 @@ Capacitance check
 
 ``make cap-check`` runs ``rageta capacitance-check --cells FILE --corner NAME [--profile FILE]`` for each corner of ``CORNERS``. It reads the written ``rise_capacitance`` and ``fall_capacitance`` of every input pin from ``build/lib/CORNER/cells/CELL.lib`` through rageta's Liberty reader, so the check judges what was written. Every run goes through the bench's job runner and cache. The decks of a combinational pin are simulated at the capacitance point of each timing group whose related pin is the checked pin, and at each of its side states. Flip-flop pins are described below.
 
-The second deck (``bench/templates/charge_deck.sp`` and ``charge_control.sp``) is written apart from the bench's. Each edge is a transient of its own that starts from the operating point. A PWL source ramps the pin through a 0 V sense source, and the cell is the corner's netlist (``build/lib/CORNER/netlist/CELL.sp``) with its output loaded. A current-controlled current source copies the sense current into a 1 fF integrator, which is held at 0 V at the operating point so that the cell's standing leakage leaves no offset. The charge between the start and the end of the ramp, divided by the supply, is taken as the pin's capacitance for that edge, and the largest value over timing groups and side states must lie within 1 % of the written value. The rise to fall split of sg13g2_inv_1 A is 3.4 %, so values written with the edges swapped fail.
+The second deck (``bench/templates/charge_deck.sp`` and ``charge_control.sp``) is written apart from the bench's. Each edge is a transient of its own that starts from the operating point. A PWL source ramps the pin through a 0 V sense source, and the cell is the corner's netlist (``build/lib/CORNER/netlist/CELL.sp``) with its output loaded. A current-controlled current source copies the sense current into a 1 fF integrator, which is held at 0 V at the operating point so that the cell's standing leakage leaves no offset. The charge between the start of the ramp and its delay threshold, divided by the swing to the threshold, is taken as the pin's capacitance for that edge, and the largest value over timing groups and side states must lie within 1 % of the written value. The check takes the threshold from the Liberty header itself, not from the bench. The rise to fall split of sg13g2_inv_1 A is 4.0 % (2.7201 and 2.6150 fF in the second deck at ``typ``), so values written with the edges swapped fail. The split of sg13g2_nand2_1 B is only 1.3 %, and a swap there would move a kit inv_1 driver's delay by about 0.1 ps, which the 1 % bound does not resolve (design review M3).
 
 The driver test (``drive_deck.sp`` and ``drive_control.sp``) places the kit's own sg13g2_inv_1, unaged and renamed to ``rageta_drive_inv_1``, in front of the pin. Its input ramps at the capacitance point's slew, and the cell is held at the side state and output load of the timing group. The driver's delay from its input to the pin is measured between the delay thresholds of the Liberty header, once with the pin rising and once with it falling. The same driver is then loaded with a capacitor of the written value, and its delay must lie within 5 % or 1 ps, whichever is larger, of the delay with the real pin. ``rise_capacitance`` is judged with the pin rising. Where a pin has several side states, the state with the largest delay is used.
 
@@ -340,6 +348,54 @@ The delay-equivalent capacitance is the capacitor that gives the driver the same
 The command prints one line per pin, writes ``capacitance.md`` and ``capacitance.csv`` under ``build/report/CORNER/`` and exits with status 1 on any miss. A written or kit value that is missing, zero, negative or not a number fails its edge, and so do a cell file that cannot be read and a missing delay or bisection result. A missing netlist or kit file, an ngspice run that fails and output that cannot be parsed stop the command with status 1.
 
 Note that the second deck starts the falling edge from the operating point, whereas the bench's falling edge follows its rising edge after the settle window. A cell with an internal node that settles slowly gives a different falling-edge charge in the two. In sg13g2_nor2_1 the node between the two PMOS devices discharges through the B device in subthreshold while A is high. The A falling-edge charge at ``typ`` grows from 3.056 fF after the 1.207 ns for which the bench holds A high to 3.128 fF after 1 us and 3.135 fF from the operating point.
+
+Committed samples
+-----------------
+
+The flip-flops, the scan flip-flop and the latches are too slow to characterise in CI, so ``make samples`` builds them outside it and their files are committed under ``samples/``. The bench of one corner needs these transients (``make samples``, bounds in ``[transients]`` of ``bench/sweeps.toml``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - cell
+     - ``typ``
+     - ``typ_stress``
+     - bound
+   * - sg13g2_dfrbp_1
+     - 2,426
+     - 2,404
+     - 2,700
+   * - sg13g2_dfrbp_2
+     - 2,426
+     - 2,406
+     - 2,700
+   * - sg13g2_dlhq_1
+     - 1,368
+     - 1,368
+     - 2,700
+   * - sg13g2_dllrq_1
+     - 2,325
+     - 2,312
+     - 3,000
+   * - sg13g2_sdfbbp_1
+     - 7,259
+     - 6,889
+     - 9,000
+
+From an empty cache the ``typ`` corner took 2,723 s on six cores and ``typ_stress`` 1,828 s on eight cores. These are the runs behind the committed samples, whose ``typ`` charge runs were repeated after the change of the charge window (design review C1) in 144 s. ``make samples`` uses every core. It copies the merged libraries, the netlists and the capacitance reports under ``samples/`` and writes ``samples/manifest.txt``.
+
+CI cannot rebuild the samples, so ``make manifest-check`` holds them to the code instead. For each sample cell and corner, the bench lists every job whose plan needs no earlier result, together with its cache key: the side-state screening, the first grid round of the arcs that skip screening, the capacitance points of gate arcs with one side state, the flip-flop charge runs, the constraint searches with their first brackets, and at an aged corner the stress walk and the PMOS threshold runs. The bench fails if it did not run a job that it lists. ``make samples`` puts the lists of both corners into ``samples/manifest.txt``, with the duty and threshold behind every aged PMOS shift, a digest of the sweep values and of the mission profile, and the SHA-256 of each committed library.
+
+``make manifest-check`` runs ``rageta manifest-check``, which plans the same jobs with the code just built, from the kit and the committed netlists, and starts no ngspice. It rewrites each aged netlist from the manifest's duties and thresholds and requires the committed netlist to be the same byte for byte, and it requires the fresh netlists to be the kit's subcircuits. It then compares the manifest with its own plan and prints one line for every difference. After a one-letter change to a comment of ``bench/templates/constraint_control.sp``, 378 constraint jobs differ, the first of them so:
+
+.. code-block:: text
+
+   manifest-check: MISS job 'sg13g2_dfrbp_1 CLK min_pulse_width rise_constraint part 0 (typ)' (typ, sg13g2_dfrbp_1): samples/manifest.txt:65 holds key 0f7442a372f12d737a75f793d17ffd0c767b7f96ece9ee3b57c6220066cb313b, the code plans f8d05b352e4c3275bf046a92583846039f98aef9e976d7be4e5c1b367c24bb9a
+
+A job that the code plans but the manifest lacks, a manifest job that the code does not plan, a changed sweep or profile digest, and a library whose SHA-256 differs fail in the same way. A missing or garbled manifest stops the command. When it fails, rebuild the samples with ``make samples`` and commit the result.
+
+The manifest does not cover the grid rounds after screening and the refinement rounds, whose points depend on earlier results, or any arc job of an aged corner, which replays the fresh corner's points. Nor does it cover the code that turns results into tables and capacitances (screening and refinement decisions, the charge arithmetic, the constraint readback and the Liberty writer), because that code enters no key. A change to the duty rule alone is not seen either, because the check reads the duties from the manifest.
 
 Constraint check
 ----------------
@@ -416,4 +472,4 @@ Every unmet figure and every part not built stands on ``signoff/pending`` with i
 - Every cell input is held at p1 = 0.5 (``part:duty:propagation``, ``part:duty:registers``).
 - The sensitivities, the compact model and its fit, the timing report and the proof runs are not built (``part:bench:sensitivities``, ``part:model:*``, ``part:timing:*``, ``part:proof:*``).
 - Of the three planted faults, only ``shift_on_nmos`` is built (``part:fault:nand_rule``, ``part:fault:n_times_10``).
-- signoff compares the mean of a pin's rise and fall capacitance with its own charge over a whole settle, within a factor of 1.35. That charge carries the full Miller charge, so sg13g2_inv_1 A and sg13g2_buf_1 A fail it at both corners (a factor of 1.39 and 1.36 at ``typ``). Their items stand on the pending list as ``tool:`` rows, and ``make cap-check`` stands in for them.
+- signoff compares the mean of a pin's rise and fall capacitance with its own charge over a whole settle, within a factor of 1.35. That charge carries the full Miller charge, so 20 pin items fail it, among them sg13g2_inv_1 A and sg13g2_buf_1 A at both corners (a factor of 1.41 and 1.47 at ``typ``) and CLK of every flip-flop (1.45 to 1.46). They stand on the pending list as ``tool:`` rows, and the capacitance check stands in for them (``make cap-check`` in CI, and ``samples/CORNER/capacitance.md`` for the samples).

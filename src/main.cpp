@@ -24,6 +24,7 @@ const char* usage =
     "       rageta constraint-check --lib FILE --netlists DIR --corner NAME [--profile FILE] [--build DIR]\n"
     "       rageta cells   --cells FILE [--names]\n"
     "       rageta edge-shape --corner NAME --out FILE [--build DIR]\n"
+    "       rageta manifest-check --cells FILE --corners A,B --manifest FILE --samples DIR [--build DIR]\n"
     "       rageta pending FILE\n"
     "       rageta run-job FOLDER\n";
 
@@ -55,6 +56,12 @@ rageta::bench::FlowOptions parse_options(int argc, char** argv)
             options.written_library = value;
         else if (flag == "--netlists")
             options.netlist_dir = value;
+        else if (flag == "--manifest")
+            options.manifest_file = value;
+        else if (flag == "--samples")
+            options.samples_dir = value;
+        else if (flag == "--corners")
+            options.corners = value;
         else
             throw rageta::Error("unknown option " + flag + "\n" + usage);
     }
@@ -107,6 +114,11 @@ int main(int argc, char** argv)
             rageta::bench::require_cells_in_cdl(rageta::bench::kit_from_environment(), cells);
             std::cout << "cells: " << cells.size() << " cells of " << options.cells_file << " are in the kit CDL\n";
             return 0;
+        }
+        if (command == "manifest-check") {
+            if (options.corners.empty() || options.manifest_file.empty() || options.samples_dir.empty())
+                throw rageta::Error(std::string("manifest-check needs --corners, --manifest and --samples\n") + usage);
+            return rageta::bench::run_manifest_check(options);
         }
         if (options.corner.empty())
             throw rageta::Error(std::string("--corner is required\n") + usage);

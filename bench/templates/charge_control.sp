@@ -5,9 +5,9 @@ set num_threads=1
 source deck.sp
 tran {{tstep}} {{tstop}} 0 {{tstep}}
 
-* integrator reading at the start and end of the ramp
+* integrator reading at the start of the ramp and at its delay threshold
 meas tran before find v(charge) at={{start}}
-meas tran after find v(charge) at={{ramp_end}}
+meas tran after find v(charge) at={{threshold}}
 echo "rageta_point 0 $&before $&after"
 quit
 .endc

@@ -5,9 +5,9 @@ set num_threads=1
 source deck.sp
 tran {{tstep}} {{tstop}} 0 {{tstep}}
 
-* integrator reading at the start and end of the ramp, stored output at its start
+* integrator reading at the start of the ramp and at its delay threshold, stored output at its start
 meas tran before find v(charge) at={{start}}
-meas tran after find v(charge) at={{ramp_end}}
+meas tran after find v(charge) at={{threshold}}
 meas tran stored find v({{output_node}}) at={{start}}
 echo "rageta_point 0 $&before $&after $&stored"
 quit

@@ -81,6 +81,20 @@ void require_header_thresholds(const DriverEdges& edges, const Header& header, c
                     " %; rerun rageta edge-shape");
 }
 
+BenchSetup bench_setup(const std::string& root, const std::string& corner, const KitCorner& kit_corner_entry,
+                       const liberty::Group& kit_library)
+{
+    BenchSetup setup;
+    setup.corner = corner;
+    setup.model_section = kit_corner_entry.model_section;
+    setup.header = read_header(kit_library);
+    setup.sweeps = load_sweeps(root + "/bench/sweeps.toml");
+    setup.templates_dir = root + "/bench/templates";
+    setup.edges = load_driver_edges(root + "/bench/edge_shape.toml");
+    require_header_thresholds(setup.edges, setup.header, root + "/bench/edge_shape.toml");
+    return setup;
+}
+
 std::vector<ArcPlan> plan_arcs(const liberty::Group& kit_cell)
 {
     std::vector<std::string> inputs;
@@ -371,8 +385,8 @@ void build_job(StateJob& work, const BenchSetup& setup, const std::string& deck_
 }
 
 // The pin charge is taken with a straight ramp, apart from the shaped edge of
-// the tables, because a ramp that ends sooner keeps the Miller charge of a
-// late output swing out of the window, as a driver's delay does.
+// the tables, and only up to the input's delay threshold, because a driver's
+// delay never sees the charge that the pin draws after that crossing.
 struct ChargeJob {
     ArcWork* arc = nullptr;
     size_t state = 0;
@@ -397,6 +411,8 @@ void build_charge_job(ChargeJob& work, const BenchSetup& setup, const std::strin
     fields["slew_upper"] = spice_number(h.slew_upper * 100);
     fields["load"] = spice_number(load * 1e-12);
     fields["ramp"] = spice_number(slew * 1e-9 * h.derate / (h.slew_upper - h.slew_lower));
+    fields["rise_share"] = spice_number(threshold_share(h, true));
+    fields["fall_share"] = spice_number(threshold_share(h, false));
     fields["out"] = out;
     std::string deck = render_template("arc_deck.sp", deck_template, fields);
     std::string control = render_template("charge_point_control.sp", control_template, fields);
@@ -428,6 +444,15 @@ void require_settled(const double (&measured)[4], bool inverting, const Header& 
                         spice_number(measured[k]) + " V, expected " + spice_number(expected[k]) + " V)");
 }
 
+}
+
+double threshold_share(const Header& header, bool rising)
+{
+    double share = rising ? header.input_rise : 1 - header.input_fall;
+    if (!(share > 0 && share <= 1))
+        throw Error("the input delay threshold of the " + std::string(rising ? "rising" : "falling") +
+                    " edge lies at " + spice_number(share * 100) + " % of its swing, outside (0, 100] %");
+    return share;
 }
 
 Quantities point_quantities(const std::vector<double>& v, bool inverting, const Header& h, double settled_fraction,
@@ -467,8 +492,8 @@ PinCapacitance pin_charge_capacitance(const std::vector<double>& v, bool inverti
 
     // The driver sources charge on the rising edge, so its branch current is negative there.
     PinCapacitance capacitance;
-    capacitance.rise = -v[0] / h.vdd * 1e12;
-    capacitance.fall = v[3] / h.vdd * 1e12;
+    capacitance.rise = -v[0] / (h.vdd * threshold_share(h, true)) * 1e12;
+    capacitance.fall = v[3] / (h.vdd * threshold_share(h, false)) * 1e12;
     if (!(capacitance.rise > 0) || !(capacitance.fall > 0))
         throw Error(where + ": input charge has the wrong sign (" + spice_number(v[0]) + " C, " + spice_number(v[3]) +
                     " C)");
@@ -780,14 +805,26 @@ Quantities arc_quantities(const ArcWork& arc, size_t state, const std::vector<do
 
 }
 
-std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const BenchSetup& setup, Runner& runner)
+namespace {
+
+std::map<std::string, std::string> load_templates(const BenchSetup& setup)
 {
     std::map<std::string, std::string> templates;
-    for (const char* name : {"arc_deck", "arc_control", "sequence_deck", "sequence_control", "constraint_control"})
+    for (const char* name : {"arc_deck", "arc_control", "sequence_deck", "sequence_control", "constraint_control",
+                             "charge_point_control", "sequence_charge_control"})
         templates[name] = read_text(setup.templates_dir + "/" + name + ".sp");
+    return templates;
+}
 
+using Replay = std::vector<std::pair<size_t, std::vector<std::vector<std::vector<Point>>>>>;
+
+// Arcs of every cell at their template. An aged corner starts from the fresh
+// corner's final index and refines on top of it with a budget of its own, so
+// that every fresh entry has a simulated aged twin to compare with. It
+// measures the side states that the fresh corner kept.
+std::vector<ArcWork> start_arcs(const std::vector<CellInput>& cells, const BenchSetup& setup, Replay& replay)
+{
     std::vector<ArcWork> arcs;
-    std::vector<std::pair<size_t, std::vector<std::vector<std::vector<Point>>>>> replay;
     for (const CellInput& cell : cells) {
         bool sequential = is_sequential(*cell.kit_cell);
         FlipFlop flop;
@@ -812,10 +849,6 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
                 for (const State& side : plan.states)
                     arc.sequences.push_back(arc_sequences(flop, plan, side));
 
-            // An aged corner starts from the fresh corner's final index and
-            // refines on top of it with a budget of its own, so that every
-            // fresh entry has a simulated aged twin to compare with. It
-            // measures the side states that the fresh corner kept.
             if (cell.fresh) {
                 const ArcResult* fresh = nullptr;
                 for (const ArcResult& candidate : cell.fresh->arcs)
@@ -843,23 +876,161 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
             arcs.push_back(arc);
         }
     }
+    return arcs;
+}
+
+// A fresh arc with more than one side state screens them first
+bool screens(const ArcWork& arc)
+{
+    return !arc.cell->fresh && arc.result.plan.states.size() >= 2;
+}
+
+std::vector<Job> screening_jobs(std::vector<ArcWork>& arcs, const BenchSetup& setup,
+                                const std::map<std::string, std::string>& templates, Runner& runner,
+                                std::vector<std::pair<ArcWork*, size_t>>& screened)
+{
+    std::vector<Job> jobs;
+    for (ArcWork& arc : arcs) {
+        if (!screens(arc))
+            continue;
+        for (size_t state = 0; state < arc.result.plan.states.size(); ++state) {
+            Job job = arc_job(arc, state, screening_points(arc.result.plan), setup, templates);
+            job.name += " screening";
+            runner.prepare(job);
+            jobs.push_back(job);
+            screened.push_back({&arc, state});
+        }
+    }
+    return jobs;
+}
+
+// Jobs of every point of an arc that no run has measured yet, split so that
+// every core has a job
+void add_round_jobs(ArcWork& arc, const BenchSetup& setup, const std::map<std::string, std::string>& templates,
+                    Runner& runner, std::vector<Job>& jobs, std::vector<std::pair<ArcWork*, size_t>>& owners,
+                    std::vector<std::vector<Point>>& job_points)
+{
+    std::vector<Point> points = needed_points(arc.result);
+    for (size_t state = 0; state < arc.result.plan.states.size(); ++state) {
+        std::vector<Point> missing;
+        for (const Point& point : points)
+            if (!arc.measured[state].count(point) && std::find(missing.begin(), missing.end(), point) == missing.end())
+                missing.push_back(point);
+        if (missing.empty())
+            continue;
+        size_t chunk = static_cast<size_t>(setup.sweeps.points_per_job);
+        for (size_t first = 0; first < missing.size(); first += chunk) {
+            std::vector<Point> part(missing.begin() + first, missing.begin() + std::min(missing.size(), first + chunk));
+            Job job = arc_job(arc, state, part, setup, templates);
+            runner.prepare(job);
+            jobs.push_back(job);
+            owners.push_back({&arc, state});
+            job_points.push_back(part);
+        }
+    }
+}
+
+// Charge at the capacitance point, one job a side state of every gate arc
+std::vector<ChargeJob> charge_work(std::vector<ArcWork>& arcs, const BenchSetup& setup,
+                                   const std::map<std::string, std::string>& templates, Runner& runner)
+{
+    std::vector<ChargeJob> work;
+    for (ArcWork& arc : arcs) {
+        if (arc.sequential)
+            continue;
+        for (size_t state = 0; state < arc.result.plan.states.size(); ++state) {
+            ChargeJob charge;
+            charge.arc = &arc;
+            charge.state = state;
+            charge.inverting = state_inverts(arc, state);
+            build_charge_job(charge, setup, templates.at("arc_deck"), templates.at("charge_point_control"));
+            runner.prepare(charge.job);
+            work.push_back(charge);
+        }
+    }
+    return work;
+}
+
+struct FlopCharge {
+    const CellInput* cell = nullptr;
+    std::string pin;
+    std::array<bool, 2> stored{};
+    Job job;
+};
+
+// Flip-flop inputs: every level of the other inputs and both stored states
+std::vector<FlopCharge> flop_charge_work(const std::vector<CellInput>& cells, const BenchSetup& setup,
+                                         const std::map<std::string, std::string>& templates, Runner& runner)
+{
+    std::vector<FlopCharge> work;
+    for (const CellInput& cell : cells) {
+        if (!is_sequential(*cell.kit_cell))
+            continue;
+        FlipFlop flop = read_flip_flop(*cell.kit_cell);
+        ArcPlan first = plan_flip_flop_arcs(*cell.kit_cell).at(0);
+        double slew = first.index_1.at(setup.sweeps.capacitance_slew_index);
+        double load = first.index_2.at(setup.sweeps.capacitance_load_index);
+        for (const std::string& pin : flop.inputs)
+            for (const State& side : charge_states(flop, pin))
+                for (bool stored : {false, true}) {
+                    FlopCharge charge;
+                    charge.cell = &cell;
+                    charge.pin = pin;
+                    charge.stored = charge_stored_states(flop, pin, side, stored);
+                    charge.job = sequence_charge_job(cell, flop, pin, side, stored, slew, load, first.index_1.at(0),
+                                                     setup, templates.at("sequence_deck"),
+                                                     templates.at("sequence_charge_control"));
+                    runner.prepare(charge.job);
+                    work.push_back(charge);
+                }
+    }
+    return work;
+}
+
+struct ConstraintWork {
+    const CellInput* cell = nullptr;
+    ConstraintPlan plan;
+    std::vector<Job> jobs;
+};
+
+// Constraint tables of the flip-flops, one job a related slew, so that no
+// job holds a whole table's 200 runs against the time-out backstop
+std::vector<ConstraintWork> constraint_work(const std::vector<CellInput>& cells, const BenchSetup& setup,
+                                            const std::map<std::string, std::string>& templates, Runner& runner)
+{
+    std::vector<ConstraintWork> work;
+    for (const CellInput& cell : cells) {
+        if (!is_sequential(*cell.kit_cell))
+            continue;
+        for (const ConstraintPlan& plan : plan_constraints(*cell.kit_cell)) {
+            ConstraintWork constraint;
+            constraint.cell = &cell;
+            constraint.plan = plan;
+            for (size_t part = 0; part < constraint_parts(plan).size(); ++part) {
+                Job job = constraint_job(cell, plan, setup, templates.at("sequence_deck"),
+                                         templates.at("constraint_control"), static_cast<int>(part));
+                runner.prepare(job);
+                constraint.jobs.push_back(job);
+            }
+            work.push_back(constraint);
+        }
+    }
+    return work;
+}
+
+}
+
+std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const BenchSetup& setup, Runner& runner)
+{
+    std::map<std::string, std::string> templates = load_templates(setup);
+    Replay replay;
+    std::vector<ArcWork> arcs = start_arcs(cells, setup, replay);
 
     // Screen side states at the template's corners and middle
     std::map<std::string, long> transients;
     {
         std::vector<std::pair<ArcWork*, size_t>> screened;
-        std::vector<Job> jobs;
-        for (ArcWork& arc : arcs) {
-            if (arc.cell->fresh || arc.result.plan.states.size() < 2)
-                continue;
-            for (size_t state = 0; state < arc.result.plan.states.size(); ++state) {
-                Job job = arc_job(arc, state, screening_points(arc.result.plan), setup, templates);
-                job.name += " screening";
-                runner.prepare(job);
-                jobs.push_back(job);
-                screened.push_back({&arc, state});
-            }
-        }
+        std::vector<Job> jobs = screening_jobs(arcs, setup, templates, runner, screened);
         if (!jobs.empty()) {
             std::cout << "bench: " << setup.corner << " side state screening, " << jobs.size() << " jobs" << std::endl;
             runner.run(jobs, setup.corner + " screening");
@@ -926,30 +1097,8 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
         for (ArcWork& arc : arcs) {
             if (replaying)
                 break;
-            if (arc.done)
-                continue;
-            std::vector<Point> points = needed_points(arc.result);
-            for (size_t state = 0; state < arc.result.plan.states.size(); ++state) {
-                std::vector<Point> missing;
-                for (const Point& point : points)
-                    if (!arc.measured[state].count(point) &&
-                        std::find(missing.begin(), missing.end(), point) == missing.end())
-                        missing.push_back(point);
-                if (missing.empty())
-                    continue;
-
-                // Split long point lists so that every core has a job.
-                size_t chunk = static_cast<size_t>(setup.sweeps.points_per_job);
-                for (size_t first = 0; first < missing.size(); first += chunk) {
-                    std::vector<Point> part(missing.begin() + first,
-                                            missing.begin() + std::min(missing.size(), first + chunk));
-                    Job job = arc_job(arc, state, part, setup, templates);
-                    runner.prepare(job);
-                    jobs.push_back(job);
-                    owners.push_back({&arc, state});
-                    job_points.push_back(part);
-                }
-            }
+            if (!arc.done)
+                add_round_jobs(arc, setup, templates, runner, jobs, owners, job_points);
         }
         if (jobs.empty())
             break;
@@ -972,105 +1121,46 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
                 arc.done = !refine(arc, setup.sweeps);
     }
 
-    // Charge at the capacitance point, one job a side state of every arc
-    std::string charge_template = read_text(setup.templates_dir + "/charge_point_control.sp");
-    std::vector<ChargeJob> charge_work;
-    for (ArcWork& arc : arcs) {
-        if (arc.sequential)
-            continue;
-        for (size_t state = 0; state < arc.result.plan.states.size(); ++state) {
-            ChargeJob work;
-            work.arc = &arc;
-            work.state = state;
-            work.inverting = state_inverts(arc, state);
-            build_charge_job(work, setup, templates.at("arc_deck"), charge_template);
-            runner.prepare(work.job);
-            charge_work.push_back(work);
-        }
-    }
-    std::vector<Job> charge_jobs;
-    for (const ChargeJob& work : charge_work)
-        charge_jobs.push_back(work.job);
-
-    // Flip-flop inputs: every level of the other inputs and both stored states
-    std::string sequence_charge_template = read_text(setup.templates_dir + "/sequence_charge_control.sp");
-    std::vector<std::tuple<const CellInput*, std::string, std::array<bool, 2>>> flop_charge_pins;
-    std::vector<Job> flop_charge_jobs;
-    for (const CellInput& cell : cells) {
-        if (!is_sequential(*cell.kit_cell))
-            continue;
-        FlipFlop flop = read_flip_flop(*cell.kit_cell);
-        ArcPlan first = plan_flip_flop_arcs(*cell.kit_cell).at(0);
-        double slew = first.index_1.at(setup.sweeps.capacitance_slew_index);
-        double load = first.index_2.at(setup.sweeps.capacitance_load_index);
-        for (const std::string& pin : flop.inputs)
-            for (const State& side : charge_states(flop, pin))
-                for (bool stored : {false, true}) {
-                    Job job = sequence_charge_job(cell, flop, pin, side, stored, slew, load, first.index_1.at(0), setup,
-                                                  templates.at("sequence_deck"), sequence_charge_template);
-                    runner.prepare(job);
-                    flop_charge_jobs.push_back(job);
-                    flop_charge_pins.push_back({&cell, pin, charge_stored_states(flop, pin, side, stored)});
-                }
-    }
-    charge_jobs.insert(charge_jobs.end(), flop_charge_jobs.begin(), flop_charge_jobs.end());
-
-    // Constraint tables of the flip-flops, one job a related slew, so that
-    // no job holds a whole table's 200 runs against the time-out backstop
-    std::vector<std::pair<const CellInput*, ConstraintPlan>> constraint_plans;
-    std::vector<std::vector<size_t>> constraint_job_indexes;
-    std::vector<Job> constraint_jobs;
-    for (const CellInput& cell : cells) {
-        if (!is_sequential(*cell.kit_cell))
-            continue;
-        for (const ConstraintPlan& plan : plan_constraints(*cell.kit_cell)) {
-            std::vector<size_t> indexes;
-            for (size_t part = 0; part < constraint_parts(plan).size(); ++part) {
-                Job job = constraint_job(cell, plan, setup, templates.at("sequence_deck"),
-                                         templates.at("constraint_control"), static_cast<int>(part));
-                runner.prepare(job);
-                indexes.push_back(constraint_jobs.size());
-                constraint_jobs.push_back(job);
-            }
-            constraint_job_indexes.push_back(indexes);
-            constraint_plans.push_back({&cell, plan});
-        }
-    }
-
-    std::vector<Job> last_jobs = charge_jobs;
-    last_jobs.insert(last_jobs.end(), constraint_jobs.begin(), constraint_jobs.end());
+    // Capacitance points and constraint searches in one round
+    std::vector<ChargeJob> gate_charges = charge_work(arcs, setup, templates, runner);
+    std::vector<FlopCharge> flop_charges = flop_charge_work(cells, setup, templates, runner);
+    std::vector<ConstraintWork> constraints_planned = constraint_work(cells, setup, templates, runner);
+    std::vector<Job> last_jobs;
+    for (const ChargeJob& work : gate_charges)
+        last_jobs.push_back(work.job);
+    for (const FlopCharge& work : flop_charges)
+        last_jobs.push_back(work.job);
+    for (const ConstraintWork& work : constraints_planned)
+        last_jobs.insert(last_jobs.end(), work.jobs.begin(), work.jobs.end());
     std::cout << "bench: " << setup.corner << " capacitance point and constraints, " << last_jobs.size() << " jobs"
               << std::endl;
     if (!last_jobs.empty())
         runner.run(last_jobs, setup.corner + " capacitance point and constraints");
+
     std::map<const CellInput*, std::map<std::string, std::vector<PinCapacitance>>> charges;
-    for (size_t k = 0; k < charge_work.size(); ++k) {
-        const ChargeJob& work = charge_work[k];
-        const PointValues values = runner.results(last_jobs[k]).at(0);
+    for (const ChargeJob& work : gate_charges) {
+        const PointValues values = runner.results(work.job).at(0);
         charges[work.arc->cell][work.arc->result.plan.related].push_back(pin_charge_capacitance(
-            values.values, work.inverting, setup.header, setup.sweeps.settled_fraction, last_jobs[k].run_dir + "/deck.sp"));
+            values.values, work.inverting, setup.header, setup.sweeps.settled_fraction, work.job.run_dir + "/deck.sp"));
         transients[work.arc->cell->cell] += transients_per_point;
     }
-    for (size_t k = 0; k < flop_charge_jobs.size(); ++k) {
-        const Job& job = last_jobs[charge_work.size() + k];
-        const auto& [cell, pin, stored] = flop_charge_pins[k];
-        charges[cell][pin].push_back(sequence_charge_capacitance(runner.results(job).at(0).values, setup.header, stored,
-                                                                 setup.sweeps.settled_fraction,
-                                                                 job.run_dir + "/deck.sp"));
-        transients[cell->cell] += 2;
+    for (const FlopCharge& work : flop_charges) {
+        charges[work.cell][work.pin].push_back(sequence_charge_capacitance(runner.results(work.job).at(0).values,
+                                                                           setup.header, work.stored,
+                                                                           setup.sweeps.settled_fraction,
+                                                                           work.job.run_dir + "/deck.sp"));
+        transients[work.cell->cell] += 2;
     }
     std::map<const CellInput*, std::vector<results::ConstraintResult>> constraints;
-    for (size_t k = 0; k < constraint_plans.size(); ++k) {
-        const auto& [cell, plan] = constraint_plans[k];
+    for (const ConstraintWork& work : constraints_planned) {
         std::vector<std::string> echoed, where;
-        for (size_t index : constraint_job_indexes[k]) {
-            const Job& job = last_jobs[charge_jobs.size() + index];
+        for (const Job& job : work.jobs) {
             runner.results(job);
             echoed.push_back(runner.echoed(job));
             where.push_back(job.run_dir + "/deck.sp");
         }
-        constraints[cell].push_back(
-            read_constraint_parts(plan, echoed, setup.sweeps, where, transients[cell->cell]));
+        constraints[work.cell].push_back(
+            read_constraint_parts(work.plan, echoed, setup.sweeps, where, transients[work.cell->cell]));
     }
 
     std::vector<CellResult> results;
@@ -1093,6 +1183,41 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
         results.push_back(result);
     }
     return results;
+}
+
+std::vector<Job> independent_jobs(const std::vector<CellInput>& cells, const BenchSetup& setup, bool aged,
+                                  Runner& runner)
+{
+    for (const CellInput& cell : cells)
+        if (cell.fresh)
+            throw Error(cell.cell + ": jobs that need no earlier result are planned without the fresh result");
+    std::map<std::string, std::string> templates = load_templates(setup);
+    Replay replay;
+    std::vector<ArcWork> arcs = start_arcs(cells, setup, replay);
+
+    // An aged corner replays the fresh corner's kept states and points, so
+    // only its arcs with one side state keep their capacitance point.
+    std::vector<Job> jobs;
+    if (!aged) {
+        std::vector<std::pair<ArcWork*, size_t>> screened;
+        jobs = screening_jobs(arcs, setup, templates, runner, screened);
+        std::vector<std::pair<ArcWork*, size_t>> owners;
+        std::vector<std::vector<Point>> job_points;
+        for (ArcWork& arc : arcs)
+            if (!screens(arc))
+                add_round_jobs(arc, setup, templates, runner, jobs, owners, job_points);
+    }
+    std::vector<ArcWork> single;
+    for (const ArcWork& arc : arcs)
+        if (arc.result.plan.states.size() == 1)
+            single.push_back(arc);
+    for (const ChargeJob& work : charge_work(single, setup, templates, runner))
+        jobs.push_back(work.job);
+    for (const FlopCharge& work : flop_charge_work(cells, setup, templates, runner))
+        jobs.push_back(work.job);
+    for (const ConstraintWork& work : constraint_work(cells, setup, templates, runner))
+        jobs.insert(jobs.end(), work.jobs.begin(), work.jobs.end());
+    return jobs;
 }
 
 }

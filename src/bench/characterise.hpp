@@ -54,8 +54,12 @@ inline constexpr int value_count = 8;
 Quantities point_quantities(const std::vector<double>& values, bool inverting, const Header& header,
                             double settled_fraction, const std::string& where);
 
-// The capacitance point: driver charge, start level and end level of a
-// straight rising ramp, then of a straight falling ramp.
+// Part of its swing that an input edge has travelled at its delay threshold
+// (input_threshold_pct_rise, or 100 less input_threshold_pct_fall)
+double threshold_share(const Header& header, bool rising);
+
+// The capacitance point: driver charge up to the delay threshold, start level
+// and end level of a straight rising ramp, then of a straight falling ramp.
 inline constexpr int charge_value_count = 6;
 PinCapacitance pin_charge_capacitance(const std::vector<double>& values, bool inverting, const Header& header,
                                       double settled_fraction, const std::string& where);
@@ -80,7 +84,21 @@ struct BenchSetup {
 // The edge shape must be measured at the thresholds of the corner's header.
 void require_header_thresholds(const DriverEdges& edges, const Header& header, const std::string& where);
 
+// Setup of a corner from the project's bench folder under root and the kit's
+// Liberty of that corner
+BenchSetup bench_setup(const std::string& root, const std::string& corner, const KitCorner& kit_corner_entry,
+                       const liberty::Group& kit_library);
+
 std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const BenchSetup& setup, Runner& runner);
+
+// Jobs whose plan needs no earlier result, prepared with their keys: the
+// side-state screening and the first round of the arcs that skip it, the
+// capacitance points of arcs with one side state, the flip-flop charge runs
+// and the constraint searches. An aged corner replays the fresh corner's
+// points and side states, so its arc jobs are left out. The cells carry no
+// fresh result.
+std::vector<Job> independent_jobs(const std::vector<CellInput>& cells, const BenchSetup& setup, bool aged,
+                                  Runner& runner);
 
 bool between_point_fails(double simulated, double interpolated, double fraction, double floor_ps);
 double centre_ratio(double simulated, double interpolated, const Sweeps& sweeps);

@@ -7,6 +7,7 @@
 #include "bench/edge_shape.hpp"
 #include "bench/edge_shape_run.hpp"
 #include "bench/kit.hpp"
+#include "bench/manifest.hpp"
 #include "bench/runner.hpp"
 #include "bench/shift.hpp"
 #include "bench/spice_netlist.hpp"
@@ -20,6 +21,7 @@
 #include "util/files.hpp"
 #include "util/sha256.hpp"
 #include "util/template.hpp"
+#include "util/text.hpp"
 
 #include <algorithm>
 #include <chrono>
@@ -27,6 +29,8 @@
 #include <cstdio>
 #include <iostream>
 #include <optional>
+#include <set>
+#include <sstream>
 #include <toml++/toml.hpp>
 
 namespace rageta::bench {
@@ -67,7 +71,7 @@ quit
 )";
 
 // Constant-current threshold of one kit PMOS of the cell, at |Vds| = VDD.
-double pmos_threshold(const Device& device, const BenchSetup& setup, Runner& runner)
+Job threshold_job(const Device& device, const BenchSetup& setup, Runner& runner)
 {
     Job job;
     job.name = device.cell + " " + device.name + " threshold (" + setup.corner + ")";
@@ -85,10 +89,68 @@ double pmos_threshold(const Device& device, const BenchSetup& setup, Runner& run
     job.points = 1;
     job.values = 1;
     runner.prepare(job);
-    std::vector<Job> jobs = {job};
+    return job;
+}
+
+double pmos_threshold(const Device& device, const BenchSetup& setup, Runner& runner)
+{
+    std::vector<Job> jobs = {threshold_job(device, setup, runner)};
     runner.run(jobs);
-    double gate = runner.results(job).at(0).values.at(0);
+    double gate = runner.results(jobs[0]).at(0).values.at(0);
     return setup.header.vdd - gate;
+}
+
+// Shift of every aged PMOS from its gate net's duty and its threshold
+std::map<std::string, double> device_shifts(const std::vector<ManifestShift>& measured,
+                                            const ageing::MissionProfile& profile, double vdd, double tox)
+{
+    std::map<std::string, double> shifts;
+    for (const ManifestShift& device : measured)
+        shifts[device.device] = ageing::profile_shift(profile, device.duty, device.vth, vdd, tox);
+    return shifts;
+}
+
+// A corner name is a kit corner, or a kit corner and a profile of profiles/
+FlowOptions corner_options(const std::string& root, const std::string& corner, const FlowOptions& base)
+{
+    FlowOptions options = base;
+    size_t split = corner.find('_');
+    options.corner = corner.substr(0, split);
+    options.profile_file = split == std::string::npos ? "" : root + "/profiles/" + corner.substr(split + 1) + ".toml";
+    if (options.corner.empty() || (split != std::string::npos && split + 1 == corner.size()))
+        throw Error("corner '" + corner + "' is neither a kit corner nor KIT_PROFILE");
+    return options;
+}
+
+// What changes results without entering a job's key
+std::vector<ManifestInput> manifest_inputs(const BenchSetup& setup, const std::string& profile_file)
+{
+    std::vector<ManifestInput> inputs = {{setup.corner, "sweeps", sweeps_digest(setup.sweeps), 0}};
+    if (!profile_file.empty())
+        inputs.push_back({setup.corner, "profile", sha256_hex(read_text(profile_file)), 0});
+    return inputs;
+}
+
+// Jobs of one cell whose plan needs no earlier result: an aged corner's
+// stress walk and PMOS thresholds, then the bench's own
+std::vector<Job> manifest_jobs(const CellInput& input, const Subckt& subckt, const std::vector<PinInfo>& pins,
+                               const BenchSetup& setup, bool aged, Runner& runner)
+{
+    std::vector<Job> jobs;
+    if (aged) {
+        StressPlan plan = stress_map_plan(subckt, pins, *input.kit_cell, setup.header.vdd, setup.model_section,
+                                          setup.header.temperature);
+        runner.prepare(plan.job);
+        jobs.push_back(plan.job);
+        for (const Device& device : subckt.devices)
+            if (is_pmos(device))
+                jobs.push_back(threshold_job(device, setup, runner));
+    }
+    CellInput plain = input;
+    plain.fresh = nullptr;
+    for (const Job& job : independent_jobs({plain}, setup, aged, runner))
+        jobs.push_back(job);
+    return jobs;
 }
 
 // Times of an edge shape in ns from its start, for each slew
@@ -110,9 +172,14 @@ liberty::DriverWaveform driver_waveform(const std::string& name, const EdgeShape
     return waveform;
 }
 
+std::string netlist_path_in(const std::string& folder, const std::string& corner, const std::string& cell)
+{
+    return folder + "/" + corner + "/netlist/" + cell + ".sp";
+}
+
 std::string netlist_path(const std::string& build, const std::string& corner, const std::string& cell)
 {
-    return build + "/lib/" + corner + "/netlist/" + cell + ".sp";
+    return netlist_path_in(build + "/lib", corner, cell);
 }
 
 }
@@ -169,14 +236,7 @@ int run_bench(const FlowOptions& options)
         if (!kit_library.group("cell", cell))
             throw Error(kit_corner_entry.liberty + ": kit Liberty has no cell " + cell);
 
-    BenchSetup setup;
-    setup.corner = corner_name(options);
-    setup.model_section = kit_corner_entry.model_section;
-    setup.header = read_header(kit_library);
-    setup.sweeps = load_sweeps(root + "/bench/sweeps.toml");
-    setup.templates_dir = root + "/bench/templates";
-    setup.edges = load_driver_edges(root + "/bench/edge_shape.toml");
-    require_header_thresholds(setup.edges, setup.header, root + "/bench/edge_shape.toml");
+    BenchSetup setup = bench_setup(root, corner_name(options), kit_corner_entry, kit_library);
     for (const std::string& cell : cells)
         transient_bound(setup.sweeps, cell);
 
@@ -196,9 +256,14 @@ int run_bench(const FlowOptions& options)
     }
     std::vector<CellInput> inputs;
     std::vector<nlohmann::json> ageing_records;
+    std::vector<Subckt> subckts;
+    std::vector<std::vector<PinInfo>> cell_pins;
+    Manifest manifest;
     for (const std::string& cell : cells) {
         Subckt subckt = read_subckt(kit.spice, cell);
         std::vector<PinInfo> pins = read_pininfo(kit.cdl, cell);
+        subckts.push_back(subckt);
+        cell_pins.push_back(pins);
         CellInput input;
         input.cell = cell;
         input.kit_cell = kit_library.group("cell", cell);
@@ -227,17 +292,24 @@ int run_bench(const FlowOptions& options)
             for (const std::string& pin : map.inputs)
                 p1[pin] = unpropagated_p1;
             record["stress_map"] = stress_map_json(map);
+            std::vector<ManifestShift> measured;
             for (const Device& device : subckt.devices) {
                 if (!is_pmos(device))
                     continue;
-                std::string gate = map.device_gate.at(device.name);
-                double duty = group_duty(map, gate, p1);
-                double vth = pmos_threshold(device, setup, runner);
-                double shift = ageing::profile_shift(*profile, duty, vth, setup.header.vdd, tox);
-                shifts[device.name] = shift;
-                record["devices"].push_back({{"device", device.name}, {"gate", gate}, {"duty", duty},
-                                             {"vth_v", vth}, {"shift_mv", shift * 1000}});
+                ManifestShift entry;
+                entry.corner = setup.corner;
+                entry.cell = cell;
+                entry.device = device.name;
+                entry.gate = map.device_gate.at(device.name);
+                entry.duty = group_duty(map, entry.gate, p1);
+                entry.vth = pmos_threshold(device, setup, runner);
+                measured.push_back(entry);
             }
+            shifts = device_shifts(measured, *profile, setup.header.vdd, tox);
+            for (const ManifestShift& entry : measured)
+                record["devices"].push_back({{"device", entry.device}, {"gate", entry.gate}, {"duty", entry.duty},
+                                             {"vth_v", entry.vth}, {"shift_mv", shifts.at(entry.device) * 1000}});
+            manifest.shifts.insert(manifest.shifts.end(), measured.begin(), measured.end());
             input.netlist = aged_netlist(subckt, shifts, kit.pdk_root);
         }
         write_atomic(netlist_path(options.build_dir, setup.corner, cell), input.netlist);
@@ -247,8 +319,17 @@ int run_bench(const FlowOptions& options)
 
     std::vector<CellResult> results = characterise(inputs, setup, runner);
 
-    bool over = false;
+    // List the jobs that need no earlier result, each of which the bench must have run
+    for (size_t i = 0; i < inputs.size(); ++i) {
+        std::vector<Job> planned = manifest_jobs(inputs[i], subckts[i], cell_pins[i], setup, profile.has_value(), runner);
+        require_jobs_ran(planned, runner.keys());
+        add_jobs(manifest, setup.corner, inputs[i].cell, planned);
+    }
+    manifest.inputs = manifest_inputs(setup, options.profile_file);
     std::string result_dir = options.build_dir + "/bench/" + setup.corner;
+    write_atomic(result_dir + "/manifest.txt", manifest_lines(manifest));
+
+    bool over = false;
     for (size_t i = 0; i < results.size(); ++i) {
         results[i].ageing = ageing_records[i];
         write_atomic(result_dir + "/" + results[i].cell + ".json", to_json(results[i]).dump(1) + "\n");
@@ -284,6 +365,167 @@ int run_bench(const FlowOptions& options)
                 seconds, runner.started(), runner.cached());
     if (over)
         throw Error("bench: a cell's transient count is over its bound in bench/sweeps.toml");
+    return 0;
+}
+
+namespace {
+
+// The committed library of a corner must be the one that the manifest lists
+void library_problems(const Manifest& committed, const std::string& corner, const FlowOptions& options,
+                      std::vector<std::string>& problems)
+{
+    std::vector<const ManifestLibrary*> libraries;
+    for (const ManifestLibrary& library : committed.libraries)
+        if (library.corner == corner)
+            libraries.push_back(&library);
+    if (libraries.size() != 1) {
+        problems.push_back(options.manifest_file + ": " + std::to_string(libraries.size()) + " library lines for " +
+                           corner + ", where one is needed");
+        return;
+    }
+    std::string path = options.samples_dir + "/" + corner + "/" + libraries[0]->file;
+    if (!file_exists(path)) {
+        problems.push_back(path + ": committed library missing");
+        return;
+    }
+    std::string digest = sha256_hex(read_text(path));
+    if (digest != libraries[0]->digest)
+        problems.push_back(path + ": SHA-256 " + digest + " differs from " + options.manifest_file + ":" +
+                           std::to_string(libraries[0]->line) + ", " + libraries[0]->digest +
+                           ", so the library is not the one built with the manifest");
+}
+
+// The aged netlist that the code writes from the listed duties and
+// thresholds, or nothing when a PMOS has no shift line
+std::string aged_netlist_from(const Subckt& subckt, const std::string& corner, const std::vector<ManifestShift>& measured,
+                              const ageing::MissionProfile& profile, double vdd, double tox,
+                              const std::string& pdk_root, const std::string& manifest_file,
+                              std::vector<std::string>& problems)
+{
+    std::set<std::string> listed;
+    for (const ManifestShift& entry : measured) {
+        listed.insert(entry.device);
+        const Device* device = nullptr;
+        for (const Device& candidate : subckt.devices)
+            if (candidate.name == entry.device)
+                device = &candidate;
+        if (!device || !is_pmos(*device))
+            problems.push_back(manifest_file + ":" + std::to_string(entry.line) + ": " + subckt.name +
+                               " has no PMOS " + entry.device);
+    }
+    bool complete = true;
+    for (const Device& device : subckt.devices)
+        if (is_pmos(device) && !listed.count(device.name)) {
+            problems.push_back(manifest_file + ": no shift of " + subckt.name + " " + device.name + " at " + corner);
+            complete = false;
+        }
+    if (!complete)
+        return "";
+    return aged_netlist(subckt, device_shifts(measured, profile, vdd, tox), pdk_root);
+}
+
+}
+
+int run_manifest_check(const FlowOptions& options)
+{
+    std::string root = project_root();
+    std::vector<std::string> cells = load_cell_list(options.cells_file);
+    std::vector<std::string> corners;
+    std::stringstream list(options.corners);
+    for (std::string corner; std::getline(list, corner, ',');)
+        if (!trim(corner).empty())
+            corners.push_back(trim(corner));
+    if (corners.empty())
+        throw Error("manifest-check: --corners names no corner");
+    Kit kit = kit_from_environment();
+    require_cells_in_cdl(kit, cells);
+    if (!file_exists(options.manifest_file))
+        throw Error(options.manifest_file + ": manifest missing; make samples writes it");
+    Manifest committed = parse_manifest(read_text(options.manifest_file), options.manifest_file);
+    std::printf("manifest-check: %zu jobs and %zu shifts in %s\n", committed.jobs.size(), committed.shifts.size(),
+                options.manifest_file.c_str());
+
+    // Plan every corner and cell without running ngspice
+    Runner runner(kit, options.build_dir + "/manifest", load_sweeps(root + "/bench/sweeps.toml").timeout_s);
+    Manifest planned;
+    std::vector<std::string> problems;
+    std::set<std::string> checked_shifts;
+    for (const std::string& corner : corners) {
+        FlowOptions corner_flow = corner_options(root, corner, options);
+        if (corner_name(corner_flow) != corner)
+            throw Error("manifest-check: corner " + corner + " names profile " + corner_flow.profile_file +
+                        ", whose name differs");
+        KitCorner kit_corner_entry = kit_corner(kit, root + "/bench/corners.toml", corner_flow.corner);
+        liberty::Group kit_library = liberty::read_file(kit_corner_entry.liberty);
+        BenchSetup setup = bench_setup(root, corner, kit_corner_entry, kit_library);
+        std::optional<ageing::MissionProfile> profile;
+        if (!corner_flow.profile_file.empty())
+            profile = ageing::load_profile(corner_flow.profile_file);
+        double tox = ageing::read_pmos_oxide_nm(kit.models_dir + "/sg13g2_moslv_parm.lib");
+        for (const ManifestInput& input : manifest_inputs(setup, corner_flow.profile_file))
+            planned.inputs.push_back(input);
+
+        library_problems(committed, corner, options, problems);
+
+        for (const std::string& cell : cells) {
+            const liberty::Group* kit_cell = kit_library.group("cell", cell);
+            if (!kit_cell)
+                throw Error(kit_corner_entry.liberty + ": kit Liberty has no cell " + cell);
+            Subckt subckt = read_subckt(kit.spice, cell);
+            std::vector<PinInfo> pins = read_pininfo(kit.cdl, cell);
+            std::string path = netlist_path_in(options.samples_dir, corner, cell);
+            if (!file_exists(path)) {
+                problems.push_back(path + ": committed netlist missing");
+                continue;
+            }
+            std::string netlist = read_text(path);
+
+            // Hold the committed netlist to what the code writes
+            std::string expected = subckt.text;
+            if (profile) {
+                std::vector<ManifestShift> measured = cell_shifts(committed, corner, cell);
+                for (const ManifestShift& entry : measured)
+                    checked_shifts.insert(corner + "\n" + cell + "\n" + entry.device);
+                expected = aged_netlist_from(subckt, corner, measured, *profile, setup.header.vdd, tox, kit.pdk_root,
+                                             options.manifest_file, problems);
+            }
+            if (!expected.empty() && expected != netlist)
+                problems.push_back(path + ": differs from the netlist that the code writes" +
+                                   std::string(profile ? " from the manifest's duties and thresholds" : "") + ", " +
+                                   first_difference(expected, netlist));
+
+            CellInput input;
+            input.cell = cell;
+            input.kit_cell = kit_cell;
+            input.ports = subckt.ports;
+            input.netlist = netlist;
+            std::vector<Job> jobs = manifest_jobs(input, subckt, pins, setup, profile.has_value(), runner);
+            add_jobs(planned, corner, cell, jobs);
+            std::printf("manifest-check: %-14s %-18s %4zu jobs planned\n", corner.c_str(), cell.c_str(), jobs.size());
+        }
+    }
+
+    // Compare both ways
+    std::vector<std::string> differences = compare_jobs(committed.jobs, planned.jobs, options.manifest_file);
+    problems.insert(problems.end(), differences.begin(), differences.end());
+    differences = compare_inputs(committed.inputs, planned.inputs, options.manifest_file);
+    problems.insert(problems.end(), differences.begin(), differences.end());
+    for (const ManifestLibrary& library : committed.libraries)
+        if (std::find(corners.begin(), corners.end(), library.corner) == corners.end())
+            problems.push_back(options.manifest_file + ":" + std::to_string(library.line) + ": library of " +
+                               library.corner + ", which is not a checked corner");
+    for (const ManifestShift& entry : committed.shifts)
+        if (!checked_shifts.count(entry.corner + "\n" + entry.cell + "\n" + entry.device))
+            problems.push_back(options.manifest_file + ":" + std::to_string(entry.line) + ": the shift of " +
+                               entry.cell + " " + entry.device + " at " + entry.corner + " belongs to no checked "
+                               "corner and cell");
+    for (const std::string& problem : problems)
+        std::printf("manifest-check: MISS %s\n", problem.c_str());
+    if (!problems.empty())
+        throw Error(std::to_string(problems.size()) + " differences between " + options.manifest_file +
+                    " and the code; rebuild the samples with make samples");
+    std::printf("manifest-check: every one of %zu planned jobs has the committed key, the sweeps and profiles are "
+                "unchanged, and every committed netlist and library is the one listed\n", planned.jobs.size());
     return 0;
 }
 

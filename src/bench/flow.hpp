@@ -17,6 +17,10 @@ struct FlowOptions {
     // read a merged library such as the committed samples
     std::string written_library;
     std::string netlist_dir;
+    // The committed samples' manifest, their folder and their corners
+    std::string manifest_file;
+    std::string samples_dir;
+    std::string corners;
     bool names_only = false;
 };
 
@@ -26,5 +30,6 @@ int run_bench(const FlowOptions& options);
 int run_liberty(const FlowOptions& options);
 int run_ageing_report(const FlowOptions& options);
 int run_edge_shape(const FlowOptions& options);
+int run_manifest_check(const FlowOptions& options);
 
 }

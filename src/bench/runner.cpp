@@ -286,6 +286,7 @@ void Runner::run(std::vector<Job>& jobs, const std::string& stage)
     for (Job& job : jobs) {
         if (job.key.empty())
             prepare(job);
+        keys_.insert(job.key);
         if (file_exists(job.cache_file)) {
             ++cached_;
             continue;

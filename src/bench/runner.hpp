@@ -43,6 +43,7 @@ public:
     std::string echoed(const Job& job) const;
 
     int started() const { return started_; }
+    const std::set<std::string>& keys() const { return keys_; }
     int cached() const { return cached_; }
     const std::string& ngspice_version() const { return ngspice_version_; }
     const std::string& spiceinit() const { return spiceinit_; }
@@ -56,6 +57,7 @@ private:
     std::string ngspice_version_;
     int started_ = 0;
     int cached_ = 0;
+    std::set<std::string> keys_;
 };
 
 std::vector<PointValues> parse_ngspice_output(const std::string& text, int points, int values,

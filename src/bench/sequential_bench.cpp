@@ -646,8 +646,9 @@ Job sequence_charge_job(const CellInput& cell, const FlipFlop& flop, const std::
         uses[pin].push_back(ramp);
         for (const std::string& input : inputs)
             lets += pwl_alter(source(input), sequence.start.at(input), uses[input], setup.edges, h.vdd, "");
+        lets += "let threshold = edge + ramp * " + spice_number(threshold_share(h, rising)) + "\n";
         lets += "tran $&tstep $&tstop 0 $&tmax\n";
-        lets += "meas tran charge_" + tag + " integ i(" + source(pin) + ") from=$&edge to=$&r" + tag + "m_1\n";
+        lets += "meas tran charge_" + tag + " integ i(" + source(pin) + ") from=$&edge to=$&threshold\n";
         lets += "meas tran stored_" + tag + " find v(" + node(flop.q_pin) + ") at=$&before\n";
         lets += "set run_" + tag + " = \"$&charge_" + tag + " $&stored_" + tag + "\"\n";
         lets += "destroy all\n";
@@ -711,8 +712,8 @@ PinCapacitance sequence_charge_capacitance(const std::vector<double>& values, co
 
     // The driver sources charge on the rising ramp, so its branch current is negative there.
     PinCapacitance capacitance;
-    capacitance.rise = -values[0] / header.vdd * 1e12;
-    capacitance.fall = values[2] / header.vdd * 1e12;
+    capacitance.rise = -values[0] / (header.vdd * threshold_share(header, true)) * 1e12;
+    capacitance.fall = values[2] / (header.vdd * threshold_share(header, false)) * 1e12;
     if (!(capacitance.rise > 0) || !(capacitance.fall > 0))
         throw Error(where + ": input charge has the wrong sign (" + spice_number(values[0]) + " C, " +
                     spice_number(values[2]) + " C)");

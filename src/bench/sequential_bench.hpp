@@ -41,7 +41,7 @@ results::ConstraintResult read_constraint_parts(const ConstraintPlan& plan, cons
 results::ConstraintResult read_constraint(const ConstraintPlan& plan, const std::string& echoed, const Sweeps& sweeps,
                                           const std::string& where, long& transients);
 
-// Ramp-window charge of one input, rising then falling, from a stored state
+// Charge of one input to its delay threshold, rising then falling, from a stored state
 // with the other inputs at `side`
 Job sequence_charge_job(const CellInput& cell, const FlipFlop& flop, const std::string& pin, const State& side,
                         bool stored, double slew, double load, double fast_slew, const BenchSetup& setup,

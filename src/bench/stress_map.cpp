@@ -832,13 +832,18 @@ StressMap read_stress_map(const StressPlan& plan, const std::vector<PointValues>
     return map;
 }
 
+StressPlan stress_map_plan(const Subckt& cell, const std::vector<PinInfo>& pins, const liberty::Group& kit_cell,
+                           double vdd, const std::string& model_section, double temperature)
+{
+    std::string templates = project_root() + "/bench/templates/";
+    return plan_stress_map(cell, pins, kit_cell, vdd, model_section, temperature,
+                           read_text(templates + "stress_deck.sp"), read_text(templates + "stress_control.sp"));
+}
+
 StressMap measure_stress_map(const Subckt& cell, const std::vector<PinInfo>& pins, const liberty::Group& kit_cell,
                              double vdd, const std::string& model_section, double temperature, Runner& runner)
 {
-    std::string templates = project_root() + "/bench/templates/";
-    StressPlan plan = plan_stress_map(cell, pins, kit_cell, vdd, model_section, temperature,
-                                      read_text(templates + "stress_deck.sp"),
-                                      read_text(templates + "stress_control.sp"));
+    StressPlan plan = stress_map_plan(cell, pins, kit_cell, vdd, model_section, temperature);
     runner.prepare(plan.job);
     std::vector<Job> jobs = {plan.job};
     runner.run(jobs);

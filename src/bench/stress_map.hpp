@@ -138,6 +138,10 @@ StressPlan plan_stress_map(const Subckt& cell, const std::vector<PinInfo>& pins,
 
 StressMap read_stress_map(const StressPlan& plan, const std::vector<PointValues>& points);
 
+// The plan from the project's stress templates
+StressPlan stress_map_plan(const Subckt& cell, const std::vector<PinInfo>& pins, const liberty::Group& kit_cell,
+                           double vdd, const std::string& model_section, double temperature);
+
 StressMap measure_stress_map(const Subckt& cell, const std::vector<PinInfo>& pins, const liberty::Group& kit_cell,
                              double vdd, const std::string& model_section, double temperature, Runner& runner);
 

@@ -2,6 +2,9 @@
 #include "bench/sweeps.hpp"
 
 #include "util/error.hpp"
+#include "util/sha256.hpp"
+
+#include <cstdio>
 
 #include <toml++/toml.hpp>
 
@@ -105,6 +108,45 @@ long transient_bound(const Sweeps& sweeps, const std::string& cell)
     if (found == sweeps.transient_bounds.end())
         throw Error("bench/sweeps.toml: no transient bound for " + cell);
     return found->second;
+}
+
+// A field added to Sweeps must be added here too, or a change to it would
+// not show in the samples' manifest.
+std::string sweeps_digest(const Sweeps& s)
+{
+    std::string text;
+    auto add = [&](const char* name, double value) {
+        char line[96];
+        std::snprintf(line, sizeof(line), "%s=%.17g\n", name, value);
+        text += line;
+    };
+    add("bound_pct", s.bound_pct);
+    add("bound_ps", s.bound_ps);
+    add("refine_above", s.refine_above);
+    add("max_added_per_axis", s.max_added_per_axis);
+    add("capacitance_slew_index", s.capacitance_slew_index);
+    add("capacitance_load_index", s.capacitance_load_index);
+    add("itl1", s.itl1);
+    add("itl4", s.itl4);
+    add("start_ns", s.start_ns);
+    add("settle_ns", s.settle_ns);
+    add("settle_ohms", s.settle_ohms);
+    add("tstep_ps", s.tstep_ps);
+    add("tstep_per_ramp", s.tstep_per_ramp);
+    add("settled_fraction", s.settled_fraction);
+    add("points_per_job", s.points_per_job);
+    add("sequence_tmax_ps", s.sequence_tmax_ps);
+    add("sequence_tmax_per_window", s.sequence_tmax_per_window);
+    add("chgtol", s.chgtol);
+    add("trtol", s.trtol);
+    add("constraint_load_index", s.constraint_load_index);
+    add("constraint_half_ps", s.constraint_half_ps);
+    add("constraint_doublings", s.constraint_doublings);
+    add("constraint_bisections", s.constraint_bisections);
+    add("constraint_pushout", s.constraint_pushout);
+    add("constraint_rail_fraction", s.constraint_rail_fraction);
+    add("screen_within", s.screen_within);
+    return sha256_hex(text);
 }
 
 }

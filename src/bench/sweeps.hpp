@@ -40,4 +40,8 @@ struct Sweeps {
 Sweeps load_sweeps(const std::string& path);
 long transient_bound(const Sweeps& sweeps, const std::string& cell);
 
+// SHA-256 of every value that can change a result, which leaves out the
+// time-out backstop and the transient bounds
+std::string sweeps_digest(const Sweeps& sweeps);
+
 }

@@ -312,7 +312,8 @@ std::string check_markdown(const std::vector<PinCheck>& checks, const std::strin
 {
     std::string text = "# Pin capacitance check at " + corner + "\n\n";
     text += "Every input pin is measured at " + point + ". The second deck integrates the charge drawn through "
-            "the pin while the input ramps, per edge, and the written value must lie within " +
+            "the pin from the start of a straight input ramp to its delay threshold, per edge, divides it by the "
+            "swing to that threshold, and the written value must lie within " +
             format("%g", 100 * charge_limit) + " % of it. A kit sg13g2_inv_1 then drives the pin and, in a second "
             "run, a capacitor of the written value. The two 50 % delays must agree within " +
             format("%g", 100 * delay_limit) + " % or " + format("%g", delay_floor_ps) + " ps, whichever is "

@@ -61,6 +61,23 @@ struct StatePoint {
     double load_pf = 0;
 };
 
+// Part of the swing at the pin's delay threshold, taken from the header here
+// rather than from the bench, so that a wrong share in one shows as a miss
+double threshold_fraction(const Setup& setup, const Edge& edge)
+{
+    const bench::Header& h = setup.header;
+    double fraction = edge.rising ? h.input_rise : 1 - h.input_fall;
+    if (!(fraction > 0 && fraction <= 1))
+        throw Error(std::string("capacitance: the ") + edge.name + " edge's delay threshold lies at " +
+                    spice_number(100 * fraction) + " % of its swing");
+    return fraction;
+}
+
+double threshold_swing(const Setup& setup, const Edge& edge)
+{
+    return setup.header.vdd * threshold_fraction(setup, edge);
+}
+
 // One state of a flip-flop input: the other inputs' levels and the stored
 // state, set on each edge by the events of its sequence
 struct FlopPoint {
@@ -185,6 +202,7 @@ bench::Job charge_job(const Setup& setup, const PinWork& work, const StatePoint&
     double vdd = setup.header.vdd;
     fields["side_sources"] = side_sources(point.state, vdd);
     fields["ramp_pwl"] = straight_pwl(edge.rising ? 0 : vdd, edge.rising ? vdd : 0, fields);
+    fields["threshold"] = spice_number(start_ns * 1e-9 + ramp * threshold_fraction(setup, edge));
     fields["ports"] = cell_ports(work.ports, pin, point.state, point.plan.output);
     fields["output_node"] = "out";
     fields["load"] = spice_number(point.load_pf * 1e-12);
@@ -306,6 +324,7 @@ bench::Job flop_charge_job(const Setup& setup, const PinWork& work, const FlopPo
     fields["side_sources"] = flop_sources(setup, work, sequence, edge, timing);
     fields["ramp_pwl"] =
         pwl_text(flop_pwl(sequence, work.check.pin, work.check.pin, edge.rising, setup.edges, timing, false));
+    fields["threshold"] = spice_number(at + timing.ramp * threshold_fraction(setup, edge));
     fields["ports"] = flop_ports(work);
     fields["output_node"] = "out";
     fields["load"] = spice_number(flop.load_pf * 1e-12);
@@ -611,8 +630,8 @@ int run_capacitance_check(const bench::FlowOptions& options)
             std::vector<double> charges, delays;
             for (const bench::Job& job : edge.charge_jobs) {
                 std::vector<double> values = runner.results(job).at(0).values;
-                charges.push_back(charge_capacitance(values.at(0), values.at(1), setup.header.vdd, edges[e].rising,
-                                                     job.run_dir + "/deck.sp"));
+                charges.push_back(charge_capacitance(values.at(0), values.at(1), threshold_swing(setup, edges[e]),
+                                                     edges[e].rising, job.run_dir + "/deck.sp"));
             }
             for (const bench::Job& job : edge.pin_jobs)
                 delays.push_back(delay_ps(runner, job));
@@ -642,8 +661,8 @@ int run_capacitance_check(const bench::FlowOptions& options)
                 require_output_level(values.at(2), point.stored_levels[e], setup.header.vdd,
                                      setup.sweeps.settled_fraction, where);
                 names.push_back(point.name);
-                charges.push_back(
-                    charge_capacitance(values.at(0), values.at(1), setup.header.vdd, edges[e].rising, where));
+                charges.push_back(charge_capacitance(values.at(0), values.at(1), threshold_swing(setup, edges[e]),
+                                                     edges[e].rising, where));
             }
             StatePick pick = largest_state(names, charges);
             edge.picked = pick.position;

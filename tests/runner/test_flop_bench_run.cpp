@@ -58,13 +58,7 @@ struct FlopBench {
         cell.ports = subckt.ports;
         cell.netlist = subckt.text;
 
-        setup.corner = "typ";
-        setup.model_section = corner.model_section;
-        setup.header = read_header(library);
-        setup.sweeps = load_sweeps(root + "/bench/sweeps.toml");
-        setup.templates_dir = root + "/bench/templates";
-        setup.edges = load_driver_edges(root + "/bench/edge_shape.toml");
-        require_header_thresholds(setup.edges, setup.header, root + "/bench/edge_shape.toml");
+        setup = bench_setup(root, "typ", corner, library);
 
         flop = read_flip_flop(*cell.kit_cell);
         deck_template = rageta::read_text(setup.templates_dir + "/sequence_deck.sp");

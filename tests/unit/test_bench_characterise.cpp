@@ -815,12 +815,20 @@ TEST_CASE("a bench point with a wrong count or a zero delay fails", "[bench]")
     CHECK_THROWS_AS(point_quantities(swapped_levels, true, typ_header(), 0.01, "deck.sp"), rageta::Error);
 }
 
-TEST_CASE("the capacitance point gives the charge of each edge over the supply", "[bench]")
+TEST_CASE("the capacitance point gives the charge of each edge over its swing to the delay threshold", "[bench]")
 {
-    // 3.3 fC over 1.2 V is 2.75 fF rising, 3.2 fC is 2.667 fF falling
+    // 3.3 fC over 0.6 V is 5.5 fF rising, 3.2 fC is 5.333 fF falling
     PinCapacitance capacitance = pin_charge_capacitance(inverter_charge(), true, typ_header(), 0.01, "deck.sp");
-    CHECK(capacitance.rise == Approx(0.00275));
-    CHECK(capacitance.fall == Approx(0.0032 / 1.2));
+    CHECK(capacitance.rise == Approx(0.0055));
+    CHECK(capacitance.fall == Approx(0.0032 / 0.6));
+
+    // Rise threshold at 30 %, fall threshold at 70 %: 0.36 V and 0.36 V of swing
+    Header uneven = typ_header();
+    uneven.input_rise = 0.3;
+    uneven.input_fall = 0.6;
+    capacitance = pin_charge_capacitance(inverter_charge(), true, uneven, 0.01, "deck.sp");
+    CHECK(capacitance.rise == Approx(0.0033 / 0.36));
+    CHECK(capacitance.fall == Approx(0.0032 / 0.48));
 
     std::vector<double> wrong_sign = inverter_charge();
     wrong_sign[0] = -wrong_sign[0];
@@ -845,4 +853,29 @@ TEST_CASE("a pin takes the largest capacitance of each edge over its side states
         CHECK(largest.fall == 0.0030);
     }
     CHECK_THROWS_AS(largest_capacitance({}), rageta::Error);
+}
+
+TEST_CASE("the delay threshold gives each edge its share of the swing", "[bench]")
+{
+    Header header = typ_header();
+    header.input_rise = 0.3;
+    header.input_fall = 0.7;
+    CHECK(threshold_share(header, true) == Approx(0.3));
+    CHECK(threshold_share(header, false) == Approx(0.3));
+    header.input_fall = 0.2;
+    CHECK(threshold_share(header, false) == Approx(0.8));
+
+    // A share must lie in (0, 1]
+    header.input_rise = 1.0;
+    header.input_fall = 0.0;
+    CHECK(threshold_share(header, true) == 1.0);
+    CHECK(threshold_share(header, false) == 1.0);
+    header.input_rise = 1.0000001;
+    CHECK_THROWS_WITH(threshold_share(header, true), ContainsSubstring("outside (0, 100] %"));
+    header.input_rise = 0.0;
+    CHECK_THROWS_WITH(threshold_share(header, true), ContainsSubstring("rising edge"));
+    header.input_fall = -0.0000001;
+    CHECK_THROWS_WITH(threshold_share(header, false), ContainsSubstring("falling edge"));
+    header.input_fall = 1.0;
+    CHECK_THROWS_AS(threshold_share(header, false), rageta::Error);
 }

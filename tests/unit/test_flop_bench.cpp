@@ -796,17 +796,20 @@ TEST_CASE("a flip-flop input's charge needs the stored state before each ramp", 
     FlipFlop flop = read_flip_flop(toy_flop::cell());
     rageta::bench::Header header;
     header.vdd = 1.2;
+    header.input_rise = 0.5;
+    header.input_fall = 0.4;
 
     // A rising RESET_B ramp starts with the clear asserted, whatever was asked
     CHECK(charge_stored_states(flop, "RESET_B", true) == std::array<bool, 2>{false, true});
     CHECK(charge_stored_states(flop, "RESET_B", false) == std::array<bool, 2>{false, false});
     CHECK(charge_stored_states(flop, "D", true) == std::array<bool, 2>{true, true});
 
-    // Q within 1 % of its rail before each ramp, charges of the right sign
+    // Q within 1 % of its rail before each ramp, charges of the right sign, each
+    // over the swing to its delay threshold (0.6 V rising, 0.72 V falling)
     std::vector<double> values = {-3.0e-15, 1.2, 2.9e-15, 1.2};
     PinCapacitance c = sequence_charge_capacitance(values, header, {true, true}, 0.01, "clean");
-    CHECK(c.rise == Approx(0.0025));
-    CHECK(c.fall == Approx(0.0029 / 1.2));
+    CHECK(c.rise == Approx(0.005));
+    CHECK(c.fall == Approx(0.0029 / 0.72));
 
     values[3] = 1.2 - 0.013;
     REQUIRE_THROWS_WITH(sequence_charge_capacitance(values, header, {true, true}, 0.01, "off the rail"),

@@ -81,9 +81,9 @@
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00208124;
-      rise_capacitance : 0.0021083;
-      fall_capacitance : 0.00205418;
+      capacitance : 0.0018973;
+      rise_capacitance : 0.00191788;
+      fall_capacitance : 0.00187672;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       driver_waveform_rise : "rageta_driver_rise";

@@ -97,9 +97,9 @@
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00269271;
-      rise_capacitance : 0.00272193;
-      fall_capacitance : 0.00266349;
+      capacitance : 0.00266107;
+      rise_capacitance : 0.00271262;
+      fall_capacitance : 0.00260953;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       driver_waveform_rise : "rageta_driver_rise";

@@ -166,9 +166,9 @@
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00260977;
-      rise_capacitance : 0.00256719;
-      fall_capacitance : 0.00265234;
+      capacitance : 0.00262847;
+      rise_capacitance : 0.00268417;
+      fall_capacitance : 0.00257278;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       driver_waveform_rise : "rageta_driver_rise";
@@ -177,9 +177,9 @@
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00282113;
-      rise_capacitance : 0.00298615;
-      fall_capacitance : 0.00265611;
+      capacitance : 0.00261965;
+      rise_capacitance : 0.00263545;
+      fall_capacitance : 0.00260385;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       driver_waveform_rise : "rageta_driver_rise";

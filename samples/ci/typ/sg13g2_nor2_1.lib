@@ -174,9 +174,9 @@
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00279224;
-      rise_capacitance : 0.00270132;
-      fall_capacitance : 0.00288316;
+      capacitance : 0.00260496;
+      rise_capacitance : 0.00268578;
+      fall_capacitance : 0.00252413;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       driver_waveform_rise : "rageta_driver_rise";
@@ -185,9 +185,9 @@
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00257343;
-      rise_capacitance : 0.00269941;
-      fall_capacitance : 0.00244746;
+      capacitance : 0.0025807;
+      rise_capacitance : 0.0026333;
+      fall_capacitance : 0.0025281;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       driver_waveform_rise : "rageta_driver_rise";

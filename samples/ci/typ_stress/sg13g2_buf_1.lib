@@ -81,9 +81,9 @@
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00205305;
-      rise_capacitance : 0.00209105;
-      fall_capacitance : 0.00201504;
+      capacitance : 0.00188251;
+      rise_capacitance : 0.00190758;
+      fall_capacitance : 0.00185743;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       driver_waveform_rise : "rageta_driver_rise";

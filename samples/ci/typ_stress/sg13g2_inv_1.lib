@@ -97,9 +97,9 @@
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00267195;
-      rise_capacitance : 0.00270249;
-      fall_capacitance : 0.00264142;
+      capacitance : 0.00264693;
+      rise_capacitance : 0.00270707;
+      fall_capacitance : 0.0025868;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       driver_waveform_rise : "rageta_driver_rise";

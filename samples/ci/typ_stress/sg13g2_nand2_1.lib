@@ -166,9 +166,9 @@
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00258918;
-      rise_capacitance : 0.00254784;
-      fall_capacitance : 0.00263052;
+      capacitance : 0.00261434;
+      rise_capacitance : 0.00267863;
+      fall_capacitance : 0.00255005;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       driver_waveform_rise : "rageta_driver_rise";
@@ -177,9 +177,9 @@
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0028011;
-      rise_capacitance : 0.00296682;
-      fall_capacitance : 0.00263538;
+      capacitance : 0.00260574;
+      rise_capacitance : 0.00263003;
+      fall_capacitance : 0.00258145;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       driver_waveform_rise : "rageta_driver_rise";

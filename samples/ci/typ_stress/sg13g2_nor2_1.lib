@@ -174,9 +174,9 @@
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00275094;
-      rise_capacitance : 0.00268084;
-      fall_capacitance : 0.00282104;
+      capacitance : 0.00258693;
+      rise_capacitance : 0.0026768;
+      fall_capacitance : 0.00249705;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       driver_waveform_rise : "rageta_driver_rise";
@@ -185,9 +185,9 @@
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0025603;
-      rise_capacitance : 0.00267994;
-      fall_capacitance : 0.00244065;
+      capacitance : 0.00256992;
+      rise_capacitance : 0.00262733;
+      fall_capacitance : 0.0025125;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       driver_waveform_rise : "rageta_driver_rise";

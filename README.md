@@ -12,7 +12,13 @@ This builds rageta and runs the tests:
 
     tools/install-deps && make test
 
-The libraries are written to `build/lib/typ/rageta_typ.lib` and `build/lib/typ_stress/rageta_typ_stress.lib`, with one file per cell under `cells/` and the netlist of every cell under `netlist/`. The flip-flops sg13g2_dfrbp_1 and sg13g2_dfrbp_2 take about 37 minutes a cell on two cores, so they, the scan flip-flop sg13g2_sdfbbp_1 and the latches sg13g2_dlhq_1 and sg13g2_dllrq_1 are built outside CI by `make samples` and committed under `samples/`, where signoff judges them.
+The libraries are written to `build/lib/typ/rageta_typ.lib` and `build/lib/typ_stress/rageta_typ_stress.lib`, with one file per cell under `cells/` and the netlist of every cell under `netlist/`.
+
+Five cells are built outside CI and committed under `samples/`: the flip-flops sg13g2_dfrbp_1 and sg13g2_dfrbp_2, the scan flip-flop sg13g2_sdfbbp_1 and the latches sg13g2_dlhq_1 and sg13g2_dllrq_1. They take 15,804 transients at `typ` alone. Rebuild them after any change to a deck template, a sweep, the shift or the stress walk with
+
+    make samples
+
+which uses every core. From an empty cache `typ` took 2,723 s on six cores and `typ_stress` 1,828 s on eight. In CI, signoff judges the committed samples and `make manifest-check` fails when the code just built would plan their jobs with other cache keys or write other netlists than `samples/manifest.txt` lists.
 
 ## Requirements
 
@@ -31,7 +37,8 @@ The project also needs `signoff`, the sign-off command installed on the machine.
 | `make path-check` | times small designs with each written Liberty in OpenSTA and at transistor level in ngspice, and fails when a path is off by more than 10 % |
 | `make map-check` | maps a small design with each written Liberty through Yosys and fails on any warning |
 | `make constraint-check` | searches the samples' `non_seq_setup` and `non_seq_hold` tables, which signoff does not simulate, again with ngspice at one grid point each, and fails when one is off by more than 5 % or 2 ps |
-| `make samples` | characterises the flip-flops and the latches (`SAMPLE_CELLS`) at typ and typ_stress outside CI and copies their libraries and netlists under `samples/` |
+| `make samples` | characterises the five sample cells (`SAMPLE_CELLS`) at typ and typ_stress outside CI, copies their libraries, netlists and capacitance reports under `samples/` and writes `samples/manifest.txt` |
+| `make manifest-check` | plans the samples' jobs again with the code just built, without ngspice, and fails when a key, a netlist, an input or a library differs from `samples/manifest.txt` |
 | `make samples-ci` | copies the cell files of the CI sample under `samples/ci/`, which signoff holds to what CI builds |
 | `make signoff` | runs `signoff run signoff/rageta.toml` |
 
