@@ -284,7 +284,7 @@ One reviewer with no part in the repair read the specification, the plan, the ea
      - sg13g2_dfrbp_1 costs 0.99 s a transient on one core against 0.080 s for inv_1 (the plan assumed 0.37 s). With its four timing groups on the template grid, the plan's constraint searches and the sensitivities, the bench needs at least 41.8 minutes on 2 cores against its 15-minute slot, before ebufn_2 is added. The four gates of this part took 629 s for typ and typ_stress on 2 cores.
      - high
      - Restated from the flip-flop bench. One corner of sg13g2_dfrbp_1 takes 2,426 transients (delay and slew grids with their centres and added points, side-state screening, 32 charge runs and 1,332 constraint runs) and took 1,118 s on 2 cores (0.92 s a transient). Both corners take about 37 minutes, so the flip-flops are built outside CI by ``make samples`` and judged by signoff in CI from ``samples/``. The gates' step limit now follows the load's settle as well as the ramp, which brought their bench from 560 s to 338 s for both corners on 2 cores.
-     - ``bench: typ wall time`` and the transient counts printed by ``make lib`` and ``make samples``, with the bounds of ``[transients]``. ``part:ci:flip_flops`` states what CI does not rebuild.
+     - ``bench: typ wall time`` and the transient counts printed by ``make lib`` and ``make samples``, with the bounds of ``[transients]``. ``make manifest-check`` holds what CI does not rebuild to the code (C2).
    * - B5
      - One capacitance per edge, taken at 18.6 ps, misleads a slow driver. A kit inv_1 whose input ramps at 2.5074 ns drives sg13g2_buf_1 A with 1 fF on X. The written 2.108 fF gives the pin a 249.5 ps edge where the real pin gives 293.9 ps (-15.1 %), and OpenSTA times the path 252.1 ps against 266.2 ps in ngspice (-5.3 %). The driver's own delay is off by -1.6 %, so the capacitance check at 18.6 ps passes.
      - low
@@ -349,12 +349,12 @@ A reviewer with no part in the work read the specification, the plan, the earlie
      - ``make cap-check`` planned its states with the combinational arc planner and stopped on sg13g2_dfrbp_1 before any run, so no flip-flop pin had the capacitance check.
      - high
      - Fixed. The check measures a flip-flop pin from every level of the other inputs and both stored states, set by events inside the transient, in a second deck of its own, and runs the kit driver and the bisection at the state of the largest charge. ``make samples`` runs it on both flip-flops at both corners outside CI. Every pin passes but RESET_B rise, where the driver takes 28.131 ps into the written 3.94 fF against 26.740 ps into the real pin at typ (1.391 ps where 1.337 ps is allowed).
-     - ``samples/typ/capacitance.md``, ``samples/typ_stress/capacitance.md``, ``part:cap:flip_flop_reset``. ``tests/unit/test_capacitance_check.cpp`` holds the flip-flop cases of the check.
+     - ``samples/typ/capacitance.md``, ``samples/typ_stress/capacitance.md``, where RESET_B rise passes since C1. ``tests/unit/test_capacitance_check.cpp`` holds the flip-flop cases of the check.
    * - G3
      - The CI budget does not hold sg13g2_dfrbp_1. Measured at 1.10 s a delay run and 1.25 s a constraint run of CPU, one corner costs about 2,880 CPU-s, and typ and typ_stress 48 minutes on 2 cores with perfect packing, which with the gates' bench leaves nothing for the rest of CI.
      - high
      - Fixed with B3: both flip-flops are built outside CI and committed, and signoff judges them in CI.
-     - ``part:ci:flip_flops``. CI's wall time is printed by ``.ci/run``.
+     - ``make manifest-check`` in CI (C2). CI's wall time is printed by ``.ci/run``.
    * - G4
      - One job a constraint table holds about 196 runs, 245 s of CPU against the 600 s time-out backstop. On two loaded cores the hold tables reached entry 8 of 16 when the backstop stopped them, and the bench failed after 1,446 s.
      - medium
