@@ -1,7 +1,7 @@
 Design review
 =============
 
-This document keeps the result of the design review of the architecture, which examined the plan before any design work, of a second review that worked five more cases, of the reviews of the first slice and of the capacitance change and the model plan, and of the reviews of the changes made to the architecture since. Every finding is listed with the case that showed it, the fix, and the test or run that covers it. A finding whose test needs a part that is not built yet names that part, mostly with its row on the pending list (``signoff/pending``).
+This document keeps the result of the design review of the architecture, which examined the plan before any design work, of a second review that worked five more cases, of the reviews of the first slice and of the capacitance change and the model plan, and of the reviews of the changes made to the architecture since, the three-state buffer last. Every finding is listed with the case that showed it, the fix, and the test or run that covers it. A finding whose test needs a part that is not built yet names that part, mostly with its row on the pending list (``signoff/pending``).
 
 Design review of the architecture
 ---------------------------------
@@ -24,7 +24,7 @@ Design review of the architecture
      - The six named cells at typ need about 23,000 transients, which takes about an hour on 2 cores against a 15-minute slot.
      - high
      - The CI sample is sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1 and sg13g2_nor2_1 (``bench/ci_cells.toml``). sg13g2_buf_1 joined the sample because ABC warns on a library without a buffer, which fails ``make map-check`` (R12). The bench prints the transient count of every cell next to its bound from ``[transients]`` in ``bench/sweeps.toml`` and fails when a count is over. CI prints the wall time of ``make lib``. The measured cost per transient is in A2 and B3. The flip-flops are built outside CI (B3, G3) and committed under ``samples/``, where signoff judges them at both corners, and ``[[rebuilt]]`` holds the committed cell files of the CI sample to what CI builds.
-     - The bench output of ``make lib`` in CI. sg13g2_ebufn_2 and the 3 by 3 sub-grid sensitivities are later parts (``part:cell:sg13g2_ebufn_2``, ``part:bench:sensitivities``).
+     - The bench output of ``make lib`` in CI, where sg13g2_ebufn_2 has joined the sample (R4). The 3 by 3 sub-grid sensitivities are a later part (``part:bench:sensitivities``).
    * - R3
      - sg13g2_dfrbp_1 hold_rising at (18.6 ps, 516 ps) is -2.74 ps in the kit. A bracket of 0.25 to 4 times that value cannot hold a true value of +3 ps, so bisection would settle on an end of the bracket.
      - high
@@ -33,8 +33,8 @@ Design review of the architecture
    * - R4
      - sg13g2_ebufn_2 TE_B rising with Z high into 1 fF. The output keeps its charge, so three_state_disable has no crossing to measure.
      - high
-     - A 10 kOhm resistor to the opposite rail will be added and the delay taken to a 10 % change of the output, in the bench and in the project's direct check alike.
-     - This arc, with the three-state bench (later part, ``part:cell:sg13g2_ebufn_2``, ``part:proof:nonseq_and_disable``).
+     - Fixed. The disable runs put a 10 kOhm resistor to the opposite rail on the output (``pull_ohms`` in ``[three_state]`` of ``bench/sweeps.toml``), next to the table's load, and take the delay to a change of 10 % of the supply from the level that the driver held before the edge (B2). The bench (``bench/templates/three_state_deck.sp``) and the own check (``bench/templates/check_three_state_deck.sp``) read the same values. The load is the table's load less Z's own capacitance (T1). The transitions are the enabled driver's (T3).
+     - ``make three-state-check`` in CI holds every disable table of sg13g2_ebufn_2 at two grid points and two points between grid points to ngspice within 5 % or 2 ps at ``typ`` and ``typ_stress``. ``tests/checks/test_three_state_check.sh``: a written entry 10 % off fails on its table, and the disable deck without the pull resistor (``tests/checks/three_state_no_pull.patch``) fails to measure. ``tests/unit/test_three_state.cpp`` holds the growth of a written disable delay with the load to the pull resistor's time constant by hand within 3 % (T2).
    * - R5
      - Two 100 ps paths meet with independent 5 ps random parts. The paper's maximum gives mu 100 ps and sigma 7.07 ps, where the true maximum has mu 102.8 ps and sigma 4.13 ps.
      - high
@@ -278,8 +278,8 @@ One reviewer with no part in the repair read the specification, the plan, the ea
    * - B2
      - The operating point cannot give sg13g2_ebufn_2's three-state arcs their starting level. With TE_B at 1 and 1 fF on Z, Z floats at 1.082 V (A = 1) and 0.631 V (A = 0) at mos_tt. With the 10 kOhm pull of R4, the enabled level is 1.001 V at tt and 0.812 V at ss, so a 10 % change measured from the rail has already happened before the edge.
      - high
-     - Open for the three-state part. A pull will hold the output at the other rail until the enable edge, as signoff does, and the disable change will be measured from the level at the edge.
-     - ``part:cell:sg13g2_ebufn_2``
+     - Fixed. An enable run sets the output at the other rail by an initial condition at the operating point (``.ic`` in the enable fixture of ``three_state_deck.sp``), where it floats until the driver turns on. A disable run measures the change from the level at half the start time, before the edge, which is 0.117 V with A = 0 and 1.001 V with A = 1 at ``typ``. The driver must hold the output beyond the nearer slew threshold there, or the point fails.
+     - ``tests/unit/test_three_state.cpp`` "three-state points are read for their own edge and levels": a held level just past the 20 % threshold, a released output short of the 80 % threshold and an enabled output 1.1 % off its rail each fail. signoff's ``three_state_enable`` items of sg13g2_ebufn_2 start from the other rail.
    * - B3
      - sg13g2_dfrbp_1 costs 0.99 s a transient on one core against 0.080 s for inv_1 (the plan assumed 0.37 s). With its four timing groups on the template grid, the plan's constraint searches and the sensitivities, the bench needs at least 41.8 minutes on 2 cores against its 15-minute slot, before ebufn_2 is added. The four gates of this part took 629 s for typ and typ_stress on 2 cores.
      - high
@@ -516,3 +516,73 @@ The repair of the committed samples added a manifest that CI holds to the code (
      - Fixed here and in the user guide, and the reports were rebuilt. The plan's row is superseded by C1. Sensitivity runs will join the manifest with the sensitivity bench (``part:bench:sensitivities``).
      - this table, ``doc/user_guide.rst``
 
+
+Review of the three-state buffer
+--------------------------------
+
+sg13g2_ebufn_2 joined the CI sample with the data arc, both groups of TE_B, its released capacitance and an own check of every table on Z. T1 was found by ``make path-check`` before the review. One reviewer with no part in the work then read the specification, the plan, the earlier findings and the change, ran about 45 hand-written ngspice decks of the cell, OpenSTA and Yosys on the written corners, and copied two bench jobs. At every grid point tried, and at 11 points off the grid, the written tables agreed with the reviewer's decks within the arcs bound. T2 to T10 are its findings. T11 was found by the own check's new points after T7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 33 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - With the tables measured on the whole load as the capacitor, OpenSTA timed two enabled sg13g2_ebufn_2 in a chain (``tests/cases/paths/tristate.v``) 16.5 % slow against ngspice at ``typ``. OpenSTA adds the driving pin's capacitance to the net (``report_net`` with the kit's library: 0.0145 pF of pin capacitance for 0.01 pF of ``set_load``), so it read the tables 4.2 fF (rise) and 4.8 fF (fall) past the real net. With Z's capacitance set to zero in a copy of the library the path was 2.2 % slow.
+     - high
+     - Fixed. Every table on a three-state output is measured with its load less the pin's written capacitance, rising tables with ``rise_capacitance`` and falling ones with ``fall_capacitance``, so the index is the whole net, as ``total_output_net_capacitance`` says. The released outputs are measured first. The kit's own index for this cell starts at 1 fF plus its pin capacitance (0.0054993 and 0.00840361 pF). signoff runs the whole index as its capacitor, so its light-load items of the cell miss, and stand as ``tool:`` rows (T4).
+     - ``make path-check``: ``tristate`` +0.55 and +0.99 % at ``typ``, +0.79 and +0.92 % at ``typ_stress``. ``make three-state-check`` at four points of every table on Z.
+   * - T2
+     - The unit test of the disable transition as ln(4) R C expected 234.97 ps where the written ``fall_transition`` was 243.38 ps (3.6 %), and at 2.5074 ns and 5.5 fF the written value was 1162 ps against 76 ps by hand. The driver's own release stretches the pulled edge, so it did not start from a held level.
+     - high
+     - Fixed with T3, which took the pulled edge out of the tables. The hand calculation now holds the growth of the disable delay between the two heaviest loads of the fastest slew, where the driver's release cancels, to R dC ln(swing / (swing - 0.12 V)), 10 kOhm times the load step, within 3 %.
+     - ``tests/unit/test_three_state.cpp`` "a written disable delay grows with the load as the pull resistor's time constant"
+   * - T3
+     - The pulled edge of the disable runs reached data paths. OpenSTA merges the slew of every arc into Z, so with TE_B timed from a port the fixture's RC edge became the next stage's input slew. sg13g2_ebufn_2 into sg13g2_inv_1 and 3 fF, A at 57.6 ps: 138.7 ps in OpenSTA against 115.4 ps in ngspice (+20 %) with Z falling, and 539.4 against 478.2 ps (+12.8 %) with 100 fF on Z and Z rising.
+     - high
+     - Fixed. A disable group carries the transitions of its enable group at the same enable slew and load, read from the enable tables at the disable group's grid. The bench refines the disable grid on its delays alone. On the reviewer's design with TE_B's transition at 57.6 ps, OpenSTA now gives 114.6 ps (-0.7 %) and 475.3 ps (-0.6 %).
+     - ``make three-state-check`` runs the enabled driver at every checked point of the disable transitions. ``make path-check`` has no design whose TE_B is timed, because its designs have one input port. Port paths from the enable are timed by the port report (``part:timing:report``).
+   * - T4
+     - The ``tool:`` rows for the delay and slew items of signoff's arcs check: signoff's help says that a missed delay or slew of kind models cannot be pending, the project's pending rule refused them, and the rows go stale when a grid moves.
+     - high
+     - ``signoff run`` with the rows gives ``SIGNOFF OPEN``, each item open with its row (the CI run). Every row gives the table read at the load plus Z's capacitance against signoff's own ngspice value: 18 of the 20 agree within 5 % or 2 ps. The other two lie where the delay grows from 15 to 98 ps over 4.2 fF, and the bench's deck, converged to 0.5 ps steps, moves by 8 and 7 % under signoff's 1.04 ns step limit. ``rageta pending`` accepts a delay or slew item of the arcs check only as a ``tool:`` row, and never a wildcard, the kit median or a gate of the project. A row under which nothing fails fails signoff, so a stale row fails CI. No release is made while a row stands.
+     - ``tests/unit/test_pending.cpp`` "a signoff table item stands only as a tool: row"; ``signoff run`` in CI
+   * - T5
+     - The disable tables describe the fixture as much as the cell. ``cell_fall`` (A = 1) at 2.5074 ns and 5.5 fF is -973.9, -662.9, -341.2 and +301.1 ps for pulls of 5, 10, 20 and 100 kOhm, and 9.9, 25.5, 56.3 and 296.8 ps at 57.6 ps and 16.95 fF. 104 of the 252 ``cell_fall`` entries are negative. Ageing makes 217 of the 252 ``cell_fall`` and 198 of the 252 ``cell_rise`` entries faster, by up to 119.2 ps.
+     - medium
+     - Kept. The fixture is the one that R4 fixes, and the tables give what a 10 kOhm pull sees, which the user guide states with these figures. A release defined by the driver's own current would change R4 and the plan. The faster entries are listed by ``make check-lib`` (A8).
+     - the user guide, Three-state outputs; ``build/report/typ_stress/faster_entries.md``
+   * - T6
+     - At the slow corner (mos_ss, 1.08 V, 125 C) the driver holds Z at 0.8115 V with A = 1 against the pull, 0.7830 V aged, below the 80 % slew threshold of 0.864 V, so every A = 1 disable point would fail. At ``typ_stress`` the margin is 28 mV (0.9884 V).
+     - medium
+     - Open with the slow corner. Its row says that the pull must be sized per corner before it can run.
+     - ``part:corner:slow``
+   * - T7
+     - The own check ran at the second slew only, so the slow and negative part of the disable tables was never checked, and swapped disable transitions (234.6 against 243.4 ps) passed inside 5 %.
+     - medium
+     - Fixed. Each table is also checked at the slowest slew and least load and in the last slew and first load interval. The disable transitions now differ by edge, because they are the enabled driver's. The tests plant 10 % errors in the disable, enable and data tables and swap the disable transitions.
+     - ``tests/checks/test_three_state_check.sh``
+   * - T8
+     - The CI budget was not measured again. sg13g2_ebufn_2 took 3,076 transients at ``typ`` and 3,222 at ``typ_stress``, and two copied jobs took 0.15 and 0.19 s a transient on one core, about 8 to 10 minutes on 2 cores.
+     - medium
+     - Measured in the CI run of this part (see the user guide's wall times). The transient bound of the cell is 4,000.
+     - the CI run
+   * - T9
+     - Test gaps: no case just inside ``disable_change``, no negative ``pull_time_constants`` or three-state ``max_added_per_axis``, no case at the load guard's limit, no slowest-state pick in both orders, and no test of a Z without capacitance or a pin without a driver waveform.
+     - low
+     - Fixed. Each has a case.
+     - ``tests/unit/test_bench_kit.cpp``, ``tests/unit/test_three_state.cpp``, ``tests/checks/test_three_state_check.sh``
+   * - T10
+     - ``faster_entries.md`` named both groups of TE_B ``TE_B->Z``.
+     - low
+     - Fixed. The name of a group that is not combinational carries its timing type.
+     - ``tests/unit/test_ageing_report.cpp``
+   * - T11
+     - The own check's slow grid point found the bench's ``three_state_enable`` ``fall_transition`` at 2.5074 ns and 5.5 fF at 47.88 ps against its own 43.20 ps. The driver turns on sharply under a 10 ns enable ramp, and the bench's step limit, which follows the ramp, sampled the 43 ps edge in 22 ps steps.
+     - high
+     - Fixed. Three-state decks run with ``chgtol`` at 1e-17 and ``trtol`` at 1, as the flip-flop decks do, which gives 43.33 ps (43.15 ps with 0.5 ps steps).
+     - ``make three-state-check`` at the slow grid point in CI

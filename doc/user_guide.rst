@@ -3,7 +3,7 @@ rageta user guide
 
 rageta characterises the IHP SG13G2 standard cells with ngspice on the kit's transistor netlists and writes Liberty from the results. A fresh corner describes the cells as the kit ships them. An aged corner describes the same cells at the end of a mission profile's lifetime, when NBTI has raised the threshold of the stressed PMOS devices. Every number in a written table, capacitance or netlist comes from rageta's own ngspice runs. The kit's Liberty supplies only the header attributes, the cell structure (pins, functions, timing groups and their ``when``) and the table templates.
 
-The design has six stages. This release builds stage 1 (bench) and stage 4 (Liberty) for the CI sample (sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1 and sg13g2_nor2_1) at the kit's typical corner, fresh (``typ``) and aged under the ``stress`` mission profile (``typ_stress``). The flip-flops sg13g2_dfrbp_1 and sg13g2_dfrbp_2, the scan flip-flop sg13g2_sdfbbp_1 and the latches sg13g2_dlhq_1 and sg13g2_dllrq_1 are built outside CI by ``make samples`` and committed under ``samples/``, where signoff judges them in CI at both corners and ``make manifest-check`` holds them to the code (see Committed samples). The buffer is in the sample because Yosys's ABC warns "genlib library reader cannot detect the buffer gate" on a library of inverter, NAND and NOR alone, and ``make map-check`` fails on any warning. Duty-cycle propagation, the compact ageing model and its fit, the port timing report and the proof runs are not built yet and stand on the pending list.
+The design has six stages. This release builds stage 1 (bench) and stage 4 (Liberty) for the CI sample (sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_nor2_1 and the three-state buffer sg13g2_ebufn_2) at the kit's typical corner, fresh (``typ``) and aged under the ``stress`` mission profile (``typ_stress``). The flip-flops sg13g2_dfrbp_1 and sg13g2_dfrbp_2, the scan flip-flop sg13g2_sdfbbp_1 and the latches sg13g2_dlhq_1 and sg13g2_dllrq_1 are built outside CI by ``make samples`` and committed under ``samples/``, where signoff judges them in CI at both corners and ``make manifest-check`` holds them to the code (see Committed samples). The buffer is in the sample because Yosys's ABC warns "genlib library reader cannot detect the buffer gate" on a library of inverter, NAND and NOR alone, and ``make map-check`` fails on any warning. Duty-cycle propagation, the compact ageing model and its fit, the port timing report and the proof runs are not built yet and stand on the pending list.
 
 Running rageta
 --------------
@@ -120,6 +120,35 @@ Side states
 ~~~~~~~~~~~
 
 A timing group is measured at every side state that its ``when`` allows and in which the related pin switches the output. Each table entry takes the slowest of those states, quantity by quantity. A group without ``when`` takes every sensitising state. Each arc of the CI gates has exactly one such state (no side input for sg13g2_inv_1 and sg13g2_buf_1, the other input at 1 for sg13g2_nand2_1 and at 0 for sg13g2_nor2_1). An arc with more than one state is screened first, as the flip-flop section below describes.
+
+Three-state outputs
+~~~~~~~~~~~~~~~~~~~
+
+A pin with a ``three_state`` attribute (Z of sg13g2_ebufn_2, released while TE_B is 1) is measured with its own decks, ``bench/templates/three_state_deck.sp`` and ``three_state_control.sp``. Its data arc from A is an ordinary arc, measured only in the side states that keep the output driven (TE_B = 0). The enable pin's two groups are measured at every level of the other inputs at which the enable pin releases the output, one edge a run, so the two levels of A fill different tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - group
+     - edge of TE_B
+     - measurement
+   * - ``three_state_enable``
+     - falling
+     - Z starts at the other rail, set by an initial condition at the operating point, and floats there until the driver turns on. The delay runs from TE_B's delay threshold to Z's, and the transition is taken as for any arc. A = 1 gives ``cell_rise`` and ``rise_transition`` (Z to 1), A = 0 the fall tables (Z to 0). Z must start and end within ``settled_fraction`` of its rails.
+   * - ``three_state_disable``
+     - rising
+     - Z carries the table's load and a ``pull_ohms`` (10 kOhm) resistor to the other rail (``[three_state]`` of ``bench/sweeps.toml``), because a capacitor alone keeps the released output's charge and gives no crossing (design review R4). The delay runs from TE_B's delay threshold to a change of ``disable_change`` (10 %) of the supply from the level that the driver held before the edge. That level is not the rail, because the driver works against the resistor. At ``typ`` it is 0.117 V with A = 0 and 1.001 V with A = 1, so a change measured from the rail would have happened before the edge (design review B2). A = 0 gives ``cell_rise`` (0 to Z) and A = 1 ``cell_fall`` (1 to Z), the roles that OpenSTA gives these tables. The driver must hold Z beyond the nearer slew threshold before the edge, and Z must pass the farther one by the end of the run, which is given ``pull_time_constants`` (2) more time constants of the resistor and the load. The transitions are those of the enable group at the same point (see below).
+
+The pulled edge of a disable run belongs to the fixture's resistor rather than to the cell, and OpenSTA merges the slew of every arc into Z, so a timer would hand it to the next stage as its input slew. A disable group therefore carries the transitions that the enabled driver gives at the same enable slew and load, read from its enable group's tables at the disable group's grid, and the bench refines the disable grid on its delays alone. With the pulled edge in the tables, sg13g2_ebufn_2 into sg13g2_inv_1 timed 20 % slow in OpenSTA once TE_B had an arrival (design review T3). OpenSTA warns ("missing rise_transition") on a disable group without transition tables, so they cannot be left out.
+
+The disable delays say what a 10 kOhm pull sees, and another pull gives other tables. ``cell_fall`` (A = 1) at 2.5074 ns and 5.5 fF is -973.9, -662.9, -341.2 and +301.1 ps for pulls of 5, 10, 20 and 100 kOhm, and 9.9, 25.5, 56.3 and 296.8 ps at 57.6 ps and 16.95 fF (design review T5, the reviewer's decks at ``typ``). The growth of a disable delay with the load is the resistor's time constant: between the two heaviest loads of the fastest slew it is 10 kOhm times the load step times ln(swing / (swing - 0.12 V)), within 3 % (a test of ``make test`` on ``tests/cases/three_state``).
+
+A slow enable edge turns the driver on, or weakens it, well before TE_B crosses its threshold, so at light loads Z can cross first and the delay is negative. At ``typ``, 104 of the 252 entries of ``three_state_disable`` ``cell_fall`` are negative, down to -663.0 ps at 2.5074 ns and 5.5 fF, and ``three_state_enable`` ``cell_rise`` is -149.3 ps at the same point, with 22 negative entries (the CI run of this part). Such entries are written as measured. OpenSTA and signoff read them without a warning.
+
+Z has its capacitance measured with the driver released (``bench/templates/released_charge_control.sp``). A straight ramp at the capacitance point's slew drives Z through the source that measures its charge, at every level of the inputs that releases Z, and the charge up to the delay threshold over the swing to it is written, the largest of the levels. At ``typ`` Z gives 4.2023 fF rising and 4.8362 fF falling (the CI run of this part). TE_B takes its capacitance from the enable group's states. Its charge runs check only the levels that the driver sets (before the rising edge that releases Z and after the falling edge that enables it), because a released Z floats.
+
+Every table on a three-state output is measured with the table's load less the pin's own capacitance as its capacitor, rising tables with ``rise_capacitance`` and falling ones with ``fall_capacitance``. The index of a table is ``total_output_net_capacitance``, and OpenSTA adds the driving pin's capacitance to the net: ``report_net`` on Z of sg13g2_ebufn_2 driving a port with ``set_load 0.01`` gives a pin capacitance of 0.0145 to 0.0174 pF with the kit's library. The released outputs are therefore measured first, in a round of their own, and a table whose least load is not above the pin's capacitance stops the bench. A time on the whole load would count the pin twice. In ``make path-check`` two enabled sg13g2_ebufn_2 in a chain (the ``tristate`` design) timed 16.5 % slow in OpenSTA against ngspice that way, and 2.2 % slow with the pin's capacitance set to zero in a copy of the library. signoff places the whole index on the output as its capacitor, so its runs of these tables at light loads are slower than the tables. In this release's CI run 20 delay and slew items of sg13g2_ebufn_2 missed that way at ``typ`` and ``typ_stress``, by up to 82 % at 2.196 ns and 9.8 fF on ``three_state_enable`` ``cell_rise``, where the delay grows from 15 to 98 ps over 4.2 fF. Read at the index plus the pin's capacitance, the load that OpenSTA sees on a net with signoff's capacitor outside Z, the tables meet signoff's own ngspice values within 5 % or 2 ps at 18 of the 20 items. The other two lie in such steep stretches, where the bench's runs, converged to a 0.5 ps step limit, differ from the same deck under signoff's 1.04 ns step limit by 8 and 7 %. These items stand on the pending list as ``tool:`` rows, and ``make three-state-check`` checks every table on a three-state output in their place (see Three-state output check below). ``rageta pending`` accepts an arcs delay or slew item only as such a ``tool:`` row.
 
 Grid refinement
 ~~~~~~~~~~~~~~~
@@ -293,6 +322,8 @@ Outputs
      - the ageing report of an aged corner
    * - ``build/report/CORNER/capacitance.md``, ``capacitance.csv``
      - the capacitance check of a corner, one row per pin and edge
+   * - ``build/report/CORNER/three_state_check.md``
+     - the three-state output check of a corner, one row per table and point
    * - ``build/report/CORNER/paths.md``, ``paths.csv``
      - the timed path check of a corner, one row per design and output edge
    * - ``build/path/CORNER/``
@@ -406,6 +437,15 @@ The decks (``bench/templates/check_constraint_deck.sp`` and ``check_constraint_c
 
 The command prints one line per table, writes ``constraint_check.md`` under ``build/report/CORNER/`` and exits with status 1 when a table misses. A table of the kit cell that the written library lacks, a garbled table, a pin without a driver waveform, a library with no table to check, a run whose output does not start at its rail and a failed ngspice run stop the command with status 1. ``tests/checks/test_constraint_check.sh`` feeds it the typ sample with the checked ``non_seq_setup_rising`` entry 10 % high and 10 % low, each of which must fail on that table, and a garbled and an empty library.
 
+Three-state output check
+------------------------
+
+signoff does not simulate ``three_state_disable`` tables, and it runs the other tables of a three-state output on the whole load, so ``make three-state-check`` checks every table of every timing group that ends on a three-state output with ngspice runs of its own. It runs ``rageta three-state-check --lib FILE --netlists DIR --corner NAME [--profile FILE]`` on ``build/lib/CORNER/rageta_CORNER.lib`` and its netlists for each corner of ``CORNERS``. For sg13g2_ebufn_2 these are the data arc from A and both groups of TE_B. Each table is checked at one grid point, the second slew and the third load, and at a point a third of the way into the interval after it on both axes. The bench simulates grid points and interval centres only, so it has never run the second point.
+
+The decks hold one run each: ``bench/templates/check_three_state_deck.sp`` and ``check_three_state_control.sp`` for ``three_state_disable``, ``check_driven_deck.sp`` and ``check_driven_control.sp`` for the others. The related edge is a fixed PWL of the written library's driver waveform of that pin. The output carries the point's load less the written capacitance of the pin, an enabled output starts at the other rail, and a released one carries the bench's pull resistor, with the delay and transition taken as the bench takes them. A table takes the slowest of the side states that give its edge. The limit is the larger of 5 % of the ngspice value and 2 ps, the arcs bound of ``[grid]``.
+
+The command prints one line per table and point, writes ``three_state_check.md`` under ``build/report/CORNER/`` and exits with status 1 when an entry misses. A garbled table, a three-state pin without its rise and fall capacitance, a pin without a driver waveform, a library with nothing to check and a failed measurement stop it with status 1. ``tests/checks/test_three_state_check.sh`` runs it on ``tests/cases/three_state`` (the ``typ`` library of sg13g2_ebufn_2 and its netlist, written by ``make three-state-case``). The case must pass, the checked ``three_state_disable`` entries of ``cell_rise``, ``cell_fall`` and ``rise_transition`` made 10 % high or low must each fail on their table alone, and a copy of the bench folder patched by ``tests/checks/three_state_no_pull.patch``, whose disable deck has no pull resistor, must fail to measure.
+
 Timed path check
 ----------------
 
@@ -425,6 +465,8 @@ The designs are flat structural Verilog in ``tests/cases/paths/``. ``paths.toml`
      - sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_nand2_1, sg13g2_buf_1, sg13g2_nor2_1 and sg13g2_nand2_1, with the other NAND input tied high and the other NOR input tied low
    * - ``fanout4``
      - sg13g2_inv_1 and sg13g2_buf_1, whose output drives the path's sg13g2_nand2_1 and three side loads (one sg13g2_nor2_1 and two sg13g2_inv_1), then sg13g2_inv_1 and sg13g2_nand2_1
+   * - ``tristate``
+     - sg13g2_inv_1, sg13g2_ebufn_2, sg13g2_inv_1 and sg13g2_ebufn_2, both buffers with TE_B tied low, the second driving ``out``
 
 Before any run, rageta traces each path back from ``out`` to ``in``. Every cell on the path must have exactly one input that is not tied, and its tied inputs must hold a side state in which the arc switches. The timing senses of the kit's arcs tell which input edge gives a rising output. A design that has no such path is refused with its file and line.
 
@@ -467,7 +509,7 @@ Known limits
 Every unmet figure and every part not built stands on ``signoff/pending`` with its reason. CI prints the list, and ``rageta pending`` refuses a list that holds an accuracy gate. In short:
 
 - Only ``typ`` is characterised, and the slow and fast corners are not (``part:corner:slow``, ``part:corner:fast``, ``part:corner:aged_oxide``). The slow corner also needs a longer settle window first. With the window of ``[run]``, sg13g2_nor2_1 A to Y at 18.6 ps slew and 0.3 pF ends 3.3 % short of the rail at ``mos_ss``, 1.08 V and 125 C, where the settling check allows 1 %.
-- The bench builds combinational arcs, flip-flops with a clear, a preset or both, the scan flip-flop and latches with or without a clear. Constraints with ``when`` and three-state cells stop arc planning (``part:cell:sg13g2_ebufn_2``).
+- The bench builds combinational arcs, three-state outputs, flip-flops with a clear, a preset or both, the scan flip-flop and latches with or without a clear. Constraints with ``when`` stop arc planning.
 - The written cells carry no power or leakage groups (``part:format:power``).
 - Every cell input is held at p1 = 0.5 (``part:duty:propagation``, ``part:duty:registers``).
 - The sensitivities, the compact model and its fit, the timing report and the proof runs are not built (``part:bench:sensitivities``, ``part:model:*``, ``part:timing:*``, ``part:proof:*``).

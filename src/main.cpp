@@ -4,6 +4,7 @@
 #include "bench/runner.hpp"
 #include "proof/capacitance_run.hpp"
 #include "proof/constraint_run.hpp"
+#include "proof/three_state_run.hpp"
 #include "proof/path_run.hpp"
 #include "report/pending.hpp"
 #include "util/error.hpp"
@@ -22,6 +23,7 @@ const char* usage =
     "       rageta capacitance-check --cells FILE --corner NAME [--profile FILE] [--build DIR]\n"
     "       rageta path-check --corner NAME [--profile FILE] [--build DIR]\n"
     "       rageta constraint-check --lib FILE --netlists DIR --corner NAME [--profile FILE] [--build DIR]\n"
+    "       rageta three-state-check --lib FILE --netlists DIR --corner NAME [--profile FILE] [--build DIR]\n"
     "       rageta cells   --cells FILE [--names]\n"
     "       rageta edge-shape --corner NAME --out FILE [--build DIR]\n"
     "       rageta manifest-check --cells FILE --corners A,B --manifest FILE --samples DIR [--build DIR]\n"
@@ -83,7 +85,11 @@ int main(int argc, char** argv)
         if (command == "pending" && argc == 3) {
             auto rows = rageta::report::parse_pending(rageta::read_text(argv[2]), argv[2]);
             rageta::report::require_no_accuracy_gate(rows, argv[2]);
-            std::cout << "pending: " << rows.size() << " rows, none of them an accuracy gate\n";
+            size_t tool_items = 0;
+            for (const auto& row : rows)
+                tool_items += rageta::report::is_signoff_table_item(row.key) ? 1 : 0;
+            std::cout << "pending: " << rows.size() << " rows, none of them an accuracy gate; " << tool_items
+                      << " signoff table items stand as tool: rows, each with the project's own check in its place\n";
             return 0;
         }
         rageta::bench::FlowOptions options = parse_options(argc, argv);
@@ -96,6 +102,11 @@ int main(int argc, char** argv)
             if (options.corner.empty())
                 throw rageta::Error(std::string("path-check needs --corner\n") + usage);
             return rageta::proof::run_path_check(options);
+        }
+        if (command == "three-state-check") {
+            if (options.corner.empty() || options.written_library.empty() || options.netlist_dir.empty())
+                throw rageta::Error(std::string("three-state-check needs --corner, --lib and --netlists\n") + usage);
+            return rageta::proof::run_three_state_check(options);
         }
         if (command == "constraint-check") {
             if (options.corner.empty() || options.written_library.empty() || options.netlist_dir.empty())

@@ -26,11 +26,14 @@ while point < count
   let tmax = {{tstep}} + (ramp + load * {{settle_ohms}}) * {{tstep_per_ramp}}
   let before = edge / 2
   let last = tstop - tmax
-{{edge_times}}  alter cload $&load
-
+{{edge_times}}
+  * The table's load is the whole net. An output with a capacitance of its
+  * own in Liberty, which a timer adds to the net, gets the rest of it.
   * Each edge starts from the operating point, because a stack node left
   * half discharged by an earlier edge moves the next delay by several ps.
   * rising input edge
+  let edge_load = load - {{rising_offset}}
+  alter cload $&edge_load
   alter @vin[pwl] = [ 0 0 {{rising_pwl}} 1 {{vdd}} ]
   tran $&tstep $&tstop 0 $&tmax
 {{rising_measures}}
@@ -38,6 +41,8 @@ while point < count
   destroy all
 
   * falling input edge
+  let edge_load = load - {{falling_offset}}
+  alter cload $&edge_load
   alter @vin[pwl] = [ 0 {{vdd}} {{falling_pwl}} 1 0 ]
   tran $&tstep $&tstop 0 $&tmax
 {{falling_measures}}

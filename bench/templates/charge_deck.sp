@@ -14,7 +14,7 @@ vss vss 0 0
 vramp drive 0 pwl({{ramp_pwl}})
 vsense drive pin 0
 xcell {{ports}} {{cell}}
-cload {{output_node}} 0 {{load}}
+{{load_line}}
 
 * charge through the sense source, in fC on a 1 fF integrator held at 0 V at
 * the operating point so that the cell's standing leakage leaves no offset

@@ -13,6 +13,7 @@
 #include <cmath>
 #include <cstdio>
 #include <iostream>
+#include <optional>
 #include <regex>
 #include <set>
 #include <sstream>
@@ -95,6 +96,11 @@ BenchSetup bench_setup(const std::string& root, const std::string& corner, const
     return setup;
 }
 
+bool is_three_state_arc(const std::string& timing_type)
+{
+    return timing_type == "three_state_enable" || timing_type == "three_state_disable";
+}
+
 std::vector<ArcPlan> plan_arcs(const liberty::Group& kit_cell)
 {
     std::vector<std::string> inputs;
@@ -114,6 +120,9 @@ std::vector<ArcPlan> plan_arcs(const liberty::Group& kit_cell)
             continue;
         }
         liberty::Expression function = liberty::parse_function(pin->value("function"));
+        std::optional<liberty::Expression> three_state;
+        if (pin->attribute("three_state"))
+            three_state = liberty::parse_function(pin->value("three_state"));
         int index = 0;
         for (const liberty::Group* timing : pin->groups("timing")) {
             ArcPlan plan;
@@ -122,9 +131,13 @@ std::vector<ArcPlan> plan_arcs(const liberty::Group& kit_cell)
             plan.timing_index = index++;
             const liberty::Attribute* type = timing->attribute("timing_type");
             plan.timing_type = type ? type->values.at(0) : "combinational";
-            if (plan.timing_type != "combinational")
+            bool tristate_arc = is_three_state_arc(plan.timing_type);
+            if (plan.timing_type != "combinational" && !tristate_arc)
                 throw Error(timing->where() + ": timing_type " + plan.timing_type + " of " + kit_cell.name() +
                             " is not built in the bench yet");
+            if (tristate_arc && !three_state)
+                throw Error(timing->where() + ": " + plan.timing_type + " arc of " + kit_cell.name() + " on pin " +
+                            pin->name() + ", which has no three_state attribute");
             plan.timing_sense = timing->value("timing_sense");
             const liberty::Attribute* when = timing->attribute("when");
             plan.when = when ? when->values.at(0) : "";
@@ -132,8 +145,28 @@ std::vector<ArcPlan> plan_arcs(const liberty::Group& kit_cell)
             liberty::Expression when_expression;
             if (!plan.when.empty())
                 when_expression = liberty::parse_function(plan.when);
-            plan.states = liberty::sensitising_states(function, plan.related, inputs,
-                                                      plan.when.empty() ? nullptr : &when_expression);
+            const liberty::Expression* when_pointer = plan.when.empty() ? nullptr : &when_expression;
+            if (tristate_arc) {
+                // The related pin must switch the output between driven and released
+                plan.states = liberty::sensitising_states(*three_state, plan.related, inputs, when_pointer);
+            } else {
+                plan.states = liberty::sensitising_states(function, plan.related, inputs, when_pointer);
+                if (three_state) {
+                    // A data arc is measured with the output driven
+                    std::vector<State> driven;
+                    for (const State& state : plan.states) {
+                        State levels = state;
+                        bool released = false;
+                        for (bool level : {false, true}) {
+                            levels[plan.related] = level;
+                            released = released || liberty::evaluate(*three_state, levels);
+                        }
+                        if (!released)
+                            driven.push_back(state);
+                    }
+                    plan.states = driven;
+                }
+            }
             if (plan.states.empty())
                 throw Error(timing->where() + ": no side state of " + kit_cell.name() + " lets " + plan.related +
                             " switch " + plan.output);
@@ -201,6 +234,10 @@ struct ArcWork {
     const CellInput* cell = nullptr;
     ArcResult result;
     bool sequential = false;
+    bool three_state = false;
+    // Liberty capacitance of the output pin, rising and falling, in pF: a
+    // timer adds it to the net, so the bench's capacitor is the rest of the load
+    double rise_offset = 0, fall_offset = 0;
     std::vector<std::vector<Sequence>> sequences;
     std::array<bool, 4> used = {true, true, true, true};
     std::vector<std::map<Point, Quantities>> measured;
@@ -346,6 +383,19 @@ std::map<std::string, std::string> deck_fields(const CellInput& cell, const ArcP
     return fields;
 }
 
+}
+
+// The capacitor that a point leaves after the output pin's own capacitance
+void require_load_room(const std::vector<std::pair<double, double>>& points, double offset, const std::string& where)
+{
+    for (const auto& point : points)
+        if (!(point.second - offset > 0))
+            throw Error(where + ": the table's load " + spice_number(point.second * 1e3) +
+                        " fF is not above the output pin's own capacitance " + spice_number(offset * 1e3) + " fF");
+}
+
+namespace {
+
 void build_job(StateJob& work, const BenchSetup& setup, const std::string& deck_template,
                const std::string& control_template)
 {
@@ -363,6 +413,11 @@ void build_job(StateJob& work, const BenchSetup& setup, const std::string& deck_
         loads += " " + spice_number(point.second * 1e-12);
     }
     bool falls = work.inverting;
+    double rising_offset = falls ? work.arc->fall_offset : work.arc->rise_offset;
+    double falling_offset = falls ? work.arc->rise_offset : work.arc->fall_offset;
+    require_load_room(work.points, std::max(rising_offset, falling_offset), cell.cell + " " + arc_name);
+    fields["rising_offset"] = spice_number(rising_offset * 1e-12);
+    fields["falling_offset"] = spice_number(falling_offset * 1e-12);
     fields["slews"] = slews.substr(1);
     fields["loads"] = loads.substr(1);
     fields["slew_lower"] = spice_number(h.slew_lower * 100);
@@ -384,6 +439,104 @@ void build_job(StateJob& work, const BenchSetup& setup, const std::string& deck_
     work.job.values = value_count;
 }
 
+// One edge of the enable pin a point. An enabled output is held at the other
+// rail by an initial condition and floats there until the edge; a released
+// one is pulled by the resistor of the three-state fixture.
+std::string three_state_measures(const std::string& input, const std::string& output, const ThreeStateRun& run,
+                                 bool disable, const BenchSetup& setup)
+{
+    const Header& h = setup.header;
+    double vdd = h.vdd;
+    std::string in = "v(" + input + ")";
+    std::string out = "v(" + output + ")";
+    std::string in_edge = run.input_rises ? "rise" : "fall";
+    std::string out_edge = run.output_rises ? "rise" : "fall";
+    double in_threshold = (run.input_rises ? h.input_rise : h.input_fall) * vdd;
+    double from = (run.output_rises ? h.slew_lower : h.slew_upper) * vdd;
+    double to = (run.output_rises ? h.slew_upper : h.slew_lower) * vdd;
+
+    std::string text = "  meas tran start_1 find " + out + " at=$&before\n";
+    if (disable) {
+        double change = setup.sweeps.disable_change * vdd;
+        text += "  let target = start_1 " + std::string(run.output_rises ? "+ " : "- ") + spice_number(change) + "\n";
+        text += "  meas tran delay_1 trig " + in + " val=" + spice_number(in_threshold) + " " + in_edge +
+                "=1 targ " + out + " val=$&target " + out_edge + "=1\n";
+    } else {
+        double out_threshold = (run.output_rises ? h.output_rise : h.output_fall) * vdd;
+        text += "  meas tran delay_1 trig " + in + " val=" + spice_number(in_threshold) + " " + in_edge +
+                "=1 targ " + out + " val=" + spice_number(out_threshold) + " " + out_edge + "=1\n";
+    }
+    text += "  meas tran slew_1 trig " + out + " val=" + spice_number(from) + " " + out_edge + "=1 targ " + out +
+            " val=" + spice_number(to) + " " + out_edge + "=1\n";
+    text += "  meas tran level_1 find " + out + " at=$&last";
+    return text;
+}
+
+Job build_three_state_job(const ArcWork& arc, size_t state, const std::vector<std::pair<double, double>>& points,
+                          const BenchSetup& setup, const std::string& deck_template,
+                          const std::string& control_template)
+{
+    const CellInput& cell = *arc.cell;
+    const ArcPlan& plan = arc.result.plan;
+    const Header& h = setup.header;
+    ThreeStateRun run = three_state_run(*cell.kit_cell, plan, plan.states.at(state));
+    bool disable = plan.timing_type == "three_state_disable";
+    std::map<std::string, std::string> fields = deck_fields(cell, plan, plan.states.at(state), setup);
+    std::string output = node(plan.output);
+    double other_rail = run.driven_level ? 0 : h.vdd;
+
+    double settle_ohms = setup.sweeps.settle_ohms;
+    if (disable) {
+        fields["fixture"] = "* pull to the other rail, so that the released output moves\nrpull " + output +
+                            " pull " + spice_number(setup.sweeps.pull_ohms) + "\nvpull pull 0 " +
+                            spice_number(other_rail) + "\n";
+        settle_ohms += setup.sweeps.pull_time_constants * setup.sweeps.pull_ohms;
+    } else {
+        fields["fixture"] = "* the output starts at the other rail\n.ic v(" + output + ")=" + spice_number(other_rail) +
+                            "\n";
+    }
+    fields["load_line"] = "cload " + output + " 0 1f";
+    fields["chgtol"] = spice_number(setup.sweeps.chgtol);
+    fields["trtol"] = spice_number(setup.sweeps.trtol);
+    fields["arc"] = plan.related + "->" + plan.output + " " + plan.timing_type + " [" +
+                    state_text(plan.states.at(state)) + "]";
+    std::string deck = render_template("three_state_deck.sp", deck_template, fields);
+
+    std::string slews, loads;
+    for (const auto& point : points) {
+        slews += " " + spice_number(point.first * 1e-9);
+        loads += " " + spice_number(point.second * 1e-12);
+    }
+    const EdgeShape& shape = run.input_rises ? setup.edges.rising : setup.edges.falling;
+    std::string prefix = run.input_rises ? "rise" : "fall";
+    fields["slews"] = slews.substr(1);
+    fields["loads"] = loads.substr(1);
+    fields["slew_lower"] = spice_number(h.slew_lower * 100);
+    fields["slew_upper"] = spice_number(h.slew_upper * 100);
+    fields["derate"] = spice_number(h.derate);
+    fields["extent"] = spice_number(setup.edges.extent());
+    fields["settle_ohms"] = spice_number(settle_ohms);
+    fields["edge_times"] = edge_time_lines(shape, prefix);
+    fields["input_pwl"] = run.input_rises ? "0 0 " + edge_pwl_text(shape, prefix, h.vdd, true) + " 1 " +
+                                                spice_number(h.vdd)
+                                          : "0 " + spice_number(h.vdd) + " " +
+                                                edge_pwl_text(shape, prefix, h.vdd, false) + " 1 0";
+    fields["measures"] = three_state_measures(node(plan.related), output, run, disable, setup);
+    double offset = run.output_rises ? arc.rise_offset : arc.fall_offset;
+    require_load_room(points, offset, cell.cell + " " + fields.at("arc"));
+    fields["load_offset"] = spice_number(offset * 1e-12);
+    std::string control = render_template("three_state_control.sp", control_template, fields);
+
+    Job job;
+    job.name = cell.cell + " " + fields.at("arc") + " (" + setup.corner + ")";
+    job.deck = deck;
+    job.control = control;
+    job.netlist = cell.netlist;
+    job.points = static_cast<int>(points.size());
+    job.values = three_state_value_count;
+    return job;
+}
+
 // The pin charge is taken with a straight ramp, apart from the shaped edge of
 // the tables, and only up to the input's delay threshold, because a driver's
 // delay never sees the charge that the pin draws after that crossing.
@@ -391,6 +544,7 @@ struct ChargeJob {
     ArcWork* arc = nullptr;
     size_t state = 0;
     bool inverting = false;
+    std::optional<ThreeStateRun> enable;
     Job job;
 };
 
@@ -423,6 +577,48 @@ void build_charge_job(ChargeJob& work, const BenchSetup& setup, const std::strin
     work.job.netlist = cell.netlist;
     work.job.points = 1;
     work.job.values = charge_value_count;
+}
+
+// A three-state output is a load when released, so its capacitance is the
+// charge that a straight ramp drives into it with the output released.
+struct ReleasedCharge {
+    const CellInput* cell = nullptr;
+    std::string pin;
+    State state;
+    Job job;
+};
+
+Job released_charge_job(const CellInput& cell, const ArcPlan& plan, const State& state, const BenchSetup& setup,
+                        const std::string& deck_template, const std::string& control_template)
+{
+    const Header& h = setup.header;
+    ArcPlan driven = plan;
+    driven.related = plan.output;
+    std::map<std::string, std::string> fields = deck_fields(cell, driven, state, setup);
+    double slew = plan.index_1.at(setup.sweeps.capacitance_slew_index);
+
+    fields["arc"] = plan.output + " released [" + state_text(state) + "]";
+    fields["fixture"] = "";
+    fields["load_line"] = "";
+    fields["chgtol"] = spice_number(setup.sweeps.chgtol);
+    fields["trtol"] = spice_number(setup.sweeps.trtol);
+    fields["slew"] = spice_number(slew * 1e-9);
+    fields["slew_lower"] = spice_number(h.slew_lower * 100);
+    fields["slew_upper"] = spice_number(h.slew_upper * 100);
+    fields["ramp"] = spice_number(slew * 1e-9 * h.derate / (h.slew_upper - h.slew_lower));
+    fields["rise_share"] = spice_number(threshold_share(h, true));
+    fields["fall_share"] = spice_number(threshold_share(h, false));
+    std::string deck = render_template("three_state_deck.sp", deck_template, fields);
+    std::string control = render_template("released_charge_control.sp", control_template, fields);
+
+    Job job;
+    job.name = cell.cell + " " + fields.at("arc") + " capacitance point (" + setup.corner + ")";
+    job.deck = deck;
+    job.control = control;
+    job.netlist = cell.netlist;
+    job.points = 1;
+    job.values = released_charge_value_count;
+    return job;
 }
 
 }
@@ -482,6 +678,25 @@ Quantities point_quantities(const std::vector<double>& v, bool inverting, const 
     return q;
 }
 
+namespace {
+
+// Capacitance from the charge up to the delay threshold of a rising and a
+// falling ramp. The driver sources charge on the rising edge, so its branch
+// current is negative there.
+PinCapacitance threshold_capacitance(double rising_charge, double falling_charge, const Header& h,
+                                     const std::string& where)
+{
+    PinCapacitance capacitance;
+    capacitance.rise = -rising_charge / (h.vdd * threshold_share(h, true)) * 1e12;
+    capacitance.fall = falling_charge / (h.vdd * threshold_share(h, false)) * 1e12;
+    if (!(capacitance.rise > 0) || !(capacitance.fall > 0))
+        throw Error(where + ": the charge has the wrong sign (" + spice_number(rising_charge) + " C, " +
+                    spice_number(falling_charge) + " C)");
+    return capacitance;
+}
+
+}
+
 PinCapacitance pin_charge_capacitance(const std::vector<double>& v, bool inverting, const Header& h,
                                       double settled_fraction, const std::string& where)
 {
@@ -489,15 +704,111 @@ PinCapacitance pin_charge_capacitance(const std::vector<double>& v, bool inverti
         throw Error(where + ": expected " + std::to_string(charge_value_count) + " values, found " +
                     std::to_string(v.size()));
     require_settled({v[1], v[2], v[4], v[5]}, inverting, h, settled_fraction, where);
+    return threshold_capacitance(v[0], v[3], h, where);
+}
 
-    // The driver sources charge on the rising edge, so its branch current is negative there.
-    PinCapacitance capacitance;
-    capacitance.rise = -v[0] / (h.vdd * threshold_share(h, true)) * 1e12;
-    capacitance.fall = v[3] / (h.vdd * threshold_share(h, false)) * 1e12;
-    if (!(capacitance.rise > 0) || !(capacitance.fall > 0))
-        throw Error(where + ": input charge has the wrong sign (" + spice_number(v[0]) + " C, " + spice_number(v[3]) +
-                    " C)");
-    return capacitance;
+ThreeStateRun three_state_run(const liberty::Group& kit_cell, const ArcPlan& plan, const State& state)
+{
+    const liberty::Group* pin = kit_cell.group("pin", plan.output);
+    if (!pin || !pin->attribute("three_state"))
+        throw Error(kit_cell.where() + ": " + kit_cell.name() + " pin " + plan.output + " has no three_state");
+    liberty::Expression function = liberty::parse_function(pin->value("function"));
+    liberty::Expression released = liberty::parse_function(pin->value("three_state"));
+
+    State levels = state;
+    levels[plan.related] = false;
+    bool released_low = liberty::evaluate(released, levels);
+    levels[plan.related] = true;
+    bool released_high = liberty::evaluate(released, levels);
+    if (released_low == released_high)
+        throw Error(kit_cell.name() + ": " + plan.related + " does not switch " + plan.output +
+                    " between driven and released in state " + state_text(state));
+
+    bool enabling_level = released_low;
+    levels[plan.related] = enabling_level;
+    ThreeStateRun run;
+    run.driven_level = liberty::evaluate(function, levels);
+    bool disable = plan.timing_type == "three_state_disable";
+    run.input_rises = disable ? !enabling_level : enabling_level;
+    run.output_rises = disable ? !run.driven_level : run.driven_level;
+    return run;
+}
+
+Quantities three_state_quantities(const std::vector<double>& v, const ThreeStateRun& run, bool disable,
+                                  const Header& h, double settled_fraction, const std::string& where)
+{
+    if (v.size() != three_state_value_count)
+        throw Error(where + ": expected " + std::to_string(three_state_value_count) + " values, found " +
+                    std::to_string(v.size()));
+    double start = v[2], level = v[3];
+    if (disable) {
+        double near = (run.output_rises ? h.slew_lower : h.slew_upper) * h.vdd;
+        double far = (run.output_rises ? h.slew_upper : h.slew_lower) * h.vdd;
+        bool held = run.output_rises ? start < near : start > near;
+        bool pulled = run.output_rises ? level > far : level < far;
+        if (!held)
+            throw Error(where + ": the driver holds the output at " + spice_number(start) +
+                        " V against the pull resistor, not beyond the slew threshold at " + spice_number(near) + " V");
+        if (!pulled)
+            throw Error(where + ": the released output ends at " + spice_number(level) +
+                        " V, short of the slew threshold at " + spice_number(far) + " V");
+    } else {
+        double tolerance = settled_fraction * h.vdd;
+        double from = run.output_rises ? 0 : h.vdd;
+        double to = run.output_rises ? h.vdd : 0;
+        if (std::fabs(start - from) > tolerance || std::fabs(level - to) > tolerance)
+            throw Error(where + ": the enabled output runs from " + spice_number(start) + " to " +
+                        spice_number(level) + " V, expected " + spice_number(from) + " to " + spice_number(to) +
+                        " V within " + spice_number(settled_fraction * 100) + " %");
+    }
+
+    // The driver turns on or weakens well before a slow enable edge reaches
+    // its threshold, so the output of a light load can cross first. Such a
+    // delay is negative and is written as measured.
+    double delay = v[0] * 1e9, transition = v[1] * 1e9 / h.derate;
+    if (!std::isfinite(delay) || !(transition > 0))
+        throw Error(where + ": non-finite delay or non-positive transition (" + spice_number(delay) + ", " +
+                    spice_number(transition) + " ns)");
+    // The other edge's tables come from other side states, and the worst of
+    // the states must not see a value here.
+    Quantities q{-INFINITY, -INFINITY, -INFINITY, -INFINITY};
+    if (run.output_rises) {
+        q.cell_rise = delay;
+        q.rise_transition = transition;
+    } else {
+        q.cell_fall = delay;
+        q.fall_transition = transition;
+    }
+    return q;
+}
+
+PinCapacitance enable_pin_capacitance(const std::vector<double>& v, const ThreeStateRun& enable, const Header& h,
+                                      double settled_fraction, const std::string& where)
+{
+    if (v.size() != charge_value_count)
+        throw Error(where + ": expected " + std::to_string(charge_value_count) + " values, found " +
+                    std::to_string(v.size()));
+
+    // The rising run starts released when rising enables, else it releases
+    double driven = enable.driven_level ? h.vdd : 0;
+    double tolerance = settled_fraction * h.vdd;
+    double checked = enable.input_rises ? v[2] : v[1];
+    double other = enable.input_rises ? v[4] : v[5];
+    const char* first = enable.input_rises ? "after the rising enable edge" : "before the rising release edge";
+    const char* second = enable.input_rises ? "before the falling release edge" : "after the falling enable edge";
+    for (auto [level, when] : {std::pair{checked, first}, std::pair{other, second}})
+        if (std::fabs(level - driven) > tolerance)
+            throw Error(where + ": the output is at " + spice_number(level) + " V " + when + ", expected the driven " +
+                        spice_number(driven) + " V within " + spice_number(settled_fraction * 100) + " %");
+    return threshold_capacitance(v[0], v[3], h, where);
+}
+
+PinCapacitance released_pin_capacitance(const std::vector<double>& v, const Header& h, const std::string& where)
+{
+    if (v.size() != released_charge_value_count)
+        throw Error(where + ": expected " + std::to_string(released_charge_value_count) + " values, found " +
+                    std::to_string(v.size()));
+    return threshold_capacitance(v[0], v[1], h, where);
 }
 
 namespace {
@@ -590,9 +901,9 @@ bool refine(ArcWork& arc, const Sweeps& sweeps)
         }
     }
 
+    int budget = arc.three_state ? sweeps.three_state_added_per_axis : sweeps.max_added_per_axis;
     GridRefinement refinement = refine_grid(result.index_1, result.index_2, tables, centres,
-                                            sweeps.max_added_per_axis - arc.added_slews,
-                                            sweeps.max_added_per_axis - arc.added_loads, sweeps, arc.used);
+                                            budget - arc.added_slews, budget - arc.added_loads, sweeps, arc.used);
     result.unresolved = refinement.unresolved;
     result.worst_centre = refinement.worst;
     result.added.insert(result.added.end(), refinement.added.begin(), refinement.added.end());
@@ -603,6 +914,39 @@ bool refine(ArcWork& arc, const Sweeps& sweeps)
     arc.added_slews += static_cast<int>(refinement.slews.size());
     arc.added_loads += static_cast<int>(refinement.loads.size());
     return !refinement.slews.empty() || !refinement.loads.empty();
+}
+
+}
+
+namespace {
+
+// The pulled edge of the disable runs belongs to the fixture's resistor, and
+// a timer merges every arc's slew into the output pin, so it would hand the
+// next stage an edge of several nanoseconds. A disable group therefore
+// carries the transition that the enabled driver gives at the same enable
+// slew and load, read from its enable group's tables.
+void fill_disable_transitions(ArcWork& disable, const std::vector<ArcWork>& arcs)
+{
+    const ArcPlan& plan = disable.result.plan;
+    const ArcWork* enable = nullptr;
+    for (const ArcWork& arc : arcs)
+        if (arc.cell == disable.cell && arc.result.plan.timing_type == "three_state_enable" &&
+            arc.result.plan.related == plan.related && arc.result.plan.output == plan.output)
+            enable = &arc;
+    if (!enable)
+        throw Error(disable.cell->cell + ": the three_state_disable group from " + plan.related + " to " +
+                    plan.output + " has no three_state_enable group to take its transitions from");
+    for (int q : {1, 3}) {
+        Table2 source = table_of(*enable, q);
+        std::vector<std::vector<double>> values;
+        for (double slew : disable.result.index_1) {
+            std::vector<double> row;
+            for (double load : disable.result.index_2)
+                row.push_back(interpolate(source, slew, load));
+            values.push_back(row);
+        }
+        disable.result.tables[quantity_names[q]] = values;
+    }
 }
 
 }
@@ -782,6 +1126,9 @@ std::array<double, 4> quantity_array(const Quantities& q)
 Job arc_job(ArcWork& arc, size_t state, const std::vector<Point>& points, const BenchSetup& setup,
             const std::map<std::string, std::string>& templates)
 {
+    if (arc.three_state)
+        return build_three_state_job(arc, state, points, setup, templates.at("three_state_deck"),
+                                     templates.at("three_state_control"));
     if (arc.sequential)
         return sequence_job(*arc.cell, arc.result.plan, arc.result.plan.states[state], arc.sequences[state], points,
                             setup, templates.at("sequence_deck"), templates.at("sequence_control"));
@@ -797,6 +1144,12 @@ Job arc_job(ArcWork& arc, size_t state, const std::vector<Point>& points, const 
 Quantities arc_quantities(const ArcWork& arc, size_t state, const std::vector<double>& values, const BenchSetup& setup,
                           const std::string& where)
 {
+    if (arc.three_state)
+        return three_state_quantities(values,
+                                      three_state_run(*arc.cell->kit_cell, arc.result.plan,
+                                                      arc.result.plan.states.at(state)),
+                                      arc.result.plan.timing_type == "three_state_disable", setup.header,
+                                      setup.sweeps.settled_fraction, where);
     if (arc.sequential)
         return sequence_quantities(values, arc.result.plan, arc.sequences[state], setup.header,
                                    setup.sweeps.settled_fraction, where);
@@ -811,7 +1164,8 @@ std::map<std::string, std::string> load_templates(const BenchSetup& setup)
 {
     std::map<std::string, std::string> templates;
     for (const char* name : {"arc_deck", "arc_control", "sequence_deck", "sequence_control", "constraint_control",
-                             "charge_point_control", "sequence_charge_control"})
+                             "charge_point_control", "sequence_charge_control", "three_state_deck",
+                             "three_state_control", "released_charge_control"})
         templates[name] = read_text(setup.templates_dir + "/" + name + ".sp");
     return templates;
 }
@@ -839,12 +1193,16 @@ std::vector<ArcWork> start_arcs(const std::vector<CellInput>& cells, const Bench
             ArcWork arc;
             arc.cell = &cell;
             arc.sequential = sequential;
+            arc.three_state = is_three_state_arc(plan.timing_type);
             arc.result.plan = plan;
             arc.result.index_1 = plan.index_1;
             arc.result.index_2 = plan.index_2;
             std::vector<std::string> tables = results::arc_tables(plan.timing_type);
             for (int q = 0; q < 4; ++q)
                 arc.used[q] = std::find(tables.begin(), tables.end(), quantity_names[q]) != tables.end();
+            // A disable group's transitions come from its enable group
+            if (plan.timing_type == "three_state_disable")
+                arc.used = {true, false, true, false};
             if (sequential)
                 for (const State& side : plan.states)
                     arc.sequences.push_back(arc_sequences(flop, plan, side));
@@ -879,10 +1237,11 @@ std::vector<ArcWork> start_arcs(const std::vector<CellInput>& cells, const Bench
     return arcs;
 }
 
-// A fresh arc with more than one side state screens them first
+// A fresh arc with more than one side state screens them first. The states
+// of a three-state arc measure different tables, so all of them are kept.
 bool screens(const ArcWork& arc)
 {
-    return !arc.cell->fresh && arc.result.plan.states.size() >= 2;
+    return !arc.cell->fresh && !arc.three_state && arc.result.plan.states.size() >= 2;
 }
 
 std::vector<Job> screening_jobs(std::vector<ArcWork>& arcs, const BenchSetup& setup,
@@ -938,15 +1297,64 @@ std::vector<ChargeJob> charge_work(std::vector<ArcWork>& arcs, const BenchSetup&
     for (ArcWork& arc : arcs) {
         if (arc.sequential)
             continue;
+        // The enable arc's runs give the enable pin its capacitance
+        if (arc.result.plan.timing_type == "three_state_disable")
+            continue;
         for (size_t state = 0; state < arc.result.plan.states.size(); ++state) {
             ChargeJob charge;
             charge.arc = &arc;
             charge.state = state;
-            charge.inverting = state_inverts(arc, state);
+            if (arc.three_state)
+                charge.enable = three_state_run(*arc.cell->kit_cell, arc.result.plan, arc.result.plan.states[state]);
+            else
+                charge.inverting = state_inverts(arc, state);
             build_charge_job(charge, setup, templates.at("arc_deck"), templates.at("charge_point_control"));
             runner.prepare(charge.job);
             work.push_back(charge);
         }
+    }
+    return work;
+}
+
+// Each three-state output of a gate, released, at every level of the inputs
+// that keeps it released, at the capacitance point of its first arc
+std::vector<ReleasedCharge> released_work(const std::vector<ArcWork>& arcs, const BenchSetup& setup,
+                                          const std::map<std::string, std::string>& templates, Runner& runner)
+{
+    std::vector<ReleasedCharge> work;
+    std::set<std::pair<const CellInput*, std::string>> done;
+    for (const ArcWork& arc : arcs) {
+        if (arc.sequential || !done.insert({arc.cell, arc.result.plan.output}).second)
+            continue;
+        const liberty::Group& kit_cell = *arc.cell->kit_cell;
+        const liberty::Group* pin = kit_cell.group("pin", arc.result.plan.output);
+        if (!pin || !pin->attribute("three_state"))
+            continue;
+        liberty::Expression released = liberty::parse_function(pin->value("three_state"));
+        std::vector<std::string> inputs;
+        for (const liberty::Group* input : kit_cell.groups("pin"))
+            if (input->value("direction") == "input")
+                inputs.push_back(input->name());
+        if (inputs.size() > liberty::max_enumerated_inputs)
+            throw Error(kit_cell.name() + ": too many inputs to enumerate the released states");
+        for (size_t code = 0; code < (size_t{1} << inputs.size()); ++code) {
+            State state;
+            for (size_t k = 0; k < inputs.size(); ++k)
+                state[inputs[k]] = (code >> (inputs.size() - 1 - k)) & 1;
+            if (!liberty::evaluate(released, state))
+                continue;
+            ReleasedCharge charge;
+            charge.cell = arc.cell;
+            charge.pin = arc.result.plan.output;
+            charge.state = state;
+            charge.job = released_charge_job(*arc.cell, arc.result.plan, state, setup,
+                                             templates.at("three_state_deck"),
+                                             templates.at("released_charge_control"));
+            runner.prepare(charge.job);
+            work.push_back(charge);
+        }
+        if (work.empty() || work.back().cell != arc.cell || work.back().pin != arc.result.plan.output)
+            throw Error(kit_cell.name() + ": no input levels release " + arc.result.plan.output);
     }
     return work;
 }
@@ -1025,9 +1433,36 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
     std::map<std::string, std::string> templates = load_templates(setup);
     Replay replay;
     std::vector<ArcWork> arcs = start_arcs(cells, setup, replay);
+    std::map<std::string, long> transients;
+
+    // Released three-state outputs first, because their capacitance is part
+    // of every table load on them
+    std::map<const CellInput*, std::map<std::string, std::vector<PinCapacitance>>> charges;
+    {
+        std::vector<ReleasedCharge> released = released_work(arcs, setup, templates, runner);
+        if (!released.empty()) {
+            std::vector<Job> jobs;
+            for (const ReleasedCharge& work : released)
+                jobs.push_back(work.job);
+            std::cout << "bench: " << setup.corner << " released outputs, " << jobs.size() << " jobs" << std::endl;
+            runner.run(jobs, setup.corner + " released outputs");
+            for (const ReleasedCharge& work : released) {
+                charges[work.cell][work.pin].push_back(released_pin_capacitance(
+                    runner.results(work.job).at(0).values, setup.header, work.job.run_dir + "/deck.sp"));
+                transients[work.cell->cell] += 2;
+            }
+            for (ArcWork& arc : arcs) {
+                auto cell = charges.find(arc.cell);
+                if (cell == charges.end() || !cell->second.count(arc.result.plan.output))
+                    continue;
+                PinCapacitance own = largest_capacitance(cell->second.at(arc.result.plan.output));
+                arc.rise_offset = own.rise;
+                arc.fall_offset = own.fall;
+            }
+        }
+    }
 
     // Screen side states at the template's corners and middle
-    std::map<std::string, long> transients;
     {
         std::vector<std::pair<ArcWork*, size_t>> screened;
         std::vector<Job> jobs = screening_jobs(arcs, setup, templates, runner, screened);
@@ -1112,7 +1547,9 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
             for (const PointValues& point : runner.results(jobs[k]))
                 arc->measured[state][job_points[k][point.point]] =
                     arc_quantities(*arc, state, point.values, setup, jobs[k].run_dir + "/deck.sp");
-            long per_point = arc->sequential ? static_cast<long>(arc->sequences[state].size()) : transients_per_point;
+            long per_point = arc->sequential    ? static_cast<long>(arc->sequences[state].size())
+                             : arc->three_state ? 1
+                                                : transients_per_point;
             transients[arc->cell->cell] += per_point * static_cast<long>(job_points[k].size());
         }
 
@@ -1137,11 +1574,14 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
     if (!last_jobs.empty())
         runner.run(last_jobs, setup.corner + " capacitance point and constraints");
 
-    std::map<const CellInput*, std::map<std::string, std::vector<PinCapacitance>>> charges;
     for (const ChargeJob& work : gate_charges) {
         const PointValues values = runner.results(work.job).at(0);
-        charges[work.arc->cell][work.arc->result.plan.related].push_back(pin_charge_capacitance(
-            values.values, work.inverting, setup.header, setup.sweeps.settled_fraction, work.job.run_dir + "/deck.sp"));
+        std::string where = work.job.run_dir + "/deck.sp";
+        charges[work.arc->cell][work.arc->result.plan.related].push_back(
+            work.enable ? enable_pin_capacitance(values.values, *work.enable, setup.header,
+                                                 setup.sweeps.settled_fraction, where)
+                        : pin_charge_capacitance(values.values, work.inverting, setup.header,
+                                                 setup.sweeps.settled_fraction, where));
         transients[work.arc->cell->cell] += transients_per_point;
     }
     for (const FlopCharge& work : flop_charges) {
@@ -1175,6 +1615,8 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
             for (int q = 0; q < 4; ++q)
                 if (arc.used[q])
                     arc.result.tables[quantity_names[q]] = table_of(arc, q).values;
+            if (arc.result.plan.timing_type == "three_state_disable")
+                fill_disable_transitions(arc, arcs);
             result.arcs.push_back(arc.result);
         }
         for (const auto& [pin, values] : charges[&cell])
@@ -1196,14 +1638,23 @@ std::vector<Job> independent_jobs(const std::vector<CellInput>& cells, const Ben
     std::vector<ArcWork> arcs = start_arcs(cells, setup, replay);
 
     // An aged corner replays the fresh corner's kept states and points, so
-    // only its arcs with one side state keep their capacitance point.
+    // only its arcs with one side state keep their capacitance point. Arcs
+    // that end on a three-state output wait for its measured capacitance.
     std::vector<Job> jobs;
+    std::vector<ReleasedCharge> released = released_work(arcs, setup, templates, runner);
+    std::set<std::pair<const CellInput*, std::string>> waiting;
+    for (const ReleasedCharge& work : released)
+        waiting.insert({work.cell, work.pin});
     if (!aged) {
+        std::vector<ArcWork> planned;
+        for (const ArcWork& arc : arcs)
+            if (!waiting.count({arc.cell, arc.result.plan.output}))
+                planned.push_back(arc);
         std::vector<std::pair<ArcWork*, size_t>> screened;
-        jobs = screening_jobs(arcs, setup, templates, runner, screened);
+        jobs = screening_jobs(planned, setup, templates, runner, screened);
         std::vector<std::pair<ArcWork*, size_t>> owners;
         std::vector<std::vector<Point>> job_points;
-        for (ArcWork& arc : arcs)
+        for (ArcWork& arc : planned)
             if (!screens(arc))
                 add_round_jobs(arc, setup, templates, runner, jobs, owners, job_points);
     }
@@ -1212,6 +1663,8 @@ std::vector<Job> independent_jobs(const std::vector<CellInput>& cells, const Ben
         if (arc.result.plan.states.size() == 1)
             single.push_back(arc);
     for (const ChargeJob& work : charge_work(single, setup, templates, runner))
+        jobs.push_back(work.job);
+    for (const ReleasedCharge& work : released)
         jobs.push_back(work.job);
     for (const FlopCharge& work : flop_charge_work(cells, setup, templates, runner))
         jobs.push_back(work.job);

@@ -39,6 +39,7 @@ using results::read_cell_result;
 using results::to_json;
 
 std::vector<ArcPlan> plan_arcs(const liberty::Group& kit_cell);
+bool is_three_state_arc(const std::string& timing_type);
 
 struct Quantities {
     double cell_rise = 0, rise_transition = 0, cell_fall = 0, fall_transition = 0;
@@ -63,6 +64,42 @@ double threshold_share(const Header& header, bool rising);
 inline constexpr int charge_value_count = 6;
 PinCapacitance pin_charge_capacitance(const std::vector<double>& values, bool inverting, const Header& header,
                                       double settled_fraction, const std::string& where);
+
+// A three-state arc under one side state: the edge of the related pin, the
+// output's edge (0 to Z counts as rising, as Z to 1 does) and the level at
+// which the output is driven.
+struct ThreeStateRun {
+    bool input_rises = false;
+    bool output_rises = false;
+    bool driven_level = false;
+};
+
+ThreeStateRun three_state_run(const liberty::Group& kit_cell, const ArcPlan& plan, const State& state);
+
+// One three-state point: delay, output transition, the output level before
+// the edge and at the end. An enabled output starts at the other rail and
+// must end on its driven level within settled_fraction; a released one is
+// pulled to the other rail and must start beyond the nearer slew threshold
+// and end beyond the farther one.
+inline constexpr int three_state_value_count = 4;
+Quantities three_state_quantities(const std::vector<double>& values, const ThreeStateRun& run, bool disable,
+                                  const Header& header, double settled_fraction, const std::string& where);
+
+// Charge of a three-state enable pin at the capacitance point. Only the
+// levels that the driver sets are checked: before the edge that releases the
+// output and after the one that enables it.
+PinCapacitance enable_pin_capacitance(const std::vector<double>& values, const ThreeStateRun& enable,
+                                      const Header& header, double settled_fraction, const std::string& where);
+
+// Charge of a released three-state output: the driver charge up to the
+// delay threshold of a straight rising ramp, then of a falling one.
+inline constexpr int released_charge_value_count = 2;
+
+// Every (slew, load) point must leave a capacitor after the output pin's own
+// capacitance, both in pF
+void require_load_room(const std::vector<std::pair<double, double>>& points, double offset, const std::string& where);
+PinCapacitance released_pin_capacitance(const std::vector<double>& values, const Header& header,
+                                        const std::string& where);
 
 struct CellInput {
     std::string cell;

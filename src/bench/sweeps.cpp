@@ -80,6 +80,14 @@ Sweeps load_sweeps(const std::string& path)
         sweeps.constraint_rail_fraction >= 0.5 || sweeps.constraint_load_index < 0 || sweeps.screen_within < 0)
         throw Error(path + ": a [constraints] or [states] value is out of range");
 
+    sweeps.pull_ohms = number(root, "three_state.pull_ohms", path);
+    sweeps.disable_change = number(root, "three_state.disable_change", path);
+    sweeps.pull_time_constants = number(root, "three_state.pull_time_constants", path);
+    sweeps.three_state_added_per_axis = count(root, "three_state.max_added_per_axis", path);
+    if (!(sweeps.pull_ohms > 0) || !(sweeps.disable_change > 0) || !(sweeps.disable_change < 0.5) ||
+        !(sweeps.pull_time_constants >= 0) || sweeps.three_state_added_per_axis < 0)
+        throw Error(path + ": a [three_state] value is out of range");
+
     const toml::table* bounds = root["transients"].as_table();
     if (!bounds)
         throw Error(path + ": missing table [transients]");
@@ -134,6 +142,10 @@ std::string sweeps_digest(const Sweeps& s)
     add("tstep_ps", s.tstep_ps);
     add("tstep_per_ramp", s.tstep_per_ramp);
     add("settled_fraction", s.settled_fraction);
+    add("pull_ohms", s.pull_ohms);
+    add("disable_change", s.disable_change);
+    add("pull_time_constants", s.pull_time_constants);
+    add("three_state_added_per_axis", s.three_state_added_per_axis);
     add("points_per_job", s.points_per_job);
     add("sequence_tmax_ps", s.sequence_tmax_ps);
     add("sequence_tmax_per_window", s.sequence_tmax_per_window);

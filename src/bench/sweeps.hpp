@@ -34,6 +34,10 @@ struct Sweeps {
     double constraint_pushout = 0;
     double constraint_rail_fraction = 0;
     double screen_within = 0;
+    double pull_ohms = 0;
+    double disable_change = 0;
+    double pull_time_constants = 0;
+    int three_state_added_per_axis = 0;
     std::map<std::string, long> transient_bounds;
 };
 

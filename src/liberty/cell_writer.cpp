@@ -337,10 +337,18 @@ Group rageta_cell(const Group& kit_cell, const results::CellResult& result, cons
         pin->set_simple("related_power_pin", "VDD", false);
         pin->set_simple("related_ground_pin", "VSS", false);
         bool input = pin->value("direction") == "input";
-        if (input) {
+        bool released = !input && pin->attribute("three_state");
+        if (!input && !released) {
+            // An output that is never released is no load, so the kit's figure goes
+            for (const char* name : {"capacitance", "rise_capacitance", "fall_capacitance",
+                                     "rise_capacitance_range", "fall_capacitance_range"})
+                pin->remove_attributes(name);
+        }
+        if (input || released) {
             auto found = result.pins.find(pin->name());
             if (found == result.pins.end())
-                throw Error(pin->where() + ": no measured capacitance for pin " + pin->name());
+                throw Error(pin->where() + ": no measured capacitance for pin " + pin->name() +
+                            (released ? " with the driver released" : ""));
             // The bench sees only the sensitising side states, so it writes no
             // capacitance range, which would claim the others.
             const results::PinCapacitance& c = found->second;
@@ -352,7 +360,7 @@ Group rageta_cell(const Group& kit_cell, const results::CellResult& result, cons
             pin->set_simple("fall_capacitance", number(c.fall), false);
 
             // Name the edge that the tables were measured with
-            if (rise) {
+            if (rise && input) {
                 pin->set_simple("driver_waveform_rise", rise->name, true);
                 pin->set_simple("driver_waveform_fall", fall->name, true);
             }

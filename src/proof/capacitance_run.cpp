@@ -8,6 +8,7 @@
 #include "bench/sequential_bench.hpp"
 #include "bench/spice_netlist.hpp"
 #include "bench/sweeps.hpp"
+#include "liberty/function.hpp"
 #include "liberty/reader.hpp"
 #include "proof/capacitance_check.hpp"
 #include "util/error.hpp"
@@ -108,6 +109,8 @@ struct EdgeWork {
 
 struct PinWork {
     PinCheck check;
+    // A three-state output, driven here while the cell has released it
+    bool released = false;
     std::string netlist;
     std::vector<std::string> ports;
     std::vector<StatePoint> points;
@@ -204,8 +207,7 @@ bench::Job charge_job(const Setup& setup, const PinWork& work, const StatePoint&
     fields["ramp_pwl"] = straight_pwl(edge.rising ? 0 : vdd, edge.rising ? vdd : 0, fields);
     fields["threshold"] = spice_number(start_ns * 1e-9 + ramp * threshold_fraction(setup, edge));
     fields["ports"] = cell_ports(work.ports, pin, point.state, point.plan.output);
-    fields["output_node"] = "out";
-    fields["load"] = spice_number(point.load_pf * 1e-12);
+    fields["load_line"] = work.released ? "" : "cload out 0 " + spice_number(point.load_pf * 1e-12);
     fields["tstop"] = spice_number(start_ns * 1e-9 + ramp * 1.1);
 
     bench::Job job;
@@ -253,7 +255,7 @@ bench::Job drive_job(const Setup& setup, const PinWork& work, const Edge& edge, 
         fields["load_name"] = "real pin";
         fields["side_sources"] = side_sources(point->state, h.vdd);
         fields["load"] = "xcell " + cell_ports(work.ports, pin, point->state, point->plan.output) + " " + cell +
-                         "\ncload out 0 " + spice_number(point->load_pf * 1e-12);
+                         (work.released ? "" : "\ncload out 0 " + spice_number(point->load_pf * 1e-12));
         job.netlist = work.netlist;
     } else {
         fields["load_name"] = "capacitor " + spice_number(capacitance_ff) + " fF";
@@ -327,7 +329,7 @@ bench::Job flop_charge_job(const Setup& setup, const PinWork& work, const FlopPo
     fields["threshold"] = spice_number(at + timing.ramp * threshold_fraction(setup, edge));
     fields["ports"] = flop_ports(work);
     fields["output_node"] = "out";
-    fields["load"] = spice_number(flop.load_pf * 1e-12);
+    fields["load_line"] = "cload out 0 " + spice_number(flop.load_pf * 1e-12);
     fields["tstop"] = spice_number(at + timing.ramp * 1.1);
 
     bench::Job job;
@@ -463,12 +465,57 @@ void plan_points(PinWork& work, const std::vector<bench::ArcPlan>& plans, const 
             throw Error(work.check.cell + ": the capacitance point of bench/sweeps.toml lies outside the " +
                         std::to_string(plan.index_1.size()) + " by " + std::to_string(plan.index_2.size()) +
                         " template");
-        for (const bench::State& state : plan.states)
-            work.points.push_back({plan, state, plan.index_1[slew_index], plan.index_2[load_index]});
+        // The enable and disable arcs of a three-state output share their states
+        for (const bench::State& state : plan.states) {
+            bool seen = false;
+            for (const StatePoint& point : work.points)
+                seen = seen || (point.state == state && point.plan.output == plan.output &&
+                                point.slew_ns == plan.index_1[slew_index] && point.load_pf == plan.index_2[load_index]);
+            if (!seen)
+                work.points.push_back({plan, state, plan.index_1[slew_index], plan.index_2[load_index]});
+        }
     }
     if (work.points.empty())
         for (int e = 0; e < 2; ++e)
             edge_check(work.check, e).problems.push_back("no timing group has " + pin + " as its related pin");
+}
+
+// A released three-state output at every input level that keeps it
+// released, at the capacitance point of the first arc that ends on it, with
+// no load of its own
+void plan_released_points(PinWork& work, const std::vector<bench::ArcPlan>& plans, const liberty::Group& kit_cell,
+                          const liberty::Group& pin, const Setup& setup)
+{
+    const bench::ArcPlan* first = nullptr;
+    for (const bench::ArcPlan& plan : plans)
+        if (plan.output == pin.name() && !first)
+            first = &plan;
+    if (!first) {
+        for (int e = 0; e < 2; ++e)
+            edge_check(work.check, e).problems.push_back("no timing group ends on " + pin.name());
+        return;
+    }
+    size_t slew_index = static_cast<size_t>(setup.sweeps.capacitance_slew_index);
+    if (slew_index >= first->index_1.size())
+        throw Error(work.check.cell + ": the capacitance point of bench/sweeps.toml lies outside the template");
+
+    std::vector<std::string> inputs;
+    for (const liberty::Group* input : kit_cell.groups("pin"))
+        if (input->value("direction") == "input")
+            inputs.push_back(input->name());
+    liberty::Expression released = liberty::parse_function(pin.value("three_state"));
+    bench::ArcPlan unloaded = *first;
+    unloaded.output = "";
+    for (size_t code = 0; code < (size_t{1} << inputs.size()); ++code) {
+        bench::State state;
+        for (size_t k = 0; k < inputs.size(); ++k)
+            state[inputs[k]] = (code >> (inputs.size() - 1 - k)) & 1;
+        if (liberty::evaluate(released, state))
+            work.points.push_back({unloaded, state, first->index_1[slew_index], 0});
+    }
+    if (work.points.empty())
+        for (int e = 0; e < 2; ++e)
+            edge_check(work.check, e).problems.push_back("no input levels release " + pin.name());
 }
 
 // Every state of the bench: each level of the other inputs, both stored states
@@ -578,15 +625,19 @@ int run_capacitance_check(const bench::FlowOptions& options)
         else
             plans = bench::plan_arcs(*kit_cell);
         for (const liberty::Group* pin : kit_cell->groups("pin")) {
-            if (pin->value("direction") != "input")
+            bool released = pin->value("direction") == "output" && pin->attribute("three_state");
+            if (pin->value("direction") != "input" && !released)
                 continue;
             PinWork work;
             work.check.cell = cell;
             work.check.pin = pin->name();
             work.netlist = netlist;
             work.ports = subckt.ports;
+            work.released = released;
             read_pin_values(work, *kit_cell, written_cell ? &*written_cell : nullptr, written_problem);
-            if (flop)
+            if (released)
+                plan_released_points(work, plans, *kit_cell, *pin, setup);
+            else if (flop)
                 plan_flop_points(work, *flop, *kit_cell, setup);
             else
                 plan_points(work, plans, setup);

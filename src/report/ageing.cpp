@@ -39,7 +39,10 @@ std::vector<EntryChange> compare_entries(const results::CellResult& fresh, const
         for (const results::ArcResult& candidate : aged.arcs)
             if (candidate.plan.output == fresh_arc.plan.output && candidate.plan.timing_index == fresh_arc.plan.timing_index)
                 aged_arc = &candidate;
+        // Two groups can share their pins (three_state_enable and _disable)
         std::string arc = fresh_arc.plan.related + "->" + fresh_arc.plan.output;
+        if (!fresh_arc.plan.timing_type.empty() && fresh_arc.plan.timing_type != "combinational")
+            arc += " " + fresh_arc.plan.timing_type;
         if (!aged_arc)
             throw Error("compare: " + fresh.cell + " " + arc + " has no aged arc");
         for (const auto& [table, values] : fresh_arc.tables) {

@@ -66,12 +66,31 @@ bool is_accuracy_gate(const std::string& key)
            item.find('*') != std::string::npos;
 }
 
+bool is_signoff_table_item(const std::string& key)
+{
+    size_t first = key.find(':');
+    std::string name = key.substr(0, first);
+    std::string rest = key.substr(first + 1);
+    if (name == "gate" || name == "part" || rest.rfind("arcs:", 0) != 0)
+        return false;
+    std::string item = rest.substr(5);
+    return item.find('*') == std::string::npos &&
+           (item.find("/delay/") != std::string::npos || item.find("/slew/") != std::string::npos);
+}
+
+// A table item that signoff itself measures wrongly may stand as a tool: row,
+// because the project's own check of that table gates CI in its place. The
+// kit median, the project's gates and wildcards never stand.
 void require_no_accuracy_gate(const std::vector<PendingRow>& rows, const std::string& source)
 {
     std::string found;
-    for (const PendingRow& row : rows)
-        if (is_accuracy_gate(row.key))
-            found += "\n  " + source + ":" + std::to_string(row.line) + ": " + row.key;
+    for (const PendingRow& row : rows) {
+        if (!is_accuracy_gate(row.key))
+            continue;
+        if (is_signoff_table_item(row.key) && row.reason.rfind("tool:", 0) == 0)
+            continue;
+        found += "\n  " + source + ":" + std::to_string(row.line) + ": " + row.key;
+    }
     if (!found.empty())
         throw Error("accuracy gates may not stand on the pending list:" + found);
 }

@@ -14,6 +14,9 @@ struct PendingRow {
 
 std::vector<PendingRow> parse_pending(const std::string& text, const std::string& source);
 bool is_accuracy_gate(const std::string& key);
+
+// A delay or slew item of signoff's arcs check, named in full
+bool is_signoff_table_item(const std::string& key);
 void require_no_accuracy_gate(const std::vector<PendingRow>& rows, const std::string& source);
 
 }

@@ -101,3 +101,22 @@ TEST_CASE("a cell is single-stage when every PMOS gate is an input pin", "[agein
     CHECK_THROWS_AS(report::single_stage(nlohmann::json::object()), Error);
     CHECK_THROWS_AS(report::single_stage({{"stress_map", {{"inputs", {"A"}}}}, {"devices", nlohmann::json::array()}}), Error);
 }
+
+TEST_CASE("two groups on the same pins are told apart by their timing type", "[ageing-report]")
+{
+    results::CellResult fresh = cell(0, 0), aged = cell(0, -0.003);
+    for (results::CellResult* result : {&fresh, &aged}) {
+        results::ArcResult enable = result->arcs[0], disable = result->arcs[0];
+        enable.plan.related = disable.plan.related = "TE_B";
+        enable.plan.timing_type = "three_state_enable";
+        disable.plan.timing_type = "three_state_disable";
+        enable.plan.timing_index = 1;
+        disable.plan.timing_index = 2;
+        result->arcs.push_back(enable);
+        result->arcs.push_back(disable);
+    }
+    std::string summary = report::faster_summary(report::compare_entries(fresh, aged), "typ_test");
+    CHECK(summary.find("| toy_inv | A->Y | cell_fall |") != std::string::npos);
+    CHECK(summary.find("| toy_inv | TE_B->Y three_state_enable | cell_fall |") != std::string::npos);
+    CHECK(summary.find("| toy_inv | TE_B->Y three_state_disable | cell_fall |") != std::string::npos);
+}

@@ -67,6 +67,11 @@ TEST_CASE("broken bench sweeps fail naming the file", "[bench]")
         {"sweeps_no_transients.toml", "missing table [transients]"},
         {"sweeps_transients_not_table.toml", "missing table [transients]"},
         {"sweeps_zero_transients.toml", "transients.sg13g2_nand2_1 must be a positive integer"},
+        {"sweeps_three_state_change_half.toml", "a [three_state] value is out of range"},
+        {"sweeps_three_state_no_pull.toml", "a [three_state] value is out of range"},
+        {"sweeps_three_state_missing.toml", "missing key three_state.pull_time_constants"},
+        {"sweeps_three_state_negative_time.toml", "a [three_state] value is out of range"},
+        {"sweeps_three_state_negative_added.toml", "a [three_state] value is out of range"},
         {"no_such_sweeps.toml", "could not be opened"},
     };
     for (const Case& item : cases) {
@@ -97,6 +102,17 @@ TEST_CASE("bench sweeps accept zero added points per axis", "[bench]")
     CHECK(load_sweeps(case_file("sweeps_zero_added.toml")).max_added_per_axis == 0);
 }
 
+TEST_CASE("bench sweeps read the three-state fixture", "[bench]")
+{
+    Sweeps sweeps = load_sweeps(source_dir + "/bench/sweeps.toml");
+    CHECK(sweeps.pull_ohms == 10000.0);
+    CHECK(sweeps.disable_change == 0.1);
+    CHECK(sweeps.three_state_added_per_axis >= sweeps.max_added_per_axis);
+
+    // A change just below half the supply is allowed
+    CHECK(load_sweeps(case_file("sweeps_three_state_change_inside.toml")).disable_change == 0.49);
+}
+
 TEST_CASE("bench sweeps with a negative capacitance point fail on loading", "[bench]")
 {
     // load_sweeps does not range-check the capacitance point today
@@ -114,7 +130,8 @@ TEST_CASE("transient bound of a cell that is not listed fails", "[bench]")
 TEST_CASE("CI cell list loads", "[bench]")
 {
     std::vector<std::string> cells = load_cell_list(source_dir + "/bench/ci_cells.toml");
-    CHECK(cells == std::vector<std::string>{"sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_nor2_1"});
+    CHECK(cells == std::vector<std::string>{"sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_nor2_1",
+                                            "sg13g2_ebufn_2"});
 }
 
 TEST_CASE("broken cell lists fail naming the file", "[bench]")

@@ -24,7 +24,7 @@ const std::map<std::string, CellPins>& kit_cells()
     static const std::map<std::string, CellPins> cells = [] {
         liberty::Group library = liberty::read_file(kit_liberty);
         std::map<std::string, CellPins> result;
-        for (const char* cell : {"sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_nor2_1"})
+        for (const char* cell : {"sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_ebufn_2"})
             result[cell] = cell_pins(*library.group("cell", cell));
         return result;
     }();
@@ -63,7 +63,7 @@ void require_refused(const std::string& name, const std::string& message)
 TEST_CASE("the committed designs are listed and trace from in to out", "[path]")
 {
     PathSet set = load_path_set(project_root() + "/tests/cases/paths/paths.toml");
-    CHECK(set.designs == std::vector<std::string>{"inv10", "mix", "fanout4"});
+    CHECK(set.designs == std::vector<std::string>{"inv10", "mix", "fanout4", "tristate"});
     CHECK(set.input_transition_ns == 0.1);
     CHECK(set.output_load_pf == 0.003);
 
@@ -80,6 +80,14 @@ TEST_CASE("the committed designs are listed and trace from in to out", "[path]")
     std::vector<PathStage> fanout = traced(design_path("fanout4"));
     CHECK(fanout.size() == 5);
     CHECK_FALSE(path_inverts(fanout));
+
+    // TE_B tied low enables both buffers, so A is the only free input
+    std::vector<PathStage> tristate = traced(design_path("tristate"));
+    REQUIRE(tristate.size() == 4);
+    CHECK(tristate[1].cell == "sg13g2_ebufn_2");
+    CHECK(tristate[1].input == "A");
+    CHECK_FALSE(tristate[1].inverting);
+    CHECK_FALSE(path_inverts(tristate));
 }
 
 TEST_CASE("instances become SPICE lines in the port order of each subcircuit", "[path]")

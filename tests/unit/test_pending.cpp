@@ -43,6 +43,29 @@ TEST_CASE("a list with a gate row fails and names its line", "[pending]")
     }
 }
 
+TEST_CASE("a signoff table item stands only as a tool: row", "[pending]")
+{
+    const std::string item = "rageta:arcs:sg13g2_ebufn_2/typ/delay/A-Z/rise/between";
+    CHECK(is_signoff_table_item(item));
+    CHECK_FALSE(is_signoff_table_item("rageta:arcs:*"));
+    CHECK_FALSE(is_signoff_table_item("rageta:arcs:sg13g2_ebufn_2/*/delay/A-Z/rise"));
+    CHECK_FALSE(is_signoff_table_item("rageta:arcs:sg13g2_ebufn_2/typ/capacitance/A"));
+    CHECK_FALSE(is_signoff_table_item("rageta:reference:typ/plain"));
+
+    CHECK_NOTHROW(require_no_accuracy_gate(parse_pending(item + "  tool: signoff loads the pin twice\n", "p"), "p"));
+    CHECK_THROWS_AS(require_no_accuracy_gate(parse_pending(item + "  the table is 12 % short\n", "p"), "p"),
+                    rageta::Error);
+    CHECK_THROWS_AS(require_no_accuracy_gate(parse_pending(item + "  see tool: below\n", "p"), "p"),
+                    rageta::Error);
+    CHECK_THROWS_AS(require_no_accuracy_gate(parse_pending("rageta:arcs:*  tool: signoff is wrong\n", "p"), "p"),
+                    rageta::Error);
+    CHECK_THROWS_AS(
+        require_no_accuracy_gate(parse_pending("rageta:reference:typ/plain  tool: median 30 %\n", "p"), "p"),
+        rageta::Error);
+    CHECK_THROWS_AS(require_no_accuracy_gate(parse_pending("gate:timed_paths  tool: OpenSTA\n", "p"), "p"),
+                    rageta::Error);
+}
+
 TEST_CASE("garbled pending rows fail", "[pending]")
 {
     CHECK_THROWS_AS(parse_pending("part:cell:x\n", "pending"), rageta::Error);

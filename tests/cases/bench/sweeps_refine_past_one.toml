@@ -42,6 +42,12 @@ sequence_tmax_per_window = 0.01
 chgtol = 1e-17
 trtol = 1.0
 
+[three_state]
+pull_ohms = 10000.0
+disable_change = 0.1
+pull_time_constants = 2.0
+max_added_per_axis = 12
+
 # Transients per cell and corner, counted over every measured point.
 [transients]
 sg13g2_inv_1 = 400
