@@ -440,9 +440,9 @@ The command prints one line per table, writes ``constraint_check.md`` under ``bu
 Three-state output check
 ------------------------
 
-signoff does not simulate ``three_state_disable`` tables, and it runs the other tables of a three-state output on the whole load, so ``make three-state-check`` checks every table of every timing group that ends on a three-state output with ngspice runs of its own. It runs ``rageta three-state-check --lib FILE --netlists DIR --corner NAME [--profile FILE]`` on ``build/lib/CORNER/rageta_CORNER.lib`` and its netlists for each corner of ``CORNERS``. For sg13g2_ebufn_2 these are the data arc from A and both groups of TE_B. Each table is checked at one grid point, the second slew and the third load, and at a point a third of the way into the interval after it on both axes. The bench simulates grid points and interval centres only, so it has never run the second point.
+signoff does not simulate ``three_state_disable`` tables, and it runs the other tables of a three-state output on the whole load, so ``make three-state-check`` checks every table of every timing group that ends on a three-state output with ngspice runs of its own. It runs ``rageta three-state-check --lib FILE --netlists DIR --corner NAME [--profile FILE]`` on ``build/lib/CORNER/rageta_CORNER.lib`` and its netlists for each corner of ``CORNERS``. For sg13g2_ebufn_2 these are the data arc from A and both groups of TE_B. Each table is checked at four points: the grid point of the second slew and the third load, a point a third of the way into the interval after it on both axes, the grid point of the slowest slew and the least load, and a point in the last slew interval and the first load interval. The bench simulates grid points and interval centres only, so it has never run the points between grid points. The slow points are where a released output's tables bend most and where their delays turn negative.
 
-The decks hold one run each: ``bench/templates/check_three_state_deck.sp`` and ``check_three_state_control.sp`` for ``three_state_disable``, ``check_driven_deck.sp`` and ``check_driven_control.sp`` for the others. The related edge is a fixed PWL of the written library's driver waveform of that pin. The output carries the point's load less the written capacitance of the pin, an enabled output starts at the other rail, and a released one carries the bench's pull resistor, with the delay and transition taken as the bench takes them. A table takes the slowest of the side states that give its edge. The limit is the larger of 5 % of the ngspice value and 2 ps, the arcs bound of ``[grid]``.
+The decks hold one run each: ``bench/templates/check_three_state_deck.sp`` and ``check_three_state_control.sp`` for the delays of ``three_state_disable``, ``check_driven_deck.sp`` and ``check_driven_control.sp`` for the others. The related edge is a fixed PWL of the written library's driver waveform of that pin. The output carries the point's load less the written capacitance of the pin, an enabled output starts at the other rail, and a released one carries the bench's pull resistor, with the delay taken as the bench takes it. The transitions of a disable group are held to an enabled run at the same point, because they are the enable group's. The decks use ngspice's default truncation settings with a step limit of 1/4000 of the run, apart from the bench's. A table takes the slowest of the side states that give its edge. The limit is the larger of 5 % of the ngspice value and 2 ps, the arcs bound of ``[grid]``.
 
 The command prints one line per table and point, writes ``three_state_check.md`` under ``build/report/CORNER/`` and exits with status 1 when an entry misses. A garbled table, a three-state pin without its rise and fall capacitance, a pin without a driver waveform, a library with nothing to check and a failed measurement stop it with status 1. ``tests/checks/test_three_state_check.sh`` runs it on ``tests/cases/three_state`` (the ``typ`` library of sg13g2_ebufn_2 and its netlist, written by ``make three-state-case``). The case must pass, the checked ``three_state_disable`` entries of ``cell_rise``, ``cell_fall`` and ``rise_transition`` made 10 % high or low must each fail on their table alone, and a copy of the bench folder patched by ``tests/checks/three_state_no_pull.patch``, whose disable deck has no pull resistor, must fail to measure.
 

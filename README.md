@@ -36,7 +36,7 @@ The project also needs `signoff`, the sign-off command installed on the machine.
 | `make cap-check` | checks every written pin capacitance against a second deck and against a kit inverter's delay into the real pin |
 | `make path-check` | times small designs with each written Liberty in OpenSTA and at transistor level in ngspice, and fails when a path is off by more than 10 % |
 | `make map-check` | maps a small design with each written Liberty through Yosys and fails on any warning |
-| `make three-state-check` | runs every table of the groups that end on a three-state output (the data arc, `three_state_enable` and `three_state_disable`, which signoff does not simulate) again with ngspice at one grid point and one point between grid points, and fails when one is off by more than 5 % or 2 ps |
+| `make three-state-check` | runs every table of the groups that end on a three-state output (the data arc, `three_state_enable` and `three_state_disable`, which signoff does not simulate) again with ngspice at two grid points and two points between grid points, and fails when one is off by more than 5 % or 2 ps |
 | `make three-state-case` | copies the `typ` library of sg13g2_ebufn_2 and its netlist from a `make lib` run into `tests/cases/three_state`, the test case of the three-state check |
 | `make constraint-check` | searches the samples' `non_seq_setup` and `non_seq_hold` tables, which signoff does not simulate, again with ngspice at one grid point each, and fails when one is off by more than 5 % or 2 ps |
 | `make samples` | characterises the five sample cells (`SAMPLE_CELLS`) at typ and typ_stress outside CI, copies their libraries, netlists and capacitance reports under `samples/` and writes `samples/manifest.txt` |
