@@ -416,7 +416,7 @@ The flip-flops, the scan flip-flop and the latches are too slow to characterise 
 
 From an empty cache the ``typ`` corner took 2,723 s on six cores and ``typ_stress`` 1,828 s on eight cores. These are the runs behind the committed samples, whose ``typ`` charge runs were repeated after the change of the charge window (design review C1) in 144 s. ``make samples`` uses every core. It copies the merged libraries, the netlists and the capacitance reports under ``samples/`` and writes ``samples/manifest.txt``.
 
-CI cannot rebuild the samples, so ``make manifest-check`` holds them to the code instead. For each sample cell and corner, the bench lists every job whose plan needs no earlier result, together with its cache key: the side-state screening, the first grid round of the arcs that skip screening, the capacitance points of gate arcs with one side state, the flip-flop charge runs, the constraint searches with their first brackets, and at an aged corner the stress walk and the PMOS threshold runs. The bench fails if it did not run a job that it lists. ``make samples`` puts the lists of both corners into ``samples/manifest.txt``, with the duty and threshold behind every aged PMOS shift, a digest of the sweep values and of the mission profile, and the SHA-256 of each committed library.
+CI cannot rebuild the samples, so ``make manifest-check`` holds them to the code instead. For each sample cell and corner, the bench lists every job whose plan needs no earlier result, together with its cache key: the side-state screening, the first grid round of the arcs that skip screening (apart from arcs on a three-state output, whose loads wait for its measured capacitance), the capacitance points of gate arcs with one side state, the charge runs of released three-state outputs, the flip-flop charge runs, the constraint searches with their first brackets, and at an aged corner the stress walk and the PMOS threshold runs. The bench fails if it did not run a job that it lists. ``make samples`` puts the lists of both corners into ``samples/manifest.txt``, with the duty and threshold behind every aged PMOS shift, a digest of the sweep values and of the mission profile, and the SHA-256 of each committed library.
 
 ``make manifest-check`` runs ``rageta manifest-check``, which plans the same jobs with the code just built, from the kit and the committed netlists, and starts no ngspice. It rewrites each aged netlist from the manifest's duties and thresholds and requires the committed netlist to be the same byte for byte, and it requires the fresh netlists to be the kit's subcircuits. It then compares the manifest with its own plan and prints one line for every difference. After a one-letter change to a comment of ``bench/templates/constraint_control.sp``, 378 constraint jobs differ, the first of them so:
 

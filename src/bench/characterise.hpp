@@ -129,9 +129,10 @@ BenchSetup bench_setup(const std::string& root, const std::string& corner, const
 std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const BenchSetup& setup, Runner& runner);
 
 // Jobs whose plan needs no earlier result, prepared with their keys: the
-// side-state screening and the first round of the arcs that skip it, the
-// capacitance points of arcs with one side state, the flip-flop charge runs
-// and the constraint searches. An aged corner replays the fresh corner's
+// side-state screening and the first round of the arcs that skip it, apart
+// from arcs on a three-state output, the capacitance points of arcs with one
+// side state, the charge runs of released three-state outputs, the
+// flip-flop charge runs and the constraint searches. An aged corner replays the fresh corner's
 // points and side states, so its arc jobs are left out. The cells carry no
 // fresh result.
 std::vector<Job> independent_jobs(const std::vector<CellInput>& cells, const BenchSetup& setup, bool aged,
