@@ -569,8 +569,8 @@ sg13g2_ebufn_2 joined the CI sample with the data arc, both groups of TE_B, its 
    * - T8
      - The CI budget was not measured again. sg13g2_ebufn_2 took 3,076 transients at ``typ`` and 3,222 at ``typ_stress``, and two copied jobs took 0.15 and 0.19 s a transient on one core, about 8 to 10 minutes on 2 cores.
      - medium
-     - Measured in the CI run of this part (see the user guide's wall times). The transient bound of the cell is 4,000.
-     - the CI run
+     - Measured. With the step control of T11 the cell takes 2,966 transients at ``typ`` and 3,112 at ``typ_stress`` (bound 4,000). In the clean-clone CI run of this part on 2 cores, ``make lib`` took 778 s for the five cells (``typ`` 351.0 s, ``typ_stress`` 426.2 s, where the four gates took 338 s for both corners before), and the whole of ``.ci/run`` 2,276 s against its 60 minutes.
+     - the CI run (``bench: wall time of make lib`` and the stage times of ``.ci/run``)
    * - T9
      - Test gaps: no case just inside ``disable_change``, no negative ``pull_time_constants`` or three-state ``max_added_per_axis``, no case at the load guard's limit, no slowest-state pick in both orders, and no test of a Z without capacitance or a pin without a driver waveform.
      - low
