@@ -2,6 +2,7 @@
 #include "bench/characterise.hpp"
 
 #include "bench/sequential_bench.hpp"
+#include "bench/stress_map.hpp"
 #include "liberty/function.hpp"
 #include "util/error.hpp"
 #include "util/text.hpp"
@@ -385,6 +386,22 @@ std::map<std::string, std::string> deck_fields(const CellInput& cell, const ArcP
 
 }
 
+namespace {
+
+// Slews (s) and loads (F) of a job's points, as the control script's lists
+void set_point_lists(std::map<std::string, std::string>& fields, const std::vector<std::pair<double, double>>& points)
+{
+    std::string slews, loads;
+    for (const auto& point : points) {
+        slews += " " + spice_number(point.first * 1e-9);
+        loads += " " + spice_number(point.second * 1e-12);
+    }
+    fields["slews"] = slews.substr(1);
+    fields["loads"] = loads.substr(1);
+}
+
+}
+
 // The capacitor that a point leaves after the output pin's own capacitance
 void require_load_room(const std::vector<std::pair<double, double>>& points, double offset, const std::string& where)
 {
@@ -407,19 +424,13 @@ void build_job(StateJob& work, const BenchSetup& setup, const std::string& deck_
     std::string arc_name = fields.at("arc");
     std::string deck = render_template("arc_deck.sp", deck_template, fields);
 
-    std::string slews, loads;
-    for (const Point& point : work.points) {
-        slews += " " + spice_number(point.first * 1e-9);
-        loads += " " + spice_number(point.second * 1e-12);
-    }
+    set_point_lists(fields, work.points);
     bool falls = work.inverting;
     double rising_offset = falls ? work.arc->fall_offset : work.arc->rise_offset;
     double falling_offset = falls ? work.arc->rise_offset : work.arc->fall_offset;
     require_load_room(work.points, std::max(rising_offset, falling_offset), cell.cell + " " + arc_name);
     fields["rising_offset"] = spice_number(rising_offset * 1e-12);
     fields["falling_offset"] = spice_number(falling_offset * 1e-12);
-    fields["slews"] = slews.substr(1);
-    fields["loads"] = loads.substr(1);
     fields["slew_lower"] = spice_number(h.slew_lower * 100);
     fields["slew_upper"] = spice_number(h.slew_upper * 100);
     fields["derate"] = spice_number(h.derate);
@@ -502,15 +513,9 @@ Job build_three_state_job(const ArcWork& arc, size_t state, const std::vector<st
                     state_text(plan.states.at(state)) + "]";
     std::string deck = render_template("three_state_deck.sp", deck_template, fields);
 
-    std::string slews, loads;
-    for (const auto& point : points) {
-        slews += " " + spice_number(point.first * 1e-9);
-        loads += " " + spice_number(point.second * 1e-12);
-    }
+    set_point_lists(fields, points);
     const EdgeShape& shape = run.input_rises ? setup.edges.rising : setup.edges.falling;
     std::string prefix = run.input_rises ? "rise" : "fall";
-    fields["slews"] = slews.substr(1);
-    fields["loads"] = loads.substr(1);
     fields["slew_lower"] = spice_number(h.slew_lower * 100);
     fields["slew_upper"] = spice_number(h.slew_upper * 100);
     fields["derate"] = spice_number(h.derate);
@@ -1335,12 +1340,7 @@ std::vector<ReleasedCharge> released_work(const std::vector<ArcWork>& arcs, cons
         for (const liberty::Group* input : kit_cell.groups("pin"))
             if (input->value("direction") == "input")
                 inputs.push_back(input->name());
-        if (inputs.size() > liberty::max_enumerated_inputs)
-            throw Error(kit_cell.name() + ": too many inputs to enumerate the released states");
-        for (size_t code = 0; code < (size_t{1} << inputs.size()); ++code) {
-            State state;
-            for (size_t k = 0; k < inputs.size(); ++k)
-                state[inputs[k]] = (code >> (inputs.size() - 1 - k)) & 1;
+        for (const State& state : stress_vectors(inputs)) {
             if (!liberty::evaluate(released, state))
                 continue;
             ReleasedCharge charge;

@@ -7,6 +7,7 @@
 #include "bench/sequential.hpp"
 #include "bench/sequential_bench.hpp"
 #include "bench/spice_netlist.hpp"
+#include "bench/stress_map.hpp"
 #include "bench/sweeps.hpp"
 #include "liberty/function.hpp"
 #include "liberty/reader.hpp"
@@ -506,13 +507,9 @@ void plan_released_points(PinWork& work, const std::vector<bench::ArcPlan>& plan
     liberty::Expression released = liberty::parse_function(pin.value("three_state"));
     bench::ArcPlan unloaded = *first;
     unloaded.output = "";
-    for (size_t code = 0; code < (size_t{1} << inputs.size()); ++code) {
-        bench::State state;
-        for (size_t k = 0; k < inputs.size(); ++k)
-            state[inputs[k]] = (code >> (inputs.size() - 1 - k)) & 1;
+    for (const bench::State& state : bench::stress_vectors(inputs))
         if (liberty::evaluate(released, state))
             work.points.push_back({unloaded, state, first->index_1[slew_index], 0});
-    }
     if (work.points.empty())
         for (int e = 0; e < 2; ++e)
             edge_check(work.check, e).problems.push_back("no input levels release " + pin.name());

@@ -75,7 +75,8 @@ bool ends_high(bench::Expect expect)
     return expect == bench::Expect::rise || expect == bench::Expect::stay_high;
 }
 
-// One vector a row of a table's values, each row through the Liberty reader's number list
+}
+
 std::vector<std::vector<double>> table_rows(const liberty::Group& table)
 {
     const liberty::Attribute* values = table.attribute("values");
@@ -86,6 +87,8 @@ std::vector<std::vector<double>> table_rows(const liberty::Group& table)
         rows.push_back(liberty::split_numbers(row, table.where()));
     return rows;
 }
+
+namespace {
 
 DriverWaveform read_waveform(const liberty::Group& group)
 {

@@ -9,6 +9,10 @@
 
 namespace rageta::proof {
 
+// One vector a row of a table's values, each row through the Liberty
+// reader's number list; a table without values fails
+std::vector<std::vector<double>> table_rows(const liberty::Group& table);
+
 // The written library's driver waveform of one pin's edge: the pin's
 // driver_waveform_rise or _fall names it, else the library's unnamed one
 DriverWaveform pin_waveform(const liberty::Group& library, const liberty::Group& pin, bool rising);

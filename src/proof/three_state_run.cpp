@@ -50,13 +50,9 @@ Table2 read_table(const liberty::Group& table, const std::string& where)
     Table2 result;
     result.index_1 = table.numbers("index_1");
     if (!table.attribute("index_2"))
-        throw Error(where + ": a three_state_disable table needs index_2");
+        throw Error(where + ": a table on a three-state output needs index_2");
     result.index_2 = table.numbers("index_2");
-    const liberty::Attribute* values = table.attribute("values");
-    if (!values)
-        throw Error(where + ": table has no values");
-    for (const std::string& row : values->values)
-        result.values.push_back(liberty::split_numbers(row, table.where()));
+    result.values = table_rows(table);
     validate(result, where);
     return result;
 }
