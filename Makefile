@@ -22,7 +22,8 @@ SAMPLE_CELLS ?= sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g
 SAMPLE_CORNERS ?= typ,typ_stress
 
 .PHONY: samples samples-ci all rageta lib test map-check signoff clean-cache fault-tree idvg check-lib cap-check path-check constraint-check \
-	manifest-check print-sample-cells print-sample-corners three-state-check three-state-case
+	manifest-check print-sample-cells print-sample-corners three-state-check three-state-case \
+	model unseen-check check-model
 
 all: lib
 
@@ -124,9 +125,10 @@ clean-cache:
 
 # Planted faults configure a fresh tree inside signoff's copy, so that CMake
 # never points back at the original sources, and ccache keeps the build short.
+FAULT_TARGETS ?= idvg_tests
 fault-tree:
 	CCACHE_BASEDIR=$(CURDIR) cmake -S . -B $(BUILD)/fault -DCMAKE_BUILD_TYPE=RelWithDebInfo
-	CCACHE_BASEDIR=$(CURDIR) cmake --build $(BUILD)/fault -j $(JOBS) --target idvg_tests
+	CCACHE_BASEDIR=$(CURDIR) cmake --build $(BUILD)/fault -j $(JOBS) --target $(FAULT_TARGETS)
 
 TREE ?= $(CMAKE_DIR)
 idvg:
@@ -138,6 +140,26 @@ check-lib: rageta
 	$(RAGETA) ageing-report --cells $(CELL_LIST) --corner typ --profile profiles/stress.toml --build $(BUILD)
 	$(RAGETA) bench --cells $(CELL_LIST) --corner typ --profile profiles/zero_lifetime.toml --build $(BUILD)
 	RAGETA_BUILD=$(abspath $(BUILD)) RAGETA_EXE=$(abspath $(RAGETA)) $(CMAKE_DIR)/lib_tests --reporter console
+
+# Compact ageing model of the cells at MODEL_CORNER under MODEL_PROFILE: the
+# shift fit, the sensitivity bench and the coefficients of every arc, written
+# to build/model/CORNER_PROFILE. The fresh corner must be benched first.
+MODEL_CORNER ?= typ
+MODEL_PROFILE ?= stress
+model: rageta $(if $(CELLS),$(BUILD)/cells.toml)
+	$(RAGETA) model --cells $(CELL_LIST) --corner $(MODEL_CORNER) --profile profiles/$(MODEL_PROFILE).toml --build $(BUILD)
+
+# The model against ngspice at the points of bench/sweeps.toml that the fit never sees
+unseen-check: rageta $(if $(CELLS),$(BUILD)/cells.toml)
+	$(RAGETA) unseen-check --cells $(CELL_LIST) --corner $(MODEL_CORNER) --profile profiles/$(MODEL_PROFILE).toml \
+	  --build $(BUILD)
+
+# Hand checks of one sensitivity and one unseen prediction, read from the
+# files that make model and make unseen-check wrote
+check-model: rageta
+	cmake --build $(CMAKE_DIR) -j $(JOBS) --target model_tests
+	RAGETA_BUILD=$(abspath $(BUILD)) RAGETA_PROFILE=$(MODEL_PROFILE) RAGETA_CORNER=$(MODEL_CORNER) \
+	  $(CMAKE_DIR)/model_tests --reporter console
 
 # Capacitance check of every input pin at each corner. Every corner is run
 # before the target fails, so that each prints its pins.

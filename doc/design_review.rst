@@ -24,7 +24,7 @@ Design review of the architecture
      - The six named cells at typ need about 23,000 transients, which takes about an hour on 2 cores against a 15-minute slot.
      - high
      - The CI sample is sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1 and sg13g2_nor2_1 (``bench/ci_cells.toml``). sg13g2_buf_1 joined the sample because ABC warns on a library without a buffer, which fails ``make map-check`` (R12). The bench prints the transient count of every cell next to its bound from ``[transients]`` in ``bench/sweeps.toml`` and fails when a count is over. CI prints the wall time of ``make lib``. The measured cost per transient is in A2 and B3. The flip-flops are built outside CI (B3, G3) and committed under ``samples/``, where signoff judges them at both corners, and ``[[rebuilt]]`` holds the committed cell files of the CI sample to what CI builds.
-     - The bench output of ``make lib`` in CI, where sg13g2_ebufn_2 has joined the sample (R4). The 3 by 3 sub-grid sensitivities are a later part (``part:bench:sensitivities``).
+     - The bench output of ``make lib`` in CI, where sg13g2_ebufn_2 has joined the sample (R4). ``make model`` prints the sensitivity transients of every cell against ``[model.transients]`` and fails when one is over (K3).
    * - R3
      - sg13g2_dfrbp_1 hold_rising at (18.6 ps, 516 ps) is -2.74 ps in the kit. A bracket of 0.25 to 4 times that value cannot hold a true value of +3 ps, so bisection would settle on an end of the bracket.
      - high
@@ -63,8 +63,8 @@ Design review of the architecture
    * - R10
      - With the exponent n fitted, a patch that multiplies n by 10 is undone by the fit, and no table moves.
      - medium
-     - n is the constant 1/6 in ``src/ageing/reaction_diffusion.cpp``. Only A, gamma and the two delay coefficients are to be fitted.
-     - The planted fault n times 10, with the compact model and the fit (later part, ``part:fault:n_times_10``, ``part:model:fit``).
+     - Fixed. n is the compact model's own constant 1/6 (``src/ageing/compact_model.cpp``), apart from the reference's exponent in ``src/ageing/reaction_diffusion.cpp``. Only A and gamma of each group and S and beta of each arc are fitted.
+     - The ``[[fault]]`` entry ``n_times_10`` in ``signoff/rageta.toml`` plants ``tests/faults/n_times_10.patch`` and runs ``make model unseen-check``, which must fail on the shift fit's residual. ``tests/unit/test_fit.cpp`` "reference does not fit with ten times the exponent" (7.8 mV rms).
    * - R11
      - The signoff ``netlist`` key takes one path pattern for every corner, so the fresh corner needs netlist files too.
      - medium
@@ -121,8 +121,8 @@ Second review of cases
    * - C3
      - The compact model carries an aged gate's delay but not its aged output slew, so the next gate sees the fresh slew.
      - held
-     - Not built yet, listed on the pending list.
-     - ``part:bench:output_slew_ageing``
+     - Fixed. Every sensitivity run and unseen point records the output transition beside the delay, and the model carries S and beta of each transition table, checked at the unseen points like the delays.
+     - ``make unseen-check`` in CI (the transition rows of each class).
    * - C4
      - A path driven by a slow input can get faster with age, because a falling output moves earlier when the PMOS weakens.
      - held
@@ -161,18 +161,18 @@ R17 was found by running the first slice on a clean clone and timing a design wi
    * - R19
      - With one duty cycle on every PMOS group, the model's ageing term is the sum of the groups' sensitivities, which the all-groups training run already fixes, so a model that swaps two groups' sensitivities passes every such point.
      - high
-     - Not built. Every unseen point of the fit will give each group its own duty cycle, unequal between groups and in both orders.
-     - ``part:model:fit``
+     - Fixed. Every unseen point of ``bench/sweeps.toml`` gives each group its own duty cycle, unequal between groups and in both orders, and the grid of S is refined on each group alone as well as on all groups (K2).
+     - ``make unseen-check`` in CI. ``tests/unit/test_sensitivity.cpp`` "a point fit recovers unequal S of each group and beta" in both orders, and ``tests/unit/test_compact_model.cpp`` "each group takes its own duty, in both orders".
    * - R20
      - The cross term of the paper's Eq. 9 had mismatched units, and no delay gate can see gamma (about 1 ps on the inverter's 134.6 ps rise).
      - high
-     - Not built. delta is a voltage and gamma is in 1/V, and a test will hold the fitted gamma to the hand value of 1.42 /V.
-     - ``part:model:compact``
+     - Fixed. delta is a voltage and gamma is in 1/V (``src/ageing/compact_model.cpp``), and the reference is evaluated at the device's threshold plus delta. The user guide derives the cross term.
+     - ``tests/unit/test_fit.cpp`` "shift fit meets the hand gamma of the reaction-diffusion reference" (1.4209 against 1.4215 /V) and ``tests/unit/test_compact_model.cpp`` "the cross term reduces only the shift".
    * - R21
      - With n multiplied by 10, every arc of the shift fit would miss its limit and land on the pending list, which never fails CI.
      - high
-     - Not built. A shift fit that misses its limit will fail the stage with its value, and the unseen-point gate fails when an arc of the CI sample has no compared value.
-     - ``part:fault:n_times_10``
+     - Fixed. ``fit_shift`` throws with the rms residual and the limit, which fails ``make model`` and CI. The unseen-point check fails when an arc of the CI sample has no compared value, and an arc left out of the model is compared all the same.
+     - The ``n_times_10`` fault in CI. ``tests/unit/test_fit.cpp`` "shift fit fails just past its residual limit" and ``tests/unit/test_unseen_check.cpp`` "an arc without a compared value fails the gate".
    * - R22
      - sg13g2_buf_1 cell_rise at 2.5074 ns and 1 fF is driven by an aged PMOS and yet falls from 304.9 ps to 265.6 ps, because the aged first stage switches earlier, so the rule that such entries never get faster fails a correct table.
      - medium
@@ -513,7 +513,7 @@ The repair of the committed samples added a manifest that CI holds to the code (
    * - M6
      - The plan's capacitance row, R17 and R18, the samples' capacitance reports and the user guide's 3.4 % split of sg13g2_inv_1 A described the old window. The plan also lists sensitivity runs in the manifest, which are not built.
      - low
-     - Fixed here and in the user guide, and the reports were rebuilt. The plan's row is superseded by C1. Sensitivity runs will join the manifest with the sensitivity bench (``part:bench:sensitivities``).
+     - Fixed here and in the user guide, and the reports were rebuilt. The plan's row is superseded by C1. The sensitivity runs of the CI sample run in CI from an empty cache. The samples have no sensitivity runs yet (``part:model:sequential``), so the manifest holds none.
      - this table, ``doc/user_guide.rst``
 
 
@@ -586,3 +586,49 @@ sg13g2_ebufn_2 joined the CI sample with the data arc, both groups of TE_B, its 
      - high
      - Fixed. Three-state decks run with ``chgtol`` at 1e-17 and ``trtol`` at 1, as the flip-flop decks do, which gives 43.33 ps (43.15 ps with 0.5 ps steps).
      - ``make three-state-check`` at the slow grid point in CI
+
+
+Review of the compact model
+---------------------------
+
+The compact model, its fit, the sensitivity bench and the unseen-point check were built for the CI sample. Two changes to the plan came from measuring before the review. S and beta are solved in two steps, S on the runs without delta and beta on the rest, because one joint solve let the delay's interaction with delta bend S (sg13g2_inv_1 cell_fall at 2.5074 ns and 64.8 fF: -0.29 ps/mV from the shift runs, -0.20 ps/mV jointly), and the unseen increment misses on the 3 by 3 grid fell from 35 to 19 of 136 values. The grid of S is refined like the tables, because S bends strongly between 0.33 and 2.5 ns (sg13g2_inv_1 cell_fall at 1 fF: -0.06 to -1.1 ps/mV). One reviewer with no part in the work then read the specification, the plan, the issue and the change, reran the stored runs in Python, ran ngspice on copies of the bench's decks and compiled the shift fit with the n patch. K1 to K6 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 33 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - K1
+     - The refinement did not converge within its budget, and ``rageta model`` failed its own transient bounds (13,242 sensitivity transients against 2,900). A cold run of an earlier form took 627.7 s on 2 cores.
+     - high
+     - Fixed in cost, not in convergence. An added point takes the fresh run, all groups at every level and each group alone at the top level, a centre only the fresh, top and alone runs, and six points share a job. A cold run on 2 cores took 590 s for 10,950 transients, and the bounds in ``[model.transients]`` are set from it. The refinement stops at 4 points an axis, and K2 says what happens to a centre that still misses.
+     - ``make model`` in CI, which prints each cell's count against its bound and the stage's wall time
+   * - K2
+     - Centres that stay unresolved leave known increment misses in the model, and no unseen point looked there: sg13g2_inv_1 fall_transition at 2.37 ns and 9 fF, 8.08 ps simulated against 4.50 ps from the grid, 3.59 of the bound.
+     - high
+     - Fixed. A centre still past the whole increment bound when the budget is spent is a miss of S and leaves the arc out. Each cell has a fifth unseen point at 2.45 ns and a light load. Eight of the nine arcs are now left out and stand on the pending list with their worst miss and their worst unseen error. Ten transition increments at the fifth point miss by up to 3.41 ps over 1 ps, all on arcs that are left out.
+     - ``make model`` and ``make unseen-check`` in CI, and the ``part:model_arc`` rows of ``signoff/pending``
+   * - K3
+     - The unseen gate held the whole value of only 8 of 136 values, because the variation part of most arcs was left out for one training residual at -sigma, slow slew and 1 fF (sg13g2_inv_1 cell_rise 7.878 ps against 4.416 ps), while every listed whole value passed.
+     - high
+     - Kept. The linear variation term of Eq. 9 misses the bound on its own training run there, so the variation part is not kept. The specification's wider bound for a class of arcs (twice at most, with a measured reason) was not taken. An arc with no gated value is left out whole and stands on the pending list. With K2 only the disable group is gated, and every whole value of every arc, the slowest-slew points at -1 sigma included, lies within 5 % or 2 ps (worst 0.62 of the bound).
+     - ``make unseen-check`` in CI; the report gives the worst per class with and without the arcs left out
+   * - K4
+     - Whether S was left out hung on margins (sg13g2_buf_1 for 2.329 ps against 2.121 ps, sg13g2_ebufn_2 A to Z for 1.07 to 1.52 ps against 1 ps), and the standard error of S was held to the bound of the top run, which passed sg13g2_nand2_1 A to Y S of B (1.151 ps against 1 ps at the run of B alone).
+     - medium
+     - Fixed in part. The standard error of S of a group is held to the bound of the run that shifts that group alone. The residual limits stay at the specification's bound of each run, because a coefficient that misses its own run cannot be trusted between runs. A drift of a residual across its bound changes the pending list in the same change, and ``rageta model`` fails until the list agrees.
+     - ``tests/unit/test_sensitivity.cpp`` "a standard error just past its share is a miss"
+   * - K5
+     - refine_above = 1.0 at the centre alone passed a disable arc whose S missed 1.38 of the bound at 0.9 ns (TE_B alone, 0.0698 pF), which failed an unseen point.
+     - medium
+     - Fixed. refine_above is 0.5, as for the tables, and each group alone is refined as well as the top run.
+     - ``make model`` and ``make unseen-check`` in CI
+   * - K6
+     - For 8 of 9 arcs no unseen point lay in the last slew interval of the refined grid, and a log line said "half the increment bound" when the limit was the whole bound.
+     - low
+     - Fixed. The fifth point of each cell lies at 2.45 ns, in the last interval of every refined grid, and the log names refine_above.
+     - ``bench/sweeps.toml``

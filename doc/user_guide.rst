@@ -3,7 +3,7 @@ rageta user guide
 
 rageta characterises the IHP SG13G2 standard cells with ngspice on the kit's transistor netlists and writes Liberty from the results. A fresh corner describes the cells as the kit ships them. An aged corner describes the same cells at the end of a mission profile's lifetime, when NBTI has raised the threshold of the stressed PMOS devices. Every number in a written table, capacitance or netlist comes from rageta's own ngspice runs. The kit's Liberty supplies only the header attributes, the cell structure (pins, functions, timing groups and their ``when``) and the table templates.
 
-The design has six stages. This release builds stage 1 (bench) and stage 4 (Liberty) for the CI sample (sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_nor2_1 and the three-state buffer sg13g2_ebufn_2) at the kit's typical corner, fresh (``typ``) and aged under the ``stress`` mission profile (``typ_stress``). The flip-flops sg13g2_dfrbp_1 and sg13g2_dfrbp_2, the scan flip-flop sg13g2_sdfbbp_1 and the latches sg13g2_dlhq_1 and sg13g2_dllrq_1 are built outside CI by ``make samples`` and committed under ``samples/``, where signoff judges them in CI at both corners and ``make manifest-check`` holds them to the code (see Committed samples). The buffer is in the sample because Yosys's ABC warns "genlib library reader cannot detect the buffer gate" on a library of inverter, NAND and NOR alone, and ``make map-check`` fails on any warning. Duty-cycle propagation, the compact ageing model and its fit, the port timing report and the proof runs are not built yet and stand on the pending list.
+The design has six stages. This release builds stage 1 (bench) and stage 4 (Liberty) for the CI sample (sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_nor2_1 and the three-state buffer sg13g2_ebufn_2) at the kit's typical corner, fresh (``typ``) and aged under the ``stress`` mission profile (``typ_stress``). The flip-flops sg13g2_dfrbp_1 and sg13g2_dfrbp_2, the scan flip-flop sg13g2_sdfbbp_1 and the latches sg13g2_dlhq_1 and sg13g2_dllrq_1 are built outside CI by ``make samples`` and committed under ``samples/``, where signoff judges them in CI at both corners and ``make manifest-check`` holds them to the code (see Committed samples). The buffer is in the sample because Yosys's ABC warns "genlib library reader cannot detect the buffer gate" on a library of inverter, NAND and NOR alone, and ``make map-check`` fails on any warning. The compact ageing model of the reference paper is fitted for the CI sample at ``typ`` under ``stress`` and held to points that its fit never sees (see Compact ageing model). Duty-cycle propagation, the port timing report and the proof runs are not built yet and stand on the pending list.
 
 Running rageta
 --------------
@@ -24,6 +24,12 @@ You need ngspice, Yosys, OpenSTA and ``signoff`` on the PATH and the kit under `
      - characterises the named cells at the named corners
    * - ``make check-lib``
      - writes the ageing report, reruns the bench under ``profiles/zero_lifetime.toml`` and runs the checks on the written corners
+   * - ``make model``
+     - fits the compact ageing model of the CI sample at ``typ`` under ``stress`` and writes ``build/model/typ_stress/`` (after ``make lib``)
+   * - ``make unseen-check``
+     - holds the model to ngspice at the unseen points of ``bench/sweeps.toml``
+   * - ``make check-model``
+     - checks one sensitivity and one unseen prediction of the written model by hand
    * - ``make cap-check``
      - checks the written pin capacitances of each corner of ``CORNERS`` with a second deck and a kit driver (see below)
    * - ``make path-check``
@@ -320,6 +326,10 @@ Outputs
      - the measurement lines of a finished job
    * - ``build/report/CORNER/faster_entries.md``, ``entries.csv``
      - the ageing report of an aged corner
+   * - ``build/model/CORNER_PROFILE/CELL.json``
+     - the compact model of a cell (see Compact ageing model)
+   * - ``build/report/CORNER_PROFILE/unseen.md``, ``unseen.json``
+     - the unseen-point check, one row per arc, quantity and point
    * - ``build/report/CORNER/capacitance.md``, ``capacitance.csv``
      - the capacitance check of a corner, one row per pin and edge
    * - ``build/report/CORNER/three_state_check.md``
@@ -341,6 +351,101 @@ Ageing report
 Entries that get faster follow ngspice and are not clamped. A weaker PMOS lowers an inverter's switching point, so with a slow input ramp a falling output moves earlier (sg13g2_inv_1 ``cell_fall`` at the slowest slew and the least load is such an entry). Clamping the faster entries would make the aged library disagree with ngspice.
 
 The specification asks that ageing only increase delay. rageta holds that rule for every ``cell_rise`` entry of a single-stage cell, because there the rising output is pulled up through the aged PMOS, and the report fails when one gets faster. A cell is single-stage when every PMOS gate is an input pin of the cell, which the report reads from the stress map of the aged bench result. The rule does not hold in a multi-stage cell. In sg13g2_buf_1 the aged PMOS of the first stage lowers its switching point, so with a slow input ramp the first stage falls earlier and the output rises earlier. At ``typ_stress`` its A to X ``cell_rise`` at 2.5074 ns and 1 fF drops from 304.9 ps to 265.6 ps. The faster entries of a multi-stage cell are listed in ``faster_entries.md`` and do not fail the report, which prints for each cell whether it is single-stage or multi-stage. The timing report will hold the rule for every port path and edge.
+
+Compact ageing model
+--------------------
+
+The aged Liberty describes a cell under the worst duty cycles of a mission profile. The instance-level timing and the statistics need the reference paper's compact model instead ("Statistical lifetime reliability optimization considering joint effect of process variation and aging", Sections 3 and 4, Eq. 3, 7 and 9), which gives any arc's delay and output transition at any duty cycle of each PMOS group, any lifetime and any threshold variation. ``make model`` builds it for the CI sample at ``typ`` under the ``stress`` profile, and ``make unseen-check`` holds it to ngspice at points that the fit never sees.
+
+For one PMOS group with duty cycle x, lifetime t in seconds and a variation delta in volts on the threshold magnitude of every transistor, the shift and the change of a quantity D (a delay or an output transition in ns) are
+
+.. code-block:: text
+
+    dVth = A x^n t^n (1 - gamma delta)
+    D    = D_nom + sum over groups of S dVth + beta delta
+
+A is in V/s^n, gamma in 1/V, S and beta in ns/V (equal to ps/mV), and n is the model's own constant 1/6 (``src/ageing/compact_model.cpp``), apart from the exponent of the shift reference, so that an error in one shows against the other. D_nom is the fresh table. Written with B = A S per group, the change is B x^n t^n + beta delta - gamma B x^n t^n delta, which is the paper's Eq. 9. The cross term follows from the linear delay. The PMOS threshold moves by A x^n t^n + (1 - A gamma x^n t^n) delta and the NMOS threshold by delta, so only the PMOS part of the variation is reduced, and the product gamma B x^n t^n delta is in ns because A gamma x^n t^n is a pure number. With t = 0 every shift is zero and the model gives D_nom exactly, whatever S holds.
+
+A and gamma
+~~~~~~~~~~~
+
+A and gamma of each group are fitted by Levenberg-Marquardt (Eigen's ``unsupported/Eigen/LevenbergMarquardt``, ``src/ageing/fit.cpp``) to the shift reference over the training list of ``[model]`` in ``bench/sweeps.toml``: duties 0.1, 0.3, 0.5, 0.7 and 0.9, lifetimes 1, 3 and 10 years and delta at -1, 0 and +1 sigma, with the reference evaluated at the device's own threshold plus delta. Bounds are kept by lmfit's parameter transform, and each standard error comes from the Jacobian. Sigma is 10 % of the mean threshold of the cell's PMOS devices (38.3 mV for sg13g2_inv_1). A group's devices are pooled in its fit. A fit whose rms residual exceeds 0.1 mV, or whose standard error exceeds 1 % of its value, fails the stage with its value, because the reference is one smooth function for every group.
+
+.. list-table:: Shift fits under ``stress`` (``make model`` at typ_stress)
+   :header-rows: 1
+   :widths: 30 25 25 20
+
+   * - group
+     - A (V/s^n)
+     - gamma (1/V)
+     - rms residual
+   * - sg13g2_inv_1 A, and every group of nand2_1 and nor2_1
+     - 1.93745e-3 +- 1.5e-7
+     - 1.4173 +- 0.0025
+     - 0.019 mV
+   * - sg13g2_buf_1 A
+     - 1.93227e-3 +- 1.6e-7
+     - 1.4182 +- 0.0026
+     - 0.019 mV
+   * - sg13g2_ebufn_2 TE_B (two devices)
+     - 1.93656e-3 +- 1.4e-7
+     - 1.4174 +- 0.0024
+     - 0.026 mV
+
+The table is the run of ``make model`` on 2 cores from an empty cache (590 s, 10,950 sensitivity transients). gamma cannot be seen by any delay check, so a unit test holds it to the hand value (1/3)(1/(Vgs - Vth) + 2/(tox E0)) = 1.4215 /V at 1.2 V, Vth = 0.39 V and the kit's 1.9704 nm oxide. The fit to the published constants gives 1.4209 /V. With n multiplied by 10 the same reference leaves a residual of 7.8 mV rms, which fails the stage (``tests/faults/n_times_10.patch``, planted by signoff).
+
+S and beta
+~~~~~~~~~~
+
+The sensitivity bench runs the kit's subcircuit on the table's own deck, with a control script (``bench/templates/sensitivity_control.sp`` and ``sensitivity_three_state_control.sp``) that loops over runs and sets ``delvto`` on every device with ``alter`` before each. The runs of a point are the fresh run, each group alone and all groups at three shift levels (the reference at duty 0.1 and 1 year, 0.5 and 3 years, 0.9 and 10 years, 23.4, 36.8 and 49.6 mV on sg13g2_inv_1), delta at -sigma and +sigma, and both again with the top level's shifts taken at the moved threshold. A cell with one group has no separate alone run. S is solved by least squares on the runs without delta, and beta on the runs with delta after the shifts' part is taken off. Solving both at once lets the delay's own interaction with delta bend S (sg13g2_inv_1 cell_fall at 2.5074 ns and 64.8 fF: -0.29 ps/mV from the shift runs, -0.20 ps/mV jointly). Each run records the delay and the output transition, so the model carries the aged and varied output slew into the next gate.
+
+S is a table over a grid that starts at the first, middle and last slew and load of the template and gains interval midpoints where they are needed, up to 4 an axis. At every interval centre the bench runs the fresh run, the top level and each group alone at the top level, and compares each increment with the one interpolated from the grid's S. A centre that misses half the increment bound (10 % of the increment or 1 ps) splits its interval, as the tables are refined. An added point takes the fresh run, all groups at every level and each group alone at the top level, so beta stays a table over the 3 by 3 sub-grid. Both are interpolated bilinearly.
+
+Every run's residual must lie within its own bound: the increment bound for a run without delta, 5 % of its value or 2 ps for a run with delta. The standard error of a group's S, times its shift in the top run, must lie within the increment bound of the run that shifts that group alone to it, and the standard error of beta, times sigma, within the bound of the fresh value. A centre that still misses the whole increment bound when the budget is spent counts as a miss of S. An arc whose S misses is left out of the model, and one whose beta misses keeps its ageing part and loses its variation part. Both stand on the pending list by name (``part:model_arc`` and ``part:model_variation``), and ``rageta model`` fails when the list and the model disagree.
+
+At ``typ_stress`` only the ``three_state_disable`` group of sg13g2_ebufn_2 meets every limit. The other eight arcs are left out. On every gate arc and on the enable group a centre in the last slew interval at a light load still misses the increment bound when the four points an axis are spent, always on an output transition or a fall delay whose increment is a few picoseconds (sg13g2_inv_1 fall_transition at 2.235 ns and 9.0 fF: 7.62 ps simulated, 4.47 ps from the grid, 3.15 of the 1 ps floor). On sg13g2_nand2_1 and sg13g2_ebufn_2 the standard errors of S of a group whose PMOS barely acts on the arc, at the added points, which carry fewer runs than the sub-grid, spread up to 3.66 ps over 1 ps, and the increments of sg13g2_buf_1 and of the ebufn_2 data arc are not linear in the shift at the slowest slews (up to 1.84 ps over 1 ps at level 0). Every gate arc and the enable group would also lose their variation part at the slowest slew and the least load, where the delay answers -14.9 ps and +24.1 ps to -1 and +1 sigma (sg13g2_inv_1 cell_rise, 103 ps fresh) and more with the PMOS aged, which the linear term cannot carry (7.88 ps over 4.42 ps). The pending list gives each arc its worst miss and its worst unseen error.
+
+``rageta model`` prints, for each quantity, how far the paper's scalar form (one S per group, the mean of the table) lies from the table at the profile's end-of-life shift. It is off by 127 ps (60 %) on sg13g2_inv_1 cell_rise and 45 ps (86 %) on its cell_fall, so the tables are needed.
+
+The model of a corner and profile is written to ``build/model/CORNER_PROFILE/CELL.json``: the groups with A, gamma, their errors and the fit's residual, every run, and per arc and quantity the grids, S of each group, beta, their standard errors, the residuals, the side state and every run's value at each point, the added points with their reasons, the worst centre, and the misses.
+
+Unseen-point check
+------------------
+
+``make unseen-check`` runs the points of ``[[unseen]]`` in ``bench/sweeps.toml``, five a cell, which the fit never sees. Each gives every PMOS group its own duty cycle, unequal between groups and in both orders (sg13g2_nand2_1 at A 0.99 and B 0.01, then 0.01 and 0.99), a lifetime of 5 or 20 years, delta of -1, -0.5, +0.5 or +1 sigma, and a slew and load off the sub-grid. The second point of a cell lies in the last interval of both axes of the template, and the fifth at 2.45 ns and a light load (4 fF, 12 fF on sg13g2_ebufn_2), in the last slew interval of the refined grid, where S bends most. Each point is simulated three times on the kit's subcircuit: fresh, with every PMOS shifted by the reference at its group's duty, the lifetime and its own threshold, and with that and delta on every transistor (the PMOS shift then taken at the moved threshold). The model's whole value (the fresh table plus the model's change) must agree with the last run within 5 % or 2 ps, and its ageing increment with the aged run less the fresh run within 10 % or 1 ps, because a model without any ageing passes the whole-value bound. An arc left out of the model is compared all the same, and its misses are listed in the report instead of failing the check. An arc of the CI sample without a compared value fails the check.
+
+.. list-table:: Worst unseen errors at typ_stress, every arc included (``make unseen-check``)
+   :header-rows: 1
+   :widths: 22 13 32 33
+
+   * - class
+     - kind
+     - worst whole value
+     - worst increment
+   * - combinational
+     - delay
+     - -11.084 of 19.336 ps (sg13g2_inv_1 cell_fall)
+     - -3.475 of 4.734 ps (sg13g2_inv_1 cell_fall, 2.45 ns)
+   * - combinational
+     - transition
+     - -2.499 of 4.033 ps (sg13g2_buf_1 fall_transition)
+     - -3.410 of 1.000 ps (sg13g2_nand2_1 A to Y fall_transition, 2.45 ns)
+   * - three_state_disable
+     - delay
+     - -5.649 of 10.720 ps (gated)
+     - -1.427 of 5.602 ps (gated)
+   * - three_state_enable
+     - delay
+     - -19.623 of 73.042 ps
+     - +1.106 of 9.087 ps
+   * - three_state_enable
+     - transition
+     - -35.480 of 128.625 ps
+     - -2.299 of 1.000 ps (rise_transition, 2.45 ns)
+
+Every whole value lies within its bound, the slowest-slew points at -1 sigma included. Ten transition increments at the fifth point (2.45 ns, light load) miss, all on arcs that the limits leave out, so they are listed and do not fail the check. Only the disable group is gated.
+
+The report (``build/report/typ_stress/unseen.md`` and ``unseen.json``) gives every value. ``make check-model`` then holds one S of sg13g2_inv_1, computed by hand from two of its runs and their shift difference, and one unseen prediction, computed by hand from the fitted numbers in the model file, to the code's values.
 
 Capacitance check
 -----------------

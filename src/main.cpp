@@ -1,6 +1,7 @@
 // rageta command line
 #include "bench/flow.hpp"
 #include "bench/kit.hpp"
+#include "bench/model_flow.hpp"
 #include "bench/runner.hpp"
 #include "proof/capacitance_run.hpp"
 #include "proof/constraint_run.hpp"
@@ -24,6 +25,8 @@ const char* usage =
     "       rageta path-check --corner NAME [--profile FILE] [--build DIR]\n"
     "       rageta constraint-check --lib FILE --netlists DIR --corner NAME [--profile FILE] [--build DIR]\n"
     "       rageta three-state-check --lib FILE --netlists DIR --corner NAME [--profile FILE] [--build DIR]\n"
+    "       rageta model   --cells FILE --corner NAME --profile FILE [--build DIR]\n"
+    "       rageta unseen-check --cells FILE --corner NAME --profile FILE [--build DIR]\n"
     "       rageta cells   --cells FILE [--names]\n"
     "       rageta edge-shape --corner NAME --out FILE [--build DIR]\n"
     "       rageta manifest-check --cells FILE --corners A,B --manifest FILE --samples DIR [--build DIR]\n"
@@ -135,6 +138,10 @@ int main(int argc, char** argv)
             throw rageta::Error(std::string("--corner is required\n") + usage);
         if (command == "bench")
             return rageta::bench::run_bench(options);
+        if (command == "model")
+            return rageta::bench::run_model(options);
+        if (command == "unseen-check")
+            return rageta::bench::run_unseen_check(options);
         if (command == "liberty")
             return rageta::bench::run_liberty(options);
         if (command == "ageing-report")

@@ -1165,6 +1165,70 @@ Quantities arc_quantities(const ArcWork& arc, size_t state, const std::vector<do
 
 namespace {
 
+// Fill the caller's own fields first and leave the table job's fields for
+// the job builder
+std::string fill_own_fields(std::string text, const std::map<std::string, std::string>& fields)
+{
+    for (const auto& [key, value] : fields) {
+        std::string marker = "{{" + key + "}}";
+        for (size_t at = text.find(marker); at != std::string::npos; at = text.find(marker, at + value.size()))
+            text.replace(at, marker.size(), value);
+    }
+    return text;
+}
+
+ArcWork single_arc(const CellInput& cell, const ArcPlan& plan, double rise_offset, double fall_offset)
+{
+    if (is_sequential(*cell.kit_cell))
+        throw Error(cell.cell + ": a sequential arc cannot run with a control script of its own yet");
+    ArcWork arc;
+    arc.cell = &cell;
+    arc.three_state = is_three_state_arc(plan.timing_type);
+    arc.result.plan = plan;
+    arc.rise_offset = rise_offset;
+    arc.fall_offset = fall_offset;
+    return arc;
+}
+
+}
+
+Job custom_state_job(const CellInput& cell, const ArcPlan& plan, size_t state,
+                     const std::vector<std::pair<double, double>>& points, const BenchSetup& setup,
+                     double rise_offset, double fall_offset, const CustomControl& control)
+{
+    ArcWork arc = single_arc(cell, plan, rise_offset, fall_offset);
+    if (state >= plan.states.size())
+        throw Error(cell.cell + ": arc " + plan.related + "->" + plan.output + " has no side state " +
+                    std::to_string(state));
+    if (arc.three_state)
+        return build_three_state_job(arc, state, points, setup,
+                                     read_text(setup.templates_dir + "/three_state_deck.sp"),
+                                     fill_own_fields(control.three_state_template, control.fields));
+    StateJob job;
+    job.arc = &arc;
+    job.state = state;
+    job.points = points;
+    job.inverting = state_inverts(arc, state);
+    build_job(job, setup, read_text(setup.templates_dir + "/arc_deck.sp"),
+              fill_own_fields(control.two_edge_template, control.fields));
+    return job.job;
+}
+
+Quantities custom_state_quantities(const CellInput& cell, const ArcPlan& plan, size_t state,
+                                   const std::vector<double>& values, const BenchSetup& setup,
+                                   const std::string& where)
+{
+    ArcWork arc = single_arc(cell, plan, 0, 0);
+    return arc_quantities(arc, state, values, setup, where);
+}
+
+long custom_state_transients(const ArcPlan& plan)
+{
+    return is_three_state_arc(plan.timing_type) ? 1 : transients_per_point;
+}
+
+namespace {
+
 std::map<std::string, std::string> load_templates(const BenchSetup& setup)
 {
     std::map<std::string, std::string> templates;

@@ -4,6 +4,7 @@
 #include "bench/edge_shape.hpp"
 #include "bench/kit.hpp"
 #include "bench/runner.hpp"
+#include "bench/spice_netlist.hpp"
 #include "bench/sweeps.hpp"
 #include "liberty/reader.hpp"
 #include "results/cell_result.hpp"
@@ -126,6 +127,9 @@ void require_header_thresholds(const DriverEdges& edges, const Header& header, c
 BenchSetup bench_setup(const std::string& root, const std::string& corner, const KitCorner& kit_corner_entry,
                        const liberty::Group& kit_library);
 
+// Constant-current threshold magnitude of one kit PMOS at |Vds| = VDD, in volts
+double pmos_threshold(const Device& device, const BenchSetup& setup, Runner& runner);
+
 std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const BenchSetup& setup, Runner& runner);
 
 // Jobs whose plan needs no earlier result, prepared with their keys: the
@@ -137,6 +141,24 @@ std::vector<CellResult> characterise(const std::vector<CellInput>& cells, const 
 // fresh result.
 std::vector<Job> independent_jobs(const std::vector<CellInput>& cells, const BenchSetup& setup, bool aged,
                                   Runner& runner);
+
+// A control script of the caller's for one side state of a combinational or
+// three-state arc, on the table jobs' deck. Its own fields are filled first,
+// then the table job's (point lists, edges, measures and load offsets).
+struct CustomControl {
+    std::string two_edge_template;
+    std::string three_state_template;
+    std::map<std::string, std::string> fields;
+};
+
+// rise_offset and fall_offset are the output pin's own capacitance in pF
+Job custom_state_job(const CellInput& cell, const ArcPlan& plan, size_t state,
+                     const std::vector<std::pair<double, double>>& points, const BenchSetup& setup,
+                     double rise_offset, double fall_offset, const CustomControl& control);
+Quantities custom_state_quantities(const CellInput& cell, const ArcPlan& plan, size_t state,
+                                   const std::vector<double>& values, const BenchSetup& setup,
+                                   const std::string& where);
+long custom_state_transients(const ArcPlan& plan);
 
 bool between_point_fails(double simulated, double interpolated, double fraction, double floor_ps);
 double centre_ratio(double simulated, double interpolated, const Sweeps& sweeps);

@@ -92,13 +92,6 @@ Job threshold_job(const Device& device, const BenchSetup& setup, Runner& runner)
     return job;
 }
 
-double pmos_threshold(const Device& device, const BenchSetup& setup, Runner& runner)
-{
-    std::vector<Job> jobs = {threshold_job(device, setup, runner)};
-    runner.run(jobs);
-    double gate = runner.results(jobs[0]).at(0).values.at(0);
-    return setup.header.vdd - gate;
-}
 
 // Shift of every aged PMOS from its gate net's duty and its threshold
 std::map<std::string, double> device_shifts(const std::vector<ManifestShift>& measured,
@@ -182,6 +175,14 @@ std::string netlist_path(const std::string& build, const std::string& corner, co
     return netlist_path_in(build + "/lib", corner, cell);
 }
 
+}
+
+double pmos_threshold(const Device& device, const BenchSetup& setup, Runner& runner)
+{
+    std::vector<Job> jobs = {threshold_job(device, setup, runner)};
+    runner.run(jobs);
+    double gate = runner.results(jobs[0]).at(0).values.at(0);
+    return setup.header.vdd - gate;
 }
 
 std::vector<std::string> load_cell_list(const std::string& path)

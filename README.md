@@ -1,6 +1,6 @@
 # rageta
 
-rageta is a delay calculator for the register boundary of a hard macro on IHP SG13G2. It characterises the kit's standard cells with ngspice on their transistor netlists, applies the NBTI threshold shift of a mission profile to every PMOS, and writes fresh and aged Liberty corners that OpenSTA and Yosys read. Later stages add the ageing model of the reference paper (Jin, Han, Li and Li, "Statistical lifetime reliability optimization considering joint effect of process variation and aging"), duty-cycle propagation and a port timing report with nominal and aged delay, mu and sigma.
+rageta is a delay calculator for the register boundary of a hard macro on IHP SG13G2. It characterises the kit's standard cells with ngspice on their transistor netlists, applies the NBTI threshold shift of a mission profile to every PMOS, and writes fresh and aged Liberty corners that OpenSTA and Yosys read. It fits the compact ageing model of the reference paper (Jin, Han, Li and Li, "Statistical lifetime reliability optimization considering joint effect of process variation and aging", Sections 3 and 4) to its own sensitivity runs and holds it to ngspice at points that the fit never sees. Later stages add duty-cycle propagation and a port timing report with nominal and aged delay, mu and sigma.
 
 ## Quick start
 
@@ -33,6 +33,9 @@ The project also needs `signoff`, the sign-off command installed on the machine.
 | `make lib` | characterises `CELL_LIST` (or `CELLS=a,b`) at each of `CORNERS` (default `typ,typ_stress`) and merges the libraries |
 | `make test` | builds and runs the unit tests, the runner tests, the Id-Vg test and the tests of the own checks |
 | `make check-lib` | writes the ageing report, reruns the bench under a zero lifetime and checks the written corners |
+| `make model` | fits the compact ageing model of the CI sample at `typ` under `stress` (after `make lib`) and writes `build/model/typ_stress/` |
+| `make unseen-check` | runs the model's unseen points of `bench/sweeps.toml` in ngspice and fails when an arc in the model misses 5 % or 2 ps, or its ageing increment 10 % or 1 ps |
+| `make check-model` | holds one sensitivity and one unseen prediction of the written model to hand calculations |
 | `make cap-check` | checks every written pin capacitance against a second deck and against a kit inverter's delay into the real pin |
 | `make path-check` | times small designs with each written Liberty in OpenSTA and at transistor level in ngspice, and fails when a path is off by more than 10 % |
 | `make map-check` | maps a small design with each written Liberty through Yosys and fails on any warning |
