@@ -407,7 +407,7 @@ At ``typ_stress`` only the ``three_state_disable`` group of sg13g2_ebufn_2 meets
 
 ``rageta model`` prints, for each quantity, how far the paper's scalar form (one S per group, the mean of the table) lies from the table at the profile's end-of-life shift. It is off by 127 ps (60 %) on sg13g2_inv_1 cell_rise and 45 ps (86 %) on its cell_fall, so the tables are needed.
 
-The model of a corner and profile is written to ``build/model/CORNER_PROFILE/CELL.json``: the groups with A, gamma, their errors and the fit's residual, every run, and per arc and quantity the grids, S of each group, beta, their standard errors, the residuals, the side state and every run's value at each point, the added points with their reasons, the worst centre, and the misses.
+The model of a corner and profile is written to ``build/model/CORNER_PROFILE/CELL.json``: the groups with A, gamma, their errors and the fit's residual, every run, the runs of an added point (``added_point_runs``; a point of beta's grid has every run), and per arc and quantity the grids, S of each group, beta, their standard errors, the residuals, the side state and the value of each of the point's runs, the added points with their reasons, the worst centre, and the misses.
 
 Unseen-point check
 ------------------

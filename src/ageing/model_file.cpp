@@ -63,6 +63,7 @@ nlohmann::json to_json(const CellModel& model)
                                   {"points", group.points}});
     for (const ModelRun& run : model.runs)
         json["runs"].push_back({{"label", run.label}, {"shift", run.shift}, {"delta", run.delta}});
+    json["added_point_runs"] = model.added_point_runs;
     json["arcs"] = nlohmann::json::array();
     for (const ArcModel& arc : model.arcs) {
         nlohmann::json entry = {{"related", arc.related},     {"output", arc.output},
@@ -127,6 +128,7 @@ CellModel cell_model_from_json(const nlohmann::json& json, const std::string& wh
             model.runs.push_back({entry.at("label").get<std::string>(),
                                   entry.at("shift").get<std::map<std::string, double>>(),
                                   entry.at("delta").get<double>()});
+        model.added_point_runs = json.at("added_point_runs").get<std::vector<std::size_t>>();
         for (const auto& entry : json.at("arcs")) {
             ArcModel arc;
             arc.related = entry.at("related").get<std::string>();

@@ -71,6 +71,8 @@ struct CellModel {
     double sigma = 0;
     std::vector<GroupModel> groups;
     std::vector<ModelRun> runs;
+    // Runs of a point that refinement added; a point of beta's grid has every run
+    std::vector<std::size_t> added_point_runs;
     std::vector<ArcModel> arcs;
 };
 

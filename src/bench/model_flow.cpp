@@ -229,6 +229,7 @@ ModelCell model_cell(const std::string& cell, const ModelContext& context, Runne
         if (r == 0 || all || centre)
             work.run_indices[shift_point].push_back(r);
     }
+    model.added_point_runs = work.run_indices[shift_point];
     for (int kind = 0; kind < 3; ++kind) {
         std::vector<std::map<std::string, double>> kind_offsets;
         for (size_t r : work.run_indices[kind])
