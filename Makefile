@@ -125,10 +125,12 @@ clean-cache:
 
 # Planted faults configure a fresh tree inside signoff's copy, so that CMake
 # never points back at the original sources, and ccache keeps the build short.
+# ccache leaves the working folder out of its hash, so the copy's debug
+# information may name the original's build folder.
 FAULT_TARGETS ?= idvg_tests
 fault-tree:
-	CCACHE_BASEDIR=$(CURDIR) cmake -S . -B $(BUILD)/fault -DCMAKE_BUILD_TYPE=RelWithDebInfo
-	CCACHE_BASEDIR=$(CURDIR) cmake --build $(BUILD)/fault -j $(JOBS) --target $(FAULT_TARGETS)
+	CCACHE_BASEDIR=$(CURDIR) CCACHE_NOHASHDIR=true cmake -S . -B $(BUILD)/fault -DCMAKE_BUILD_TYPE=RelWithDebInfo
+	CCACHE_BASEDIR=$(CURDIR) CCACHE_NOHASHDIR=true cmake --build $(BUILD)/fault -j $(JOBS) --target $(FAULT_TARGETS)
 
 TREE ?= $(CMAKE_DIR)
 idvg:

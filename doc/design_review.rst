@@ -88,8 +88,8 @@ Design review of the architecture
    * - R15
      - signoff plants a patch in a copy of the project, but a CMake tree holds absolute paths, so the copy either refuses to build or rebuilds the original sources and the fault looks uncaught.
      - medium
-     - ``make fault-tree`` configures ``build/fault`` inside the copy, with ``CCACHE_BASEDIR`` set to the copy. The ``[[fault]]`` entry ``shift_on_nmos`` in ``signoff/rageta.toml`` applies ``tests/faults/shift_on_nmos.patch`` and runs the Id-Vg test (``tests/idvg/test_idvg.cpp``) on that tree.
-     - ``shift_on_nmos`` in the signoff run in CI. The other two faults are later parts (``part:fault:nand_rule``, ``part:fault:n_times_10``).
+     - ``make fault-tree`` configures ``build/fault`` inside the copy, with ``CCACHE_BASEDIR`` set to the copy. The ``[[fault]]`` entries ``shift_on_nmos`` and ``n_times_10`` in ``signoff/rageta.toml`` apply ``tests/faults/shift_on_nmos.patch`` and ``tests/faults/n_times_10.patch`` and run the Id-Vg test (``tests/idvg/test_idvg.cpp``) and ``make model unseen-check`` on that tree. In the first CI run with both faults they took 1,122 s and the whole run 3,617 s, because every object of the copy missed ccache: the source folder entered every file as a define, and ccache hashed the working folder of a build with debug information. The define now enters only ``src/util/files.cpp`` and the tests, and CI and ``make fault-tree`` build with ``CCACHE_BASEDIR`` and ``CCACHE_NOHASHDIR``, so a copy compiles only the patched file and that one (9.9 s for the n fault's ``rageta`` on 2 cores).
+     - Both faults in the signoff run in CI. The third fault is a later part (``part:fault:nand_rule``).
    * - R16
      - With the published constants, the kit's PMOS oxide, Vth = 0.39 V and 1.2 V, the model gives 6.4 mV after 10 years at 350 K and duty 0.5. That moves a delay by about 1 %, so a model without any ageing would pass the path bound.
      - high

@@ -6,8 +6,12 @@
 #include "ageing/compact_model.hpp"
 #include "ageing/reaction_diffusion.hpp"
 #include "util/error.hpp"
+#include "util/files.hpp"
 
 #include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <iostream>
 #include <map>
 #include <string>
 
@@ -139,4 +143,27 @@ TEST_CASE("a group without a shift or a duty is refused", "[compact_model]")
 TEST_CASE("the scalar form is the mean of the table", "[compact_model]")
 {
     REQUIRE_THAT(scalar_value(sensitivity_table()), WithinAbs(16.1 / 9, 1e-12));
+}
+
+TEST_CASE("the planted n times 10 fault still applies to the compact model", "[compact_model]")
+{
+    const std::filesystem::path root = RAGETA_SOURCE_DIR;
+    const std::filesystem::path patch = root / "tests/faults/n_times_10.patch";
+    REQUIRE(std::filesystem::exists(patch));
+
+    // Dry-run against a scratch copy, so the tree is never patched
+    const std::filesystem::path folder = std::filesystem::temp_directory_path() / "rageta_n_times_10_patch";
+    std::filesystem::remove_all(folder);
+    std::filesystem::create_directories(folder / "src/ageing");
+    std::filesystem::copy_file(root / "src/ageing/compact_model.cpp", folder / "src/ageing/compact_model.cpp");
+    const std::string command = "patch -p1 --dry-run --batch -d '" + folder.string() + "' < '" + patch.string() +
+                                "' > '" + (folder / "patch.log").string() + "' 2>&1";
+    const int status = std::system(command.c_str());
+    const std::string log = read_text((folder / "patch.log").string());
+    std::cout << log;
+    CHECK(status == 0);
+    CHECK(log.rfind("checking file src/ageing/compact_model.cpp\n", 0) == 0);
+    CHECK(log.find("fuzz") == std::string::npos);
+    CHECK(log.find("FAILED") == std::string::npos);
+    std::filesystem::remove_all(folder);
 }
