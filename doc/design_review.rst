@@ -88,7 +88,7 @@ Design review of the architecture
    * - R15
      - signoff plants a patch in a copy of the project, but a CMake tree holds absolute paths, so the copy either refuses to build or rebuilds the original sources and the fault looks uncaught.
      - medium
-     - ``make fault-tree`` configures ``build/fault`` inside the copy, with ``CCACHE_BASEDIR`` set to the copy. The ``[[fault]]`` entries ``shift_on_nmos`` and ``n_times_10`` in ``signoff/rageta.toml`` apply ``tests/faults/shift_on_nmos.patch`` and ``tests/faults/n_times_10.patch`` and run the Id-Vg test (``tests/idvg/test_idvg.cpp``) and ``make model unseen-check`` on that tree. In the first CI run with both faults they took 1,122 s and the whole run 3,617 s, because every object of the copy missed ccache: the source folder entered every file as a define, and ccache hashed the working folder of a build with debug information. The define now enters only ``src/util/files.cpp`` and the tests, and CI and ``make fault-tree`` build with ``CCACHE_BASEDIR`` and ``CCACHE_NOHASHDIR``, so a copy compiles only the patched file and that one (9.9 s for the n fault's ``rageta`` on 2 cores).
+     - ``make fault-tree`` configures ``build/fault`` inside the copy, with ``CCACHE_BASEDIR`` set to the copy. The ``[[fault]]`` entries ``shift_on_nmos`` and ``n_times_10`` in ``signoff/rageta.toml`` apply ``tests/faults/shift_on_nmos.patch`` and ``tests/faults/n_times_10.patch`` and run the Id-Vg test (``tests/idvg/test_idvg.cpp``) and ``make model unseen-check`` on that tree, the clean copy too. In the first CI run with both faults they took 1,122 s and the whole run 3,617 s, because every object of the copy missed ccache: the source folder entered every file as a define, and ccache hashed the working folder of a build with debug information. The define now enters only ``src/util/files.cpp`` and the tests, and CI and ``make fault-tree`` build with ``CCACHE_BASEDIR`` and ``CCACHE_NOHASHDIR``, so a copy compiles only the patched file and that one (9.9 s for the n fault's ``rageta`` on 2 cores). The next CI run took 3,523 s with the faults at 597 s, because the n fault's clean copy still built its tree without the copy's base folder. Its command now builds through ``make fault-tree`` as well.
      - Both faults in the signoff run in CI. The third fault is a later part (``part:fault:nand_rule``).
    * - R16
      - With the published constants, the kit's PMOS oxide, Vth = 0.39 V and 1.2 V, the model gives 6.4 mV after 10 years at 350 K and duty 0.5. That moves a delay by about 1 %, so a model without any ageing would pass the path bound.
@@ -605,7 +605,7 @@ The compact model, its fit, the sensitivity bench and the unseen-point check wer
    * - K1
      - The refinement did not converge within its budget, and ``rageta model`` failed its own transient bounds (13,242 sensitivity transients against 2,900). A cold run of an earlier form took 627.7 s on 2 cores.
      - high
-     - Fixed in cost, not in convergence. An added point takes the fresh run, all groups at every level and each group alone at the top level, a centre only the fresh, top and alone runs, and six points share a job. A cold run on 2 cores took 590 s for 10,950 transients, and the bounds in ``[model.transients]`` are set from it. The refinement stops at 4 points an axis, and K2 says what happens to a centre that still misses.
+     - Fixed in cost, not in convergence. Every point takes the fresh run, all groups at the three levels and each group alone at the top level (K7), an added point no delta runs, a centre only the fresh, top and alone runs, and six points share a job. The refinement stops at 3 points an axis (K7), and K2 says what happens to a centre that still misses. The bounds in ``[model.transients]`` are set from a cold run of 7,360 transients.
      - ``make model`` in CI, which prints each cell's count against its bound and the stage's wall time
    * - K2
      - Centres that stay unresolved leave known increment misses in the model, and no unseen point looked there: sg13g2_inv_1 fall_transition at 2.37 ns and 9 fF, 8.08 ps simulated against 4.50 ps from the grid, 3.59 of the bound.
@@ -620,7 +620,7 @@ The compact model, its fit, the sensitivity bench and the unseen-point check wer
    * - K4
      - Whether S was left out hung on margins (sg13g2_buf_1 for 2.329 ps against 2.121 ps, sg13g2_ebufn_2 A to Z for 1.07 to 1.52 ps against 1 ps), and the standard error of S was held to the bound of the top run, which passed sg13g2_nand2_1 A to Y S of B (1.151 ps against 1 ps at the run of B alone).
      - medium
-     - Fixed in part. The standard error of S of a group is held to the bound of the run that shifts that group alone. The residual limits stay at the specification's bound of each run, because a coefficient that misses its own run cannot be trusted between runs. A drift of a residual across its bound changes the pending list in the same change, and ``rageta model`` fails until the list agrees.
+     - Fixed in part. The standard error of S of a group is held to the bound of the run that shifts that group alone, and every point of the grid takes the same runs without delta (K7). The residual limits stay at the specification's bound of each run, because a coefficient that misses its own run cannot be trusted between runs. A drift of a residual across its bound changes the pending list in the same change, and ``rageta model`` fails until the list agrees.
      - ``tests/unit/test_sensitivity.cpp`` "a standard error just past its share is a miss"
    * - K5
      - refine_above = 1.0 at the centre alone passed a disable arc whose S missed 1.38 of the bound at 0.9 ns (TE_B alone, 0.0698 pF), which failed an unseen point.
@@ -632,3 +632,8 @@ The compact model, its fit, the sensitivity bench and the unseen-point check wer
      - low
      - Fixed. The fifth point of each cell lies at 2.45 ns, in the last interval of every refined grid, and the log names refine_above.
      - ``bench/sweeps.toml``
+   * - K7
+     - Found after the review by the clean-clone CI run of the change, which took 3,617 s on 2 cores against 60 minutes: the model stage 631 s, and signoff's two faults 1,122 s, because their copies compiled every object again (R15).
+     - high
+     - Fixed. The faults' copies now find the CI build's objects in ccache (R15). The bench shifts each group alone at the top level only, so that every point of the grid takes the same runs without delta, which keeps at least two degrees of freedom for S (two with one group, three with two or three), and the refinement stops at 3 points an axis. A cold run of ``make model`` on 4 cores took 222 s for 7,360 transients, and the same eight arcs are left out.
+     - the stage times of the CI run

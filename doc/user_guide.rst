@@ -392,18 +392,18 @@ A and gamma of each group are fitted by Levenberg-Marquardt (Eigen's ``unsupport
      - 1.4174 +- 0.0024
      - 0.026 mV
 
-The table is the run of ``make model`` on 2 cores from an empty cache (590 s, 10,950 sensitivity transients). gamma cannot be seen by any delay check, so a unit test holds it to the hand value (1/3)(1/(Vgs - Vth) + 2/(tox E0)) = 1.4215 /V at 1.2 V, Vth = 0.39 V and the kit's 1.9704 nm oxide. The fit to the published constants gives 1.4209 /V. With n multiplied by 10 the same reference leaves a residual of 7.8 mV rms, which fails the stage (``tests/faults/n_times_10.patch``, planted by signoff).
+The table is from ``make model`` in the clean-clone CI run of this change. gamma cannot be seen by any delay check, so a unit test holds it to the hand value (1/3)(1/(Vgs - Vth) + 2/(tox E0)) = 1.4215 /V at 1.2 V, Vth = 0.39 V and the kit's 1.9704 nm oxide. The fit to the published constants gives 1.4209 /V. With n multiplied by 10 the same reference leaves a residual of 7.8 mV rms, which fails the stage (``tests/faults/n_times_10.patch``, planted by signoff).
 
 S and beta
 ~~~~~~~~~~
 
-The sensitivity bench runs the kit's subcircuit on the table's own deck, with a control script (``bench/templates/sensitivity_control.sp`` and ``sensitivity_three_state_control.sp``) that loops over runs and sets ``delvto`` on every device with ``alter`` before each. The runs of a point are the fresh run, each group alone and all groups at three shift levels (the reference at duty 0.1 and 1 year, 0.5 and 3 years, 0.9 and 10 years, 23.4, 36.8 and 49.6 mV on sg13g2_inv_1), delta at -sigma and +sigma, and both again with the top level's shifts taken at the moved threshold. A cell with one group has no separate alone run. S is solved by least squares on the runs without delta, and beta on the runs with delta after the shifts' part is taken off. Solving both at once lets the delay's own interaction with delta bend S (sg13g2_inv_1 cell_fall at 2.5074 ns and 64.8 fF: -0.29 ps/mV from the shift runs, -0.20 ps/mV jointly). Each run records the delay and the output transition, so the model carries the aged and varied output slew into the next gate.
+The sensitivity bench runs the kit's subcircuit on the table's own deck, with a control script (``bench/templates/sensitivity_control.sp`` and ``sensitivity_three_state_control.sp``) that loops over runs and sets ``delvto`` on every device with ``alter`` before each. The runs of a point are the fresh run, all groups at three shift levels (the reference at duty 0.1 and 1 year, 0.5 and 3 years, 0.9 and 10 years, 23.4, 36.8 and 49.6 mV on sg13g2_inv_1), each group alone at the top level, delta at -sigma and +sigma, and both again with the top level's shifts taken at the moved threshold. A cell with one group has no separate alone run. S is solved by least squares on the runs without delta, and beta on the runs with delta after the shifts' part is taken off. Solving both at once lets the delay's own interaction with delta bend S (sg13g2_inv_1 cell_fall at 2.5074 ns and 64.8 fF: -0.29 ps/mV from the shift runs, -0.20 ps/mV jointly). Each run records the delay and the output transition, so the model carries the aged and varied output slew into the next gate.
 
-S is a table over a grid that starts at the first, middle and last slew and load of the template and gains interval midpoints where they are needed, up to 4 an axis. At every interval centre the bench runs the fresh run, the top level and each group alone at the top level, and compares each increment with the one interpolated from the grid's S. A centre that misses half the increment bound (10 % of the increment or 1 ps) splits its interval, as the tables are refined. An added point takes the fresh run, all groups at every level and each group alone at the top level, so beta stays a table over the 3 by 3 sub-grid. Both are interpolated bilinearly.
+S is a table over a grid that starts at the first, middle and last slew and load of the template and gains interval midpoints where they are needed, up to 3 an axis. At every interval centre the bench runs the fresh run, the top level and each group alone at the top level, and compares each increment with the one interpolated from the grid's S. A centre that misses half the increment bound (10 % of the increment or 1 ps) splits its interval, as the tables are refined. An added point takes every run without delta, so beta stays a table over the 3 by 3 sub-grid. Both are interpolated bilinearly.
 
 Every run's residual must lie within its own bound: the increment bound for a run without delta, 5 % of its value or 2 ps for a run with delta. The standard error of a group's S, times its shift in the top run, must lie within the increment bound of the run that shifts that group alone to it, and the standard error of beta, times sigma, within the bound of the fresh value. A centre that still misses the whole increment bound when the budget is spent counts as a miss of S. An arc whose S misses is left out of the model, and one whose beta misses keeps its ageing part and loses its variation part. Both stand on the pending list by name (``part:model_arc`` and ``part:model_variation``), and ``rageta model`` fails when the list and the model disagree.
 
-At ``typ_stress`` only the ``three_state_disable`` group of sg13g2_ebufn_2 meets every limit. The other eight arcs are left out. On every gate arc and on the enable group a centre in the last slew interval at a light load still misses the increment bound when the four points an axis are spent, always on an output transition or a fall delay whose increment is a few picoseconds (sg13g2_inv_1 fall_transition at 2.235 ns and 9.0 fF: 7.62 ps simulated, 4.47 ps from the grid, 3.15 of the 1 ps floor). On sg13g2_nand2_1 and sg13g2_ebufn_2 the standard errors of S of a group whose PMOS barely acts on the arc, at the added points, which carry fewer runs than the sub-grid, spread up to 3.66 ps over 1 ps, and the increments of sg13g2_buf_1 and of the ebufn_2 data arc are not linear in the shift at the slowest slews (up to 1.84 ps over 1 ps at level 0). Every gate arc and the enable group would also lose their variation part at the slowest slew and the least load, where the delay answers -14.9 ps and +24.1 ps to -1 and +1 sigma (sg13g2_inv_1 cell_rise, 103 ps fresh) and more with the PMOS aged, which the linear term cannot carry (7.88 ps over 4.42 ps). The pending list gives each arc its worst miss and its worst unseen error.
+At ``typ_stress`` only the ``three_state_disable`` group of sg13g2_ebufn_2 meets every limit. The other eight arcs are left out. On every gate arc a centre at a light load (9.0 fF) still misses the increment bound when the three points an axis are spent, on an output transition or a fall delay whose increment is a few picoseconds (sg13g2_inv_1 fall_transition at 2.235 ns: 7.62 ps simulated, 4.47 ps from the grid, 3.15 of the 1 ps floor). On the cells with more than one group the standard error of S of a group whose PMOS barely acts on the arc spreads up to 3.64 ps over the 1 ps bound of that group's own run (sg13g2_ebufn_2 enable, A), and the increment of sg13g2_buf_1 is not linear in the shift at the slowest slew and the largest load (2.52 ps over 2.12 ps at level 0). Every gate arc and the enable group would also lose their variation part at the slowest slew and the least load, where the delay answers -14.9 ps and +24.1 ps to -1 and +1 sigma (sg13g2_inv_1 cell_rise, 103 ps fresh) and more with the PMOS aged, which the linear term cannot carry (7.88 ps over 4.42 ps). The pending list gives each arc its worst miss and its worst unseen error.
 
 ``rageta model`` prints, for each quantity, how far the paper's scalar form (one S per group, the mean of the table) lies from the table at the profile's end-of-life shift. It is off by 127 ps (60 %) on sg13g2_inv_1 cell_rise and 45 ps (86 %) on its cell_fall, so the tables are needed.
 
@@ -424,26 +424,26 @@ Unseen-point check
      - worst increment
    * - combinational
      - delay
-     - -11.084 of 19.336 ps (sg13g2_inv_1 cell_fall)
-     - -3.475 of 4.734 ps (sg13g2_inv_1 cell_fall, 2.45 ns)
+     - -11.106 of 19.336 ps (sg13g2_inv_1 cell_fall)
+     - -2.501 of 1.841 ps (sg13g2_ebufn_2 A to Z cell_rise, 0.9 ns)
    * - combinational
      - transition
-     - -2.499 of 4.033 ps (sg13g2_buf_1 fall_transition)
-     - -3.410 of 1.000 ps (sg13g2_nand2_1 A to Y fall_transition, 2.45 ns)
+     - -2.526 of 4.033 ps (sg13g2_buf_1 fall_transition)
+     - -3.478 of 1.000 ps (sg13g2_nand2_1 A to Y fall_transition, 2.45 ns)
    * - three_state_disable
      - delay
-     - -5.649 of 10.720 ps (gated)
-     - -1.427 of 5.602 ps (gated)
+     - -5.497 of 10.720 ps (gated)
+     - -1.317 of 5.602 ps (gated)
    * - three_state_enable
      - delay
-     - -19.623 of 73.042 ps
-     - +1.106 of 9.087 ps
+     - -19.621 of 73.042 ps
+     - +1.149 of 9.087 ps
    * - three_state_enable
      - transition
-     - -35.480 of 128.625 ps
-     - -2.299 of 1.000 ps (rise_transition, 2.45 ns)
+     - -35.466 of 128.625 ps
+     - -3.354 of 1.000 ps (rise_transition, 2.45 ns)
 
-Every whole value lies within its bound, the slowest-slew points at -1 sigma included. Ten transition increments at the fifth point (2.45 ns, light load) miss, all on arcs that the limits leave out, so they are listed and do not fail the check. Only the disable group is gated.
+Every whole value lies within its bound, the slowest-slew points at -1 sigma included. Thirteen increments miss, twelve of them at the fifth point (2.45 ns, light load) and all on arcs that the limits leave out, so they are listed and do not fail the check. Only the disable group is gated.
 
 The report (``build/report/typ_stress/unseen.md`` and ``unseen.json``) gives every value. ``make check-model`` then holds one S of sg13g2_inv_1, computed by hand from two of its runs and their shift difference, and one unseen prediction, computed by hand from the fitted numbers in the model file, to the code's values.
 
@@ -617,6 +617,6 @@ Every unmet figure and every part not built stands on ``signoff/pending`` with i
 - The bench builds combinational arcs, three-state outputs, flip-flops with a clear, a preset or both, the scan flip-flop and latches with or without a clear. Constraints with ``when`` stop arc planning.
 - The written cells carry no power or leakage groups (``part:format:power``).
 - Every cell input is held at p1 = 0.5 (``part:duty:propagation``, ``part:duty:registers``).
-- The sensitivities, the compact model and its fit, the timing report and the proof runs are not built (``part:bench:sensitivities``, ``part:model:*``, ``part:timing:*``, ``part:proof:*``).
-- Of the three planted faults, only ``shift_on_nmos`` is built (``part:fault:nand_rule``, ``part:fault:n_times_10``).
+- The compact model keeps only the ``three_state_disable`` group of sg13g2_ebufn_2. The other eight arcs of the CI sample miss a limit of their coefficients at the slowest slews and light loads and are left out (``part:model_arc:*``), and the flip-flops and latches have no model (``part:model:sequential``). The timing report and the proof runs are not built (``part:timing:*``, ``part:proof:*``).
+- Of the three planted faults, ``shift_on_nmos`` and ``n_times_10`` are built (``part:fault:nand_rule``).
 - signoff compares the mean of a pin's rise and fall capacitance with its own charge over a whole settle, within a factor of 1.35. That charge carries the full Miller charge, so 20 pin items fail it, among them sg13g2_inv_1 A and sg13g2_buf_1 A at both corners (a factor of 1.41 and 1.47 at ``typ``) and CLK of every flip-flop (1.45 to 1.46). They stand on the pending list as ``tool:`` rows, and the capacitance check stands in for them (``make cap-check`` in CI, and ``samples/CORNER/capacitance.md`` for the samples).

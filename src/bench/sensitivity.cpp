@@ -72,21 +72,22 @@ std::vector<SensitivityRun> plan_sensitivity_runs(const std::vector<PmosGroup>& 
         fresh.shift[group.gate] = 0;
     runs.push_back(fresh);
 
-    // Each group alone and all groups at every level
+    // All groups at every level, then each group alone at the top level
     for (size_t level = 0; level < level_shifts.size(); ++level) {
-        if (groups.size() > 1)
-            for (const PmosGroup& alone : groups) {
-                SensitivityRun run = fresh;
-                run.shift[alone.gate] = shift_of(level_shifts[level], alone.gate);
-                run.label = alone.gate + " alone at level " + std::to_string(level) + ", " +
-                            label_mv(run.shift[alone.gate]);
-                runs.push_back(run);
-            }
         SensitivityRun all = fresh;
         for (const PmosGroup& group : groups)
             all.shift[group.gate] = shift_of(level_shifts[level], group.gate);
         all.label = "all groups at level " + std::to_string(level);
         runs.push_back(all);
+    }
+    if (groups.size() > 1 && !level_shifts.empty()) {
+        size_t top = level_shifts.size() - 1;
+        for (const PmosGroup& alone : groups) {
+            SensitivityRun run = fresh;
+            run.shift[alone.gate] = shift_of(level_shifts[top], alone.gate);
+            run.label = alone.gate + " alone at level " + std::to_string(top) + ", " + label_mv(run.shift[alone.gate]);
+            runs.push_back(run);
+        }
     }
 
     // Variation alone, then with the cross level's shifts

@@ -27,9 +27,9 @@ std::vector<PmosGroup> pmos_groups(const Subckt& subckt, const StressMap& map,
 // on every transistor, both in volts
 using SensitivityRun = ageing::ModelRun;
 
-// The fresh run first, then at every level each group alone and all groups
-// (one run when the cell has one group), then delta at minus and plus sigma,
-// alone and with the cross level's shifts. level_shifts holds each level's
+// The fresh run first, then all groups at every level and, with more than
+// one group, each group alone at the last level, then delta at minus and plus
+// sigma, alone and with the cross level's shifts. level_shifts holds each level's
 // shift of every group; cross_minus and cross_plus the cross level's shifts
 // at the threshold moved by minus and plus sigma.
 std::vector<SensitivityRun> plan_sensitivity_runs(const std::vector<PmosGroup>& groups,

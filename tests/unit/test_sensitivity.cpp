@@ -60,29 +60,33 @@ std::vector<double> linear_values(const std::vector<SensitivityRun>& runs, doubl
 
 }
 
-TEST_CASE("sensitivity runs start fresh and shift each group alone and together", "[sensitivity]")
+TEST_CASE("sensitivity runs start fresh and shift all groups, then each alone", "[sensitivity]")
 {
     std::vector<SensitivityRun> runs = two_group_runs();
-    REQUIRE(runs.size() == 1 + 3 * 3 + 4);
+    REQUIRE(runs.size() == 1 + 3 + 2 + 4);
     REQUIRE(runs[0].label == "fresh");
     REQUIRE(runs[0].shift.at("A") == 0);
     REQUIRE(runs[0].delta == 0);
 
-    // Level 0: A alone, B alone, both
+    // All groups at each level
     REQUIRE(runs[1].shift.at("A") == 0.023);
-    REQUIRE(runs[1].shift.at("B") == 0);
-    REQUIRE(runs[2].shift.at("A") == 0);
-    REQUIRE(runs[2].shift.at("B") == 0.024);
-    REQUIRE(runs[3].shift.at("A") == 0.023);
-    REQUIRE(runs[3].shift.at("B") == 0.024);
+    REQUIRE(runs[1].shift.at("B") == 0.024);
+    REQUIRE(runs[3].shift.at("A") == 0.049);
+    REQUIRE(runs[3].label == "all groups at level 2");
+
+    // Each group alone at the last level
+    REQUIRE(runs[4].shift.at("A") == 0.049);
+    REQUIRE(runs[4].shift.at("B") == 0);
+    REQUIRE(runs[5].shift.at("A") == 0);
+    REQUIRE(runs[5].shift.at("B") == 0.050);
 
     // Delta alone, then with the cross level's shifts at the moved threshold
-    REQUIRE(runs[10].delta == -0.0383);
-    REQUIRE(runs[10].shift.at("A") == 0);
-    REQUIRE(runs[11].delta == 0.0383);
-    REQUIRE(runs[12].delta == -0.0383);
-    REQUIRE(runs[12].shift.at("A") == 0.052);
-    REQUIRE(runs[13].shift.at("B") == 0.048);
+    REQUIRE(runs[6].delta == -0.0383);
+    REQUIRE(runs[6].shift.at("A") == 0);
+    REQUIRE(runs[7].delta == 0.0383);
+    REQUIRE(runs[8].delta == -0.0383);
+    REQUIRE(runs[8].shift.at("A") == 0.052);
+    REQUIRE(runs[9].shift.at("B") == 0.048);
 
     // One group needs no run of its own beside the all-groups run
     std::vector<SensitivityRun> single = plan_sensitivity_runs(
@@ -150,7 +154,7 @@ TEST_CASE("a point fit refuses garbled values", "[sensitivity]")
     values[4] = std::numeric_limits<double>::quiet_NaN();
     REQUIRE_THROWS_WITH(fit_point(two_groups(), runs, values, "nand2"), ContainsSubstring("not finite"));
     values.pop_back();
-    REQUIRE_THROWS_WITH(fit_point(two_groups(), runs, values, "nand2"), ContainsSubstring("13 values for 14 runs"));
+    REQUIRE_THROWS_WITH(fit_point(two_groups(), runs, values, "nand2"), ContainsSubstring("9 values for 10 runs"));
     std::vector<SensitivityRun> shuffled = runs;
     std::swap(shuffled[0], shuffled[1]);
     REQUIRE_THROWS_WITH(fit_point(two_groups(), shuffled, linear_values(runs, 2.0, 0.5, 1.2), "nand2"),
@@ -166,9 +170,9 @@ TEST_CASE("a run's residual just past its bound is a miss", "[sensitivity]")
     CoefficientLimits limits{10, 1, 5, 2, 1, 1};
     for (double perturbation : {2.6e-3, 2.7e-3}) {
         std::vector<double> values = linear_values(runs, 0.02, 0.01, 0.05);
-        values[11] += perturbation;
+        values[7] += perturbation;
         PointFit fit = fit_point(two_groups(), runs, values, "test");
-        REQUIRE_THAT(fit.residuals[11], WithinAbs(0.75 * perturbation, 1e-12));
+        REQUIRE_THAT(fit.residuals[7], WithinAbs(0.75 * perturbation, 1e-12));
         PointMisses misses = point_misses(fit, two_groups(), runs, values, limits, "nand2 A->Y");
         REQUIRE(misses.ageing.empty());
         if (perturbation < 2.65e-3) {
@@ -183,12 +187,12 @@ TEST_CASE("a run's residual just past its bound is a miss", "[sensitivity]")
     // A run without delta is held to the increment bound, 1 ps here. Its
     // residual is a fixed share of a perturbation, taken from a first fit.
     std::vector<double> values = linear_values(runs, 0.02, 0.01, 0.05);
-    values[9] += 1e-3;
-    double share = fit_point(two_groups(), runs, values, "test").residuals[9] / 1e-3;
+    values[3] += 1e-3;
+    double share = fit_point(two_groups(), runs, values, "test").residuals[3] / 1e-3;
     REQUIRE(std::fabs(share) > 0.1);
     for (double ratio : {0.99, 1.01}) {
         values = linear_values(runs, 0.02, 0.01, 0.05);
-        values[9] += ratio * 1e-3 / std::fabs(share);
+        values[3] += ratio * 1e-3 / std::fabs(share);
         PointFit fit = fit_point(two_groups(), runs, values, "test");
         PointMisses misses = point_misses(fit, two_groups(), runs, values, {10, 1, 5, 2, 1, 100}, "test");
         REQUIRE(misses.variation.empty());
@@ -204,7 +208,7 @@ TEST_CASE("a standard error just past its share is a miss", "[sensitivity]")
     // its spread over sigma is e / 4: 0.65 ps for 2.6 ps, against 0.3 of 2 ps
     std::vector<SensitivityRun> runs = two_group_runs();
     std::vector<double> values = linear_values(runs, 0.02, 0.01, 0.05);
-    values[11] += 2.6e-3;
+    values[7] += 2.6e-3;
     PointFit fit = fit_point(two_groups(), runs, values, "test");
     REQUIRE_THAT(fit.beta_error * 0.0383 * 1000, WithinAbs(0.65, 1e-9));
     PointMisses misses = point_misses(fit, two_groups(), runs, values, {10, 1, 5, 2, 5, 0.3}, "test");
@@ -246,7 +250,7 @@ TEST_CASE("the slowest side state and the top run are picked in both orders", "[
 
     std::vector<SensitivityRun> runs = two_group_runs();
     REQUIRE(runs[top_run(runs)].label == "all groups at level 2");
-    std::vector<SensitivityRun> reversed = {runs[0], runs[9], runs[6], runs[3]};
+    std::vector<SensitivityRun> reversed = {runs[0], runs[3], runs[2], runs[1]};
     REQUIRE(reversed[top_run(reversed)].label == "all groups at level 2");
-    REQUIRE_THROWS_WITH(top_run({runs[0], runs[1], runs[2]}), ContainsSubstring("no run shifts every group"));
+    REQUIRE_THROWS_WITH(top_run({runs[0], runs[4], runs[5]}), ContainsSubstring("no run shifts every group"));
 }
