@@ -635,5 +635,5 @@ The compact model, its fit, the sensitivity bench and the unseen-point check wer
    * - K7
      - Found after the review by the clean-clone CI run of the change, which took 3,617 s on 2 cores against 60 minutes: the model stage 631 s, and signoff's two faults 1,122 s, because their copies compiled every object again (R15).
      - high
-     - Fixed. The faults' copies now find the CI build's objects in ccache (R15). The bench shifts each group alone at the top level only, so that every point of the grid takes the same runs without delta, which keeps at least two degrees of freedom for S (two with one group, three with two or three), and the refinement stops at 3 points an axis. A cold run of ``make model`` on 4 cores took 222 s for 7,360 transients, and the same eight arcs are left out.
+     - Fixed. The faults' copies now find the CI build's objects in ccache (R15). The bench shifts each group alone at the top level only, so that every point of the grid takes the same runs without delta, which keeps at least two degrees of freedom for S (two with one group, three with two or three), and the refinement stops at 3 points an axis. A cold run of ``make model`` on 4 cores took 222 s for 7,360 transients, and the same eight arcs are left out. In the clean-clone CI run of this change on 2 cores the model stage took 364 s, signoff's faults 483 s and the whole run 2,995 s.
      - the stage times of the CI run

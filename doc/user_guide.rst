@@ -392,7 +392,7 @@ A and gamma of each group are fitted by Levenberg-Marquardt (Eigen's ``unsupport
      - 1.4174 +- 0.0024
      - 0.026 mV
 
-The table is from ``make model`` in the clean-clone CI run of this change. gamma cannot be seen by any delay check, so a unit test holds it to the hand value (1/3)(1/(Vgs - Vth) + 2/(tox E0)) = 1.4215 /V at 1.2 V, Vth = 0.39 V and the kit's 1.9704 nm oxide. The fit to the published constants gives 1.4209 /V. With n multiplied by 10 the same reference leaves a residual of 7.8 mV rms, which fails the stage (``tests/faults/n_times_10.patch``, planted by signoff).
+The table is from ``make model`` in the clean-clone CI run of this change. gamma cannot be seen by any delay check, so a unit test holds it to the hand value (1/3)(1/(Vgs - Vth) + 2/(tox E0)) = 1.4215 /V at 1.2 V, Vth = 0.39 V and the kit's 1.9704 nm oxide. The fit to the published constants gives 1.4209 /V. With n multiplied by 10 the reference leaves a residual of 7.8 mV rms with the published constants (the unit test) and 28.3 mV under ``stress`` (``make model`` on a copy with ``tests/faults/n_times_10.patch``, the planted fault), which fails the stage.
 
 S and beta
 ~~~~~~~~~~
