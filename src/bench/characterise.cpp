@@ -220,6 +220,19 @@ bool between_point_fails(double simulated, double interpolated, double fraction,
 
 // Index values are written with six significant digits, so the bench
 // simulates exactly the point that the Liberty index will hold.
+std::vector<std::pair<double, double>> grid_and_centres(const std::vector<double>& slews,
+                                                        const std::vector<double>& loads)
+{
+    std::vector<std::pair<double, double>> points;
+    for (double slew : slews)
+        for (double load : loads)
+            points.push_back({slew, load});
+    for (size_t i = 0; i + 1 < slews.size(); ++i)
+        for (size_t j = 0; j + 1 < loads.size(); ++j)
+            points.push_back({round_index((slews[i] + slews[i + 1]) / 2), round_index((loads[j] + loads[j + 1]) / 2)});
+    return points;
+}
+
 double round_index(double value)
 {
     char text[32];
@@ -258,16 +271,7 @@ struct StateJob {
 
 std::vector<Point> needed_points(const ArcResult& result)
 {
-    std::vector<Point> points;
-    const auto& slews = result.index_1;
-    const auto& loads = result.index_2;
-    for (double slew : slews)
-        for (double load : loads)
-            points.push_back({slew, load});
-    for (size_t i = 0; i + 1 < slews.size(); ++i)
-        for (size_t j = 0; j + 1 < loads.size(); ++j)
-            points.push_back({round_index((slews[i] + slews[i + 1]) / 2), round_index((loads[j] + loads[j + 1]) / 2)});
-    return points;
+    return grid_and_centres(result.index_1, result.index_2);
 }
 
 std::string state_text(const State& state)

@@ -190,4 +190,9 @@ std::vector<size_t> screen_states(const std::vector<std::vector<std::array<doubl
                                   const std::array<bool, 4>& used, const Sweeps& sweeps);
 double round_index(double value);
 
+// Every grid point, then the centre of every interval, rounded as the
+// refinement keys them
+std::vector<std::pair<double, double>> grid_and_centres(const std::vector<double>& slews,
+                                                        const std::vector<double>& loads);
+
 }

@@ -103,16 +103,7 @@ std::vector<size_t> centre_runs(const std::vector<SensitivityRun>& runs, const s
     if (groups.size() < 2)
         return chosen;
     for (const PmosGroup& group : groups) {
-        size_t found = 0;
-        for (size_t r = 1; r < runs.size(); ++r) {
-            if (runs[r].delta != 0 || runs[r].shift.at(group.gate) != runs[top].shift.at(group.gate))
-                continue;
-            bool alone = true;
-            for (const auto& [gate, shift] : runs[r].shift)
-                alone = alone && (gate == group.gate || shift == 0);
-            if (alone)
-                found = r;
-        }
+        size_t found = alone_run(runs, group.gate, top);
         if (found == 0)
             throw Error("sensitivity runs: no run shifts group " + group.gate + " alone at the top level");
         chosen.push_back(found);
@@ -263,19 +254,6 @@ ModelCell model_cell(const std::string& cell, const ModelContext& context, Runne
 namespace {
 
 using Point = std::pair<double, double>;
-
-// Grid points and interval centres, as the tables' refinement takes them
-std::vector<Point> grid_and_centres(const std::vector<double>& slews, const std::vector<double>& loads)
-{
-    std::vector<Point> points;
-    for (double slew : slews)
-        for (double load : loads)
-            points.push_back({slew, load});
-    for (size_t i = 0; i + 1 < slews.size(); ++i)
-        for (size_t j = 0; j + 1 < loads.size(); ++j)
-            points.push_back({round_index((slews[i] + slews[i + 1]) / 2), round_index((loads[j] + loads[j + 1]) / 2)});
-    return points;
-}
 
 // Values of one quantity over the runs at a point, at the side state that
 // the table holds there (the slowest fresh one), or nothing when no state

@@ -254,36 +254,12 @@ PointMisses point_misses(const PointFit& fit, const std::vector<PmosGroup>& grou
 
     // Spread of each S over its group's top shift, against the bound of the
     // run that shifts that group alone there (the top run with one group)
-    size_t top = 0;
-    double largest = 0;
-    for (size_t r = 1; r < runs.size(); ++r) {
-        if (runs[r].delta != 0)
-            continue;
-        double sum = 0;
-        bool all = true;
-        for (const PmosGroup& group : groups) {
-            sum += runs[r].shift.at(group.gate);
-            all = all && runs[r].shift.at(group.gate) > 0;
-        }
-        if (all && sum > largest) {
-            largest = sum;
-            top = r;
-        }
-    }
-    if (top == 0)
-        throw Error(where + ": no run shifts every group");
+    size_t top = top_run(runs);
     for (size_t g = 0; g < groups.size(); ++g) {
         double shift = runs[top].shift.at(groups[g].gate);
-        size_t own = top;
-        for (size_t r = 1; r < runs.size() && groups.size() > 1; ++r) {
-            if (runs[r].delta != 0 || runs[r].shift.at(groups[g].gate) != shift)
-                continue;
-            bool alone = true;
-            for (const PmosGroup& other : groups)
-                alone = alone && (other.gate == groups[g].gate || runs[r].shift.at(other.gate) == 0);
-            if (alone)
-                own = r;
-        }
+        size_t own = groups.size() > 1 ? alone_run(runs, groups[g].gate, top) : 0;
+        if (own == 0)
+            own = top;
         double spread = fit.sensitivity_error[g] * shift * 1000;
         double bound = limits.error_share * bound_of(own);
         if (spread > bound)
@@ -336,6 +312,21 @@ size_t top_run(const std::vector<SensitivityRun>& runs)
     if (top == 0)
         throw Error("sensitivity runs: no run shifts every group");
     return top;
+}
+
+size_t alone_run(const std::vector<SensitivityRun>& runs, const std::string& gate, size_t top)
+{
+    size_t found = 0;
+    for (size_t r = 1; r < runs.size(); ++r) {
+        if (runs[r].delta != 0 || runs[r].shift.at(gate) != runs.at(top).shift.at(gate))
+            continue;
+        bool alone = true;
+        for (const auto& [other, shift] : runs[r].shift)
+            alone = alone && (other == gate || shift == 0);
+        if (alone)
+            found = r;
+    }
+    return found;
 }
 
 std::vector<double> sub_grid(const std::vector<double>& index, const std::string& where)

@@ -91,6 +91,10 @@ int slowest_state(const std::vector<double>& fresh_values);
 // The run without delta that shifts every group furthest (largest sum)
 size_t top_run(const std::vector<SensitivityRun>& runs);
 
+// The run without delta that shifts only the group on gate, by the top run's
+// shift of that group, or 0 when there is none
+size_t alone_run(const std::vector<SensitivityRun>& runs, const std::string& gate, size_t top);
+
 // Sub-grid of a template index: first, middle and last
 std::vector<double> sub_grid(const std::vector<double>& index, const std::string& where);
 
