@@ -253,6 +253,11 @@ The changes made to the architecture during this part were reviewed once more. A
      - high
      - Fixed. ``rageta edge-shape`` measures the rising and the falling edge of a kit inv_1 driving one inv_1 and writes both to ``bench/edge_shape.toml``. The bench drives every table point with the edge of its direction, stretched to the table's slew. ``rageta liberty`` writes both edges into every library as ``normalized_driver_waveform`` groups and names them on every input pin, and signoff drives its runs with them. The pin charge keeps a straight ramp, because over the shape's tail the window took in the output swing (sg13g2_buf_1 A 2.78 fF against a delay-equivalent 1.90 fF). One shape averaged over both edges came first, and E1 replaced it.
      - ``make path-check`` (``rageta path-check``, ``src/proof/path_run.cpp``) times three designs in CI against ngspice driven by the same edges. At typ OpenSTA gives inv10 299.73 and 302.15 ps against 293.18 and 294.96 ps (+2.23 and +2.44 %), mix 256.13 and 358.74 ps against 246.62 and 359.33 ps (+3.86 and -0.16 %) and fanout4 230.50 and 268.83 ps against 234.53 and 275.85 ps (-1.72 and -2.55 %). At typ_stress it gives inv10 315.70 and 322.34 ps against 307.99 and 314.61 ps (+2.50 and +2.46 %), mix 273.02 and 378.68 ps against 262.96 and 378.83 ps (+3.83 and -0.04 %) and fanout4 241.89 and 286.27 ps against 245.24 and 294.18 ps (-1.37 and -2.69 %), each pair rising then falling output. ``make check-lib`` holds the written waveforms to ``bench/edge_shape.toml``, and ``tests/runner/test_edge_shape_run.cpp`` remeasures the edges.
+   * - A13
+     - Every aged table held against its fresh twin: the written aged Liberty misses "Ageing only ever increases delay", by up to 119.2 ps (sg13g2_ebufn_2 ``three_state_disable`` ``cell_fall``, ``typ_stress``).
+     - medium
+     - Kept unclamped (R1); pending row ``part:liberty:aged_faster_entries``.
+     - ``faster_entries.md`` of ``make check-lib``
 
 Three smaller changes followed the same review. Every job line of the runner sets ``PDK_ROOT`` and ``PDK``, because the kit's ``.spiceinit`` finds the models through them. The ngspice version string enters the cache key, where an empty string stood before. ``make map-check`` maps c17 (R12).
 

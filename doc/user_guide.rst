@@ -350,7 +350,7 @@ Ageing report
 
 Entries that get faster follow ngspice and are not clamped. A weaker PMOS lowers an inverter's switching point, so with a slow input ramp a falling output moves earlier (sg13g2_inv_1 ``cell_fall`` at the slowest slew and the least load is such an entry). Clamping the faster entries would make the aged library disagree with ngspice.
 
-The specification asks that ageing only increase delay. rageta holds that rule for every ``cell_rise`` entry of a single-stage cell, because there the rising output is pulled up through the aged PMOS, and the report fails when one gets faster. A cell is single-stage when every PMOS gate is an input pin of the cell, which the report reads from the stress map of the aged bench result. The rule does not hold in a multi-stage cell. In sg13g2_buf_1 the aged PMOS of the first stage lowers its switching point, so with a slow input ramp the first stage falls earlier and the output rises earlier. At ``typ_stress`` its A to X ``cell_rise`` at 2.5074 ns and 1 fF drops from 304.9 ps to 265.6 ps. The faster entries of a multi-stage cell are listed in ``faster_entries.md`` and do not fail the report, which prints for each cell whether it is single-stage or multi-stage. The timing report will hold the rule for every port path and edge.
+The specification asks that ageing only increase delay. rageta holds that rule for every ``cell_rise`` entry of a single-stage cell, because there the rising output is pulled up through the aged PMOS, and the report fails when one gets faster. A cell is single-stage when every PMOS gate is an input pin of the cell, which the report reads from the stress map of the aged bench result. The rule does not hold in a multi-stage cell. In sg13g2_buf_1 the aged PMOS of the first stage lowers its switching point, so with a slow input ramp the first stage falls earlier and the output rises earlier. At ``typ_stress`` its A to X ``cell_rise`` at 2.5074 ns and 1 fF drops from 296.7 ps to 262.6 ps (``make check-lib``). The faster entries of a multi-stage cell are listed in ``faster_entries.md`` and do not fail the report, which prints for each cell whether it is single-stage or multi-stage. The timing report will hold the rule for every port path and edge. The entries that get faster, up to 119.2 ps on the ``three_state_disable`` ``cell_fall`` of sg13g2_ebufn_2 at ``typ_stress``, miss the specification's rule and stand on the pending list under ``part:liberty:aged_faster_entries``, and the committed samples hold such entries too.
 
 Compact ageing model
 --------------------
