@@ -229,8 +229,14 @@ std::vector<std::pair<double, double>> grid_and_centres(const std::vector<double
             points.push_back({slew, load});
     for (size_t i = 0; i + 1 < slews.size(); ++i)
         for (size_t j = 0; j + 1 < loads.size(); ++j)
-            points.push_back({round_index((slews[i] + slews[i + 1]) / 2), round_index((loads[j] + loads[j + 1]) / 2)});
+            points.push_back(interval_centre(slews, loads, i, j));
     return points;
+}
+
+std::pair<double, double> interval_centre(const std::vector<double>& slews, const std::vector<double>& loads,
+                                          size_t i, size_t j)
+{
+    return {round_index((slews[i] + slews[i + 1]) / 2), round_index((loads[j] + loads[j + 1]) / 2)};
 }
 
 double round_index(double value)
@@ -899,8 +905,7 @@ bool refine(ArcWork& arc, const Sweeps& sweeps)
     std::map<Point, std::array<double, 4>> centres;
     for (size_t i = 0; i + 1 < result.index_1.size(); ++i) {
         for (size_t j = 0; j + 1 < result.index_2.size(); ++j) {
-            Point centre = {round_index((result.index_1[i] + result.index_1[i + 1]) / 2),
-                            round_index((result.index_2[j] + result.index_2[j + 1]) / 2)};
+            Point centre = interval_centre(result.index_1, result.index_2, i, j);
             std::vector<Quantities> states;
             for (const auto& measured : arc.measured)
                 states.push_back(measured.at(centre));
@@ -994,8 +999,7 @@ GridRefinement refine_grid(const std::vector<double>& index_1, const std::vector
     double floor_ps = sweeps.refine_above * sweeps.bound_ps;
     for (size_t i = 0; i + 1 < index_1.size(); ++i) {
         for (size_t j = 0; j + 1 < index_2.size(); ++j) {
-            double slew_mid = round_index((index_1[i] + index_1[i + 1]) / 2);
-            double load_mid = round_index((index_2[j] + index_2[j + 1]) / 2);
+            auto [slew_mid, load_mid] = interval_centre(index_1, index_2, i, j);
             auto found = centres.find({slew_mid, load_mid});
             if (found == centres.end())
                 throw Error("refine: no simulated centre at (" + spice_number(slew_mid) + " ns, " +

@@ -190,6 +190,11 @@ std::vector<size_t> screen_states(const std::vector<std::vector<std::array<doubl
                                   const std::array<bool, 4>& used, const Sweeps& sweeps);
 double round_index(double value);
 
+// The centre of the interval between index points i and i + 1 of the slews
+// and j and j + 1 of the loads, rounded as the Liberty index is written
+std::pair<double, double> interval_centre(const std::vector<double>& slews, const std::vector<double>& loads,
+                                          size_t i, size_t j);
+
 // Every grid point, then the centre of every interval, rounded as the
 // refinement keys them
 std::vector<std::pair<double, double>> grid_and_centres(const std::vector<double>& slews,

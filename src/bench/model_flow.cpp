@@ -397,8 +397,7 @@ void read_round(ModelCell& work, const ModelContext& context, Runner& runner)
                 tables[set][q].assign(arc_work.slews.size(), std::vector<double>(arc_work.loads.size(), 0.0));
             for (size_t i = 0; i + 1 < arc_work.slews.size(); ++i)
                 for (size_t j = 0; j + 1 < arc_work.loads.size(); ++j)
-                    centres[set][{round_index((arc_work.slews[i] + arc_work.slews[i + 1]) / 2),
-                                  round_index((arc_work.loads[j] + arc_work.loads[j + 1]) / 2)}] = {0, 0, 0, 0};
+                    centres[set][interval_centre(arc_work.slews, arc_work.loads, i, j)] = {0, 0, 0, 0};
         }
         for (int q : used_quantities) {
             used[q] = true;
