@@ -220,6 +220,13 @@ bool between_point_fails(double simulated, double interpolated, double fraction,
 
 // Index values are written with six significant digits, so the bench
 // simulates exactly the point that the Liberty index will hold.
+double round_index(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof(text), "%.6g", value);
+    return std::strtod(text, nullptr);
+}
+
 std::vector<std::pair<double, double>> grid_and_centres(const std::vector<double>& slews,
                                                         const std::vector<double>& loads)
 {
@@ -237,13 +244,6 @@ std::pair<double, double> interval_centre(const std::vector<double>& slews, cons
                                           size_t i, size_t j)
 {
     return {round_index((slews[i] + slews[i + 1]) / 2), round_index((loads[j] + loads[j + 1]) / 2)};
-}
-
-double round_index(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof(text), "%.6g", value);
-    return std::strtod(text, nullptr);
 }
 
 namespace {
@@ -274,11 +274,6 @@ struct StateJob {
     bool inverting = false;
     Job job;
 };
-
-std::vector<Point> needed_points(const ArcResult& result)
-{
-    return grid_and_centres(result.index_1, result.index_2);
-}
 
 std::string state_text(const State& state)
 {
@@ -1346,7 +1341,7 @@ void add_round_jobs(ArcWork& arc, const BenchSetup& setup, const std::map<std::s
                     Runner& runner, std::vector<Job>& jobs, std::vector<std::pair<ArcWork*, size_t>>& owners,
                     std::vector<std::vector<Point>>& job_points)
 {
-    std::vector<Point> points = needed_points(arc.result);
+    std::vector<Point> points = grid_and_centres(arc.result.index_1, arc.result.index_2);
     for (size_t state = 0; state < arc.result.plan.states.size(); ++state) {
         std::vector<Point> missing;
         for (const Point& point : points)
